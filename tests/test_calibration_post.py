@@ -1,0 +1,142 @@
+import cmath
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import calibration_post as post  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sweep(f0, path, q=40.0, fx=500e3, start=150e3, stop=550e3, per_decade=4000):
+    """Writes H(s) = -10 (1 + s/wx) / (1 + s/(w0 Q) + s^2/w0^2) as wrdata does."""
+    count = int(per_decade * math.log10(stop / start)) + 1
+    lines = []
+    for k in range(count):
+        f = start * 10 ** (k / per_decade)
+        s = 2j * math.pi * f
+        w0 = 2 * math.pi * f0
+        h = -10 * (1 + s / (2 * math.pi * fx)) / (1 + s / (w0 * q) + (s / w0) ** 2)
+        lines.append(f" {f:.8e} {h.real:.8e} {h.imag:.8e} ")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def search_file(path, code, done=True, supply=1.8):
+    levels = [supply * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    levels += [supply if done else 0.0, supply]
+    Path(path).write_text("".join(f" {i:.8e}  {v:.8e} \n" for i, v in enumerate(levels)))
+
+
+def loop_f0(code, ideal):
+    """f0 of a loop whose capacitance is base + code*unit, on target at code `ideal`."""
+    unit = 0.0222
+    return post.F0_TARGET_HZ * (0.734 + ideal * unit) / (0.734 + code * unit)
+
+
+def run_folder(tmp_path, found, ideal):
+    search_file(tmp_path / "search.txt", found)
+    for run in {found - 1, found, found + 1, 12}:
+        if 0 <= run <= 31:
+            sweep(loop_f0(run, ideal), tmp_path / f"resonance_code{run}.txt")
+    return tmp_path
+
+
+# RESONANCE
+@pytest.mark.parametrize("f0", [288.7e3, 201.37e3, 377.01e3])
+@pytest.mark.parametrize("q", [15.0, 200.0])
+def test_resonance_known_answer(tmp_path, f0, q):
+    sweep(f0, tmp_path / "h.txt", q=q)
+    assert post.resonance(tmp_path / "h.txt") == pytest.approx(f0, rel=1e-3)
+
+
+def test_resonance_coarse_sweep_interpolates(tmp_path):
+    # 400 points a decade are 0.58% apart; the parabola still lands within 0.1%
+    sweep(293.3e3, tmp_path / "h.txt", q=40.0, per_decade=400)
+    assert post.resonance(tmp_path / "h.txt") == pytest.approx(293.3e3, rel=1e-3)
+
+
+def test_resonance_peak_outside_sweep_fails(tmp_path):
+    sweep(600e3, tmp_path / "h.txt")
+    with pytest.raises(post.MeasurementError, match="end"):
+        post.resonance(tmp_path / "h.txt")
+
+
+def test_resonance_missing_and_garbled(tmp_path):
+    with pytest.raises(post.MeasurementError, match="missing"):
+        post.resonance(tmp_path / "absent.txt")
+    with pytest.raises(post.MeasurementError, match="columns"):
+        post.resonance(CASES / "resonance_garbled.txt")
+
+
+# CODE
+def test_code_known_answer():
+    # t4..t0 = 1 0 1 1 0, so a swapped bit order would read 13
+    assert post.read_code(CASES / "search_code22.txt") == 22
+
+
+def test_code_undecided_bit_fails():
+    with pytest.raises(post.MeasurementError, match="t2"):
+        post.read_code(CASES / "search_undecided.txt")
+
+
+def test_code_garbled_fails():
+    with pytest.raises(post.MeasurementError):
+        post.read_code(CASES / "search_garbled.txt")
+
+
+def test_code_without_done_fails(tmp_path):
+    search_file(tmp_path / "search.txt", 9, done=False)
+    with pytest.raises(post.MeasurementError, match="done"):
+        post.read_code(tmp_path / "search.txt")
+
+
+# FIGURES
+def test_figures_nearest_code(tmp_path):
+    result = post.figures(run_folder(tmp_path, 12, 12.3))
+    assert result["code"] == 12
+    assert result["nearest_code_error"] == 0
+    assert result["ideal_code"] == pytest.approx(12.3, abs=0.01)
+    assert result["f0_error_pct"] == pytest.approx(100 * (loop_f0(12, 12.3) / 288.7e3 - 1), abs=0.05)
+    assert result["f0_minus_khz"] > result["f0_khz"] > result["f0_plus_khz"]
+
+
+@pytest.mark.parametrize("found, ideal, error", [(13, 12.3, 1), (11, 12.3, -1), (12, 12.7, -1), (13, 12.7, 0)])
+def test_figures_off_by_one_in_both_directions(tmp_path, found, ideal, error):
+    result = post.figures(run_folder(tmp_path, found, ideal))
+    assert result["nearest_code_error"] == error
+
+
+def test_figures_untrimmed_at_code_12(tmp_path):
+    result = post.figures(run_folder(tmp_path, 3, 2.8))
+    assert result["f0_error_untrimmed_pct"] == pytest.approx(100 * (loop_f0(12, 2.8) / 288.7e3 - 1), abs=0.05)
+    assert result["f0_error_untrimmed_pct"] > 10
+
+
+def test_figures_at_the_end_of_the_range(tmp_path):
+    result = post.figures(run_folder(tmp_path, 0, -0.2))
+    assert "f0_minus_khz" not in result
+    assert result["nearest_code_error"] == 0
+
+
+def test_missing_sweep_fails_with_exit_code(tmp_path, capsys):
+    run_folder(tmp_path, 12, 12.0)
+    (tmp_path / "resonance_code13.txt").unlink()
+    assert post.main(["post", str(tmp_path)]) == 1
+    assert "resonance_code13.txt: missing" in capsys.readouterr().err
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post"]) != 0
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    run_folder(tmp_path, 12, 11.8)
+    assert post.main(["post", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 12\n" in printed
+    assert "nearest_code_error = 0\n" in printed
