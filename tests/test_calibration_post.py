@@ -113,7 +113,7 @@ def test_figures_off_by_one_in_both_directions(tmp_path, found, ideal, error):
 def test_figures_untrimmed_at_code_12(tmp_path):
     result = post.figures(run_folder(tmp_path, 3, 2.8))
     assert result["f0_error_untrimmed_pct"] == pytest.approx(100 * (loop_f0(12, 2.8) / 288.7e3 - 1), abs=0.05)
-    assert result["f0_error_untrimmed_pct"] > 10
+    assert result["f0_error_untrimmed_pct"] < -10
 
 
 def test_figures_at_the_end_of_the_range(tmp_path):
