@@ -38,12 +38,14 @@ xc2_b mb vga t4 t3 t2 t1 t0 vss trim_bank
 xc3_b mb outp t4 t3 t2 t1 t0 vss trim_bank
 
 * BYPASS TO THE QUANTIZER
-* Rq/(Rq + Rb) = 0.017 of the DAC swing subtracts the bit in force, which compensates
-* the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6).
+* Rq/(Rq + Rb) = 0.031 of the DAC swing subtracts the bit in force, which compensates
+* the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6). The weight is
+* the resonator's high-frequency gain times T/2, 2.3e6/s * 15.6 ns = 0.036, trimmed to the
+* best SQNR of the loop study (tools/loop_study.py).
 xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=582
+xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=311
 xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=582
+xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=311
 
 * WIRE LOADS
 * Estimated routing to the op-amp, the DAC and the quantizer, 15 fF a net.

@@ -1,0 +1,127 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import spectrum  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+RATE = 32e6
+
+
+def tone_with_noise(amplitude, sigma, count=4096, tone_bin=13, seed=7):
+    rng = np.random.default_rng(seed)
+    n = np.arange(count)
+    return amplitude * np.sin(2 * np.pi * tone_bin * n / count + 0.3) + rng.normal(0, sigma, count)
+
+
+def expected_sndr(amplitude, sigma, count=4096, band=500e3):
+    edge = int(band / RATE * count)
+    counted = edge + 1 - spectrum.DC_BINS - (2 * spectrum.SIGNAL_HALF_WIDTH + 1)
+    return 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * 2 * counted / count))
+
+
+@pytest.mark.parametrize("amplitude,sigma", [(0.7, 0.05), (0.35, 0.05), (0.7, 0.1)])
+def test_known_snr(amplitude, sigma):
+    # 2^16 samples put about 1000 bins in the band, so the noise estimate scatters by 0.2 dB;
+    # a factor of 2 in power is 3 dB.
+    count = 65536
+    value, tone, level = spectrum.sndr(tone_with_noise(amplitude, sigma, count, 208), RATE, 500e3)
+    assert value == pytest.approx(expected_sndr(amplitude, sigma, count), abs=0.5)
+    assert tone == pytest.approx(208 * RATE / count)
+    assert 20 * math.log10(level) == pytest.approx(20 * math.log10(amplitude), abs=0.1)
+
+
+def test_halved_amplitude_costs_six_db():
+    full = spectrum.sndr(tone_with_noise(0.7, 0.05), RATE, 500e3)[0]
+    half = spectrum.sndr(tone_with_noise(0.35, 0.05), RATE, 500e3)[0]
+    assert full - half == pytest.approx(6.02, abs=0.1)
+
+
+def test_noise_out_of_band_is_not_counted():
+    count = 4096
+    n = np.arange(count)
+    clean = 0.5 * np.sin(2 * np.pi * 13 * n / count)
+    loud = clean + 0.1 * np.sin(2 * np.pi * 1000 * n / count)  # 7.8 MHz, far out of band
+    assert spectrum.sndr(loud, RATE, 500e3)[0] > 80
+
+
+def clocked_waveform(bits, period=31.25e-9, steps=50, vdd=1.8, out_delay=0.3):
+    """A clock starting low with rising edges at (n + 0.5) T, and out changing to bits[n] at out_delay*T after edge n."""
+    time = np.arange(len(bits) * steps + steps) * period / steps
+    phase = (time / period) % 1.0
+    clk = np.where((phase >= 0.5) & (phase < 1.0), vdd, 0.0)
+    out = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = (index + 0.5 + out_delay) * period
+        out[time >= start] = vdd * bit
+    return time, clk, out
+
+
+def test_sample_bits_reads_the_bit_after_each_rising_edge():
+    pattern = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, clk, out = clocked_waveform(pattern)
+    bits, rate = spectrum.sample_bits(time, out, clk, 0.9, 0.0, 8, 0.9 * 31.25e-9)
+    # The bit of edge n is read at edge n + 0.9 T, after it changed at 0.3 T.
+    assert list(bits) == [1 if bit else -1 for bit in pattern[:8]]
+    assert rate == pytest.approx(32e6, rel=1e-3)
+
+
+def test_falling_edges_are_not_taken():
+    time, clk, _ = clocked_waveform([0] * 6)
+    edges = spectrum.rising_edges(time, clk, 0.9)
+    assert np.allclose((edges / 31.25e-9) % 1.0, 0.5, atol=0.03)
+
+
+def test_too_few_edges_fail():
+    time, clk, out = clocked_waveform([1, 0, 1])
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sample_bits(time, out, clk, 0.9, 0.0, 100, 10e-9)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.read_columns(tmp_path / "absent.txt", 4)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.read_columns(CASES / "garbled_out.txt", 4)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.read_columns(empty, 4)
+
+
+def test_post_fails_without_a_run(tmp_path, capsys):
+    assert spectrum.main(["--file", str(tmp_path / "absent.txt"), "--vdd", "1.8"]) == 1
+    assert spectrum.main(["--file", str(CASES / "garbled_out.txt"), "--vdd", "1.8"]) == 1
+    assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_post_reads_a_whole_run(tmp_path, capsys):
+    # A first-order modulator of a -6 dBFS tone, written as the deck's wrdata would be.
+    count, settle = 4096, 64
+    tone = 13 / count
+    integrator, bits = 0.0, []
+    for n in range(count + settle + 40):
+        bit = 1 if integrator >= 0 else 0
+        integrator += 0.5 * math.sin(2 * math.pi * tone * n) - (1 if bit else -1)
+        bits.append(bit)
+    time, clk, out = clocked_waveform(bits, steps=8)
+    done = np.where(time > 10 * 31.25e-9, 1.8, 0.0)
+    path = tmp_path / "out.txt"
+    np.savetxt(path, np.column_stack([time, clk, out, done]))
+    assert spectrum.main(["--file", str(path), "--vdd", "1.8", "--settle", "20"]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("sndr_db = ")[1].split()[0])
+    level = float(printed.split("tone_dbfs = ")[1].split()[0])
+    assert 30 < value < 60  # first order at OSR 32
+    assert level == pytest.approx(-6.0, abs=0.3)
+
+
+def test_done_must_rise(tmp_path):
+    time, clk, out = clocked_waveform([1, 0] * 300, steps=8)
+    path = tmp_path / "out.txt"
+    np.savetxt(path, np.column_stack([time, clk, out, np.zeros_like(time)]))
+    assert spectrum.main(["--file", str(path), "--vdd", "1.8"]) == 1

@@ -1,0 +1,125 @@
+"""Bitstream recovery and in-band SNDR of the modulator's output."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SIGNAL_HALF_WIDTH = 3  # Hann main lobe plus the skirt of a tone that drifts by a fraction of a bin
+DC_BINS = 3
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file as an array of `columns` columns. Fails on a missing, empty or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != columns or not all(map(math.isfinite, values)):
+            raise MeasurementError(f"{path}:{number}: expected {columns} finite numbers, got {line[:60]!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    return np.array(rows)
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave crosses threshold upwards, by linear interpolation."""
+    above = wave >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_bits(time, out, clk, threshold, start, count, delay):
+    """The bit held on out at `delay` after each of the first `count` rising clock edges after `start`, as +1/-1."""
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not increase")
+    edges = rising_edges(time, clk, threshold)
+    edges = edges[edges >= start]
+    if len(edges) < count + 1:
+        raise MeasurementError(f"only {len(edges)} rising clock edges after {start:.4g} s, {count + 1} needed")
+    period = np.median(np.diff(edges[: count + 1]))
+    if not 0 < delay < period:
+        raise MeasurementError(f"sampling delay {delay:.3g} s lies outside the clock period {period:.3g} s")
+    levels = np.interp(edges[:count] + delay, time, out)
+    return np.where(levels > threshold, 1.0, -1.0), 1.0 / period
+
+
+def sndr(bits, rate, band):
+    """(SNDR in dB, tone frequency, tone amplitude in full scale) of a +/-1 stream, Hann window, noise to `band`."""
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if count < 256:
+        raise MeasurementError(f"{count} samples are too few for a spectrum")
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    edge = int(band / rate * count)
+    if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH:
+        raise MeasurementError("the band holds too few bins")
+    inband = spectrum[: edge + 1].copy()
+    inband[:DC_BINS] = 0
+    tone = int(np.argmax(inband))
+    signal_bins = slice(max(tone - SIGNAL_HALF_WIDTH, DC_BINS), tone + SIGNAL_HALF_WIDTH + 1)
+    signal = inband[signal_bins].sum()
+    inband[signal_bins] = 0
+    noise = inband.sum()
+    if noise <= 0 or signal <= 0:
+        raise MeasurementError("no noise or no signal in the band")
+    # A sine of amplitude a gives a Hann-windowed power of a^2 N^2 sum(w^2)/(4 N) summed over its lobe.
+    amplitude = math.sqrt(4 * signal / (count * np.sum(window ** 2)))
+    return 10 * math.log10(signal / noise), tone * rate / count, amplitude
+
+
+def main(argv):
+    """post step: SIGNOFF_DIR/out.txt holds the columns time v(clk) v(out) v(done) (wrdata, wr_singlescale)."""
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(description="SNDR of the modulator's bitstream")
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt"))
+    parser.add_argument("--clocks", type=int, default=4096, help="clocks in the spectrum")
+    parser.add_argument("--settle", type=int, default=64, help="clocks skipped after done rises")
+    parser.add_argument("--band", type=float, default=500e3)
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    try:
+        if not math.isfinite(args.vdd) or args.vdd <= 0:
+            raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
+        data = read_columns(args.file, 4)
+        time, clk, out, done = data.T
+        half = args.vdd / 2
+        risen = np.nonzero(done > half)[0]
+        if not len(risen):
+            raise MeasurementError("done never rose, so calibration did not end")
+        edges = rising_edges(time, clk, half)
+        after = edges[edges > time[risen[0]]]
+        if len(after) <= args.settle:
+            raise MeasurementError("too few clock edges after done")
+        period = np.median(np.diff(after[: args.settle + 1]))
+        bits, rate = sample_bits(time, out, clk, half, after[args.settle] - period / 4, args.clocks, 0.9 * period)
+        value, tone, amplitude = sndr(bits, rate, args.band)
+    except MeasurementError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"sndr_db = {value:.3f}")
+    print(f"tone_khz = {tone / 1e3:.3f}")
+    print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
+    print(f"ones_share = {np.mean(bits > 0):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
