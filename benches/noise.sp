@@ -1,0 +1,44 @@
+Input-referred noise of the loop filter, DAC and bias, 10 Hz to 500 kHz (.noise estimate)
+.include ../levels/loopfilter.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 0.2
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+vrefp_source vrefp_s 0 {vcm+vref}
+rrefp vrefp_s vrefp 5
+vrefn_source vrefn_s 0 {vcm-vref}
+rrefn vrefn_s vrefn 5
+
+* INPUT
+* Differential source of 2 x 200 Ohm around vcm; noise is referred to it.
+vin in_p vcm dc 0 ac 1
+rsp in_p inp 200
+rsn vcm inn 200
+
+* TRIM AT THE NOMINAL CODE 12
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 0
+
+* DEVICE
+* The DAC holds one state: the flip-flop is clocked low with d = 1.
+vclk clk 0 0
+vd d 0 {vdd}
+vdn dn 0 0
+xloop inp inn dacp dacn outp outn qp qn t4 t3 t2 t1 t0 vcm ibias vdd 0 loopfilter
+xdac d dn clk vrefp vrefn dacp dacn vdd 0 dac
+xbias vdd 0 ibias bias
+xquant qp qn clk q qb vdd 0 comparator
+
+.noise v(outp,outn) vin dec 20 10 500k
+.control
+run
+setplot noise2
+let input_noise_uv = inoise_total*1e6
+print input_noise_uv
+.endc
+.end
