@@ -8,6 +8,8 @@ COSIM_SOURCES := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
 .PHONY: cosim cal-sar-test
 
+BUILD_TARGETS += cosim
+
 cosim: $(COSIM_DIR)/cal_sar.vvp
 
 $(COSIM_DIR)/cal_sar.vvp: $(COSIM_SOURCES)
