@@ -52,42 +52,26 @@ vdacn sdacn 0 {vcm}
 rdacp sdacp dacp 250
 rdacn sdacn dacn 250
 
-.save v(xcalibration.cap) v(xcalibration.vth) v(xcalibration.comp) v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.reset) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(vdd) v(outp) v(outn)
+.save v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.cap) v(xcalibration.vth)
++ v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(rst_n) v(vdd) v(outp) v(outn)
 
 .control
 set num_threads=1
 
 * SEARCH
-tran 0.1n 3.5u
-wrdata debug.txt v(xcalibration.cap) v(xcalibration.vth) v(xcalibration.comp) v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.reset) v(done)
-let last = length(time) - 1
-let final = vector(7)
-let final[0] = v(t4)[last]
-let final[1] = v(t3)[last]
-let final[2] = v(t2)[last]
-let final[3] = v(t1)[last]
-let final[4] = v(t0)[last]
-let final[5] = v(done)[last]
-let final[6] = v(vdd)[last]
-meas tran done_us when v(done)=0.9 rise=1
-setplot new
-let search = tran1.final
-wrdata search.txt search
+tran 1n 3.5u
+set wr_singlescale
+wrdata trials.txt v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.cap) v(xcalibration.vth)
++ v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(rst_n) v(vdd)
+unset wr_singlescale
 
 * RESONANCE
 * The code is read here only to choose the AC runs; the post script reads it again
-* from search.txt and checks that the runs match it.
-let found = 0
-let weight = 16
-let bit = 0
-while bit < 5
-  if search[bit] > search[6]/2
-    let found = found + weight
-  end
-  let weight = weight/2
-  let bit = bit + 1
-end
-let supply = search[6]
+* from trials.txt and fails unless the runs it needs are there.
+let last = length(time) - 1
+let supply = v(vdd)[last]
+let found = 16*(v(t4)[last] gt supply/2) + 8*(v(t3)[last] gt supply/2) + 4*(v(t2)[last] gt supply/2)
+let found = found + 2*(v(t1)[last] gt supply/2) + (v(t0)[last] gt supply/2)
 set supply = $&supply
 let below = found - 1
 let above = found + 1

@@ -39,33 +39,103 @@ def read_columns(path, columns):
     return rows
 
 
-def read_code(path):
-    """Trim code and done flag from search.txt: t4 t3 t2 t1 t0 done vdd, one value a row.
+TRIAL_COLUMNS = ["time", "cal_clk", "charge", "cap", "vth", "t4", "t3", "t2", "t1", "t0", "done", "rst_n", "vdd"]
+PERIOD_S = 31.25e-9
+TRIALS = 5
 
-    Every line must sit within 20% of a rail; a level in between means the search
-    left a bit undecided and fails.
+
+def logic(name, level, supply):
+    """1 or 0 for a level within 20% of a rail; anything between fails."""
+    if level > 0.8 * supply:
+        return 1
+    if level < 0.2 * supply:
+        return 0
+    raise MeasurementError(f"{name} at {level:.3f} V is no logic level")
+
+
+def rising_edges(time, level, threshold):
+    """Times at which level rises through threshold, interpolated between samples."""
+    edges = []
+    for i in range(1, len(time)):
+        if level[i - 1] < threshold <= level[i]:
+            fraction = (threshold - level[i - 1]) / (level[i] - level[i - 1])
+            edges.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+    return edges
+
+
+def sample(time, level, at):
+    """level at time `at`, linear between samples."""
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            if time[i] == time[i - 1]:
+                return level[i]
+            fraction = (at - time[i - 1]) / (time[i] - time[i - 1])
+            return level[i - 1] + fraction * (level[i] - level[i - 1])
+    raise MeasurementError(f"no sample at {at * 1e9:.1f} ns")
+
+
+def read_trials(path):
+    """The search's transient: its final code, its duration and each trial's decision.
+
+    A decision is a rising edge of cal_clk that ends a charge (charge was high a
+    quarter period before it); at that edge the trial code, v(cap) and v(vth) are read.
     """
-    rows = read_columns(path, 2)
-    if len(rows) != CODE_BITS + 2:
-        raise MeasurementError(f"{Path(path).name}: {len(rows)} values, expected {CODE_BITS + 2}")
-    levels = [row[1] for row in rows]
-    supply = levels[-1]
+    rows = read_columns(path, len(TRIAL_COLUMNS))
+    trace = {name: [row[k] for row in rows] for k, name in enumerate(TRIAL_COLUMNS)}
+    time = trace["time"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasurementError(f"{Path(path).name}: time runs backwards")
+    supply = trace["vdd"][-1]
     if not 1.0 < supply < 2.5:
         raise MeasurementError(f"{Path(path).name}: supply {supply} V out of range")
-    bits = []
-    for name, level in zip(["t4", "t3", "t2", "t1", "t0", "done"], levels[:-1]):
-        if level > 0.8 * supply:
-            bits.append(1)
-        elif level < 0.2 * supply:
-            bits.append(0)
-        else:
-            raise MeasurementError(f"{name} at {level:.3f} V is no logic level")
-    if bits[-1] != 1:
-        raise MeasurementError("done is low: the search did not finish")
+    half = supply / 2
+
+    if logic("done", trace["done"][-1], supply) != 1:
+        raise MeasurementError("done is low at the end: the search did not finish")
     code = 0
-    for bit in bits[:-1]:
-        code = 2 * code + bit
-    return code
+    for name in ["t4", "t3", "t2", "t1", "t0"]:
+        code = 2 * code + logic(name, trace[name][-1], supply)
+
+    released = rising_edges(time, trace["rst_n"], half)
+    finished = rising_edges(time, trace["done"], half)
+    if len(released) != 1 or len(finished) != 1:
+        raise MeasurementError(f"{len(released)} reset releases and {len(finished)} done edges, expected one each")
+
+    decisions = []
+    for edge in rising_edges(time, trace["cal_clk"], half):
+        if sample(time, trace["charge"], edge - PERIOD_S / 4) < half:
+            continue
+        trial = 0
+        for name in ["t4", "t3", "t2", "t1", "t0"]:
+            trial = 2 * trial + logic(name, sample(time, trace[name], edge), supply)
+        decisions.append((trial, sample(time, trace["cap"], edge), sample(time, trace["vth"], edge), supply))
+    if len(decisions) != TRIALS:
+        raise MeasurementError(f"{len(decisions)} decisions, expected {TRIALS}")
+    return {"code": code, "search_us": (finished[0] - released[0]) * 1e6, "decisions": decisions}
+
+
+def replica_code(decisions):
+    """Real-valued code at which the replica reaches vth exactly after 16 clocks.
+
+    For an RC charged from 0 V to v in a fixed time, 1/ln(vdd/(vdd - v)) is
+    proportional to C, so it is linear in the code. The difference of that measure
+    between v(cap) and v(vth) is fitted against the trial codes and solved for zero.
+    """
+    points = []
+    for trial, cap, threshold, supply in decisions:
+        if not 0 < cap < supply or not 0 < threshold < supply:
+            raise MeasurementError(f"trial {trial}: v(cap) {cap:.3f} V or v(vth) {threshold:.3f} V out of range")
+        measure = lambda v: 1 / math.log(supply / (supply - v))
+        points.append((trial, measure(cap) - measure(threshold)))
+    codes = [point[0] for point in points]
+    if len(set(codes)) < 2:
+        raise MeasurementError("the trials tried fewer than two codes")
+    mean_code = sum(codes) / len(codes)
+    mean_value = sum(point[1] for point in points) / len(points)
+    slope = sum((c - mean_code) * (v - mean_value) for c, v in points) / sum((c - mean_code) ** 2 for c in codes)
+    if slope <= 0:
+        raise MeasurementError("the replica does not slow down as the code rises")
+    return mean_code - mean_value / slope
 
 
 def resonance(path):
@@ -99,7 +169,8 @@ def resonance(path):
 
 def figures(directory):
     directory = Path(directory)
-    code = read_code(directory / "search.txt")
+    search = read_trials(directory / "trials.txt")
+    code = search["code"]
     f0 = {}
     for run in sorted({code - 1, code, code + 1, UNTRIMMED_CODE}):
         if 0 <= run < 2 ** CODE_BITS:
@@ -109,6 +180,7 @@ def figures(directory):
     nearest = min(neighbours, key=lambda run: abs(f0[run] - F0_TARGET_HZ))
     result = {
         "code": code,
+        "search_us": search["search_us"],
         "f0_khz": f0[code] / 1e3,
         "f0_error_pct": error(f0[code]),
         "f0_error_untrimmed_pct": error(f0[UNTRIMMED_CODE]),
@@ -118,12 +190,16 @@ def figures(directory):
         result["f0_minus_khz"] = f0[code - 1] / 1e3
     if code + 1 in f0:
         result["f0_plus_khz"] = f0[code + 1] / 1e3
-    # Where the ideal code lies, from the two neighbours that bracket the target;
-    # capacitance, and so the code, goes as 1/f0.
+
+    # Where the loop's ideal code lies, from the neighbour on the target's side;
+    # capacitance, and so the code, goes as 1/f0. The replica should cross vth half
+    # a step above it, so that the search rounds.
     side = code + 1 if f0[code] > F0_TARGET_HZ else code - 1
+    result["replica_code"] = replica_code(search["decisions"])
     if side in f0:
         fraction = (1 / F0_TARGET_HZ - 1 / f0[code]) / (1 / f0[side] - 1 / f0[code])
         result["ideal_code"] = code + (side - code) * fraction
+        result["replica_offset_lsb"] = result["replica_code"] - result["ideal_code"]
     return result
 
 

@@ -57,9 +57,10 @@ foreach k 0 1 2 3 4
   let yk = i(vb)/v(a) - ($y0r + j($y0i))
   let tau = real(yk)/imag(yk)/omega
   let ck = imag(yk)*(1 + (omega*tau)^2)/omega
+  let ck_ff = ck*1e15
   let ron = tau/ck
   echo "ron_w$k$ohm = $&ron"
-  echo "c_w$k$ff = $&ck"
+  echo "c_w$k$ff = $&ck_ff"
   if tau > $ronc
     set ronc = $&tau
   end

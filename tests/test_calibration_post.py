@@ -25,10 +25,66 @@ def sweep(f0, path, q=40.0, fx=500e3, start=150e3, stop=550e3, per_decade=4000):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def search_file(path, code, done=True, supply=1.8):
-    levels = [supply * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
-    levels += [supply if done else 0.0, supply]
-    Path(path).write_text("".join(f" {i:.8e}  {v:.8e} \n" for i, v in enumerate(levels)))
+def trials_file(path, replica, supply=1.8, done=True, undecided=None):
+    """Writes the search transient of an ideal replica that reaches vth at code `replica`.
+
+    Rows are 1 ns apart and 10 ps either side of every clock edge, as ngspice steps
+    through edges: time, cal_clk, charge, cap, vth, t4..t0, done, rst_n, vdd. The
+    search keeps a bit while v(cap) > v(vth).
+    """
+    period = 31.25e-9
+    unit, base, resistance = 56.5e-15, 1.84e-12, 250e3
+    charge_time = 16 * period
+    threshold = supply * (1 - math.exp(-charge_time / (resistance * (base + replica * unit))))
+    released = 2 * period
+    events = []  # (start, end, what) in clocks after release
+    result, bit = 0, 16
+    t = 2  # settling clocks
+    trial_codes = []
+    while bit:
+        trial = result | bit
+        trial_codes.append((t, t + 19, trial))
+        tau = resistance * (base + trial * unit)
+        if supply * (1 - math.exp(-charge_time / tau)) > threshold:
+            result = trial
+        bit >>= 1
+        t += 19
+    finish = t
+    stop = released + (finish + 6) * period
+    times = {n * 1e-9 for n in range(int(stop / 1e-9) + 1)}
+    for edge in range(-2, finish + 7):
+        for offset in (-10e-12, 10e-12):
+            times.add(released + edge * period + offset)
+    rows = []
+    for time in sorted(t for t in times if 0 <= t <= stop):
+        clock = (time - released) / period
+        cal_clk = charge = cap = 0.0
+        code = 0
+        for start, end, trial in trial_codes:
+            if start <= clock < end:
+                code = trial
+                local = clock - start
+                tau = resistance * (base + trial * unit)
+                if 2 <= local < 18:
+                    charge = supply
+                    cap = supply * (1 - math.exp(-(local - 2) * period / tau))
+                elif 18 <= local < 19:
+                    cap = supply * (1 - math.exp(-charge_time / tau))
+                    cal_clk = supply if local < 18.5 else 0.0
+        if 0 <= clock < 2 and clock % 1 < 0.5:
+            cal_clk = supply
+        finished = clock >= finish
+        if finished:
+            code = result
+        bits = [supply * ((code >> k) & 1) for k in (4, 3, 2, 1, 0)]
+        if undecided is not None and finished:
+            bits[undecided] = 0.5 * supply
+        done_level = supply if (finished and done) else 0.0
+        rst_n = supply if time >= released else 0.0
+        values = [time, cal_clk, charge, cap, threshold] + bits + [done_level, rst_n, supply]
+        rows.append(" ".join(f"{v:.8e}" for v in values))
+    Path(path).write_text("\n".join(rows) + "\n")
+    return result
 
 
 def loop_f0(code, ideal):
@@ -38,7 +94,8 @@ def loop_f0(code, ideal):
 
 
 def run_folder(tmp_path, found, ideal):
-    search_file(tmp_path / "search.txt", found)
+    """A run folder whose replica crosses vth just under found + 1."""
+    assert trials_file(tmp_path / "trials.txt", found + 0.98) == found
     for run in {found - 1, found, found + 1, 12}:
         if 0 <= run <= 31:
             sweep(loop_f0(run, ideal), tmp_path / f"resonance_code{run}.txt")
@@ -72,26 +129,38 @@ def test_resonance_missing_and_garbled(tmp_path):
         post.resonance(CASES / "resonance_garbled.txt")
 
 
-# CODE
-def test_code_known_answer():
-    # t4..t0 = 1 0 1 1 0, so a swapped bit order would read 13
-    assert post.read_code(CASES / "search_code22.txt") == 22
+# SEARCH
+@pytest.mark.parametrize("replica, code", [(22.4, 22), (22.6, 22), (9.01, 9), (0.5, 0), (31.7, 31)])
+def test_search_known_answer(tmp_path, replica, code):
+    # 22 is 10110, so a swapped bit order would read 13
+    assert trials_file(tmp_path / "trials.txt", replica) == code
+    search = post.read_trials(tmp_path / "trials.txt")
+    assert search["code"] == code
+    assert [d[0] for d in search["decisions"]][0] == 16
+    assert post.replica_code(search["decisions"]) == pytest.approx(replica, abs=0.01)
+    assert search["search_us"] == pytest.approx((2 + 5 * 19) * 31.25e-3, abs=0.002)
 
 
-def test_code_undecided_bit_fails():
+def test_search_undecided_bit_fails(tmp_path):
+    trials_file(tmp_path / "trials.txt", 12.3, undecided=2)
     with pytest.raises(post.MeasurementError, match="t2"):
-        post.read_code(CASES / "search_undecided.txt")
+        post.read_trials(tmp_path / "trials.txt")
 
 
-def test_code_garbled_fails():
-    with pytest.raises(post.MeasurementError):
-        post.read_code(CASES / "search_garbled.txt")
-
-
-def test_code_without_done_fails(tmp_path):
-    search_file(tmp_path / "search.txt", 9, done=False)
+def test_search_without_done_fails(tmp_path):
+    trials_file(tmp_path / "trials.txt", 12.3, done=False)
     with pytest.raises(post.MeasurementError, match="done"):
-        post.read_code(tmp_path / "search.txt")
+        post.read_trials(tmp_path / "trials.txt")
+
+
+def test_search_garbled_fails():
+    with pytest.raises(post.MeasurementError, match="not a number"):
+        post.read_trials(CASES / "trials_garbled.txt")
+
+
+def test_search_missing_fails(tmp_path):
+    with pytest.raises(post.MeasurementError, match="missing"):
+        post.read_trials(tmp_path / "trials.txt")
 
 
 # FIGURES
@@ -100,6 +169,7 @@ def test_figures_nearest_code(tmp_path):
     assert result["code"] == 12
     assert result["nearest_code_error"] == 0
     assert result["ideal_code"] == pytest.approx(12.3, abs=0.01)
+    assert result["replica_offset_lsb"] == pytest.approx(12.98 - 12.3, abs=0.02)
     assert result["f0_error_pct"] == pytest.approx(100 * (loop_f0(12, 12.3) / 288.7e3 - 1), abs=0.05)
     assert result["f0_minus_khz"] > result["f0_khz"] > result["f0_plus_khz"]
 
