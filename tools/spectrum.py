@@ -1,6 +1,8 @@
 """Bitstream recovery and in-band SNDR of the modulator's output."""
 
+import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -83,11 +85,23 @@ def sndr(bits, rate, band):
     return 10 * math.log10(signal / noise), tone * rate / count, amplitude
 
 
-def main(argv):
-    """post step: SIGNOFF_DIR/out.txt holds the columns time v(clk) v(out) v(done) (wrdata, wr_singlescale)."""
-    import argparse
-    import os
+def bits_of_run(path, vdd, clocks=4096, settle=64):
+    """The bits of `clocks` clocks from `settle` clocks after done rose, read from the deck's wrdata file
+    of the columns time v(clk) v(out) v(done) (wr_singlescale). Each bit is read 0.9 T after its rising edge."""
+    time, clk, out, done = read_columns(path, 4).T
+    half = vdd / 2
+    risen = np.nonzero(done > half)[0]
+    if not len(risen):
+        raise MeasurementError("done never rose, so calibration did not end")
+    edges = rising_edges(time, clk, half)
+    after = edges[edges > time[risen[0]]]
+    if len(after) <= settle:
+        raise MeasurementError("too few clock edges after done")
+    period = np.median(np.diff(after[: settle + 1]))
+    return sample_bits(time, out, clk, half, after[settle] - period / 4, clocks, 0.9 * period)
 
+
+def main(argv):
     parser = argparse.ArgumentParser(description="SNDR of the modulator's bitstream")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt"))
     parser.add_argument("--clocks", type=int, default=4096, help="clocks in the spectrum")
@@ -98,18 +112,7 @@ def main(argv):
     try:
         if not math.isfinite(args.vdd) or args.vdd <= 0:
             raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
-        data = read_columns(args.file, 4)
-        time, clk, out, done = data.T
-        half = args.vdd / 2
-        risen = np.nonzero(done > half)[0]
-        if not len(risen):
-            raise MeasurementError("done never rose, so calibration did not end")
-        edges = rising_edges(time, clk, half)
-        after = edges[edges > time[risen[0]]]
-        if len(after) <= args.settle:
-            raise MeasurementError("too few clock edges after done")
-        period = np.median(np.diff(after[: args.settle + 1]))
-        bits, rate = sample_bits(time, out, clk, half, after[args.settle] - period / 4, args.clocks, 0.9 * period)
+        bits, rate = bits_of_run(args.file, args.vdd, args.clocks, args.settle)
         value, tone, amplitude = sndr(bits, rate, args.band)
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
