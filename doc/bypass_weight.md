@@ -1,0 +1,23 @@
+# Loop-delay bypass too weak by a factor of two
+
+## What failed
+
+With the bypass of the plan (Rb/Rq = 58, a weight of 0.017 of the differential DAC swing) the behavioural loop of `tools/loop_study.py` gave 53.4 dB at -3 dBFS on one tone of 4096 clocks, and 55.7 dB averaged over four tones of 16384 clocks, against 60 dB. Removing the bypass gave 50.9 dB, so the bypass was working in the right sense but short of its full value.
+
+## Cause
+
+The DAC takes the bit half a period after the quantizer samples. In that half period the resonator integrates the old DAC level through its high-frequency path, whose gain is (R0/Ri) w0^2/wz = 2.3e6 per second for f0 = 288.7 kHz and f*x = 2.25 MHz. The direct path that cancels this must therefore weigh about 2.3e6/s x 15.6 ns = 0.036 of the DAC swing. The plan's figure of 0.017 matches half of that.
+
+## Fix
+
+Rb is 310 kOhm against Rq = 10 kOhm (weight 0.031). The loop study over four tones of 16384 clocks at -3 dBFS, run with `python3 tools/loop_study.py`:
+
+| weight Rq/Rb | power mean of four tones |
+|---|---|
+| 0.017 (plan) | 55.7 dB |
+| 0.025 | 58.9 dB |
+| 0.031 (chosen) | 60.6 dB |
+| 0.035 | 60.5 dB |
+| 0.040 | 60.2 dB |
+
+The optimum is flat from 0.03 to 0.035, so the resistor ratio's spread over corners costs nothing. The transistor loop adds the op-amp's delay, which pushes the optimum slightly up; the whole-modulator bench shows the result on transistors.
