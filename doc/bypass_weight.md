@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the bypass of the plan (Rb/Rq = 58, a weight of 0.017 of the differential DAC swing) the behavioural loop of `tools/loop_study.py` gave 53.4 dB at -3 dBFS on one tone of 4096 clocks, and 55.7 dB averaged over four tones of 16384 clocks, against 60 dB. Removing the bypass gave 50.9 dB, so the bypass was working in the right sense but short of its full value.
+With the bypass of the plan (Rb/Rq = 58, a weight of 0.017 of the differential DAC swing) the behavioural loop of `tools/loop_study.py` gave 53.0 dB at -3 dBFS, averaged over four tones of 16384 clocks, against 60 dB. A first scratch run of the same loop without the bypass gave 50.9 dB on one tone, so the bypass was working in the right sense but short of its full value.
 
 ## Cause
 
@@ -14,10 +14,10 @@ Rb is 310 kOhm against Rq = 10 kOhm (weight 0.031). The loop study over four ton
 
 | weight Rq/Rb | power mean of four tones |
 |---|---|
-| 0.017 (plan) | 55.7 dB |
-| 0.025 | 58.9 dB |
+| 0.017 (plan) | 53.0 dB |
+| 0.025 | 59.3 dB |
 | 0.031 (chosen) | 60.6 dB |
-| 0.035 | 60.5 dB |
-| 0.040 | 60.2 dB |
+| 0.035 | 60.6 dB |
+| 0.040 | 60.3 dB |
 
 The optimum is flat from 0.03 to 0.035, so the resistor ratio's spread over corners costs nothing. The transistor loop adds the op-amp's delay, which pushes the optimum slightly up; the whole-modulator bench shows the result on transistors.
