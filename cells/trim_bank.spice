@@ -17,10 +17,11 @@ xc4 a n4 sky130_fd_pr__cap_mim_m3_1 w={5.315*sqrt(16*s)-0.15} l={5.315*sqrt(16*s
 
 * SWITCHES
 * Native 3.3 V NMOS: about 0.8 V of gate drive at ss_cold and 1.7 V, where a 1.8 V
-* transmission gate at 0.9 V is off. 0.5 um per unit keeps Ron*C near 0.23 ns at ss_cold.
-xm0 n0 t0 b vss sky130_fd_pr__nfet_03v3_nvt w={0.5*s} l=0.5 nf=1 ad={0.29*0.5*s} as={0.29*0.5*s} pd={2*(0.5*s+0.29)} ps={2*(0.5*s+0.29)}
-xm1 n1 t1 b vss sky130_fd_pr__nfet_03v3_nvt w={1*s} l=0.5 nf=1 ad={0.29*1*s} as={0.29*1*s} pd={2*(1*s+0.29)} ps={2*(1*s+0.29)}
-xm2 n2 t2 b vss sky130_fd_pr__nfet_03v3_nvt w={2*s} l=0.5 nf=1 ad={0.29*2*s} as={0.29*2*s} pd={2*(2*s+0.29)} ps={2*(2*s+0.29)}
-xm3 n3 t3 b vss sky130_fd_pr__nfet_03v3_nvt w={4*s} l=0.5 nf=2 ad={0.29*2*s} as={0.29*4*s} pd={2*s+0.58} ps={4*s+1.16}
-xm4 n4 t4 b vss sky130_fd_pr__nfet_03v3_nvt w={8*s} l=0.5 nf=4 ad={0.29*4*s} as={0.29*6*s} pd={4*s+1.16} ps={6*s+1.74}
+* transmission gate at 0.9 V is off. With body effect the native device gives about
+* 2.8 kOhm um there, so 0.75 um per unit keeps Ron*C near 0.24 ns at ss_cold.
+xm0 n0 t0 b vss sky130_fd_pr__nfet_03v3_nvt w={0.75*s} l=0.5 nf=1 ad={0.29*0.75*s} as={0.29*0.75*s} pd={2*(0.75*s+0.29)} ps={2*(0.75*s+0.29)}
+xm1 n1 t1 b vss sky130_fd_pr__nfet_03v3_nvt w={1.5*s} l=0.5 nf=1 ad={0.29*1.5*s} as={0.29*1.5*s} pd={2*(1.5*s+0.29)} ps={2*(1.5*s+0.29)}
+xm2 n2 t2 b vss sky130_fd_pr__nfet_03v3_nvt w={3*s} l=0.5 nf=1 ad={0.29*3*s} as={0.29*3*s} pd={2*(3*s+0.29)} ps={2*(3*s+0.29)}
+xm3 n3 t3 b vss sky130_fd_pr__nfet_03v3_nvt w={6*s} l=0.5 nf=2 ad={0.29*3*s} as={0.29*6*s} pd={3*s+0.58} ps={6*s+1.16}
+xm4 n4 t4 b vss sky130_fd_pr__nfet_03v3_nvt w={12*s} l=0.5 nf=4 ad={0.29*6*s} as={0.29*9*s} pd={6*s+1.16} ps={9*s+1.74}
 .ends trim_bank
