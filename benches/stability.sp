@@ -1,0 +1,108 @@
+op-amp loop gain through the resonator network, differential and common mode
+.include ../levels/loopfilter.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+rsup vdd vdda 1
+vcmsrc vcmb 0 {vcm}
+rcm vcmb vcm 100
+
+* BIAS AND OP-AMP
+xbias vdda 0 ibias bias
+xop vgb vga oap oan vcm ibias vdda 0 opamp
+
+* NETWORK AT TRIM CODE 12
+* Inputs idle at vcm through the 200 ohm source. The DAC outputs idle at vcm through
+* 250 ohm, its switch resistance, since their average over a bitstream is mid-scale.
+rsi1 vcm inp 200
+rsi2 vcm inn 200
+rsd1 vcm dacp 250
+rsd2 vcm dacn 250
+vlogic high 0 {vdd}
+rt4 0 t4 1k
+rt3 high t3 1k
+rt2 high t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+xnet inp inn dacp dacn vga vgb outp outn qp qn t4 t3 t2 t1 t0 0 lf_network
+* quantizer inputs: about 20 fF of comparator gate until the comparator cell is placed here
+xqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* LOOP-BREAKING PROBES
+* Zero-volt sources in series with each output and current injection on the network side
+* (double injection). They carry no DC, so the operating point stays that of the closed loop.
+vpp outp oap dc 0 ac 0
+vpn outn oan dc 0 ac 0
+ipp 0 outp dc 0 ac 0
+ipn 0 outn dc 0 ac 0
+* CM loop: current into the op-amp's CMFB control net, reached by its flattened name
+icm 0 xop.cmfb dc 0 ac 0
+
+.control
+save v(vcm) v(oap) v(oan) v(outp) v(outn) v(vga) v(vgb) i(vpp) i(vpn) v(xop.cmfb)
+op
+
+* INPUT PAIR HEADROOM
+let m1 = @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2 = @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if m1 < m2
+  let pair_vds_margin_v = m1
+else
+  let pair_vds_margin_v = m2
+end
+print pair_vds_margin_v
+let output_cm_error_mv = 1000*((v(oap) + v(oan))/2 - v(vcm))
+print output_cm_error_mv
+
+* DIFFERENTIAL LOOP, VOLTAGE INJECTION
+alter @vpp[acmag]=1
+alter @vpn[acmag]=1
+alter @vpn[acphase]=180
+ac dec 40 1k 2g
+let tv = -(v(oap) - v(oan))/(v(outp) - v(outn))
+
+* DIFFERENTIAL LOOP, CURRENT INJECTION
+alter @vpp[acmag]=0
+alter @vpn[acmag]=0
+alter @ipp[acmag]=1
+alter @ipn[acmag]=1
+alter @ipn[acphase]=180
+ac dec 40 1k 2g
+let id = -(i(vpp) - i(vpn))/2
+let ti = -id/(id + 1)
+
+* Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). T is positive at DC for negative feedback.
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_mag = mag(t)
+let phase_margin = 180 + 180/pi*cph(t)
+* op-amp gain under the network's load: T over the network's return ratio to the inputs
+let beta = (v(vgb) - v(vga))/(v(outp) - v(outn))
+let gain_mag = mag(t/beta)
+let gain_db = db(t/beta)
+let fmhz = frequency/1e6
+meas ac ugf_mhz find fmhz when gain_mag=1 fall=last
+meas ac loop_crossover_mhz find fmhz when loop_mag=1 fall=last
+meas ac pm_deg find phase_margin when loop_mag=1 fall=last
+meas ac a0_db find gain_db at=1e3
+
+* COMMON-MODE LOOP
+* Two nodes of the CM loop, the outputs and the CMFB control net, each driven by a current
+* in turn. With Z the 2x2 transfer impedances, T = -Z12*Z21/(Z11*Z22) is the return ratio
+* whose zeros of 1 + T are the loop's poles.
+alter @ipn[acphase]=0
+ac dec 40 1k 2g
+let ra = v(xop.cmfb)/((v(oap) + v(oan))/2)
+alter @ipp[acmag]=0
+alter @ipn[acmag]=0
+alter @icm[acmag]=1
+ac dec 40 1k 2g
+let rb = ((v(oap) + v(oan))/2)/v(xop.cmfb)
+let tcm = -ac3.ra*rb
+let cm_loop_mag = mag(tcm)
+let cm_phase_margin = 180 + 180/pi*cph(tcm)
+let fmhz = frequency/1e6
+meas ac cm_ugf_mhz find fmhz when cm_loop_mag=1 fall=last
+meas ac cm_pm_deg find cm_phase_margin when cm_loop_mag=1 fall=last
+.endc
+.end
