@@ -13,8 +13,9 @@ rso0 so0 vo0 1
 vcm0 cm0s 0 {vcm}
 rcm0 cm0s cm0 100
 xbias0 vb0 0 ib0 bias
-* ammeter into the op-amp's bias input
+* ammeter into the op-amp's bias input, and about 20 fF of wire
 vam0 ib0 ibo0 0
+xw0 ibo0 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xop0 in0 in0 op0 on0 cm0 ibo0 vo0 0 opamp
 rin0 cm0 in0 200
 xl0p op0 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -30,6 +31,7 @@ vcm1 cm1s 0 pwl(0 0 {tslow} {vcm})
 rcm1 cm1s cm1 100
 xbias1 vb1 0 ib1 bias
 vam1 ib1 ibo1 0
+xw1 ibo1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xop1 in1 in1 op1 on1 cm1 ibo1 vo1 0 opamp
 rin1 cm1 in1 200
 xl1p op1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -44,6 +46,7 @@ vcm2 cm2s 0 pwl(0 0 {tfast} {vcm})
 rcm2 cm2s cm2 100
 xbias2 vb2 0 ib2 bias
 vam2 ib2 ibo2 0
+xw2 ibo2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xop2 in2 in2 op2 on2 cm2 ibo2 vo2 0 opamp
 rin2 cm2 in2 200
 xl2p op2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

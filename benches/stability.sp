@@ -10,6 +10,8 @@ rcm vcmb vcm 100
 * BIAS AND OP-AMP
 xbias vdda 0 ibias bias
 xop vgb vga oap oan vcm ibias vdda 0 opamp
+* wire from the bias cell, about 20 fF
+xwib ibias 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * NETWORK AT TRIM CODE 12
 * Inputs idle at vcm through the 200 ohm source. The DAC outputs idle at vcm through

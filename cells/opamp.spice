@@ -34,7 +34,7 @@ xm9 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd
 * Cc sets GBW = gm1/Cc; MIM and the bias resistor together make it track 1/RC
 xcc1 x1n zp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 xcc2 x1p zn sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-* nulling resistor near 1/gm2 moves the Miller zero out of band
+* nulling resistor of about 1.3k, above 1/gm2, puts the Miller zero in the left half plane near the output pole
 xrz1 zp outp vss sky130_fd_pr__res_high_po w=2 l=7
 xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=7
 
