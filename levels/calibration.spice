@@ -9,9 +9,8 @@
 xbank a b t4 t3 t2 t1 t0 vss trim_bank s=1 wb=29.43 lb=29.43
 .ends replica_bank
 
-.subckt calibration clk rst_n cal vcm vdd vss t4 t3 t2 t1 t0 done
-
-* REPLICA
+* ANALOG PART
+.subckt calibration_analog vcm vdd vss charge reset cal_clk comp t4 t3 t2 t1 t0
 xreplica vdd vss vcm charge reset cap vth replica
 xbank cap vcm t4 t3 t2 t1 t0 vss replica_bank
 xcomparator cap vth cal_clk comp comp_b vdd vss comparator
@@ -23,6 +22,10 @@ xw_vth vth vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_cal_clk cal_clk vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_comp comp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_comp_b comp_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends calibration_analog
+
+.subckt calibration clk rst_n cal vcm vdd vss t4 t3 t2 t1 t0 done
+xanalog vcm vdd vss charge reset cal_clk comp t4 t3 t2 t1 t0 calibration_analog
 
 * SEARCH LOGIC
 * Inputs and outputs are packed as in cal_sar_cosim: clk rst_n cal comp, and

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import calibration_post as post  # noqa: E402
+import calibration_measure as post  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -192,21 +192,8 @@ def test_figures_at_the_end_of_the_range(tmp_path):
     assert result["nearest_code_error"] == 0
 
 
-def test_missing_sweep_fails_with_exit_code(tmp_path, capsys):
+def test_missing_sweep_fails(tmp_path):
     run_folder(tmp_path, 12, 12.0)
     (tmp_path / "resonance_code13.txt").unlink()
-    assert post.main(["post", str(tmp_path)]) == 1
-    assert "resonance_code13.txt: missing" in capsys.readouterr().err
-
-
-def test_no_folder_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main(["post"]) != 0
-
-
-def test_main_prints_figures(tmp_path, capsys):
-    run_folder(tmp_path, 12, 11.8)
-    assert post.main(["post", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    assert "code = 12\n" in printed
-    assert "nearest_code_error = 0\n" in printed
+    with pytest.raises(post.MeasurementError, match="resonance_code13.txt: missing"):
+        post.figures(tmp_path)

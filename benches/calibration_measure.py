@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
-"""Reads the calibration bench's search result and resonance sweeps, prints its figures."""
+"""Figures of the calibration bench from its search transient and resonance sweeps."""
 
 import math
-import os
-import sys
+import re
 from pathlib import Path
 
 F0_TARGET_HZ = 288.7e3
@@ -203,22 +201,14 @@ def figures(directory):
     return result
 
 
-def main(argv):
-    directory = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("calibration_post: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        result = figures(directory)
-    except MeasurementError as error:
-        print(f"calibration_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if "f0_minus_khz" not in result or "f0_plus_khz" not in result:
-        print("note: the code found is at the end of the range; one neighbour is not simulated")
-    return 0
+# An ngspice log line that makes a run worthless
+LOG_ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such (vector|command)|"
+    r"unable to open|undefined parameter|message: .*(failed to|cannot open|mismatched)|"
+    r"too (few|many) parameters for subcircuit|can not be reused",
+    re.I)
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+def log_errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
