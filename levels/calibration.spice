@@ -1,12 +1,15 @@
 * Replica RC, its trim bank, the calibration comparator and the search logic in d_cosim.
 
 * REPLICA BANK
-* Base = loop C1 base (30.41 um plate, 1.868 pF) less half a unit (28 fF), so the
-* keep-while-passed search rounds to the nearest code, and less the replica node's
-* own load that the loop's C1 does not carry (comparator input, R_rep's end, reset
-* drain, wire).
+* Base = loop C1 base (1868 fF) - half a unit (28 fF), so the keep-while-passed search
+* rounds to the nearest code, - the replica node's own load (69 fF: comparator input,
+* R_rep's distributed capacitance, reset drain, wire; fitted from the search transient
+* at tt) + the loop's own excess at code 12 (56 fF: finite GBW and the network's
+* parasitics; from the resonance at tt) = 1827 fF. The tap stays at 37/68, since one
+* unit of it moves f0 by 4%, and the excess scales with the MIM unit over corners,
+* which a base corrects and a tap does not.
 .subckt replica_bank a b t4 t3 t2 t1 t0 vss
-xbank a b t4 t3 t2 t1 t0 vss trim_bank s=1 wb=29.43 lb=29.43
+xbank a b t4 t3 t2 t1 t0 vss trim_bank s=1 wb=30.07 lb=30.07
 .ends replica_bank
 
 * ANALOG PART
