@@ -44,7 +44,7 @@ xload_out out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .save v(clk) v(out) v(done) i(vsup) i(vrefp_source) i(vrefn_source)
-.tran 1n {tstop}
+.csparam tstop={tstop}
 
 * POWER WHILE CONVERTING
 .meas tran isupply avg i(vsup) from={tconv} to={tstop}
@@ -54,7 +54,8 @@ xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set wr_singlescale
-run
+* A .tran card would run a second time here, where the logic's simulation can't restart.
+tran 1n $&tstop 0 3n
 wrdata out.txt v(clk) v(out) v(done)
 .endc
 .end
