@@ -2,8 +2,9 @@
 """Calibration bench: the SAR search on transistors, then the loop filter's resonance at the code found.
 
 d_cosim's Icarus simulation runs once per ngspice session, so the search and the AC
-runs are two decks. Both carry the same circuit in the same order, so a mismatch
-sample draws the same devices in both; only the search deck holds the logic.
+runs are two decks. Both start with the same calibration circuit, so a mismatch
+sample draws the same values for it in both, and the loop filter, which only the AC
+deck holds, draws after it. Only the search deck holds the logic.
 """
 
 import os
@@ -36,7 +37,9 @@ xw_rst_n rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_cal cal 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 {calibration}
+"""
 
+LOOP = """
 * LOOP FILTER
 * Its trim gates come from bench sources, set to each code in the AC runs.
 xbias vdd 0 ibias bias
@@ -130,7 +133,7 @@ def levels(root, folder):
         raise BenchError("build/cosim/cal_sar.vvp is missing: run make cosim")
 
 
-def deck(title, header, netlist, calibration, control):
+def deck(title, header, netlist, calibration, control, loop=""):
     return "\n".join([
         title,
         f'.include "{header}"',
@@ -138,6 +141,7 @@ def deck(title, header, netlist, calibration, control):
         ".include calibration.spice",
         ".include loopfilter.spice",
         BODY.format(calibration=calibration),
+        loop,
         control,
         ".end",
         "",
@@ -173,7 +177,7 @@ def main():
         run(folder, "search", deck(title, header, netlist, SEARCH, SEARCH_CONTROL))
         code = measure.read_trials(folder / "trials.txt")["code"]
         title = "calibration: loop filter resonance at the code found"
-        run(folder, "resonance", deck(title, header, netlist, HELD, ac_control(code, supply)))
+        run(folder, "resonance", deck(title, header, netlist, HELD, ac_control(code, supply), LOOP.format()))
         result = measure.figures(folder)
     except (BenchError, measure.MeasurementError, OSError, subprocess.SubprocessError) as error:
         print(f"calibration: {error}", file=sys.stderr)
