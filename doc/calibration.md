@@ -1,0 +1,72 @@
+# Calibration
+
+At start-up the modulator times a replica of the resonator's RC product against the clock and sets the binary trim banks of every resonator capacitor. The replica is R_rep = R0 = 250 kOhm, built of two of the loop's 125 kOhm R2/R3 units, charging a trim bank of the C1 unit from vdd through a PMOS switch. With the code right, its time constant is R0·C1 = 636.6 ns and after exactly 16 clocks (500 ns) the node reaches 1 - e^(-500/636.6) = 0.5441 of vdd. A res_high_po divider gives that threshold as a 37/68 tap, so the supply cancels between the charge and the threshold. A calibration comparator, the same cell as the quantizer, compares the replica node with the tap at the end of each trial, and a 5-bit successive-approximation search in SystemVerilog (rtl/cal_sar.sv) keeps a trial bit while the replica passed the tap, because its RC is then still too short.
+
+## Sequence
+
+After reset, and again on a rising cal, the search runs five trials, MSB first.
+
+| clocks | replica | comparator clock |
+|---|---|---|
+| 2 after reset or cal | held in reset | two pulses, which clear the comparator's latch |
+| trial: 2 | discharged (reset) | off |
+| trial: 16 | charged from a rising edge (charge) | off |
+| trial: edge 16 | charge ends; the comparator samples on this edge | one pulse |
+| trial: 1 | held | off; the bit is read on the next edge, 31 ns after the decision |
+
+A trial takes 19 clocks and the search ends 97 clocks after reset (3.03 us). done then rises and stays high, the code is held, the replica stays in reset and no output of the logic toggles. The first decision comes 20 clocks after reset, so the kickback of the comparator's first clocks has settled on the threshold's decoupling capacitor.
+
+The comparator's clock is a gated copy of clk: an enable register on the falling edge and an AND, so the gate never glitches. The comparator's input pair sees the replica node (inp) and the tap (inn), so q = 1 when v(cap) > vth.
+
+## Ports
+
+cal_sar (rtl/cal_sar.sv), one clock domain:
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | 32 MHz |
+| rst_n | in | asynchronous reset, active low |
+| cal | in | a rising edge restarts the search (two-register synchroniser) |
+| comp | in | calibration comparator's q |
+| trim[4:0] | out | trim code, MSB first; 0 in reset |
+| charge | out | 1 charges the replica |
+| reset | out | 1 discharges the replica; high in reset and after done |
+| cal_clk | out | comparator clock, pulses only while calibrating |
+| done | out | high from the end of the search until the next reset or cal |
+
+replica (cells/replica.spice): vdd vss vcm charge reset cap vth. The level `calibration clk rst_n cal vcm vdd vss t4 t3 t2 t1 t0 done` (levels/calibration.spice) holds the replica, its trim bank (a = cap, b = vcm), the comparator clocked by cal_clk, and cal_sar in d_cosim under Icarus (`make cosim` compiles rtl/cal_sar.sv with its wrapper rtl/cal_sar_cosim.sv, which packs the ports into one input and one output vector, into build/cosim/cal_sar.vvp).
+
+## Design values
+
+| element | value | reason |
+|---|---|---|
+| R_rep | 2 x res_high_po w = 1, l = 383.7 um | the loop's R2/R3 unit, so R_rep tracks R0 |
+| charge switch | pfet_01v8 4/0.15 um at the vdd end | 0.9 kOhm (0.34% of R_rep, taken into the base); its junction is off the replica node |
+| reset switch | nfet_01v8 1/0.15 um | 2 clocks are about 30 time constants |
+| divider | 31 over 37 units of w = 1, l = 23.98 um (a sixteenth of the R0/2 unit) | 37/68 tap, 3.4 uA |
+| vth decoupling | cap_mim_m3_1 35 x 35 um to vcm (2.48 pF) | equal to the replica at code 12, so kickback is common mode |
+| replica bank | trim_bank s = 1, base plate 30.07 um (1827 fF) | see below |
+
+The replica's bank returns its b terminal to vcm and not to vss. Its native switches see Vgs = -0.9 V when off; with b at 0 V they see 0 V and conduct, since the replica node starts every trial at 0 V, and the bank then reads 3.50 pF at every code (trim_bank bench with b at 0 V, tt).
+
+The replica base is the loop's C1 base (1868 fF), less half a unit (28 fF) so that the keep-while-passed search rounds to the nearest code, less the replica node's own load (69 fF: comparator input, R_rep's distributed capacitance, reset drain and wire), plus the loop's own excess at code 12 (56 fF: the op-amp's finite GBW and the network's parasitics). Both loads come from the tt run of the calibration bench: the replica's from a fit of the five trial decisions, the loop's from its resonances. The excess keeps its size in units of the MIM step over the corners, which a base corrects at every code; one unit of the 37/68 tap moves f0 by 4%, so the tap is not used for it.
+
+## Benches
+
+**calibration** is a command (benches/calibration.py) of two decks, since d_cosim's Icarus simulation runs only in the first analysis of an ngspice session. The first deck runs the search that follows reset, for 3.5 us, with the logic in d_cosim and every analog part on transistors; it writes the trial transient. The second holds the same calibration circuit in reset and adds the loop filter (levels/loopfilter.spice, with the op-amp and bias cells and the comparator cell as the quantizer's load), its trim gates driven by bench sources; it runs an AC sweep from the input to the op-amp output (4000 points a decade, 150 to 550 kHz) at the code found, at code - 1 and + 1, and at code 12. Both decks start with the same calibration circuit, so a mismatch sample gives it the same values in both.
+
+benches/calibration_measure.py reads the code from the final trim levels (each within 20% of a rail, done high), finds each resonance as the peak of |H| by a parabola through the three highest points in dB over log frequency, and fits the replica's crossing from the five decisions: for an RC charged from 0 V for a fixed time, 1/ln(vdd/(vdd - v)) is linear in C and so in the code. tests/test_calibration_measure.py and tests/test_calibration_bench.py hold the known-answer, ordering and garbled-input cases.
+
+| figure | meaning |
+|---|---|
+| code | trim code at the end of the search |
+| search_us | reset release to done |
+| f0_error_pct | loop resonance at the code found against 288.7 kHz |
+| f0_error_untrimmed_pct | the same at code 12 |
+| f0_minus_khz, f0_plus_khz | resonance at code - 1 and + 1 |
+| nearest_code_error | code found less the code, of the three, whose f0 lies nearest 288.7 kHz |
+| replica_code | code at which the replica reaches vth after 16 clocks |
+| ideal_code | code at which the loop meets 288.7 kHz (capacitance, and so code, taken as 1/f0) |
+| replica_offset_lsb | replica_code - ideal_code; 0.5 rounds to the nearest code |
+
+**trim_bank** (benches/trim_bank.sp) measures the replica's bank. Each weight's series branch is the admittance a-b with that weight on less that with all off, at 100 MHz with both terminals at vcm and the gate at vdd; Ron*C = Re/Im over omega. The charged value is the charge drawn by a ramp of a from 0 V to the tap's level with b at vcm, as in a trial, against the small-signal value with a at vcm.
