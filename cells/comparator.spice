@@ -1,0 +1,44 @@
+* StrongARM comparator with NAND SR latch
+
+.subckt comparator inp inn clk q qn vdd vss
+
+* CLOCK BUFFER
+* The pin sees one small inverter, so the loop's clock tree stays light.
+XMck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ small pin load
+XMck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ 2x for equal edges
+XMck2n clk_i clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ drives tail and precharge, fanout 4
+XMck2p clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16        $ fast rising edge starts evaluation
+
+* TAIL AND INPUT PAIR
+XMtail tail clk_i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16          $ strong tail, short integration at ss_cold
+XMinp drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74        $ WL 4 um2: pair sigma 2.4 mV, Cgs near 22 fF
+XMinn drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74        $ same as XMinp
+
+* REGENERATION
+* latch_p falls when inp wins.
+XMlnp latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ WL 0.6 keeps its offset under the pair gain
+XMlnn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ same as XMlnp
+XMlpp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ restores the winning side late, so small
+XMlpn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ same as XMlpp
+
+* PRECHARGE
+* All four internal nodes are reset to vdd, so no decision is remembered.
+XMrlp latch_p clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ resets in under 1 ns at ss_cold
+XMrln latch_n clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrdp drain_p clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrdn drain_n clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NAND SR LATCH
+* The NMOS driven from the latch node sits at the bottom of each stack, so its gate sees the
+* same channel whichever state the SR latch holds. With it at the top, the load on latch_p
+* and latch_n followed the last decision and gave several mV of hysteresis.
+XMsqp1 q latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ sets q when latch_p falls
+XMsqp2 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ holds q
+XMsqn1 q qn q_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ stack 2x for a fast reset of q
+XMsqn2 q_mid latch_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsnp1 qn latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsnp2 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsnn1 qn q qn_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsnn2 qn_mid latch_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends comparator

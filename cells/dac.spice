@@ -1,0 +1,62 @@
+* NRZ DAC retimed on the falling clock edge
+
+* Master-slave flip-flop that takes x on the falling edge of clk, with gate = x after the
+* slave through three inverters. The master is transparent while clk is high.
+.subckt dac_flop x clk clk_b gate vdd vss
+
+* MASTER
+XMm1n x clk master_in vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86        $ input gate
+XMm1p x clk_b master_in vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm2n master_out master_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ drives the slave gate
+XMm2p master_out master_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMm3n master_back master_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback
+XMm3p master_back master_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMm4n master_back clk_b master_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ closes the loop while clk is low
+XMm4p master_back clk master_in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SLAVE
+* Every stage from here to the switch gate has its PMOS 2.5 to 3 times its NMOS, so a rising
+* and a falling bit reach the switches at the same time.
+XMs1n master_out clk_b slave_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ passes a 0
+XMs1p master_out clk slave_in vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58       $ passes a 1 as fast
+XMs2n slave_out slave_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2p slave_out slave_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMs3n slave_back slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ feedback
+XMs3p slave_back slave_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs4n slave_back clk slave_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ closes the loop while clk is high
+XMs4p slave_back clk_b slave_in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SWITCH DRIVER
+XMd1n drive slave_out vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ fanout 3
+XMd1p drive slave_out vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMd2n gate drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16                   $ 90 fF of switch gates in about 40 ps
+XMd2p gate drive vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+.ends dac_flop
+
+.subckt dac d dn clk vrefp vrefn outp outn vdd vss
+
+* CLOCK
+* clk_b comes through an always-on transmission gate and clk_d through an inverter, both from
+* clk_early, so the two phases switch together and the slave gate passes a 1 as fast as a 0.
+XMc1n clk_early clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ small pin load
+XMc1p clk_early clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMc2n clk_d clk_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMc2p clk_d clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMc3n clk_early vdd clk_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ delay equal to XMc2
+XMc3p clk_early vss clk_b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* FLIP-FLOPS
+* The outp switch gate is low for d = 1, so that flip-flop takes dn.
+Xflop_p dn clk_d clk_b gate_p vdd vss dac_flop
+Xflop_n d clk_d clk_b gate_n vdd vss dac_flop
+
+* SWITCHES
+* The PMOS n-wells sit at vrefp, so the switch has no body effect. The NMOS is sized for equal
+* saturation current rather than equal Ron, so outp and outn cross vcm together.
+XMsw_pp outp gate_p vrefp vrefp sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9      $ Ron 170 Ohm at ss_cold
+XMsw_pn outp gate_p vrefn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.263 pd=16.16 ps=24.24     $ Ron 80 Ohm, sized for skew
+XMsw_np outn gate_n vrefp vrefp sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
+XMsw_nn outn gate_n vrefn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.263 pd=16.16 ps=24.24
+
+.ends dac
