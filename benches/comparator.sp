@@ -3,6 +3,8 @@ comparator and dac: decision time, retimed DAC edges, switch resistance
 * The bypass resistor Rb ends at vcm here instead of at the comparator inputs, so the
 * overdrive at the comparator is set by the input sources alone.
 
+.include ../levels/loopfilter.spice
+
 .param period = 31.25n
 
 * SUPPLIES
@@ -39,17 +41,12 @@ XCq q 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ wire to the dac
 XCqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * DAC AND ITS NETWORK
+* Every node of the loop filter network but the DAC's is held at vcm, as the op-amp holds its
+* virtual grounds. Trim code 12 is the nominal one.
 Xdac q qn clk vrefp vrefn outp outn vdd_dac 0 dac
-XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ wire to the network
-XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-XRi_p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=77.5  $ Ri 25 kOhm
-XRx_p outp cross_p 0 sky130_fd_pr__res_high_po w=1 l=99.85  $ Rx 32.1 kOhm
-XCx_p cross_p vcm sky130_fd_pr__cap_mim_m3_1 w=70 l=70.3  $ Cx 9.9 pF
-XRb_p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=1825  $ Rb 580 kOhm
-XRi_n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=77.5
-XRx_n outn cross_n 0 sky130_fd_pr__res_high_po w=1 l=99.85
-XCx_n cross_n vcm sky130_fd_pr__cap_mim_m3_1 w=70 l=70.3
-XRb_n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=1825
+Xnet vcm vcm outp outn vcm vcm vcm vcm vcm vcm 0 trim_high trim_high 0 0 0 lf_network
+Vtrim trim_source 0 {vdd}
+Rtrim trim_source trim_high 1k
 
 * KNOWN START
 * q = 0 and both flip-flops holding d = 0
