@@ -12,12 +12,12 @@ Vclk clk_src 0 PULSE(0 {vdd} 5n 100p 100p 15.525n 31.25n)
 Rclk clk_src clk 100
 
 * INPUTS
-* Rising edge k is at 5.05 ns + k periods. Edges 1 to 9 hold -12 mV at vcm; edges 10 to 18
-* lift both inputs by 100 mV for the input capacitance; edges 24 to 144 ramp from -12 mV up
-* to +12 mV (0.2 mV a period) and edges 144 to 264 ramp back down.
+* Rising edge k is at 5.05 ns + k periods. Edges 1 to 9 hold -10 mV at vcm; edges 10 to 18
+* lift both inputs by 100 mV for the input capacitance; edges 24 to 104 ramp from -10 mV up
+* to +10 mV (0.25 mV a period) and edges 104 to 184 ramp back down.
 Vin_cm in_cm 0 PWL(0 {vcm} 313.55n {vcm} 563.55n {vcm + 0.1} 594.8n {vcm + 0.1} 719.8n {vcm})
-Vin_p in_p_src in_cm PWL(0 -6m 751.05n -6m 4501.05n 6m 8251.05n -6m)
-Vin_n in_n_src in_cm PWL(0 6m 751.05n 6m 4501.05n -6m 8251.05n 6m)
+Vin_p in_p_src in_cm PWL(0 -5m 751.05n -5m 3251.05n 5m 5751.05n -5m)
+Vin_n in_n_src in_cm PWL(0 5m 751.05n 5m 3251.05n -5m 5751.05n 5m)
 XRin_p in_p_src inp 0 sky130_fd_pr__res_high_po w=1 l=31  $ 10 kOhm, as the loop's Rq
 XRin_n in_n_src inn 0 sky130_fd_pr__res_high_po w=1 l=31
 
@@ -36,17 +36,17 @@ Vvcm vcm 0 {vcm}
 .ic v(q)=0 v(qn)={vdd}
 
 .options method=gear
-.tran 20p 8290n
+.tran 20p 5790n
 .save v(q) v(inp) v(inn) v(in_p_src) v(in_n_src) i(vin_p)
 
 * THRESHOLDS
 .meas tran up_p find v(in_p_src) when v(q)='vdd/2' rise=1 td=751n
 .meas tran up_n find v(in_n_src) when v(q)='vdd/2' rise=1 td=751n
-.meas tran down_p find v(in_p_src) when v(q)='vdd/2' fall=1 td=4501n
-.meas tran down_n find v(in_n_src) when v(q)='vdd/2' fall=1 td=4501n
-* The first changed decision lies up to one 0.2 mV step past the threshold.
-.meas tran threshold_up param='up_p - up_n - 0.1m'
-.meas tran threshold_down param='down_p - down_n + 0.1m'
+.meas tran down_p find v(in_p_src) when v(q)='vdd/2' fall=1 td=3251n
+.meas tran down_n find v(in_n_src) when v(q)='vdd/2' fall=1 td=3251n
+* The first changed decision lies up to one 0.25 mV step past the threshold.
+.meas tran threshold_up param='up_p - up_n - 0.125m'
+.meas tran threshold_down param='down_p - down_n + 0.125m'
 .meas tran offset_mv param='(threshold_up + threshold_down) / 2 * 1e3'
 .meas tran memory_mv param='(threshold_up - threshold_down) / 2 * 1e3'
 
@@ -64,6 +64,6 @@ Vvcm vcm 0 {vcm}
 * Differential error left at the sampling instant, from the last held edge
 .meas tran residual_p find v(inp) at=286.3n
 .meas tran residual_n find v(inn) at=286.3n
-.meas tran kickback_residual_uv param='(residual_p - residual_n + 12m) * 1e6'
+.meas tran kickback_residual_uv param='(residual_p - residual_n + 10m) * 1e6'
 
 .end
