@@ -11,15 +11,15 @@ XMck2p clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.
 
 * TAIL AND INPUT PAIR
 XMtail tail clk_i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16          $ strong tail, short integration at ss_cold
-XMinp drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74        $ WL 4 um2: pair sigma 2.4 mV, Cgs near 22 fF
-XMinn drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74        $ same as XMinp
+XMinp drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74       $ WL 6 um2: pair sigma 1.9 mV, Cin near 15 fF
+XMinn drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74       $ same as XMinp
 
 * REGENERATION
 * latch_p falls when inp wins.
-XMlnp latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ WL 0.6 keeps its offset under the pair gain
-XMlnn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ same as XMlnp
-XMlpp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ restores the winning side late, so small
-XMlpn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ same as XMlpp
+XMlnp latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16     $ WL 1.2 um2, its offset divided by the pair's gain
+XMlnn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16     $ same as XMlnp
+XMlpp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ acts late in the decision, so smaller
+XMlpn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16     $ same as XMlpp
 
 * PRECHARGE
 * All four internal nodes are reset to vdd, so no decision is remembered.
