@@ -1,5 +1,3 @@
-* StrongARM comparator with NAND SR latch
-
 .subckt comparator inp inn clk q qn vdd vss
 
 * CLOCK BUFFER

@@ -1,7 +1,5 @@
-* NRZ DAC retimed on the falling clock edge
-
-* Master-slave flip-flop that takes x on the falling edge of clk, with gate = x after the
-* slave through three inverters. The master is transparent while clk is high.
+* FLIP-FLOP AND SWITCH DRIVER
+* Takes x on the falling edge of clk; the master is transparent while clk is high.
 .subckt dac_flop x clk clk_b gate vdd vss
 
 * MASTER
