@@ -12,4 +12,4 @@ Moving the latch-node NMOS to the bottom of each stack removed the channel term.
 
 ## Fix
 
-Two minimum inverters per side now sit between the latch nodes and the NAND SR latch, so both latch nodes see the same inverter input whatever the SR latch holds. The memory is within one ramp step of zero (-0.07 mV at tt on 0.2 mV steps), and the buffers add about 20 ps at tt.
+Two minimum inverters per side now sit between the latch nodes and the NAND SR latch, so both latch nodes see the same inverter input whatever the SR latch holds. The memory is within one ramp step of zero (-0.07 mV at tt on 0.2 mV steps), and the decision time at tt did not grow (1.05 ns before, 1.04 ns after, with the first input pair).
