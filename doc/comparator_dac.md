@@ -77,7 +77,7 @@ The offset bench ramps the differential input at 0.25 mV a period from -10 to +1
 ## Not covered yet
 
 - The comparator and the DAC are not drawn. The figures are schematic with wire loads estimated as MIM capacitors in the benches (4.5 fF on clk, 2.2 fF on each input and on q and qn, and the network's own 15 fF on each DAC output).
-- The crossings outside the three corners (ss at 85 C, ff at 1.7 V) have not been run.
+- Of the crossings outside the three corners, only the comparator bench has been run, once each at ss_cold with 85 C (`--at temp=85`) and at ff_hot with 1.7 V (`--at vdd=1.7`). Every row held: decision time 1.41 and 1.00 ns, DAC clock to output 0.394 and 0.297 ns, skew 11.9 and 7.8 ps, Ron 148 and 117 Ohm. The offset bench has not been run there.
 - The offset is measured at a common mode of 0.9 V only, not at the calibration's 0.92 to 1.03 V, and under mismatch only at tt.
 - The DAC skew and edge spread have not been run under mismatch.
 - The common-mode kickback is large (0.6 to 0.9 V peak to peak behind 10 kOhm, gone within a few ns). It is common mode when both inputs see the same source impedance and capacitance, which the calibration's replica and threshold nodes are built to do.
