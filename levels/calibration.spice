@@ -2,14 +2,14 @@
 
 * REPLICA BANK
 * Base = loop C1 base (1868 fF) - half a unit (28 fF), so the keep-while-passed search
-* rounds to the nearest code, - the replica node's own load (69 fF: comparator input,
+* rounds to the nearest code, - the replica node's own load (74 fF: comparator input,
 * R_rep's distributed capacitance, reset drain, wire; fitted from the search transient
 * at tt) + the loop's own excess at code 12 (56 fF: finite GBW and the network's
-* parasitics; from the resonance at tt) = 1827 fF. The tap stays at 37/68, since one
+* parasitics; from the resonance at tt) = 1821 fF. The tap stays at 37/68, since one
 * unit of it moves f0 by 4%, and the excess scales with the MIM unit over corners,
 * which a base corrects and a tap does not.
 .subckt replica_bank a b t4 t3 t2 t1 t0 vss
-xbank a b t4 t3 t2 t1 t0 vss trim_bank s=1 wb=30.07 lb=30.07
+xbank a b t4 t3 t2 t1 t0 vss trim_bank s=1 wb=30.03 lb=30.03
 .ends replica_bank
 
 * ANALOG PART

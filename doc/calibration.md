@@ -45,11 +45,11 @@ replica (cells/replica.spice): vdd vss vcm charge reset cap vth. The level `cali
 | reset switch | nfet_01v8 1/0.15 um | 2 clocks are about 30 time constants |
 | divider | 31 over 37 units of w = 1, l = 23.98 um (a sixteenth of the R0/2 unit) | 37/68 tap, 3.4 uA |
 | vth decoupling | cap_mim_m3_1 35 x 35 um to vcm (2.48 pF) | equal to the replica at code 12, so kickback is common mode |
-| replica bank | trim_bank s = 1, base plate 30.07 um (1827 fF) | see below |
+| replica bank | trim_bank s = 1, base plate 30.03 um (1821 fF) | see below |
 
 The replica's bank returns its b terminal to vcm and not to vss. Its native switches see Vgs = -0.9 V when off; with b at 0 V they see 0 V and conduct, since the replica node starts every trial at 0 V, and the bank then reads 3.50 pF at every code (trim_bank bench with b at 0 V, tt).
 
-The replica base is the loop's C1 base (1868 fF), less half a unit (28 fF) so that the keep-while-passed search rounds to the nearest code, less the replica node's own load (69 fF: comparator input, R_rep's distributed capacitance, reset drain and wire), plus the loop's own excess at code 12 (56 fF: the op-amp's finite GBW and the network's parasitics). Both loads come from the tt run of the calibration bench: the replica's from a fit of the five trial decisions, the loop's from its resonances. The excess keeps its size in units of the MIM step over the corners, which a base corrects at every code; one unit of the 37/68 tap moves f0 by 4%, so the tap is not used for it.
+The replica base is the loop's C1 base (1868 fF), less half a unit (28 fF) so that the keep-while-passed search rounds to the nearest code, less the replica node's own load (74 fF: comparator input, R_rep's distributed capacitance, reset drain and wire), plus the loop's own excess at code 12 (56 fF: the op-amp's finite GBW and the network's parasitics). Both loads come from the tt run of the calibration bench: the replica's from a fit of the five trial decisions, the loop's from its resonances. The excess keeps its size in units of the MIM step over the corners, which a base corrects at every code; one unit of the 37/68 tap moves f0 by 4%, so the tap is not used for it.
 
 ## Benches
 

@@ -21,6 +21,6 @@ The calibration bench (schematic, with the op-amp, bias and comparator cells) pr
 ## Fix
 
 - The replica uses the loop's unit (w = 1, l = 383.7 um), and each divider unit is a sixteenth of it.
-- The base is 1827 fF (plate 30.07 um): the loop's 1868 fF, less half a unit (28 fF), less the replica node's load (69 fF, fitted from the tt search), plus the loop's excess (56 fF). The offset is then 0.50 at tt, 0.47 at ss_cold and 0.50 at ff_hot, with nearest_code_error = 0 at each.
+- The base is 1821 fF (plate 30.03 um): the loop's 1868 fF, less half a unit (28 fF), less the replica node's load (74 fF with the comparator cell as placed, fitted from the tt search), plus the loop's excess (56 fF). The offset is then 0.50 at tt, 0.47 at ss_cold and 0.48 at ff_hot, with nearest_code_error = 0 at each (`signoff sim signoff/sdm.toml calibration --corner C`, schematic).
 
 The offset stays within 0.04 step of its tt value over the corners, so the excess scales with the MIM unit. A base corrects that at every code, whereas one unit of the 37/68 tap moves f0 by 4% and its correction grows with the code, so the tap stays at 37/68.
