@@ -70,3 +70,37 @@ benches/calibration_measure.py reads the code from the final trim levels (each w
 | replica_offset_lsb | replica_code - ideal_code; 0.5 rounds to the nearest code |
 
 **trim_bank** (benches/trim_bank.sp) measures the replica's bank. Each weight's series branch is the admittance a-b with that weight on less that with all off, at 100 MHz with both terminals at vcm and the gate at vdd; Ron*C = Re/Im over omega. The charged value is the charge drawn by a ramp of a from 0 V to the tap's level with b at vcm, as in a trial, against the small-signal value with a at vcm.
+
+## Figures
+
+Schematic (every analog part on transistors with estimated wire loads, logic in d_cosim), from `signoff sim signoff/sdm.toml calibration --corner C` and `... trim_bank --corner C`. Mismatch is ten fixed-seed samples at each corner.
+
+| figure | tt | ss_cold | ff_hot | bar |
+|---|---|---|---|---|
+| code found | 11 | 2 | 23 | |
+| f0_error_pct | -0.32 | +1.22 | +0.36 | -5 to 5 |
+| f0_error_pct over 10 samples | -0.47 to -0.15 | +0.95 to +1.48 | +0.26 to +0.52 | -5 to 5 |
+| f0_error_untrimmed_pct (code 12) | -2.48 | -20.71 | +24.09 | recorded |
+| f0 at code - 1, + 1 (kHz) | 294.25, 281.56 | 300.55, 284.19 | 294.73, 284.42 | |
+| nearest_code_error | 0 | 0 | 0 | 0 |
+| ideal_code | 10.85 | 2.43 | 23.19 | |
+| replica_offset_lsb | 0.50 | 0.47 | 0.48 | 0.5 by design |
+| replica_offset_lsb over 10 samples | 0.36 to 0.60 | 0.36 to 0.56 | 0.31 to 0.60 | |
+| search_us | 3.00 | 3.00 | 3.00 | |
+| ron_c_ns (largest weight) | 0.209 | 0.241 | 0.176 | <= 0.27 |
+| ron_w0_ohm, ron_w4_ohm | 3693, 202 | 3691, 175 | 3624, 220 | |
+| replica bank charged from 0 V against small signal, codes 3, 12, 24 (%) | 0.008, 0.005, 0.004 | 0.008, 0.005, 0.004 | 0.003, 0.002, 0.004 | -0.2 to 0.2 |
+
+![calibration](plots/calibration.png)
+
+tools/plot_calibration.py draws the plot from the same bench at each corner.
+
+The mismatch samples at ss_cold place the loop's ideal code from 2.34 to 2.52, on both sides of a half step. Every sample found code 2. The two samples whose ideal code lies above 2.5 (2.51 and 2.52) had a replica offset of 0.38 and 0.40 there, so their nearest code is 3 (nearest_code_error = -1) and their f0 errors are +1.45% and +1.48%, the most that rounding to either neighbour allows. The comparator's offset (sigma about 1.9 mV against 14.5 mV a step at the replica) and the replica's mismatch move the rounding point by about 0.1 step, so the row on nearest_code_error stands at the three corners without mismatch.
+
+One calibration run, the 3.5 us search deck alone, takes 3.4 s of wall time at tt on one thread; the whole bench (search and four AC sweeps) takes about 6 s a run.
+
+## Limits
+
+- At the crossing with the passives high at 85 C the code reaches 0 and has no margin; ss_cold already lands at code 2.
+- res_high_po drifts +0.05%/C, so a temperature change of more than about 50 C after calibration needs a new cal.
+- The figures are from the schematic; the op-amp's extracted layout has not been run in this bench.
