@@ -95,12 +95,11 @@ Schematic (every analog part on transistors with estimated wire loads, logic in 
 
 tools/plot_calibration.py draws the plot from the same bench at each corner.
 
-The mismatch samples at ss_cold place the loop's ideal code from 2.34 to 2.52, on both sides of a half step. Every sample found code 2. The two samples whose ideal code lies above 2.5 (2.51 and 2.52) had a replica offset of 0.38 and 0.40 there, so their nearest code is 3 (nearest_code_error = -1) and their f0 errors are +1.45% and +1.48%, the most that rounding to either neighbour allows. The comparator's offset (sigma about 1.9 mV against 14.5 mV a step at the replica) and the replica's mismatch move the rounding point by about 0.1 step, so the row on nearest_code_error stands at the three corners without mismatch.
+The mismatch samples at ss_cold place the loop's ideal code from 2.34 to 2.52, on both sides of a half step. Every sample found code 2. The two samples whose ideal code lies above 2.5 (2.51 and 2.52) had a replica offset of 0.38 and 0.40 there, so their nearest code is 3 (nearest_code_error = -1) and their f0 errors are +1.45% and +1.48%, the most that rounding to either neighbour allows. The comparator's offset (its cell gives the pair's sigma as 1.9 mV, against about 15 mV a step at the replica) and the replica's own mismatch (replica_offset_lsb sigma 0.07 to 0.08 step) move the rounding point, so the row on nearest_code_error stands at the three corners without mismatch.
 
 One calibration run, the 3.5 us search deck alone, takes 3.4 s of wall time at tt on one thread; the whole bench (search and four AC sweeps) takes about 6 s a run.
 
 ## Limits
 
 - At the crossing with the passives high at 85 C the code reaches 0 and has no margin; ss_cold already lands at code 2.
-- res_high_po drifts +0.05%/C, so a temperature change of more than about 50 C after calibration needs a new cal.
 - The figures are from the schematic; the op-amp's extracted layout has not been run in this bench.
