@@ -99,7 +99,18 @@ The mismatch samples at ss_cold place the loop's ideal code from 2.34 to 2.52, o
 
 One calibration run, the 3.5 us search deck alone, takes 3.4 s of wall time at tt on one thread; the whole bench (search and four AC sweeps) takes about 6 s a run.
 
+## Crossings
+
+The crossings that the corners leave out were run once, outside the configuration: the bench's command with signoff's tt, ss_cold or ff_hot header edited for temperature, supply and passive corner (schematic).
+
+| process, supply, temperature, passives | code | f0_error_pct | f0_error_untrimmed_pct | nearest_code_error |
+|---|---|---|---|---|
+| ff, 1.7 V, 85 C, low | 23 | +0.34 | +24.06 | 0 |
+| ss, 1.7 V, -40 C, low | 28 | +0.11 | +34.61 | 0 |
+| ff, 1.9 V, 85 C, high | 0 | -1.12 | -26.91 | 0 |
+| ss, 1.7 V, 85 C, high | 0 | +0.94 | -25.37 | 0 |
+
 ## Limits
 
-- At the crossing with the passives high at 85 C the code reaches 0 and has no margin; ss_cold already lands at code 2.
+- With the passives high at 85 C the code reaches 0 and has no margin left; the two runs there still land within 1.2%.
 - The figures are from the schematic; the op-amp's extracted layout has not been run in this bench.
