@@ -3,7 +3,7 @@
 * CHARGE PATH
 XMinvp charge_b charge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate driver of the charge switch
 XMinvn charge_b charge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMcharge top charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ about 200 ohm, 0.1% of R_rep; junction sits on vdd side, not on cap
+XMcharge top charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 0.9k, 0.34% of R_rep, taken into the replica base; its junction is off the cap node
 XRrep1 top mid vss sky130_fd_pr__res_high_po w=1 l=383.7  $ the loop R2/R3 unit, 125k
 XRrep2 mid cap vss sky130_fd_pr__res_high_po w=1 l=383.7  $ two units give R0 = 250k
 
@@ -80,6 +80,6 @@ XRdn34 dn33 dn34 vss sky130_fd_pr__res_high_po w=1 l=23.98
 XRdn35 dn34 dn35 vss sky130_fd_pr__res_high_po w=1 l=23.98
 XRdn36 dn35 dn36 vss sky130_fd_pr__res_high_po w=1 l=23.98
 XRdn37 dn36 vss vss sky130_fd_pr__res_high_po w=1 l=23.98
-XCvth vth vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.48 pF, equal to the replica at code 12, so kickback is common mode
+XCvth vth vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.48 pF, near the replica at code 12, so kickback is common mode
 
 .ends replica
