@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
 .PHONY: cosim cal-sar-test
 
-BUILD_TARGETS += cosim
+BUILD_TARGETS += cosim $(COSIM_DIR)/cal_sar_tb.vvp
 
 cosim: $(COSIM_DIR)/cal_sar.vvp
 
