@@ -45,17 +45,22 @@ xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .save v(clk) v(out) v(done) i(vsup) i(vrefp_source) i(vrefn_source)
 .csparam tstop={tstop}
-
-* POWER WHILE CONVERTING
-.meas tran isupply avg i(vsup) from={tconv} to={tstop}
-.meas tran irefp avg i(vrefp_source) from={tconv} to={tstop}
-.meas tran irefn avg i(vrefn_source) from={tconv} to={tstop}
-.meas tran power_mw param='1e3*(abs(vdd*isupply) + abs((vcm+vref)*irefp) + abs((vcm-vref)*irefn))'
+.csparam tconv={tconv}
+.csparam vsupply={vdd}
+.csparam vrefplus={vcm+vref}
+.csparam vrefminus={vcm-vref}
 
 .control
 set wr_singlescale
 * A .tran card would run a second time here, where the logic's simulation can't restart.
 tran 1n $&tstop 0 3n
 wrdata out.txt v(clk) v(out) v(done)
+
+* POWER WHILE CONVERTING
+meas tran isupply avg i(vsup) from=$&tconv to=$&tstop
+meas tran irefp avg i(vrefp_source) from=$&tconv to=$&tstop
+meas tran irefn avg i(vrefn_source) from=$&tconv to=$&tstop
+let power_mw = 1e3*(abs(vsupply*isupply) + abs(vrefplus*irefp) + abs(vrefminus*irefn))
+print power_mw
 .endc
 .end
