@@ -27,9 +27,9 @@ rt2 high t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
 xnet inp inn dacp dacn vga vgb outp outn qp qn t4 t3 t2 t1 t0 0 lf_network
-* quantizer inputs: about 20 fF of comparator gate until the comparator cell is placed here
-xqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* quantizer, held in precharge: its input pair's gates load qp and qn
+vclkq clkq 0 0
+xquant qp qn clkq q qb vdda 0 comparator
 
 * LOOP-BREAKING PROBES
 * Zero-volt sources in series with each output and current injection on the network side
