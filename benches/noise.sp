@@ -12,10 +12,13 @@ vrefn_source vrefn_s 0 {vcm-vref}
 rrefn vrefn_s vrefn 5
 
 * INPUT
-* Differential source of 2 x 200 Ohm around vcm; noise is referred to it.
-vin in_p vcm dc 0 ac 1
+* Differential source of 2 x 200 Ohm at +full scale, which balances the DAC held at d = 1
+* and keeps the resonator's DC gain of 10 from driving the op-amp to a rail. Noise is
+* referred to vin.
+vneg in_n 0 {vcm-vref}
+vin in_p in_n dc {2*vref} ac 1
 rsp in_p inp 200
-rsn vcm inn 200
+rsn in_n inn 200
 
 * TRIM AT THE NOMINAL CODE 12
 vt4 t4 0 0
@@ -25,7 +28,11 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * DEVICE
-* The DAC holds one state: the flip-flop is clocked low with d = 1.
+* The DAC holds one state: the flip-flops are clocked low with d = 1, and their masters,
+* which hold while the clock is low, start from that bit. Gmin stepping drops node sets,
+* so the operating point comes by source stepping.
+.option gminsteps=0
+.nodeset v(xdac.xflop_n.master_in)=1.7 v(xdac.xflop_n.slave_out)=1.7 v(xdac.xflop_p.master_in)=0 v(xdac.xflop_p.slave_out)=0
 vclk clk 0 0
 vd d 0 {vdd}
 vdn dn 0 0
@@ -40,5 +47,8 @@ run
 setplot noise2
 let input_noise_uv = inoise_total*1e6
 print input_noise_uv
+op
+let output_offset_mv = 1e3*(v(outp) - v(outn))
+print output_offset_mv
 .endc
 .end
