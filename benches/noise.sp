@@ -28,9 +28,9 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * DEVICE
-* The DAC holds one state: the flip-flops are clocked low with d = 1, and their masters,
-* which hold while the clock is low, start from that bit. Gmin stepping drops node sets,
-* so the operating point comes by source stepping.
+* The DAC holds one state with its clock low. Its flip-flops start from d = 1 by node
+* sets, which gmin stepping would drop, so the operating point comes by source stepping.
+* Where the solver still lands on the other bit, the input is set to the other full scale.
 .option gminsteps=0
 .nodeset v(xdac.xflop_n.master_in)=1.7 v(xdac.xflop_n.slave_out)=1.7 v(xdac.xflop_p.master_in)=0 v(xdac.xflop_p.slave_out)=0
 vclk clk 0 0
@@ -41,12 +41,21 @@ xdac d dn clk vrefp vrefn dacp dacn vdd 0 dac
 xbias vdd 0 ibias bias
 xquant qp qn clk q qb vdd 0 comparator
 
-.noise v(outp,outn) vin dec 20 10 500k
+.csparam fullscale={2*vref}
+.csparam highside={vcm+vref}
 .control
-run
+op
+if v(dacp) < v(dacn)
+  let flipped = -fullscale
+  alter vin dc = $&flipped
+  alter vneg dc = $&highside
+end
+noise v(outp,outn) vin dec 20 10 500k
 setplot noise2
 let input_noise_uv = inoise_total*1e6
 print input_noise_uv
+
+* BALANCE CHECK
 op
 let output_offset_mv = 1e3*(v(outp) - v(outn))
 print output_offset_mv
