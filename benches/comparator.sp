@@ -43,7 +43,7 @@ XCqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * DAC AND ITS NETWORK
 * Every node of the loop filter network but the DAC's is held at vcm, as the op-amp holds its
 * virtual grounds. Trim code 12 is the nominal one.
-Xdac q qn clk vrefp vrefn outp outn vdd_dac 0 dac
+Xdac q qn clk vrefp vrefn outp outn bit vdd_dac 0 dac
 Xnet vcm vcm outp outn vcm vcm vcm vcm vcm vcm 0 trim_high trim_high 0 0 0 lf_network
 Vtrim trim_source 0 {vdd}
 Rtrim trim_source trim_high 1k

@@ -24,7 +24,7 @@ XRin_n in_n_src inn 0 sky130_fd_pr__res_high_po w=1 l=31
 * COMPARATOR
 * No wire capacitor on inp and inn here, so the capacitance measured is the cell's own.
 Xcomp inp inn clk q qn vdd_comp 0 comparator
-Xload q qn clk vrefp vrefn outp outn vdd_comp 0 dac
+Xload q qn clk vrefp vrefn outp outn bit vdd_comp 0 dac
 Vrefp vrefp_src 0 {vcm + vref}
 Vrefn vrefn_src 0 {vcm - vref}
 Rrefp vrefp_src vrefp 10

@@ -32,7 +32,7 @@ XMd2p gate drive vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35
 
 .ends dac_flop
 
-.subckt dac d dn clk vrefp vrefn outp outn vdd vss
+.subckt dac d dn clk vrefp vrefn outp outn q vdd vss
 
 * CLOCK
 * clk_b comes through an always-on transmission gate and clk_d through an inverter, both from
@@ -44,10 +44,29 @@ XMc2p clk_d clk_early vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as
 XMc3n clk_early vdd clk_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ delay equal to XMc2
 XMc3p clk_early vss clk_b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* INPUT
+* Both flip-flops take d, the second through an inverter, so the two outputs can never
+* hold the same bit. dn only sees a matching inverter, which keeps the SR latch's two
+* outputs equally loaded.
+XMin_n d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 30 ps, inside the half period of setup
+XMin_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdm_n dn_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ load match only
+XMdm_p dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * FLIP-FLOPS
-* The outp switch gate is low for d = 1, so that flip-flop takes dn.
-Xflop_p dn clk_d clk_b gate_p vdd vss dac_flop
+* The outp switch gate is low for d = 1, so that flip-flop takes the inverted bit.
+Xflop_p d_b clk_d clk_b gate_p vdd vss dac_flop
 Xflop_n d clk_d clk_b gate_n vdd vss dac_flop
+
+* RETIMED BIT
+* q is the bit the switches hold, which is the modulator's output. Each gate line carries
+* one such inverter, so the two switch edges stay matched.
+XMq1n q_b gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq1p q_b gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMq2n q q_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ drives the output pin
+XMq2p q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqd_n qd_b gate_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ load match only
+XMqd_p qd_b gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SWITCHES
 * The PMOS n-wells sit at vrefp, so the switch has no body effect. The NMOS is sized for equal

@@ -7,8 +7,8 @@
 
 * LOOP
 xloop inp inn dacp dacn outp outn qp qn t4 t3 t2 t1 t0 vcm ibias vdd vss loopfilter
-xquant qp qn clk out outb vdd vss comparator
-xdac out outb clk vrefp vrefn dacp dacn vdd vss dac
+xquant qp qn clk dec decb vdd vss comparator
+xdac dec decb clk vrefp vrefn dacp dacn out vdd vss dac
 xbias vdd vss ibias bias
 
 * CALIBRATION
@@ -22,7 +22,7 @@ xw_t2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_clk clk vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xw_out out vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-xw_outb outb vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xw_dec dec vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xw_decb decb vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xw_ibias ibias vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .ends sdm
