@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading, symbolic solves of the network and behavioural loop models. A second reading of the plan and the specification added three cases. Each row below gives the failing case, its severity, the fix, and the bench or test that shows it, with its result on the schematic as it stands. Results name the run: ``signoff sim signoff/sdm.toml BENCH --corner C`` unless another command is given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 1. The DAC edge followed the comparator's regeneration (0.144 T at 1 mV, ss_cold), which acts as signal-dependent DAC jitter.
+     - fatal
+     - A flip-flop in the dac cell retimes the bit on the falling clock edge; a resistive bypass to the quantizer compensates the fixed T/2; f*x at 2.25 MHz.
+     - comparator bench: DAC edge at 1, 10 and 100 mV (dac_edge_spread_ps); model SNDR with and without the bypass.
+     - Met: the edges lie within 1 ps of each other at every corner. The model is not built yet (pending). The bypass weight of the plan was half the needed value; see the last section.
+   * - 2. The op-amp's finite GBW pulled f0 down, which the passive replica cannot see.
+     - fatal
+     - Loaded UGF aimed at 90 MHz or more at ss_cold; GBW made to track 1/RC; the replica base corrects the loop's excess at tt.
+     - calibration bench (f0_error_pct at every corner, op-amp on transistors); stability bench (ugf_mhz).
+     - Met on the schematic: UGF 250 to 270 MHz, f0 within -0.5 to +1.5% after calibration over corners and 10 samples. GBW does not track RC (nearly flat over corners), and at this GBW the residual is about 1%. The extracted op-amp is pending.
+   * - 3. The search truncated, the tap was off, and the replica carried extra node load, all of one sign (+4 to +8%).
+     - serious
+     - Rounding by the replica base, a 37/68 tap, the base reduced by the replica node's own load.
+     - calibration bench: f0 at code -1 and +1, nearest_code_error, replica_offset_lsb, 10 mismatch samples.
+     - Met: nearest_code_error = 0 at every corner, replica_offset_lsb 0.47 to 0.50. The rounding sign is corrected by case 2 below.
+   * - 4. Trim switches at the 0.9 V virtual grounds were off at ss_cold and 1.7 V.
+     - fatal
+     - Native nfet_03v3_nvt switches gated 0/vdd; Ron*C of each weight at most 0.27 ns.
+     - trim_bank bench (ron_c_ns, row trim_switch_ron_c).
+     - Met after widening the switches to 0.75 um a unit: 0.21 ns at tt, 0.24 ns at ss_cold.
+   * - 5. The input pair left saturation at ff_hot with an NMOS second stage.
+     - serious
+     - PMOS common-source second stage.
+     - stability bench: pair_vds_margin_v (row opamp_pair_headroom).
+     - Met: 0.50 to 0.82 V over corners.
+   * - 6. Unequal source impedances at the calibration comparator turned kickback into tens of mV of error.
+     - serious
+     - vth decoupled by a MIM equal to the replica capacitor; first decision 2 clocks after reset.
+     - calibration bench at ss_cold and at code -1 and +1.
+     - Met: the first decision comes 20 clocks after reset; f0 within +1.5% at ss_cold.
+   * - 7. Building every weight from unit capacitors made the whole-circuit run too long for CI.
+     - serious
+     - One MIM instance for each weight and base; the replica and calibration comparator stop after done.
+     - A pilot of the modulator at ss_cold, and the CI wall time that .ci/run prints.
+     - Pilot of 200 clocks at ss_cold: 55 s with ngspice's XSPICE trtol of 1, 33 s with the analog default of 7 (``set xtrtol=7``). A whole run of 4300 clocks takes 10 to 15 minutes a corner.
+   * - 8. The SNDR budget was too small and the row sits at the ideal ceiling.
+     - serious
+     - Each impairment budgeted as a noise power from model runs; the model averages 8 tones and phases; the transistor rows use -3 dBFS and 4096 clocks.
+     - Model bench (sndr_peak_db with and without each impairment).
+     - Pending: the model is not built yet. The loop study (tools/loop_study.py) gives 60.6 dB averaged over four tones for the ideal loop.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 1. The input kept the 500 kHz feed-in zero that only the DAC's Rx-Cx branch cancels, so the signal gain rose to 1.38 at the band edge and a -3 dBFS tone near 450 kHz overloaded the loop.
+     - serious
+     - The input takes the same Rin and Rx-Cx cross branch as the DAC, so both see the same transfer and the signal gain is flat in band.
+     - An AC check of lf_network with an ideal scratch amplifier showed the input and DAC transfers equal to within 0.1% from 10 kHz to 5 MHz; the loop study gives 63.5 dB for a -3 dBFS tone at 445 kHz. The model's level sweep with a tone near 450 kHz is pending.
+     - Fixed in the network; model case pending.
+   * - 2. The half-unit rounding made the replica base larger, which ends the keep-while-passed search 0.5 to 1.5 LSB low.
+     - serious
+     - The replica base is half a unit smaller than the loop's.
+     - calibration bench: nearest_code_error (row f0_nearest_code) and replica_offset_lsb; the ss_cold mismatch samples put the ideal code on both sides of a half step (2.34 to 2.52).
+     - Fixed: nearest_code_error = 0 at every corner, replica_offset_lsb 0.47 to 0.50. Two ss_cold samples just above the half step found the lower code, from comparator offset and replica mismatch, with f0 within +1.5%.
+   * - 3. Native trim switches in the replica do not turn off when their switched terminal sits at the replica node's 0 V start.
+     - serious
+     - The replica bank's b terminal returns to vcm, so its off switches see Vgs = -0.9 V.
+     - trim_bank bench: charged-from-0 V capacitance against the small-signal value at codes 3, 12 and 24 (rows replica_bank_charged_code3/12/24).
+     - Fixed: under 0.01% at every corner, ff_hot included. A one-off variant with b at 0 V read 3.50 pF at every code.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - The plan's bypass weight (Rq/Rb = 0.017) is half of the resonator's high-frequency gain times T/2, and gave 53.0 dB in the loop study.
+     - serious
+     - Rb = 310 kOhm against Rq = 10 kOhm (weight 0.031).
+     - ``python3 tools/loop_study.py``; the whole-modulator bench.
+     - Fixed: 60.6 dB in the loop study; the transistor runs are in the datasheet.
+   * - The output bitstream was read from the quantizer's latch while the DAC's two flip-flops took q and qn, so bits the loop never fed back reached the output (32.0 dB at tt).
+     - fatal
+     - Both DAC flip-flops take d; the output is the DAC's own retimed bit.
+     - modulator bench.
+     - Fixed; see the datasheet for the figures at each corner.

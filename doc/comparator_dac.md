@@ -28,19 +28,23 @@ The clock pin drives one small inverter; a second one (3/6 um) drives the tail a
 
 The DAC takes the comparator's bit on the falling clock edge, half a period after the comparator sampled it, so every DAC edge comes a fixed time after sampling whatever the comparator's regeneration time.
 
-Two identical master-slave flip-flops (subcircuit dac_flop) take dn and d. Their two clock phases come from one node, clk_early: clk_d through an inverter and clk_b through an always-on transmission gate of the same size, so the slave gate opens for a 1 and a 0 at the same time. Three inverters (the slave's own, then 3/9 um and 8/20 um) drive the gate of each output's switch pair. gate_p is low for d = 1, which connects outp to vrefp through a 36 um PMOS whose n-well sits at vrefp, and the other flip-flop connects outn to vrefn through a 15 um NMOS. The NMOS is wider than equal Ron would ask, because it has less overdrive than the PMOS (0.4 V of body bias) and must discharge its output as fast as the PMOS charges the other one.
+Two identical master-slave flip-flops (subcircuit dac_flop) take d, the first through a minimum inverter, so the two outputs can never hold the same bit even where q and qn of the SR latch are both high for a moment; dn only loads a matching inverter. Their two clock phases come from one node, clk_early: clk_d through an inverter and clk_b through an always-on transmission gate of the same size, so the slave gate opens for a 1 and a 0 at the same time. Three inverters (the slave's own, then 3/9 um and 8/20 um) drive the gate of each output's switch pair. gate_p is low for d = 1, which connects outp to vrefp through a 36 um PMOS whose n-well sits at vrefp, and the other flip-flop connects outn to vrefn through a 15 um NMOS. The NMOS is wider than equal Ron would ask, because it has less overdrive than the PMOS (0.4 V of body bias) and must discharge its output as fast as the PMOS charges the other one.
 
 | port | meaning |
 |---|---|
-| d, dn | the comparator's q and qn; taken on the falling edge of clk |
+| d | the comparator's q; taken on the falling edge of clk |
+| dn | the comparator's qn; one inverter's load, which keeps the SR latch balanced |
 | clk | the same clock as the comparator's; the pin is a 1.5/3 um inverter |
 | vrefp, vrefn | references, vcm + vref and vcm - vref (1.4 and 0.4 V) |
 | outp, outn | outp = vrefp and outn = vrefn while the bit taken is 1 |
+| q | the bit the switches hold, buffered from gate_n (the gate_p line carries a matching inverter); the modulator's output |
 | vdd, vss | supply |
 
 Each output drives the loop filter network: Ri = 25 kOhm to a virtual ground, Rx = 32.1 kOhm with Cx = 9.9 pF to the other one, and Rb to a quantizer node. The reference pins each carry the load current of one output (an estimated 20 to 40 uA) and a charge of about 0.16 to 0.2 pC on every transition (a scratch transient at ss_cold with a discrete Ri and Rx-Cx load), which the top level must decouple.
 
 ## Figures
+
+The rows below were measured before the DAC took both bits from d and gained its q output; the tt row of the comparator bench was run again after that change and gave the same decision time, DAC edge and skew to within 0.2 ps.
 
 Schematic with estimated wire loads, from `signoff sim signoff/sdm.toml comparator --corner C` and `signoff sim signoff/sdm.toml comparator_offset --corner C` (the offset sigma with `--samples 10` at tt). The comparator bench loads the DAC with lf_network from levels/loopfilter.spice at trim code 12.
 
