@@ -22,7 +22,7 @@ Every figure is from ngspice on the schematic with estimated wire loads (nothing
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.5 | 60.8 (before the DAC change, see below) | 53.8 | schematic, modulator |
+| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.5 | 59.6 | 53.8 | schematic, modulator |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.09 | 2.14 | schematic, modulator |
 | op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 253 | 257 | 264 | schematic, stability |
 | phase margin, differential loop (deg) | >= 55 | 74.2 | 77.7 | 69.9 | schematic, stability |
@@ -37,7 +37,7 @@ Every figure is from ngspice on the schematic with estimated wire loads (nothing
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
 | setup and hold slack, route violations of the logic | >= 0, 0 | not built | | | flow |
 
-The ss_cold SNDR was measured before the DAC's two flip-flops were made to take d alone (doc/failures/bitstream_mismatch.md); its run on this revision is part of CI's `signoff run`. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints.
+At ff_hot the low-frequency floor of the spectrum sits about 6 dB above that of tt, which costs the 6.7 dB; the cause is not yet found and the figure is recorded as it is. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints.
 
 ![Bitstream spectrum at tt](doc/plots/spectrum_tt.png)
 
