@@ -35,7 +35,7 @@ Every figure is from ngspice on the schematic with estimated wire loads (nothing
 | bias start-up, slow ramp over intended state | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
-| setup and hold slack, route violations of the logic | >= 0, 0 | not built | | | flow |
+| setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, flow |
 
 At ff_hot the low-frequency floor of the spectrum sits about 6 dB above that of tt, which costs the 6.7 dB; the cause is not yet found and the figure is recorded as it is. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints.
 
