@@ -24,7 +24,7 @@ test: pytest signoff
 # Main job: the whole modulator on transistors at tt, and its spectrum.
 modulator: build
 	signoff sim signoff/sdm.toml modulator --corner tt
-	$(PYTHON) tools/plot_spectrum.py build/signoff/sdm/spec/modulator doc/spectrum_tt.png
+	$(PYTHON) tools/plot_spectrum.py build/signoff/sdm.sim.modulator/spec/modulator/tt doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build
