@@ -37,7 +37,7 @@ Every figure is from ngspice on the schematic with estimated wire loads (nothing
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
 | setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, flow |
 
-At ff_hot the low-frequency floor of the spectrum sits about 6 dB above that of tt, which costs the 6.7 dB; the cause is not yet found and the figure is recorded as it is. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints.
+At ff_hot the low-frequency floor of the spectrum sits about 6 dB above that of tt, which costs the 6.7 dB; the cause is not yet found and the figure is recorded as it is. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints. In the noise bench at least one corner's operating point came from ngspice's transient fallback; the bench's balance row shows the op-amp outputs within 1 uV of each other there, so the .noise figure is taken at the intended point.
 
 ![Bitstream spectrum at tt](doc/plots/spectrum_tt.png)
 
@@ -52,7 +52,7 @@ make modulator   # whole circuit at tt on transistors, calibration included, and
 make test        # builds from source, runs the Python tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands do their own set-up. `make test` is what CI runs (.ci/run); a whole run takes about 20 minutes on 8 cores, most of it the modulator bench at three corners.
+Both commands do their own set-up. `make test` is what CI runs (.ci/run); a whole run took 13 minutes (775 s) on 8 cores, most of it the modulator bench at three corners.
 
 ## Ports
 
