@@ -45,8 +45,8 @@ XMc3n clk_early vdd clk_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435
 XMc3p clk_early vss clk_b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * INPUT
-* Both flip-flops take d, the second through an inverter, so the two outputs can never
-* hold the same bit. dn only sees a matching inverter, which keeps the SR latch's two
+* Both flip-flops take d, the second through an inverter, so the two outputs hold opposite
+* bits whenever d has settled by the falling edge, whatever qn does. dn only sees a matching inverter, which keeps the SR latch's two
 * outputs equally loaded.
 XMin_n d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 30 ps, inside the half period of setup
 XMin_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -28,7 +28,7 @@ The clock pin drives one small inverter; a second one (3/6 um) drives the tail a
 
 The DAC takes the comparator's bit on the falling clock edge, half a period after the comparator sampled it, so every DAC edge comes a fixed time after sampling whatever the comparator's regeneration time.
 
-Two identical master-slave flip-flops (subcircuit dac_flop) take d, the first through a minimum inverter, so the two outputs can never hold the same bit even where q and qn of the SR latch are both high for a moment; dn only loads a matching inverter. Their two clock phases come from one node, clk_early: clk_d through an inverter and clk_b through an always-on transmission gate of the same size, so the slave gate opens for a 1 and a 0 at the same time. Three inverters (the slave's own, then 3/9 um and 8/20 um) drive the gate of each output's switch pair. gate_p is low for d = 1, which connects outp to vrefp through a 36 um PMOS whose n-well sits at vrefp, and the other flip-flop connects outn to vrefn through a 15 um NMOS. The NMOS is wider than equal Ron would ask, because it has less overdrive than the PMOS (0.4 V of body bias) and must discharge its output as fast as the PMOS charges the other one.
+Two identical master-slave flip-flops (subcircuit dac_flop) take d, the first through a minimum inverter, so the two outputs hold opposite bits whenever d has settled by the falling edge, even where q and qn of the SR latch are both high for a moment; dn only loads a matching inverter. Their two clock phases come from one node, clk_early: clk_d through an inverter and clk_b through an always-on transmission gate of the same size, so the slave gate opens for a 1 and a 0 at the same time. Three inverters (the slave's own, then 3/9 um and 8/20 um) drive the gate of each output's switch pair. gate_p is low for d = 1, which connects outp to vrefp through a 36 um PMOS whose n-well sits at vrefp, and the other flip-flop connects outn to vrefn through a 15 um NMOS. The NMOS is wider than equal Ron would ask, because it has less overdrive than the PMOS (0.4 V of body bias) and must discharge its output as fast as the PMOS charges the other one.
 
 | port | meaning |
 |---|---|

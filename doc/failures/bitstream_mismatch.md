@@ -10,4 +10,4 @@ The output was the quantizer's SR latch, read 0.9 T after each rising edge, whil
 
 ## Fix
 
-Both DAC flip-flops take d, the second through an inverter, so the two outputs can never hold the same bit, and dn only loads a matching inverter. The DAC cell has a new output q, the retimed bit that its switches hold, and the top level's out is that pin. The bitstream is then the DAC's own sequence by construction.
+Both DAC flip-flops take d, the second through an inverter, so the two outputs hold opposite bits whenever d has settled by the falling edge (only a decision still unresolved at that edge could split them), and dn only loads a matching inverter. The DAC cell has a new output q, the retimed bit that its switches hold, and the top level's out is that pin. The bitstream is then the DAC's own sequence by construction.
