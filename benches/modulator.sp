@@ -43,7 +43,7 @@ xdut vdd 0 inp inn vcm vrefp vrefn clk rst_n cal out t4 t3 t2 t1 t0 done sdm
 xload_out out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-.save v(clk) v(out) v(done) i(vsup) i(vrefp_source) i(vrefn_source)
+.save v(clk) v(out) v(done) v(xdut.qp) v(xdut.qn) i(vsup) i(vrefp_source) i(vrefn_source)
 .csparam tstop={tstop}
 .csparam tconv={tconv}
 .csparam vsupply={vdd}
@@ -55,6 +55,9 @@ set wr_singlescale
 * A .tran card would run a second time here, where the logic's simulation can't restart.
 tran 1n $&tstop 0 3n
 wrdata out.txt v(clk) v(out) v(done)
+* Quantizer input, for its decisions against the bits on out.
+let vq = v(xdut.qp) - v(xdut.qn)
+wrdata quant.txt vq
 
 * POWER WHILE CONVERTING
 meas tran isupply avg i(vsup) from=$&tconv to=$&tstop
