@@ -40,6 +40,8 @@ def read_columns(path, columns):
 TRIAL_COLUMNS = ["time", "cal_clk", "charge", "cap", "vth", "t4", "t3", "t2", "t1", "t0", "done", "rst_n", "vdd"]
 PERIOD_S = 31.25e-9
 TRIALS = 5
+LEAD_S = 20e-12  # comparator input read this long before its clock edge
+MARGIN_V = 2e-3  # inputs beyond this must be decided by their sign
 
 
 def logic(name, level, supply):
@@ -99,17 +101,31 @@ def read_trials(path):
     if len(released) != 1 or len(finished) != 1:
         raise MeasurementError(f"{len(released)} reset releases and {len(finished)} done edges, expected one each")
 
-    decisions = []
+    decisions, inputs, decided = [], [], []
     for edge in rising_edges(time, trace["cal_clk"], half):
         if sample(time, trace["charge"], edge - PERIOD_S / 4) < half:
             continue
-        trial = 0
+        trial = after = 0
         for name in ["t4", "t3", "t2", "t1", "t0"]:
             trial = 2 * trial + logic(name, sample(time, trace[name], edge), supply)
+            after = 2 * after + logic(name, sample(time, trace[name], edge + 1.5 * PERIOD_S), supply)
         decisions.append((trial, sample(time, trace["cap"], edge), sample(time, trace["vth"], edge), supply))
+        # The bit under test is kept one clock after the edge when the comparator found v(cap) > vth.
+        tested = 1 << (CODE_BITS - len(decisions))
+        if not trial & tested:
+            raise MeasurementError(f"trial {len(decisions)} (code {trial}) does not try bit {tested}")
+        inputs.append(sample(time, trace["cap"], edge - LEAD_S) - sample(time, trace["vth"], edge - LEAD_S))
+        decided.append(bool(after & tested))
     if len(decisions) != TRIALS:
         raise MeasurementError(f"{len(decisions)} decisions, expected {TRIALS}")
-    return {"code": code, "search_us": (finished[0] - released[0]) * 1e6, "decisions": decisions}
+    return {"code": code, "search_us": (finished[0] - released[0]) * 1e6, "decisions": decisions,
+            "inputs": inputs, "decided": decided}
+
+
+def decision_figures(inputs, decided):
+    """Decisions against the sign of an input beyond MARGIN_V, and the smallest input in mV."""
+    wrong = sum(1 for value, bit in zip(inputs, decided) if abs(value) > MARGIN_V and (value > 0) != bit)
+    return {"decisions_wrong": wrong, "decision_input_min_mv": 1e3 * min(abs(value) for value in inputs)}
 
 
 def replica_code(decisions):
@@ -194,6 +210,7 @@ def figures(directory):
     # a step above it, so that the search rounds.
     side = code + 1 if f0[code] > F0_TARGET_HZ else code - 1
     result["replica_code"] = replica_code(search["decisions"])
+    result.update(decision_figures(search["inputs"], search["decided"]))
     if side in f0:
         fraction = (1 / F0_TARGET_HZ - 1 / f0[code]) / (1 / f0[side] - 1 / f0[code])
         result["ideal_code"] = code + (side - code) * fraction

@@ -25,12 +25,12 @@ def sweep(f0, path, q=40.0, fx=500e3, start=150e3, stop=550e3, per_decade=4000):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def trials_file(path, replica, supply=1.8, done=True, undecided=None):
+def trials_file(path, replica, supply=1.8, done=True, undecided=None, flip=None):
     """Writes the search transient of an ideal replica that reaches vth at code `replica`.
 
     Rows are 1 ns apart and 10 ps either side of every clock edge, as ngspice steps
     through edges: time, cal_clk, charge, cap, vth, t4..t0, done, rst_n, vdd. The
-    search keeps a bit while v(cap) > v(vth).
+    search keeps a bit while v(cap) > v(vth), except in trial `flip` (0 is the first).
     """
     period = 31.25e-9
     unit, base, resistance = 56.5e-15, 1.84e-12, 250e3
@@ -45,7 +45,7 @@ def trials_file(path, replica, supply=1.8, done=True, undecided=None):
         trial = result | bit
         trial_codes.append((t, t + 19, trial))
         tau = resistance * (base + trial * unit)
-        if supply * (1 - math.exp(-charge_time / tau)) > threshold:
+        if (supply * (1 - math.exp(-charge_time / tau)) > threshold) != (len(trial_codes) - 1 == flip):
             result = trial
         bit >>= 1
         t += 19
@@ -139,6 +139,38 @@ def test_search_known_answer(tmp_path, replica, code):
     assert [d[0] for d in search["decisions"]][0] == 16
     assert post.replica_code(search["decisions"]) == pytest.approx(replica, abs=0.01)
     assert search["search_us"] == pytest.approx((2 + 5 * 19) * 31.25e-3, abs=0.002)
+
+
+def test_search_decisions_follow_their_inputs(tmp_path):
+    # Replica at 12.3: trial codes 16, 8, 12, 14, 13, of which 8 and 12 are kept. The inputs
+    # are v(cap) - vth just before each deciding edge.
+    trials_file(tmp_path / "trials.txt", 12.3)
+    search = post.read_trials(tmp_path / "trials.txt")
+    assert search["decided"] == [False, True, True, False, False]
+    assert [value > 0 for value in search["inputs"]] == search["decided"]
+    figures = post.decision_figures(search["inputs"], search["decided"])
+    assert figures["decisions_wrong"] == 0
+    # The trials' own v(cap) - vth, from the file's RC: the nearest is code 12, 0.3 of a step away.
+    level = lambda code: 1.8 * (1 - math.exp(-16 * 31.25e-9 / (250e3 * (1.84e-12 + code * 56.5e-15))))
+    expected = [level(code) - level(12.3) for code in (16, 8, 12, 14, 13)]
+    assert search["inputs"] == pytest.approx(expected, abs=1e-6)
+    assert figures["decision_input_min_mv"] == pytest.approx(1e3 * abs(expected[2]), abs=1e-3)
+
+
+@pytest.mark.parametrize("flip", [0, 3])
+def test_search_wrong_decision_is_counted(tmp_path, flip):
+    trials_file(tmp_path / "trials.txt", 12.3, flip=flip)
+    search = post.read_trials(tmp_path / "trials.txt")
+    assert post.decision_figures(search["inputs"], search["decided"])["decisions_wrong"] == 1
+
+
+@pytest.mark.parametrize("inputs", [[5e-3, -1e-3, 40e-3], [40e-3, -1e-3, 5e-3]])
+def test_decision_figures_in_both_orders(inputs):
+    # -1 mV decided high lies inside the margin; 5 mV decided low does not.
+    decided = [value == 40e-3 or value == -1e-3 for value in inputs]
+    figures = post.decision_figures(inputs, decided)
+    assert figures["decisions_wrong"] == 1
+    assert figures["decision_input_min_mv"] == pytest.approx(1.0)
 
 
 def test_search_undecided_bit_fails(tmp_path):
