@@ -87,6 +87,18 @@ Rtrim trim_source trim_high 1k
 .meas tran delay_10mv_ns param='max(delay_pos_10mv, delay_neg_10mv) * 1e9'
 .meas tran delay_100mv_ns param='max(delay_pos_100mv, delay_neg_100mv) * 1e9'
 
+* DECISIONS
+* q 10 ns after each of the six edges against the sign of its overdrive: +1, -1, +10, -10, +100, -100 mV.
+.meas tran q_held1 find v(q) at=46.25n
+.meas tran q_held2 find v(q) at=77.5n
+.meas tran q_held3 find v(q) at=108.75n
+.meas tran q_held4 find v(q) at=140n
+.meas tran q_held5 find v(q) at=171.25n
+.meas tran q_held6 find v(q) at=202.5n
+.meas tran wrong_high param='(q_held1 < vdd/2) + (q_held3 < vdd/2) + (q_held5 < vdd/2)'
+.meas tran wrong_low param='(q_held2 > vdd/2) + (q_held4 > vdd/2) + (q_held6 > vdd/2)'
+.meas tran wrong_decisions param='wrong_high + wrong_low'
+
 * DAC EDGES
 * The edge is the crossing of outp and outn, timed from the falling clock edge at the dac pin.
 .meas tran clk_fall1 when v(clk)='vdd/2' fall=2

@@ -58,8 +58,8 @@ def decisions_of_run(out_path, quant_path, vdd, lead=LEAD):
     quant_time, quant = read_columns(quant_path, 2).T
     if len(quant_time) != len(time) or not np.allclose(quant_time, time, rtol=0, atol=1e-15):
         raise MeasurementError(f"{quant_path} and {out_path} do not share their time points")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
     half = vdd / 2
     risen = np.nonzero(done > half)[0]
     if not len(risen):
