@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test pytest signoff modulator clean
+.PHONY: all setup build test pytest signoff modulator doc-plots clean
 all: test
 
 setup: build/.setup
@@ -21,10 +21,15 @@ signoff: build
 
 test: pytest signoff
 
-# Main job: the whole modulator on transistors at tt, and its spectrum.
+# Main job: the whole modulator on transistors at tt, and its spectrum under build/plots.
 modulator: build
 	signoff sim signoff/sdm.toml modulator --corner tt
-	$(PYTHON) tools/plot_spectrum.py build/signoff/sdm.sim.modulator/spec/modulator/tt doc/plots/spectrum_tt.png
+	@mkdir -p build/plots
+	$(PYTHON) tools/plot_spectrum.py build/signoff/sdm.sim.modulator/spec/modulator/tt build/plots/spectrum_tt.png
+
+# Committed figures of the datasheets, refreshed from new runs.
+doc-plots: modulator comparator-plot
+	cp build/plots/spectrum_tt.png doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build

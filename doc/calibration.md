@@ -36,6 +36,8 @@ cal_sar (rtl/cal_sar.sv), one clock domain:
 
 replica (cells/replica.spice): vdd vss vcm charge reset cap vth. The level `calibration clk rst_n cal vcm vdd vss t4 t3 t2 t1 t0 done` (levels/calibration.spice) holds the replica, its trim bank (a = cap, b = vcm), the comparator clocked by cal_clk, and cal_sar in d_cosim under Icarus (`make cosim` compiles rtl/cal_sar.sv with its wrapper rtl/cal_sar_cosim.sv, which packs the ports into one input and one output vector, into build/cosim/cal_sar.vvp).
 
+Every pin of the logic passes one of the kit's standard-cell buffers, simulated as transistors from the kit's SPICE netlist: buf_1 on clk, rst_n, cal and comp, and on the outputs a drive scaled to the load. Each trim line reaches the switch gates of the eleven banks, about 620 fF of 3.3 V gate on t4, so t4 takes buf_4, t3 buf_2 and t2 to t0 buf_1; charge and reset take buf_1, cal_clk and done buf_2. d_cosim's bridges then stand only for the registers' input threshold and clock to output. The calibration bench at tt gave the same code (11) and f0 error (-0.32%) with the buffers as without them (`signoff sim signoff/sdm.toml calibration --corner tt`, schematic).
+
 ## Design values
 
 | element | value | reason |
