@@ -53,7 +53,8 @@ xbuf_comp comp vss vss vdd vdd comp_l sky130_fd_sc_hd__buf_1
 * OUTPUT BUFFERS
 * Each trim line reaches the switch gates of eleven banks: 22.6 units of 0.75 um at
 * l = 0.5 per code step, about 620 fF of 3.3 V gate on t4. Drive is scaled so that
-* every line settles in about 1 ns, far inside the two clocks of a trial's discharge.
+* every line rises 10 to 90% in under 4 ns at tt (2.5 ns on t4), far inside the two
+* clocks of a trial's discharge.
 xbuf_t4 t4_l vss vss vdd vdd t4 sky130_fd_sc_hd__buf_4
 xbuf_t3 t3_l vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
 xbuf_t2 t2_l vss vss vdd vdd t2 sky130_fd_sc_hd__buf_1
