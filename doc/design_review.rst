@@ -106,3 +106,33 @@ Found while building
      - Both DAC flip-flops take d; the output is the DAC's own retimed bit.
      - modulator bench.
      - Fixed; see the datasheet for the figures at each corner.
+
+Review of the first whole-circuit revision
+------------------------------------------
+
+The first revision that converted at three corners was read again against the specification, its benches and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - d_cosim's bridges drove t4..t0, charge, reset and cal_clk straight into the analog cells, with no output resistance and 100 ps edges, so the trim lines' 620 fF of switch gates cost the logic nothing.
+     - moderate
+     - Every pin of the logic passes one of the kit's standard-cell buffers as transistors (buf_4 on t4, buf_2 on t3, cal_clk and done, buf_1 elsewhere, inputs included).
+     - calibration bench; a one-off edge check of each buffer on its trim line's load (10 to 90%: 2.5 ns on t4, 3.5 ns on t2 at tt).
+     - Fixed: the calibration bench at tt finds the same code (11) and f0 error (-0.32%) as before.
+   * - ``make modulator`` rewrote the committed doc/plots/spectrum_tt.png, so the main job left a fresh checkout modified.
+     - minor
+     - The main job writes build/plots/spectrum_tt.png; ``make doc-plots`` refreshes the committed figures.
+     - ``git status`` after ``make modulator``.
+     - Fixed.
+   * - An empty op.sp was committed at the root, in the commit that reworked the noise bench.
+     - minor
+     - Removed. No file of the project writes it: the noise bench run through ``signoff sim`` leaves nothing at the root, so it was the output of a command run by hand at the root during that rework.
+     - ``git ls-files``.
+     - Fixed.
