@@ -133,6 +133,6 @@ The first revision that converted at three corners was read again against the sp
      - Fixed.
    * - An empty op.sp was committed at the root, in the commit that reworked the noise bench.
      - minor
-     - Removed. No file of the project writes it: the noise bench run through ``signoff sim`` leaves nothing at the root, so it was the output of a command run by hand at the root during that rework.
+     - Removed. No script, deck or make target of the project names it, and the noise bench run through ``signoff sim`` leaves nothing at the root, so it was left by a command run outside the project's targets; which one is not known.
      - ``git ls-files``.
      - Fixed.
