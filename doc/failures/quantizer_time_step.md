@@ -35,3 +35,7 @@ The CPU times were taken on a machine running 5 to 12 simulations on 8 cores, so
 The three ran together with four other simulations on the machine.
 
 The calibration search (same codes, 11, 2 and 23, as before) decided every trial by the sign of v(cap) - vth, the smallest input being 2.6 mV at ss_cold. The comparator bench decided 1, 10 and 100 mV of each sign right at every corner, and the offset bench found its thresholds at -0.085 and +0.085 mV at ff_hot; both gave the same figures with `.options trtol=1` at ff_hot (delay 0.9591 ns both, thresholds within 0.01 uV).
+
+## Still open
+
+xtrtol 2 moved no decision figure on the 1400-clock runs above, but the whole-run spectrum at a finer setting is not yet compared on this revision, so the setting is kept on the decisions alone (signoff/pending, modulator_step_setting). Earlier whole runs at trtol 1, before the logic's standard-cell buffers, gave 62.0 dB at tt, 61.1 dB at ss_cold and 62.8 dB at ff_hot; at xtrtol 3 ff_hot gives 59.2 dB. Its in-band floor (Blackman-Harris, 2048 clocks, 0 to 500 kHz) is -80.4, -86.0 and -82.7 dB in three windows starting 64, 1064 and 2112 clocks after done, against -87.0, -85.8 and -86.0 dB at tt, so the extra noise comes in bursts. Whether a finer step or a circuit effect at fast and hot causes it is not yet known; the off trim switches' floating plates at 85 C are the first suspect to check.
