@@ -56,6 +56,11 @@ end
 print pair_vds_margin_v
 let output_cm_error_mv = 1000*((v(oap) + v(oan))/2 - v(vcm))
 print output_cm_error_mv
+* INPUT-REFERRED OFFSET
+* The differential input that the closed loop holds at the op-amp, inp - inn: the offset within
+* 1/(1 + T0), about 1% (DC noise gain 21 against A0 near 64 dB).
+let offset_mv = 1000*(v(vgb) - v(vga))
+print offset_mv
 
 * DIFFERENTIAL LOOP, VOLTAGE INJECTION
 alter @vpp[acmag]=1
@@ -77,7 +82,7 @@ let ti = -id/(id + 1)
 * Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). T is positive at DC for negative feedback.
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = mag(t)
-let phase_margin = 180 + 180/pi*cph(t)
+let phase_margin = 180/pi*ph(-t)
 * op-amp gain under the network's load: T over the network's return ratio to the inputs
 let beta = (v(vgb) - v(vga))/(v(outp) - v(outn))
 let gain_mag = mag(t/beta)
@@ -102,7 +107,7 @@ ac dec 40 1k 2g
 let rb = ((v(oap) + v(oan))/2)/v(xop.cmfb)
 let tcm = -ac3.ra*rb
 let cm_loop_mag = mag(tcm)
-let cm_phase_margin = 180 + 180/pi*cph(tcm)
+let cm_phase_margin = 180/pi*ph(-tcm)
 let fmhz = frequency/1e6
 meas ac cm_ugf_mhz find fmhz when cm_loop_mag=1 fall=last
 meas ac cm_pm_deg find cm_phase_margin when cm_loop_mag=1 fall=last
