@@ -38,4 +38,4 @@ modulator-mismatch: $(CROSSINGS_CONFIG)
 	@mkdir -p $(MISMATCH_DIR)
 	signoff sim $(CROSSINGS_CONFIG) modulator --corner tt --samples 3 -j 2 --out $(MISMATCH_DIR)/runs \
 		> $(MISMATCH_DIR)/runs.log 2>&1; echo "signoff sim exit $$?" >> $(MISMATCH_DIR)/runs.log
-	$(PYTHON) tools/mismatch_table.py $(MISMATCH_DIR)/runs.log $(MISMATCH_DIR)/runs/spec/modulator --out $(MISMATCH_DIR)/summary.md
+	$(PYTHON) tools/mismatch_table.py $(MISMATCH_DIR)/runs.log $(MISMATCH_DIR)/runs modulator tt --samples 3 --out $(MISMATCH_DIR)/summary.md

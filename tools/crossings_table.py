@@ -39,7 +39,7 @@ class TableError(Exception):
 
 
 def row_corners(config):
-    """Row name -> its corners (None for every corner), from the configuration and what it includes."""
+    """Row name -> (its corners or None for every corner, its figure), from the configuration and what it includes."""
     found, todo = {}, [Path(config)]
     for count in range(10):
         if not todo:
@@ -52,7 +52,7 @@ def row_corners(config):
         except tomllib.TOMLDecodeError as error:
             raise TableError(f"{path}: {error}") from None
         for row in table.get("spec", []):
-            found[row["name"]] = row.get("corners")
+            found[row["name"]] = (row.get("corners"), row.get("figure", ""))
         if "include" in table:
             todo.append(Path(table["include"]))
     return found
@@ -113,10 +113,12 @@ def table(config, runs, benches, crossings):
         for crossing in crossings:
             rows, _ = read_rows(runs / f"{bench}.{crossing}.log", bench, crossing)
             figures = read_figures(runs / f"{bench}.{crossing}" / "spec" / bench / crossing, FIGURES[bench])
+            # Figures that a row judges appear once, on the row's line
             for row in rows:
                 if row["row"] not in corners:
                     raise TableError(f"row {row['row']} is not in {config}")
-                elsewhere = corners[row["row"]]
+                elsewhere, figure = corners[row["row"]]
+                figures.pop(figure.partition(".")[2], None)
                 status = row["status"]
                 if elsewhere and crossing not in elsewhere:
                     status += f" (the row holds at {', '.join(elsewhere)} only)"
