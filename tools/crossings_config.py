@@ -17,7 +17,7 @@ from pathlib import Path
 
 SOURCE = Path("signoff/sdm.toml")
 DECK = Path("benches/modulator.sp")
-MODULATOR_MINUTES = 90
+MODULATOR_MINUTES = 300
 
 # name, process, vdd, temp, passives
 CROSSINGS = [

@@ -16,14 +16,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Datasheet figures of each bench, besides those that rows judge
+# Datasheet figures of each bench, besides those that rows judge; NAME? may be absent
 FIGURES = {
     "stability": ["ugf_mhz", "loop_crossover_mhz", "pm_deg", "cm_ugf_mhz", "cm_pm_deg", "a0_db", "pair_vds_margin_v",
                   "output_cm_error_mv", "offset_mv"],
     "bias": ["iref_ua", "bias_current_ua", "startup_ratio", "fast_ramp_ratio"],
     "comparator": ["delay_ns", "delay_10mv_ns", "delay_100mv_ns", "dac_edge_1mv_ns", "dac_edge_spread_ps", "dac_skew_ps",
                    "dac_ron_ohm"],
-    "calibration": ["code", "f0_error_pct", "f0_error_untrimmed_pct", "nearest_code_error", "replica_code", "ideal_code"],
+    # The bench leaves out what lies past the end of the code range (code 0 or 31)
+    "calibration": ["code", "f0_error_pct", "f0_error_untrimmed_pct", "nearest_code_error", "replica_code", "ideal_code?"],
     "modulator": ["sndr_db", "power_mw", "tone_dbfs", "ones_share", "decisions", "decision_overlap_mv", "decisions_mixed",
                   "wrong_sign_max_mv"],
 }
@@ -91,15 +92,16 @@ def read_figures(folder, names):
     if not logs:
         raise TableError(f"{folder}: no run.log, post.log or command.log")
     found = {}
+    wanted = [name.rstrip("?") for name in names]
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             match = VALUE.match(line)
-            if match and match[1] in names and match[1] not in found:
+            if match and match[1] in wanted and match[1] not in found:
                 found[match[1]] = float(match[2])
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names if name not in found and not name.endswith("?")]
     if missing:
         raise TableError(f"{folder}: {', '.join(missing)} not printed")
-    return found
+    return {name: found[name] for name in wanted if name in found}
 
 
 def table(config, runs, benches, crossings):

@@ -21,7 +21,7 @@ def table(log, runs, bench, corner, samples):
         raise TableError(f"{log}: no line 'signoff sim exit N', so the run did not end")
     if bench not in FIGURES:
         raise TableError(f"no figures are listed for a bench named {bench}")
-    names = FIGURES[bench]
+    names = [name for name in FIGURES[bench] if not name.endswith("?")]
     lines = ["| run | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for label, folder in [("nominal", corner)] + [(f"sample {k}", f"{corner}_sample_{k}") for k in range(1, samples + 1)]:
         path = runs / "spec" / bench / folder

@@ -78,10 +78,31 @@ The comparator bench drives inp and inn from vcm through 10 kOhm of res_high_po 
 
 The offset bench ramps the differential input at 0.25 mV a period from -10 to +10 mV and back. The first changed decision on each ramp, less half a step, is the threshold, their mean the offset and half their difference the memory (positive: the comparator favours its last decision). The input capacitance is the charge into inp over nine periods while both inputs rise by 100 mV, less the charge over nine periods held, over 100 mV. The kickback rows are read while the inputs are held.
 
+## Crossings
+
+The crossings that the three corners leave out, schematic with estimated wire loads, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml comparator --corner C --samples 0`, where the configuration is signoff/sdm.toml with these corners added by tools/crossings_config.py and ngspice's default trtol of 1. The runs are of the revision that merged main at 77d4e86; build/crossings/summary.md holds every figure.
+
+| figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | limit |
+|---|---|---|---|---|---|---|
+| process, supply, temperature, passives | ss, 1.7 V, 85 C, high | ff, 1.9 V, -40 C, low | ff, 1.7 V, 85 C, low | ss, 1.7 V, -40 C, low | ff, 1.9 V, 85 C, high | |
+| decision time, 1 mV (ns) | 1.40 | 1.03 | 1.00 | 1.56 | 1.06 | <= 4 at ss_cold |
+| decision time, 10 mV (ns) | 1.29 | 0.95 | 0.92 | 1.29 | 0.98 | |
+| decision time, 100 mV (ns) | 1.14 | 0.82 | 0.82 | 1.11 | 0.86 | |
+| DAC clock to output, 1 mV (ns) | 0.395 | 0.245 | 0.297 | 0.398 | 0.258 | <= 0.5, met |
+| DAC edge spread (ps) | 0.7 | 0.3 | 0.5 | 1.1 | 0.3 | <= 20, met |
+| DAC p/n skew (ps) | 12.2 | 2.6 | 8.0 | 11.1 | 3.3 | <= 20, met |
+| DAC Ron, larger of PMOS and NMOS (Ohm) | 148 | 126 | 117 | 167 | 117 | <= 250, met |
+
+Every row holds at every crossing; the decision time at 1.7 V, slow and hot is 1.40 ns against the 4 ns that the specification sets at slow and cold.
+
+## Mismatch
+
+Ten fixed-seed mismatch samples at tt, from `signoff sim signoff/sdm.toml comparator --corner tt --samples 10` (row dac_skew_mismatch, each sample <= 20 ps), on the revision before main's 77d4e86 was merged, which changed only the calibration logic's pins: the DAC skew ranged from 0.63 to 7.19 ps (nominal 1.28 ps), met. In 7 of the 10 samples the comparator's own offset exceeded 1 mV, so its +-1 mV decisions went the other way and the 1 mV decision time read a later edge (63.6 ns); the six transitions then include repeats, and the skew is still taken between outp and outn on the same transition.
+
 ## Not covered yet
 
 - The comparator and the DAC are not drawn. The figures are schematic with wire loads estimated as MIM capacitors in the benches (4.5 fF on clk, 2.2 fF on each input and on q and qn, and the network's own 15 fF on each DAC output).
-- Of the crossings outside the three corners, only the comparator bench has been run, once each at ss_cold with 85 C (`--at temp=85`) and at ff_hot with 1.7 V (`--at vdd=1.7`). Every row held: decision time 1.41 and 1.00 ns, DAC clock to output 0.394 and 0.297 ns, skew 11.9 and 7.8 ps, Ron 148 and 117 Ohm. The offset bench has not been run there.
+- The offset bench (comparator_offset) has not been run at the crossings.
 - The offset is measured at a common mode of 0.9 V only, not at the calibration's 0.92 to 1.03 V, and under mismatch only at tt.
-- The DAC skew and edge spread have not been run under mismatch.
+- The DAC edge spread has not been judged under mismatch, and the skew under mismatch covers fewer transitions where the 1 mV decisions went the other way (see Mismatch).
 - The common-mode kickback is large (0.6 to 0.9 V peak to peak behind 10 kOhm, gone within a few ns). It is common mode when both inputs see the same source impedance and capacitance, which the calibration's replica and threshold nodes are built to do.

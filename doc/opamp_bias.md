@@ -49,8 +49,42 @@ The differential loop is broken at the op-amp outputs by zero-volt sources with 
 
 The CMFB loop lies inside the cell, so it cannot be cut at a port. The bench drives a current into the outputs (common mode) and then into the cmfb net, which it reaches by its flattened name xop.cmfb. With Z the 2x2 transfer impedances of those two nodes, T = -Z12 Z21 / (Z11 Z22), and 1 + T vanishes at the loop's natural frequencies. The extracted layout must label cmfb in the top cell for this to keep working, and the pair's Vdsat is read from the schematic device names.
 
+## Crossings
+
+The crossings of process, supply, temperature and passives that the three corners leave out, schematic, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml BENCH --corner C --samples 0`, where the configuration is signoff/sdm.toml with these five corners added by tools/crossings_config.py and ngspice's default trtol of 1 (no xtrtol). The runs are of the revision that merged main at 77d4e86 (the calibration logic's pin buffers); build/crossings/summary.md holds every figure.
+
+| figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | limit |
+|---|---|---|---|---|---|---|
+| process, supply, temperature, passives | ss, 1.7 V, 85 C, high | ff, 1.9 V, -40 C, low | ff, 1.7 V, 85 C, low | ss, 1.7 V, -40 C, low | ff, 1.9 V, 85 C, high | |
+| loaded UGF (MHz) | 226 | 294 | 245 | 311 | 213 | >= 60 at ss_cold |
+| loop crossover (MHz) | 169 | 210 | 176 | 218 | 160 | |
+| phase margin, differential loop (deg) | 75.3 | 71.7 | 70.9 | 73.8 | 75.1 | >= 55, met |
+| CM loop crossover (MHz) | 14.8 | 24.6 | 22.0 | 24.6 | 14.8 | |
+| phase margin, CM loop (deg) | 74.3 | 67.9 | 64.2 | 68.7 | 74.7 | >= 55, met |
+| A0 under the network's load (dB) | 64.1 | 64.9 | 62.3 | 64.4 | 63.4 | |
+| input pair Vds - Vdsat (V) | 0.54 | 0.80 | 0.62 | 0.47 | 0.87 | >= 0.1, met |
+| output CM error (mV) | 32.4 | 5.1 | 18.0 | 23.0 | 14.7 | |
+| bias reference (uA) | 9.46 | 10.3 | 12.9 | 9.91 | 9.65 | |
+| bias supply current (uA) | 28.8 | 31.9 | 39.3 | 30.2 | 29.7 | <= 60, met |
+| startup_ratio, fast_ramp_ratio | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 0.95 to 1.05, met |
+
+Every row holds at every crossing. The first run at slow_passives_low gave a differential margin of -286 degrees, an artefact of the bench's phase unwrapping near the resonance, not of the loop (failure note "Phase margin of -286 degrees at ss, 1.7 V, -40 C, passives low"); both margins are now the angle of -T at the crossover, which gives the same figures as before at the three corners.
+
+## Mismatch
+
+Ten fixed-seed mismatch samples at tt, schematic, from `signoff sim signoff/sdm.toml stability --corner tt --samples 10`. The offset is the differential input that the closed loop holds at the op-amp (inp - inn, v(vgb) - v(vga)) at its operating point in the network, which equals the input-referred offset within 1/(1 + T0), about 1%: the network's DC noise gain is 21 and A0 about 64.6 dB.
+
+| figure | nominal | 10 samples | row |
+|---|---|---|---|
+| input-referred offset (mV) | 0.00 | -1.68 to +1.82, mean +0.21, sigma 0.90 | mean less and plus 3 sigma within +-9.5 (opamp_offset_3sigma): -2.49 to +2.91, met |
+| phase margin, differential loop (deg) | 74.2 | 73.2 to 77.4 | each >= 55 (opamp_pm_mismatch), met |
+| phase margin, CM loop (deg) | 71.7 | 71.5 to 72.7 | each >= 55 (opamp_cm_pm_mismatch), met |
+| loaded UGF (MHz) | 253 | 223 to 260 | |
+| output CM error (mV) | 19.8 | 12.0 to 40.8 | |
+
+The offset bound is the specification's noise row carried back: at 9.5 mV the outputs in the network sit 200 mV apart (DC noise gain 21), where the noise bench's balance row ends.
+
 ## Known limits
 
 - With cmfb held, the output common mode has a small positive loop of its own: outputs, network, virtual grounds, the tail's output conductance, first stage, second stage (estimated gain about +3 at DC). The CM return ratio is therefore negative at DC (the CM plot starts at -180 degrees) and the CMFB, with a DC loop gain near 170, overrides it. A 20 us power-up transient of the same deck at ff_hot settled to an output CM of 0.913 V. A tail of higher output resistance would remove this; it was tried once (l = 4 um) and broke the operating point, so it stays open.
 - GBW is nearly flat over corners (263 to 275 MHz) rather than following RC, because the core's gm/Id rises in the cold. At these figures the finite-GBW shift of f0 stays near 1%.
-- No mismatch run and no noise bench have been made for these cells yet.
