@@ -15,6 +15,9 @@ xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=6.96 as=7.54 pd
 * LVT pair in moderate inversion: gm for 8 nV/rtHz, same l and current density as the bias cell's core
 xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
+* drawn dummies at the ends of the pair's diffusion, off, both ends on the tail
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmd2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * loads, 80 uA fixed at l=2 for gain and 40 uA set by the CMFB, which keeps the cmfb net light.
 * The tail mirror runs at low Vds and delivers about 8% short, so the fixed share is 2/3 of the nominal side current.
 xm3 x1n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.1 pd=70.3 ps=84.4
