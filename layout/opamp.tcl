@@ -36,14 +36,14 @@ proc via {n x y} {
 proc stack {x y dir} {
     set y2 [expr {$y + 0.45*$dir}]
     via 1 $x $y
-    rect metal2 [expr {$x-0.16}] $y [expr {$x+0.16}] $y2
+    rect metal2 [expr {$x-0.2}] $y [expr {$x+0.2}] $y2
     via 2 $x $y2
     return $y2
 }
 # via2 only, where via1 is painted by its caller
 proc stack2 {x y dir} {
     set y2 [expr {$y + 0.45*$dir}]
-    rect metal2 [expr {$x-0.16}] $y [expr {$x+0.16}] $y2
+    rect metal2 [expr {$x-0.2}] $y [expr {$x+0.2}] $y2
     via 2 $x $y2
     return $y2
 }
