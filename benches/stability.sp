@@ -41,21 +41,41 @@ ipn 0 outn dc 0 ac 0
 * CM loop: current into the op-amp's CMFB control net, reached by its flattened name
 icm 0 xop.cmfb dc 0 ac 0
 
+* PAIR HEADROOM PROBES
+* An extracted op-amp renumbers its devices, so the pair's Vdsat is read from copies of
+* each half (cells/opamp.spice, xm1 and xm2) on nodes of their own, held after the operating
+* point at the pair's gate, drain and tail voltages. Same model, size and bias: the same
+* Vdsat. Vds comes from the nets x1n, x1p and tail, labelled in the layout.
+vh1g h1g 0 0
+vh1d h1d 0 0
+vh1s h1s 0 0
+xh1 h1d h1g h1s 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
+vh2g h2g 0 0
+vh2d h2d 0 0
+vh2s h2s 0 0
+xh2 h2d h2g h2s 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
+
 .control
 save v(vcm) v(oap) v(oan) v(outp) v(outn) v(vga) v(vgb) i(vpp) i(vpn) v(xop.cmfb)
+save v(xop.x1n) v(xop.x1p) v(xop.tail) v(h1d) v(h1s) v(h2d) v(h2s)
 op
-
-* INPUT PAIR HEADROOM
-let m1 = @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2 = @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-if m1 < m2
-  let pair_vds_margin_v = m1
-else
-  let pair_vds_margin_v = m2
-end
-print pair_vds_margin_v
 let output_cm_error_mv = 1000*((v(oap) + v(oan))/2 - v(vcm))
 print output_cm_error_mv
+
+* INPUT PAIR HEADROOM
+* xm1: gate inp (vgb), drain x1n; xm2: gate inn (vga), drain x1p
+let vg1 = v(vgb)
+let vd1 = v(xop.x1n)
+let vg2 = v(vga)
+let vd2 = v(xop.x1p)
+let vt = v(xop.tail)
+alter vh1g dc = vg1
+alter vh1d dc = vd1
+alter vh1s dc = vt
+alter vh2g dc = vg2
+alter vh2d dc = vd2
+alter vh2s dc = vt
+* (read after the AC runs, at the end, so that the plots keep their names)
 
 * DIFFERENTIAL LOOP, VOLTAGE INJECTION
 alter @vpp[acmag]=1
@@ -106,5 +126,16 @@ let cm_phase_margin = 180 + 180/pi*cph(tcm)
 let fmhz = frequency/1e6
 meas ac cm_ugf_mhz find fmhz when cm_loop_mag=1 fall=last
 meas ac cm_pm_deg find cm_phase_margin when cm_loop_mag=1 fall=last
+
+* INPUT PAIR HEADROOM, READ
+op
+let m1 = v(h1d) - v(h1s) - @m.xh1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2 = v(h2d) - v(h2s) - @m.xh2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if m1 < m2
+  let pair_vds_margin_v = m1
+else
+  let pair_vds_margin_v = m2
+end
+print pair_vds_margin_v
 .endc
 .end

@@ -50,8 +50,9 @@ xcs1 outp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcs2 outn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * error amplifier, 4 units of tail, diodes mirror 1:1.5 into the controlled loads
 xmet etail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=10.3 ps=12.9
-xmea cmfb cms etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
-xmeb eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+* four fingers of 2.5 um: at l=0.5 two fingers leave no room between the drain's and the gate's exits in the layout
+xmea cmfb cms etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
+xmeb eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 xmda cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xmdb eref eref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 .ends opamp

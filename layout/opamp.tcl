@@ -137,13 +137,17 @@ proc mos {name kind params x y s d g side} {
     set heads [expr {$side eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]
     set geo [place $name $kind [dict merge $params $heads] $x $y]
     set dc [expr {[string match p* $kind] ? "pdiffc" : "ndiffc"}]
+    set body [expr {[string match p* $kind] ? "vdd" : "vss"}]
     set stripes [lsort -real [lmap r [dict get $geo $dc] {cx $r}]]
     lassign [bbox [dict get $geo $dc]] bx1 by1 bx2 by2
+    lassign [dict get $geo ring] rx1 ry1 rx2 ry2
     set h [expr {$by2 - $by1}]
     # straps at a quarter from each edge, or thinner at the edges of a narrow finger
     if {$h < 1.6} {set sw 0.16; set e1 [expr {$by1 + $sw}]; set e2 [expr {$by2 - $sw}]} \
     else {set sw 0.2; set e1 [expr {$by1 + $h/4.}]; set e2 [expr {$by1 + 3*$h/4.}]}
-    if {$side eq "up"} {set ys $e1; set yd $e2} else {set yd $e1; set ys $e2}
+    # a source on the ring's net (the body) takes the strap nearer the ring's metal
+    set sring [expr {$s eq $body}]
+    if {($side eq "up") == $sring} {set ys $e2; set yd $e1} else {set ys $e1; set yd $e2}
     set sx {}; set dx {}
     set i 0
     foreach sxk $stripes {
@@ -152,27 +156,57 @@ proc mos {name kind params x y s d g side} {
     }
     rect metal2 [expr {[lindex $sx 0]-0.2}] [expr {$ys-$sw}] [expr {[lindex $sx end]+0.2}] [expr {$ys+$sw}]
     rect metal2 [expr {[lindex $dx 0]-0.2}] [expr {$yd-$sw}] [expr {[lindex $dx end]+0.2}] [expr {$yd+$sw}]
-    # drain at its last stripe short of the ring's exit corner, source at the first
-    set xd [lindex $dx [expr {[llength $dx] - 1 - ([llength $stripes] % 2 == 0)}]]
-    set xs [lindex $sx 0]
     set cyb [expr {($by1 + $by2)/2.}]
+    set yr [expr {$side eq "up" ? $ry2 - 0.085 : $ry1 + 0.085}]
+    if {$sring} {
+        # sources tied to the ring on metal2, the ring led out at its left corner; the
+        # drain leaves at its last stripe
+        set xd [lindex $dx end]
+        set xring [expr {$rx1 + 0.085}]
+        set far [list $xd $xring]
+        rect metal2 $xring [expr {$ys-$sw}] [lindex $sx 0] [expr {$ys+$sw}]
+        set stubs [list $xring]
+        foreach xk $sx {lappend stubs $xk}
+    } else {
+        # drain at its last stripe short of the ring's right corner, source at the first
+        set xd [lindex $dx [expr {[llength $dx] - 1 - ([llength $stripes] % 2 == 0)}]]
+        set xs [lindex $sx 0]
+        set xring [expr {$rx2 - 0.085}]
+        exit_at $s $xs [stack $xs $ys [expr {$ys > $cyb ? 1 : -1}]]
+        set far [list $xd $xs $xring]
+        set stubs {}
+    }
     exit_at $d $xd [stack $xd $yd [expr {$yd > $cyb ? 1 : -1}]]
-    exit_at $s $xs [stack $xs $ys [expr {$ys > $cyb ? 1 : -1}]]
-    # gate strap over the contact heads, and its exit where it is farthest from both
+    exit_at $body $xring [stack $xring $yr [expr {$side eq "up" ? 1 : -1}]]
+    # gate strap over the contact heads; a diode's gate meets its drain's line, another
+    # gate leaves where it is farthest from the other lines
     set pads [dict get $geo polycont]
     lassign [bbox $pads] px1 py1 px2 py2
-    rect metal1 [expr {$px1-0.06}] [expr {$py1-0.03}] [expr {$px2+0.06}] [expr {$py2+0.03}]
-    set best -1
-    for {set gx [expr {$px1+0.1}]} {$gx <= $px2-0.1} {set gx [expr {$gx+0.05}]} {
-        set m [expr {min(abs($gx-$xd), abs($gx-$xs), abs($gx-[lindex [dict get $geo ring] 2]+0.085))}]
-        if {$m > $best} {set best $m; set xg [q $gx]}
-    }
     if {$side eq "up"} {set yg [expr {$py1 - 0.03 + 0.13}]} else {set yg [expr {$py2 + 0.03 - 0.13}]}
+    if {$g eq $d} {
+        set xg $xd
+        rect metal1 [expr {min($px1-0.06, $xd-0.16)}] [expr {$py1-0.03}] [expr {max($px2+0.06, $xd+0.16)}] [expr {$py2+0.03}]
+    } else {
+        rect metal1 [expr {$px1-0.06}] [expr {$py1-0.03}] [expr {$px2+0.06}] [expr {$py2+0.03}]
+        set best -1
+        for {set gx [expr {$px1+0.1}]} {$gx <= $px2-0.1} {set gx [expr {$gx+0.05}]} {
+            set m 1e9
+            foreach xo $far {set m [expr {min($m, abs($gx-$xo))}]}
+            if {$m > $best} {set best $m; set xg [q $gx]}
+        }
+    }
     crect metal1 $xg $yg 0.32 0.26
     lappend ::vias [list 1 $xg $yg]
     crect metal2 $xg $yg 0.32 0.32
-    exit_at $g $xg [stack2 $xg $yg [expr {$side eq "up" ? 1 : -1}]]
-    ring_exit $geo [expr {[string match p* $kind] ? "vdd" : "vss"}] $side
+    set yg2 [stack2 $xg $yg [expr {$side eq "up" ? 1 : -1}]]
+    if {$g ne $d} {exit_at $g $xg $yg2}
+    # source stubs clear of the gate's via
+    foreach xk $stubs {
+        if {abs($xk - $xg) >= 0.6} {
+            rect metal2 [expr {$xk-0.2}] $ys [expr {$xk+0.2}] $yr
+            via 1 $xk $yr
+        }
+    }
     return $geo
 }
 # the ring's corner toward the channel
@@ -243,12 +277,12 @@ set nmos {
     xm9  nfet_01v8 {w 2 l 1 nf 25} vss outn ibias
     xmea nfet_01v8_lvt {w 2.5 l 0.5 nf 4} etail cmfb cms
     xmeb nfet_01v8_lvt {w 2.5 l 0.5 nf 4} etail eref vcm
-    xmb  nfet_01v8 {w 1 l 1 nf 2} vss ibias ibias
-    xmpn nfet_01v8 {w 1 l 1 nf 2} vss pbias ibias
+    xmb  nfet_01v8 {w 2 l 1 nf 1} vss ibias ibias
+    xmpn nfet_01v8 {w 2 l 1 nf 1} vss pbias ibias
     xmet nfet_01v8 {w 2 l 1 nf 4} vss etail ibias
 }
 set pmos {
-    xmpd pfet_01v8_lvt {w 4 l 2 nf 2} vdd pbias pbias
+    xmpd pfet_01v8_lvt {w 8 l 2 nf 1} vdd pbias pbias
     xm3  pfet_01v8_lvt {w 8 l 2 nf 8} vdd x1n pbias
     xm4  pfet_01v8_lvt {w 8 l 2 nf 8} vdd x1p pbias
     xm3c pfet_01v8_lvt {w 6 l 1 nf 2} vdd x1n cmfb
@@ -365,10 +399,7 @@ set nets {vss ibias tail etail cms vcm eref cmfb x1n x1p outp outn zp zn pbias v
 set ytop 0
 foreach e $exits {set ytop [expr {max($ytop, [lindex $e 2])}]}
 set yc [expr {$ytop + 2.0}]
-set i 0
-foreach n $nets {set ybus($n) [expr {$yc + 0.5 + 1.4*$i}]; incr i}
-set yp [expr {$yc + 1.4*$i + 1.5}]
-set nexits [llength $exits]
+set yp [expr {$yc + 1.4*[llength $nets] + 1.5}]
 
 # PMOS ROW, RESISTORS AND CAPACITORS
 set ringvia viagb
@@ -405,7 +436,33 @@ foreach {l r} {xmda xmdb xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cs1 cs2 cc1 cc2} {
 }
 
 # BUSES
-# metal3 lines from each exit to its bus; check that no two nets' lines touch
+# Lines from the NMOS row rise to their buses and those from the PMOS row fall to theirs.
+# Where two nets' lines share an x, the rising one's bus must lie below the falling one's:
+# the buses are ordered so (first in the listed order that the constraints allow).
+set below {}
+foreach a $exits {
+    foreach b $exits {
+        lassign $a na xa ya
+        lassign $b nb xb yb
+        if {$ya < $yc && $yb > $yc && $na ne $nb && abs($xa-$xb) < 0.7} {lappend below [list $na $nb]}
+    }
+}
+set order {}
+set rest $nets
+foreach step $nets {
+    set pick ""
+    foreach n $rest {
+        set free 1
+        foreach c $below {if {[lindex $c 1] eq $n && [lsearch $rest [lindex $c 0]] >= 0} {set free 0}}
+        if {$free} {set pick $n; break}
+    }
+    if {$pick eq ""} {error "no order of the buses fits: $below"}
+    lappend order $pick
+    set rest [lsearch -all -inline -not -exact $rest $pick]
+}
+set i 0
+foreach n $order {set ybus($n) [expr {$yc + 0.5 + 1.4*$i}]; incr i}
+# metal3 lines from each exit to its bus; no two nets' lines may touch
 set lines {}
 foreach e $exits {
     lassign $e n x y
@@ -416,8 +473,18 @@ foreach a $lines {
     foreach b $lines {
         lassign $a na xa ya1 ya2
         lassign $b nb xb yb1 yb2
-        if {$na ne $nb && abs($xa-$xb) < 0.7 && $ya1 < $yb2 + 0.3 && $yb1 < $ya2 + 0.3} {
+        if {$na ne $nb && abs($xa-$xb) < 0.7 && $ya1 < $yb2 + 0.7 && $yb1 < $ya2 + 0.7} {
             error "exits collide: $a and $b"
+        }
+    }
+}
+# two lines of one net that meet at its bus close together are joined there
+foreach a $lines {
+    foreach b $lines {
+        lassign $a na xa
+        lassign $b nb xb
+        if {$na eq $nb && $xa < $xb && $xb - $xa < 0.7} {
+            rect metal3 [expr {$xa-0.2}] [expr {$ybus($na)-0.2}] [expr {$xb+0.2}] [expr {$ybus($na)+0.2}]
         }
     }
 }
@@ -434,8 +501,9 @@ foreach n $nets {
 paint_vias
 
 # PORTS
-# labelled on their buses; cmfb too, where the stability bench injects its test current
-foreach n {outp outn vcm ibias vdd vss cmfb} {
+# labelled on their buses; cmfb too, where the stability bench injects its test current,
+# and the pair's drains and tail, which the bench reads for the pair's headroom
+foreach n {outp outn vcm ibias vdd vss cmfb x1n x1p tail} {
     set x [lindex [lsort -real $span($n)] 0]
     box values [q [expr {$x-0.3}]]um [q [expr {$ybus($n)-0.3}]]um [q [expr {$x+0.3}]]um [q [expr {$ybus($n)+0.3}]]um
     label $n c metal4
@@ -444,5 +512,6 @@ foreach n {outp outn vcm ibias vdd vss cmfb} {
 select top cell
 save opamp
 gds write $out
-puts "opamp: [llength $exits] exits, wrote $out"
+puts "opamp: [llength $exits] exits, buses from the bottom: $order"
+puts "opamp: wrote $out"
 quit -noprompt

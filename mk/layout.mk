@@ -14,5 +14,5 @@ build/gds/opamp.gds: layout/opamp.tcl
 	@mkdir -p $(LAYOUT_DIR) build/gds
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp.tcl ../gds/opamp.gds > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	@grep -q '^opamp: .* wrote ../gds/opamp.gds' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep -q '^opamp: wrote ../gds/opamp.gds' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@
