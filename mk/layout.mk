@@ -16,3 +16,7 @@ build/gds/opamp.gds: layout/opamp.tcl
 		|| { tail -20 magic.log; exit 1; }
 	@grep -q '^opamp: wrote ../gds/opamp.gds' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@
+
+# Datasheet picture of the drawn op-amp (flow/plot_layout.py, KLayout)
+opamp-plot: build/gds/opamp.gds
+	$(or $(PYTHON_EXE),python3) flow/plot_layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/opamp_layout.png 1200x520
