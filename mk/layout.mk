@@ -11,6 +11,7 @@ BUILD_TARGETS += opamp-gds
 opamp-gds: build/gds/opamp.gds
 
 build/gds/opamp.gds: layout/opamp.tcl
+	@test -n "$(PDK_ROOT)" || { echo "opamp-gds: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p $(LAYOUT_DIR) build/gds
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp.tcl ../gds/opamp.gds > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }

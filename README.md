@@ -18,20 +18,20 @@ A second-order, single-bit, continuous-time sigma-delta modulator on SKY130 for 
 
 ## Results
 
-Every figure is from ngspice on the schematic with estimated wire loads (nothing is drawn yet), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low). Each comes from `signoff sim signoff/sdm.toml BENCH --corner C` on this revision, the run that CI repeats within `signoff run`.
+Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each from `signoff sim signoff/sdm.toml BENCH --corner C`, the run that CI repeats within `signoff run`. The op-amp is drawn (layout/opamp.tcl) and every bench now simulates its extraction; the rows marked extracted were run that way on this revision. The rows marked schematic come from the revision before the layout, with the op-amp's schematic and estimated wire loads, and were not rerun with the extraction; the other blocks are schematics with estimated wire loads.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.5 | 59.6 | 53.8 | schematic, modulator |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.09 | 2.14 | schematic, modulator |
-| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 253 | 257 | 264 | schematic, stability |
-| phase margin, differential loop (deg) | >= 55 | 74.2 | 77.7 | 69.9 | schematic, stability |
-| phase margin, CMFB loop (deg) | >= 55 | 71.7 | 79.0 | 63.9 | schematic, stability |
+| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 225 | 217 | 242 | extracted op-amp, stability |
+| phase margin, differential loop (deg) | >= 55 | 71.5 | 76.8 | 67.2 | extracted op-amp, stability |
+| phase margin, CMFB loop (deg) | >= 55 | 65.6 | 73.3 | 57.4 | extracted op-amp, stability |
 | f0 error after calibration (%) | within +-5 | -0.32 | +1.22 | +0.36 | schematic, calibration |
 | f0 error after calibration, 10 mismatch samples (%) | within +-5 | -0.47 to -0.15 | +0.95 to +1.48 | +0.26 to +0.52 | schematic, calibration |
 | f0 error before trim, code 12 (%) | recorded | -2.5 | -20.7 | +24.1 | schematic, calibration |
 | comparator decision time at 1 mV (ns) | <= 4 at ss_cold | 1.18 | 1.71 | 0.96 | schematic, comparator |
-| input-referred noise, 10 Hz to 500 kHz, .noise estimate (uV rms) | <= 60 | 50.0 | 49.4 | 46.4 | schematic, noise |
+| input-referred noise, 10 Hz to 500 kHz, .noise estimate (uV rms) | <= 60 | 49.6 | 49.4 | 46.4 | extracted op-amp at tt, schematic at ss_cold and ff_hot, noise |
 | bias start-up, slow ramp over intended state | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
@@ -75,9 +75,10 @@ Both commands do their own set-up. `make test` is what CI runs (.ci/run); a whol
 |---|---|
 | cells/ | the leaf cells, one hand-written SPICE subcircuit a file: opamp, comparator, dac, trim_bank, replica, bias |
 | levels/ | the loop filter, the calibration and the top level sdm, which the benches include |
+| layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds` |
 | rtl/ | cal_sar.sv, the calibration search, and its d_cosim wrapper |
 | benches/ | ngspice decks, and the calibration bench's command |
-| signoff/ | sdm.toml (the configuration), sdm.limits.toml (locked), pending |
+| signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, pending |
 | tools/ | spectrum and resonance measurement, plots, the loop study, set-up |
 | tests/ | pytest tests of the measurement code, the logic's self-checking bench, test cases |
 | doc/ | datasheets of the blocks, the design review, notes of design failures |

@@ -22,18 +22,18 @@ The bias cell is a beta multiplier whose core is nfet_01v8_lvt at l = 1 um and 1
 
 ## Figures
 
-Schematic, from `signoff sim signoff/sdm.toml stability --corner C` and `... bias --corner C`, with the op-amp inside the CXX network at trim code 12 and fed by the bias cell. The quantizer nodes carry a 20 fF MIM until the comparator cell is placed in the bench, and the ibias net a 20 fF MIM of estimated wire.
+Schematic, from `signoff sim signoff/sdm.toml stability --corner C --schematic` (op-amp rows, on the revision that draws the op-amp: two drawn dummies beside the input pair, the CMFB pair in four fingers) and `... bias --corner C` (bias rows, before the layout), with the op-amp inside the CXX network at trim code 12 and fed by the bias cell. The ibias net carries a 20 fF MIM of estimated wire.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| loaded UGF (MHz) | 263 | 269 | 275 | >= 90 at ss_cold (row: 60) |
-| loop crossover (MHz) | 195 | 201 | 201 | |
-| phase margin, differential loop (deg) | 74.0 | 77.0 | 70.0 | >= 55 |
-| CM loop crossover (MHz) | 18.9 | 15.5 | 23.0 | |
-| phase margin, CM loop (deg) | 71.9 | 79.1 | 64.1 | >= 55 |
-| A0 under the network's load (dB) | 64.8 | 64.8 | 63.2 | >= 60 |
+| loaded UGF (MHz) | 253 | 257 | 264 | >= 90 at ss_cold (row: 60) |
+| loop crossover (MHz) | 184 | 190 | 191 | |
+| phase margin, differential loop (deg) | 74.2 | 77.7 | 69.9 | >= 55 |
+| CM loop crossover (MHz) | 18.8 | 15.3 | 22.9 | |
+| phase margin, CM loop (deg) | 71.7 | 79.0 | 63.9 | >= 55 |
+| A0 under the network's load (dB) | 64.6 | 64.6 | 63.1 | >= 60 |
 | input pair Vds - Vdsat (V) | 0.67 | 0.50 | 0.82 | >= 0.1 |
-| output CM error (mV) | 19.8 | 24.4 | 13.1 | |
+| output CM error (mV) | 20.3 | 25.0 | 13.6 | |
 | bias reference (uA) | 9.92 | 7.13 | 13.5 | |
 | bias supply current (uA) | 30.4 | 21.8 | 41.2 | <= 60 |
 | startup_ratio (1 ms ramp) | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
@@ -47,10 +47,36 @@ The plot is drawn by tools/plot_loop_gain.py from the same bench.
 
 The differential loop is broken at the op-amp outputs by zero-volt sources with current injection on the network side, and combined as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). The op-amp's loaded gain is T divided by the network's return ratio from the outputs to the inputs, and ugf_mhz is where it falls through 1.
 
-The CMFB loop lies inside the cell, so it cannot be cut at a port. The bench drives a current into the outputs (common mode) and then into the cmfb net, which it reaches by its flattened name xop.cmfb. With Z the 2x2 transfer impedances of those two nodes, T = -Z12 Z21 / (Z11 Z22), and 1 + T vanishes at the loop's natural frequencies. The extracted layout must label cmfb in the top cell for this to keep working, and the pair's Vdsat is read from the schematic device names.
+The CMFB loop lies inside the cell, so it cannot be cut at a port. The bench drives a current into the outputs (common mode) and then into the cmfb net, which it reaches by its flattened name xop.cmfb. With Z the 2x2 transfer impedances of those two nodes, T = -Z12 Z21 / (Z11 Z22), and 1 + T vanishes at the loop's natural frequencies. The layout labels cmfb in the top cell, so this works on the extraction too.
+
+The input pair's headroom is Vds - Vdsat of each half, the smaller one. An extraction renumbers the devices, so the bench reads Vds from the nets x1n, x1p and tail (labelled in the layout) and Vdsat from a copy of each half on nodes of its own, which ngspice holds at the pair's gate, drain and tail voltages after the operating point. On the schematic at tt this gave 0.65784 V against 0.65771 V read from the devices themselves.
+
+## Layout
+
+The op-amp is drawn by layout/opamp.tcl (`make opamp-gds`, build/gds/opamp.gds): Magic's SKY130 device generators draw each device with its own tap ring in a cell of its own, and the script places and wires them. The NMOS row lies at the bottom with the input pair in the middle, the PMOS row above it, and between them a channel of one metal4 bus a net; every terminal rises or falls to its bus on metal3. The input pair is one diffusion of 50 fingers of 5/1 um: a dummy at each end (off, both ends on the tail) and 24 units of two fingers around a shared drain in the order ABBA ABBA ... ABBA (A: xm1, B: xm2), which reads the same from both ends, so both halves share one centroid on the axis. Each unit's gates go down on metal2 to the inp or inn line below the pair. The loads, the second stage, the output sinks, the CMFB pair and its diodes, the sense and nulling resistors and the MIM capacitors sit in mirrored pairs about that axis. The sense resistors are ten straight segments of 21.5 um in series, joined on metal1. The cell measures 229 x 90 um; the picture is drawn by `make opamp-plot` (flow/plot_layout.py, KLayout).
+
+![layout](plots/opamp_layout.png)
+
+Extracted layout (capacitance only), from `signoff sim signoff/sdm.toml stability --corner C`, the same bench as above with the extracted op-amp; the schematic column repeats the table above.
+
+| figure | tt ext. | tt sch. | ss_cold ext. | ss_cold sch. | ff_hot ext. | ff_hot sch. | target |
+|---|---|---|---|---|---|---|---|
+| loaded UGF (MHz) | 225 | 253 | 217 | 257 | 242 | 264 | >= 60 at ss_cold |
+| loop crossover (MHz) | 166 | 184 | 160 | 190 | 177 | 191 | |
+| phase margin, differential loop (deg) | 71.5 | 74.2 | 76.8 | 77.7 | 67.2 | 69.9 | >= 55 |
+| CM loop crossover (MHz) | 16.4 | 18.8 | 13.7 | 15.3 | 19.7 | 22.9 | |
+| phase margin, CM loop (deg) | 65.6 | 71.7 | 73.3 | 79.0 | 57.4 | 63.9 | >= 55 |
+| A0 under the network's load (dB) | 64.6 | 64.6 | 64.6 | 64.6 | 63.1 | 63.1 | |
+| input pair Vds - Vdsat (V) | 0.67 | 0.67 | 0.50 | 0.50 | 0.81 | 0.82 | >= 0.1 |
+| output CM error (mV) | 20.3 | 20.3 | 17.4 | 25.0 | 20.1 | 13.6 | |
+
+The op-amp alone (signoff/opamp.toml, `signoff run signoff/opamp.toml`, SIGNOFF PASS on this revision) is loaded by the same network drawn from kit passives (benches/opamp_stability.sp: each trim bank at code 12 as its connected plates without the switches, the quantizer as 15 fF, 10 uA at tt from vdd through a res_high_po). There DRC (KLayout deck and Magic) finds nothing, LVS matches, and the extracted op-amp's phase margin is 69.6 deg at tt, 63.0 at ss_cold and 69.7 at ff_hot (row opamp_pm, at least 55). The same run gives an area of 20494 um2 and 854 fF of extracted wiring capacitance (figures opamp.area_um2 and opamp.wiring_fF). The noise bench with the extracted op-amp gives 49.6 uV rms at tt (`signoff sim signoff/sdm.toml noise --corner tt`); it was not run at the other corners.
+
+Drawn, the op-amp loses 10 to 15% of its loaded UGF and about 3 deg of differential phase margin; the CM loop loses 6 deg, and at ff_hot its margin is 57.4 deg, 2.4 deg above the row. The channel's buses and the long metal3 risers carry most of the 854 fF.
 
 ## Known limits
 
 - With cmfb held, the output common mode has a small positive loop of its own: outputs, network, virtual grounds, the tail's output conductance, first stage, second stage (estimated gain about +3 at DC). The CM return ratio is therefore negative at DC (the CM plot starts at -180 degrees) and the CMFB, with a DC loop gain near 170, overrides it. A 20 us power-up transient of the same deck at ff_hot settled to an output CM of 0.913 V. A tail of higher output resistance would remove this; it was tried once (l = 4 um) and broke the operating point, so it stays open.
 - GBW is nearly flat over corners (263 to 275 MHz) rather than following RC, because the core's gm/Id rises in the cold. At these figures the finite-GBW shift of f0 stays near 1%.
-- No mismatch run and no noise bench have been made for these cells yet.
+- No mismatch run has been made for these cells yet (signoff/pending, mismatch_stability).
+- The layout leaves much of its channel empty: the sense resistors set the NMOS row's height and the buses run the full width. A denser floorplan would cut the wiring capacitance that costs the CM loop its margin at ff_hot.
