@@ -45,9 +45,10 @@ xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=7
 * sense resistors, 200k so that they barely load the second stage
 xrs1 outp cms vss sky130_fd_pr__res_high_po w=0.35 l=215
 xrs2 outn cms vss sky130_fd_pr__res_high_po w=0.35 l=215
-* bypass the sense resistors so that the sense node follows the outputs at the CM crossover
-xcs1 outp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcs2 outn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* bypass the sense resistors so that the sense node follows the outputs at the CM crossover;
+* top plate on cms, so that the bottom plate's stray capacitance loads the outputs instead
+xcs1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcs2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * error amplifier, 4 units of tail, diodes mirror 1:1.5 into the controlled loads
 xmet etail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=10.3 ps=12.9
 * four fingers of 2.5 um: at l=0.5 two fingers leave no room between the drain's and the gate's exits in the layout

@@ -395,7 +395,7 @@ foreach n {xmb xmpn xmet} {
 }
 
 # CHANNEL
-set nets {vss ibias tail etail cms vcm eref cmfb x1n x1p outp outn zp zn pbias vdd}
+set nets {vss ibias tail etail cms vcm eref cmfb pbias x1n x1p outp outn zp zn vdd}
 set ytop 0
 foreach e $exits {set ytop [expr {max($ytop, [lindex $e 2])}]}
 set yc [expr {$ytop + 2.0}]
@@ -406,7 +406,7 @@ set ringvia viagb
 set pw [width xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1]]
 mos xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1] [expr {-$pw/2.}] $yp vdd pbias pbias down
 set xr [expr {$pw/2. + $gap}]
-foreach {l r} {xmda xmdb xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cs1 cs2 cc1 cc2} {
+foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2} {
     switch -glob $l {
         rz* {
             # nulling resistor
@@ -418,8 +418,8 @@ foreach {l r} {xmda xmdb xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cs1 cs2 cc1 cc2} {
         cs* - cc* {
             set p [expr {$l eq "cs1" ? {w 7 l 7} : {w 29.4 l 29.4}}]
             set wr [width $l cap_mim_m3_1 $p]
-            set top [expr {$l eq "cs1" ? {outp outn} : {x1n x1p}}]
-            set bot [expr {$l eq "cs1" ? {cms cms} : {zp zn}}]
+            set top [expr {$l eq "cs1" ? {cms cms} : {x1n x1p}}]
+            set bot [expr {$l eq "cs1" ? {outp outn} : {zp zn}}]
             mim $l $p [expr {-$xr-$wr-4.0}] [expr {$yp+2.5}] [lindex $top 0] [lindex $bot 0]
             mim $r $p [expr {$xr+3.0}] [expr {$yp+2.5}] [lindex $top 1] [lindex $bot 1]
             set wr [expr {$wr + 6.0}]
