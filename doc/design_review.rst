@@ -24,7 +24,7 @@ First review
      - fatal
      - Loaded UGF aimed at 90 MHz or more at ss_cold; GBW made to track 1/RC; the replica base corrects the loop's excess at tt.
      - calibration bench (f0_error_pct at every corner, op-amp on transistors); stability bench (ugf_mhz).
-     - Met on the schematic: UGF 250 to 270 MHz, f0 within -0.5 to +1.5% after calibration over corners and 10 samples. GBW does not track RC (nearly flat over corners), and at this GBW the residual is about 1%. The extracted op-amp is pending.
+     - Met on the schematic: UGF 250 to 270 MHz, f0 within -0.5 to +1.5% after calibration over corners and 10 samples. GBW does not track RC (nearly flat over corners), and at this GBW the residual is about 1%. With the op-amp drawn and extracted, the stability bench gives a loaded UGF of 216 to 241 MHz; the calibration bench has not been run on the extraction.
    * - 3. The search truncated, the tap was off, and the replica carried extra node load, all of one sign (+4 to +8%).
      - serious
      - Rounding by the replica base, a 37/68 tap, the base reduced by the replica node's own load.

@@ -24,9 +24,9 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 |---|---|---|---|---|---|
 | SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.5 | 59.6 | 53.8 | schematic, modulator |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.09 | 2.14 | schematic, modulator |
-| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 225 | 217 | 242 | extracted op-amp, stability |
-| phase margin, differential loop (deg) | >= 55 | 71.5 | 76.8 | 67.2 | extracted op-amp, stability |
-| phase margin, CMFB loop (deg) | >= 55 | 65.6 | 73.3 | 57.4 | extracted op-amp, stability |
+| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 224 | 216 | 241 | extracted op-amp, stability |
+| phase margin, differential loop (deg) | >= 55 | 71.5 | 76.9 | 67.1 | extracted op-amp, stability |
+| phase margin, CMFB loop (deg) | >= 55 | 66.7 | 74.2 | 58.6 | extracted op-amp, stability |
 | f0 error after calibration (%) | within +-5 | -0.32 | +1.22 | +0.36 | schematic, calibration |
 | f0 error after calibration, 10 mismatch samples (%) | within +-5 | -0.47 to -0.15 | +0.95 to +1.48 | +0.26 to +0.52 | schematic, calibration |
 | f0 error before trim, code 12 (%) | recorded | -2.5 | -20.7 | +24.1 | schematic, calibration |

@@ -57,22 +57,22 @@ The op-amp is drawn by layout/opamp.tcl (`make opamp-gds`, build/gds/opamp.gds):
 
 ![layout](plots/opamp_layout.png)
 
-Extracted layout (capacitance only), from `signoff sim signoff/sdm.toml stability --corner C`, the same bench as above with the extracted op-amp; the schematic column repeats the table above.
+Extracted layout (capacitance only), from `signoff sim signoff/sdm.toml stability --corner C`, the same bench as above with the extracted op-amp; the schematic columns repeat the table above.
 
 | figure | tt ext. | tt sch. | ss_cold ext. | ss_cold sch. | ff_hot ext. | ff_hot sch. | target |
 |---|---|---|---|---|---|---|---|
-| loaded UGF (MHz) | 225 | 253 | 217 | 257 | 242 | 264 | >= 60 at ss_cold |
-| loop crossover (MHz) | 166 | 184 | 160 | 190 | 177 | 191 | |
-| phase margin, differential loop (deg) | 71.5 | 74.2 | 76.8 | 77.7 | 67.2 | 69.9 | >= 55 |
-| CM loop crossover (MHz) | 16.4 | 18.8 | 13.7 | 15.3 | 19.7 | 22.9 | |
-| phase margin, CM loop (deg) | 65.6 | 71.7 | 73.3 | 79.0 | 57.4 | 63.9 | >= 55 |
+| loaded UGF (MHz) | 224 | 253 | 216 | 257 | 241 | 264 | >= 60 at ss_cold |
+| loop crossover (MHz) | 165 | 184 | 159 | 190 | 176 | 191 | |
+| phase margin, differential loop (deg) | 71.5 | 74.2 | 76.9 | 77.7 | 67.1 | 69.9 | >= 55 |
+| CM loop crossover (MHz) | 16.5 | 18.8 | 13.7 | 15.3 | 19.9 | 22.9 | |
+| phase margin, CM loop (deg) | 66.7 | 71.7 | 74.2 | 79.0 | 58.6 | 63.9 | >= 55 |
 | A0 under the network's load (dB) | 64.6 | 64.6 | 64.6 | 64.6 | 63.1 | 63.1 | |
 | input pair Vds - Vdsat (V) | 0.67 | 0.67 | 0.50 | 0.50 | 0.81 | 0.82 | >= 0.1 |
 | output CM error (mV) | 20.3 | 20.3 | 17.4 | 25.0 | 20.1 | 13.6 | |
 
-The op-amp alone (signoff/opamp.toml, `signoff run signoff/opamp.toml`, SIGNOFF PASS on this revision) is loaded by the same network drawn from kit passives (benches/opamp_stability.sp: each trim bank at code 12 as its connected plates without the switches, the quantizer as 15 fF, 10 uA at tt from vdd through a res_high_po). There DRC (KLayout deck and Magic) finds nothing, LVS matches, and the extracted op-amp's phase margin is 69.6 deg at tt, 63.0 at ss_cold and 69.7 at ff_hot (row opamp_pm, at least 55). The same run gives an area of 20494 um2 and 854 fF of extracted wiring capacitance (figures opamp.area_um2 and opamp.wiring_fF). The noise bench with the extracted op-amp gives 49.6 uV rms at tt (`signoff sim signoff/sdm.toml noise --corner tt`); it was not run at the other corners.
+The op-amp alone (signoff/opamp.toml, `signoff run signoff/opamp.toml`, SIGNOFF PASS on this revision) is loaded by the same network drawn from kit passives (benches/opamp_stability.sp: each trim bank at code 12 as its connected plates without the switches, the quantizer as 15 fF, 10 uA at tt from vdd through a res_high_po). There DRC (KLayout deck and Magic) finds nothing, LVS matches, the planted centroid fault fails LVS, and the extracted op-amp's phase margin is 69.7 deg at tt, 63.2 at ss_cold and 69.6 at ff_hot (row opamp_pm, at least 55). The same run gives an area of 20494 um2 and 865 fF of extracted wiring capacitance (figures opamp.area_um2 and opamp.wiring_fF). The noise bench with the extracted op-amp gives 49.6 uV rms at tt (`signoff sim signoff/sdm.toml noise --corner tt`); it was not run at the other corners, nor were the calibration and modulator benches.
 
-Drawn, the op-amp loses 10 to 15% of its loaded UGF and about 3 deg of differential phase margin; the CM loop loses 6 deg, and at ff_hot its margin is 57.4 deg, 2.4 deg above the row. The channel's buses and the long metal3 risers carry most of the 854 fF.
+Drawn, the op-amp loses about 12% of its loaded UGF and 1 to 3 deg of differential phase margin; the CM loop loses 5 deg, and at ff_hot its margin is 58.6 deg, 3.6 deg above the row. Summed over the capacitors that touch it, the extraction puts 161 and 159 fF on x1n and x1p, 99 and 101 fF on zp and zn (the Miller capacitors' bottom plates), 53 fF on each output, 43 fF on cms and 31 fF on cmfb. At ff_hot, removing the capacitors on cms from the extracted netlist gave back 3 deg of CM phase margin, and those on cmfb 2.8 deg (diagnosis decks, not benches). Hence the sense capacitors' top plates face cms, so that their bottom plates load the outputs, and a quiet bus (pbias) lies between cmfb and the first-stage buses; together these gave back 1 deg at ff_hot.
 
 ## Known limits
 
