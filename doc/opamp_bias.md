@@ -72,7 +72,7 @@ Extracted layout (capacitance only), from `signoff sim signoff/sdm.toml stabilit
 
 The op-amp alone (signoff/opamp.toml, `signoff run signoff/opamp.toml`, SIGNOFF PASS on this revision) is loaded by the same network drawn from kit passives (benches/opamp_stability.sp: each trim bank at code 12 as its connected plates without the switches, the quantizer as 15 fF, 10 uA at tt from vdd through a res_high_po). There DRC (KLayout deck and Magic) finds nothing, LVS matches, the planted centroid fault fails LVS, and the extracted op-amp's phase margin is 69.7 deg at tt, 63.2 at ss_cold and 69.6 at ff_hot (row opamp_pm, at least 55). The same run gives an area of 20494 um2 and 865 fF of extracted wiring capacitance (figures opamp.area_um2 and opamp.wiring_fF). The noise bench with the extracted op-amp gives 49.6 uV rms at tt (`signoff sim signoff/sdm.toml noise --corner tt`); it was not run at the other corners, nor were the calibration and modulator benches.
 
-Drawn, the op-amp loses about 12% of its loaded UGF and 1 to 3 deg of differential phase margin; the CM loop loses 5 deg, and at ff_hot its margin is 58.6 deg, 3.6 deg above the row. Summed over the capacitors that touch it, the extraction puts 161 and 159 fF on x1n and x1p, 99 and 101 fF on zp and zn (the Miller capacitors' bottom plates), 53 fF on each output, 43 fF on cms and 31 fF on cmfb. At ff_hot, removing the capacitors on cms from the extracted netlist gave back 3 deg of CM phase margin, and those on cmfb 2.8 deg (diagnosis decks, not benches). Hence the sense capacitors' top plates face cms, so that their bottom plates load the outputs, and a quiet bus (pbias) lies between cmfb and the first-stage buses; together these gave back 1 deg at ff_hot.
+Drawn, the op-amp loses 9 to 16% of its loaded UGF and 1 to 3 deg of differential phase margin; the CM loop loses 5 deg, and at ff_hot its margin is 58.6 deg, 3.6 deg above the row. Summed over the capacitors that touch it, the extraction puts 161 and 159 fF on x1n and x1p, 99 and 101 fF on zp and zn (the Miller capacitors' bottom plates), 53 fF on each output, 43 fF on cms and 31 fF on cmfb. At ff_hot, removing the capacitors on cms from the extracted netlist gave back 3 deg of CM phase margin, and those on cmfb 2.8 deg (diagnosis decks, not benches). Hence the sense capacitors' top plates face cms, so that their bottom plates load the outputs, and a quiet bus (pbias) lies between cmfb and the first-stage buses; together these gave back 1 deg at ff_hot.
 
 ## Known limits
 
