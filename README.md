@@ -45,14 +45,16 @@ The spectrum is drawn by `make modulator` (tools/plot_spectrum.py) from the modu
 
 ## Use
 
-The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. The set-up step (tools/setup.sh) installs what Debian and PyPI serve and checks for the rest.
+The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, Magic (the op-amp's layout), GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. The set-up step (tools/setup.sh) installs what Debian and PyPI serve and checks for the rest.
 
 ```
 make modulator   # whole circuit at tt on transistors, calibration included, and doc/plots/spectrum_tt.png
 make test        # builds from source, runs the Python tests, then signoff run on each configuration in signoff/
+make opamp-gds   # the op-amp's layout, build/gds/opamp.gds (part of every build)
+make opamp-plot  # doc/plots/opamp_layout.png from it
 ```
 
-Both commands do their own set-up. `make test` is what CI runs (.ci/run); a whole run took 13 minutes (775 s) on 8 cores, most of it the modulator bench at three corners.
+The first two do their own set-up. `make test` is what CI runs (.ci/run); a whole run took 13 minutes (775 s) on 8 cores, most of it the modulator bench at three corners, before the op-amp was drawn.
 
 ## Ports
 
