@@ -8,4 +8,4 @@ The stability bench read opamp_pair_headroom from device probes, @m.xop.xm1.msky
 
 The layout labels x1n, x1p and tail in its top cell, so Vds of each half is a difference of node voltages. Vdsat comes from a copy of each half (same model, w = 120, l = 1, nf = 24) on nodes of its own in the bench, whose gate, drain and source ngspice holds at the pair's voltages after the operating point (alter, then a second op at the end of the run). On the schematic at tt the two ways agree within 0.2 mV (0.65784 V against 0.65771 V from the devices). On the extraction (`signoff sim signoff/sdm.toml stability --corner C`) the row reads 0.67, 0.50 and 0.81 V at tt, ss_cold and ff_hot.
 
-Under mismatch sampling the copies draw their own threshold offsets; for a device of 120/1 um that is about half a millivolt of Vdsat, far inside the row's 0.1 V bar and its 0.4 V of margin.
+Under mismatch sampling the copies draw their own threshold offsets; for a device of 120/1 um we estimate that at about half a millivolt (one sigma) of Vdsat, against a margin of 0.4 V or more over the 0.1 V bar. No mismatch run has been made with the copies.
