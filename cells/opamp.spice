@@ -15,6 +15,9 @@ xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=6.96 as=7.54 pd
 * LVT pair in moderate inversion: gm for 8 nV/rtHz, same l and current density as the bias cell's core
 xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.0 pd=135 ps=141
+* drawn dummies at the ends of the pair's diffusion, off, both ends on the tail
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmd2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * loads, 80 uA fixed at l=2 for gain and 40 uA set by the CMFB, which keeps the cmfb net light.
 * The tail mirror runs at low Vds and delivers about 8% short, so the fixed share is 2/3 of the nominal side current.
 xm3 x1n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.1 pd=70.3 ps=84.4
@@ -42,13 +45,15 @@ xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=7
 * sense resistors, 200k so that they barely load the second stage
 xrs1 outp cms vss sky130_fd_pr__res_high_po w=0.35 l=215
 xrs2 outn cms vss sky130_fd_pr__res_high_po w=0.35 l=215
-* bypass the sense resistors so that the sense node follows the outputs at the CM crossover
-xcs1 outp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcs2 outn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* bypass the sense resistors so that the sense node follows the outputs at the CM crossover;
+* top plate on cms, so that the bottom plate's stray capacitance loads the outputs instead
+xcs1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcs2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * error amplifier, 4 units of tail, diodes mirror 1:1.5 into the controlled loads
 xmet etail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=10.3 ps=12.9
-xmea cmfb cms etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
-xmeb eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+* four fingers of 2.5 um: at l=0.5 two fingers leave no room between the drain's and the gate's exits in the layout
+xmea cmfb cms etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
+xmeb eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 xmda cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xmdb eref eref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 .ends opamp
