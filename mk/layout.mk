@@ -4,7 +4,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 
-.PHONY: opamp-gds opamp-plot
+.PHONY: opamp-gds opamp-plot opamp-extracted
 
 BUILD_TARGETS += opamp-gds
 
@@ -21,3 +21,13 @@ build/gds/opamp.gds: layout/opamp.tcl
 # Datasheet picture of the drawn op-amp (flow/plot_layout.py, KLayout)
 opamp-plot: build/gds/opamp.gds
 	$(or $(PYTHON_EXE),python3) flow/plot_layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/opamp_layout.png 1200x520
+
+# Extraction with the fingers merged into multi-finger devices, which the modulator's
+# configuration simulates; signoff checks it against the schematic and Magic's capacitance.
+BUILD_TARGETS += opamp-extracted
+
+opamp-extracted: build/extracted/opamp_merged.spice
+
+build/extracted/opamp_merged.spice: build/gds/opamp.gds cells/opamp.spice layout/merge_fingers.py
+	signoff extract signoff/opamp.toml opamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
