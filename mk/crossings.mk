@@ -14,7 +14,7 @@ space := $(empty) $(empty)
 
 crossings: $(CROSSINGS_DIR)/summary.md
 
-$(CROSSINGS_CONFIG): signoff/sdm.toml signoff/sdm.limits.toml benches/modulator.sp tools/crossings_config.py | build
+$(CROSSINGS_CONFIG): signoff/sdm.toml signoff/sdm.limits.toml tools/crossings_config.py | build
 	$(PYTHON) tools/crossings_config.py $(CROSSINGS_DIR)
 
 # One bench at one crossing: RUNS/BENCH.CROSSING.log. A missed row is a result, so the exit code is kept in the log.

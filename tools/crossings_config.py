@@ -1,11 +1,10 @@
-"""Write the configuration of the crossing runs, and the modulator deck that they use, from signoff/sdm.toml.
+"""Write the configuration of the crossing runs from signoff/sdm.toml.
 
 The configuration is signoff/sdm.toml with five more corners, the crossings of process, supply,
 temperature and passives that the specification's ranges allow and its three corners leave out.
 It keeps the include of the locked limits, so every row is judged with its own bar. Two settings differ:
 - the ngspice init drops 'set xtrtol=...', so every crossing run uses the default trtol of 1;
-- the modulator bench runs a copy of benches/modulator.sp that also writes the quantizer's input
-  and decision (quantizer.txt), and its post runs tools/decisions.py after tools/spectrum.py.
+- the modulator bench may run for MODULATOR_MINUTES, since trtol 1 takes about twice the time points.
 
 Usage: crossings_config.py OUT_FOLDER
 """
@@ -16,7 +15,6 @@ import tomllib
 from pathlib import Path
 
 SOURCE = Path("signoff/sdm.toml")
-DECK = Path("benches/modulator.sp")
 MODULATOR_MINUTES = 300
 
 # name, process, vdd, temp, passives
@@ -33,8 +31,8 @@ class ConfigError(Exception):
     pass
 
 
-def config_text(text, deck):
-    """The crossing configuration from the text of signoff/sdm.toml; `deck` is the modulator deck's path."""
+def config_text(text):
+    """The crossing configuration from the text of signoff/sdm.toml."""
     try:
         parsed = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -47,24 +45,17 @@ def config_text(text, deck):
         raise ConfigError(f"{SOURCE}: expected one init line in [spice], found {len(found)}")
     if found:
         lines[found[0]] = "init = [" + ", ".join(f'"{line}"' for line in kept) + "]"
-    # The modulator bench: its deck, post and time-out
+    # The modulator bench's time-out
     starts = [index for index, line in enumerate(lines) if line.strip() == "[[bench]]"]
     blocks = [(start, next((i for i in range(start + 1, len(lines)) if lines[i].startswith("[")), len(lines))) for start in starts]
     modulator = [(start, end) for start, end in blocks if any(re.fullmatch(r'name\s*=\s*"modulator"', lines[i].strip()) for i in range(start, end))]
     if len(modulator) != 1:
         raise ConfigError(f"{SOURCE}: expected one [[bench]] named modulator, found {len(modulator)}")
     start, end = modulator[0]
-    keys = {}
-    for index in range(start + 1, end):
-        match = re.match(r"\s*(deck|post|minutes)\s*=", lines[index])
-        if match:
-            keys[match[1]] = index
-    if set(keys) != {"deck", "post", "minutes"}:
-        raise ConfigError(f"{SOURCE}: the modulator bench needs deck, post and minutes, has {sorted(keys)}")
-    post = tomllib.loads(lines[keys["post"]])["post"]
-    lines[keys["deck"]] = f'deck = "{deck}"'
-    lines[keys["post"]] = f'post = "{post} && build/venv/bin/python3 tools/decisions.py"'
-    lines[keys["minutes"]] = f"minutes = {MODULATOR_MINUTES}"
+    minutes = [index for index in range(start + 1, end) if re.match(r"\s*minutes\s*=", lines[index])]
+    if len(minutes) != 1:
+        raise ConfigError(f"{SOURCE}: the modulator bench needs one minutes line, has {len(minutes)}")
+    lines[minutes[0]] = f"minutes = {MODULATOR_MINUTES}"
     corners = []
     for name, process, vdd, temp, passives in CROSSINGS:
         corners += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
@@ -78,33 +69,16 @@ def config_text(text, deck):
     return result
 
 
-def deck_text(text):
-    """The modulator deck with the quantizer's input and decision written to quantizer.txt."""
-    lines = text.split("\n")
-    include = [index for index, line in enumerate(lines) if line.strip() == ".include ../levels/sdm.spice"]
-    save = [index for index, line in enumerate(lines) if line.startswith(".save v(clk) v(out) v(done)")]
-    write = [index for index, line in enumerate(lines) if line.startswith("wrdata out.txt")]
-    if len(include) != 1 or len(save) != 1 or len(write) != 1:
-        raise ConfigError(f"{DECK}: expected one each of its include, .save and wrdata out.txt lines")
-    lines[include[0]] = ".include levels/sdm.spice"
-    lines.insert(write[0] + 1, "wrdata quantizer.txt v(clk) v(xdut.qp) v(xdut.qn) v(xdut.dec) v(done)")
-    lines.insert(save[0] + 1, ".save v(xdut.qp) v(xdut.qn) v(xdut.dec)")
-    return "\n".join(lines)
-
-
 def main(argv):
     if len(argv) != 1:
         print(__doc__.strip().split("\n")[-1], file=sys.stderr)
         return 2
     out = Path(argv[0])
     try:
-        for path in (SOURCE, DECK):
-            if not path.is_file():
-                raise ConfigError(f"{path}: no such file (run from the project's root)")
+        if not SOURCE.is_file():
+            raise ConfigError(f"{SOURCE}: no such file (run from the project's root)")
         out.mkdir(parents=True, exist_ok=True)
-        deck = out / "modulator.sp"
-        deck.write_text(deck_text(DECK.read_text()))
-        (out / "crossings.toml").write_text(config_text(SOURCE.read_text(), deck))
+        (out / "crossings.toml").write_text(config_text(SOURCE.read_text()))
     except ConfigError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

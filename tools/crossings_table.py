@@ -25,8 +25,8 @@ FIGURES = {
                    "dac_ron_ohm"],
     # The bench leaves out what lies past the end of the code range (code 0 or 31)
     "calibration": ["code", "f0_error_pct", "f0_error_untrimmed_pct", "nearest_code_error", "replica_code", "ideal_code?"],
-    "modulator": ["sndr_db", "power_mw", "tone_dbfs", "ones_share", "decisions", "decision_overlap_mv", "decisions_mixed",
-                  "wrong_sign_max_mv"],
+    "modulator": ["sndr_db", "power_mw", "tone_dbfs", "ones_share", "quantizer_decisions", "quantizer_threshold_mv",
+                  "quantizer_inconsistent", "quantizer_wrong_decisions", "quantizer_worst_wrong_mv"],
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROW = re.compile(r"row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)")
