@@ -103,17 +103,17 @@ One calibration run, the 3.5 us search deck alone, takes 3.4 s of wall time at t
 
 ## Crossings
 
-The crossings that the three corners leave out, schematic, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml calibration --corner C --samples 0`, where the configuration is signoff/sdm.toml with these corners added by tools/crossings_config.py and ngspice's default trtol of 1 (no xtrtol). The runs are of the revision that merged main at 77d4e86, with the calibration logic's pins buffered by the kit's standard cells; build/crossings/summary.md holds every figure.
+The crossings that the three corners leave out, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml calibration --corner C --samples 0`, where the configuration is signoff/sdm.toml with these corners added by tools/crossings_config.py and no xtrtol, so ngspice's default trtol of 1. The runs are of revision c8f265c: the calibration logic's pins buffered by the kit's standard cells, the op-amp of the resonance deck its extracted layout, the rest schematic. build/crossings/summary.md holds every figure.
 
-| crossing | process, supply, temperature, passives | code | f0_error_pct | f0_error_untrimmed_pct | nearest_code_error | replica_code | ideal_code |
-|---|---|---|---|---|---|---|---|
-| slow_hot | ss, 1.7 V, 85 C, high | 0 | +0.94 | -25.37 | 0 | 0.81 | 0.31 |
-| fast_cold | ff, 1.9 V, -40 C, low | 27 | -0.38 | +31.79 | 0 | 27.29 | 26.76 |
-| fast_low | ff, 1.7 V, 85 C, low | 23 | +0.34 | +24.06 | 0 | 23.64 | 23.18 |
-| slow_passives_low | ss, 1.7 V, -40 C, low | 28 | +0.11 | +34.61 | 0 | 28.53 | 28.07 |
-| fast_passives_high | ff, 1.9 V, 85 C, high | 0 | -1.12 | -26.91 | 0 | 0.10 | below 0, not printed |
+| crossing | process, supply, temperature, passives | code | f0_error_pct | f0_error_untrimmed_pct | nearest_code_error | replica_code | ideal_code | wrong decisions |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | ss, 1.7 V, 85 C, high | 0 | +0.75 | -25.48 | 0 | 0.81 | 0.25 | 0 |
+| fast_cold | ff, 1.9 V, -40 C, low | 27 | -0.44 | +31.68 | 0 | 27.29 | 26.72 | 0 |
+| fast_low | ff, 1.7 V, 85 C, low | 23 | +0.26 | +23.92 | 0 | 23.64 | 23.14 | 0 |
+| slow_passives_low | ss, 1.7 V, -40 C, low | 28 | -0.03 | +34.35 | 0 | 28.53 | 27.98 | 0 |
+| fast_passives_high | ff, 1.9 V, 85 C, high | 0 | -1.21 | -26.96 | 0 | 0.10 | below 0, not printed | 0 |
 
-Every row (f0_error within +-5%, f0_nearest_code 0) holds at every crossing. With the passives high at 85 C the code reaches 0 at both crossings: at fast_passives_high the loop would need a code below 0, so 0 leaves -1.12% and no margin, as the plan expected; at slow_hot the ideal code is 0.31. The figures match the earlier hand-edited runs of these crossings to the printed digits.
+Every row (f0_error within +-5%, f0_nearest_code 0, calibration_wrong_decisions 0) holds at every crossing. With the passives high at 85 C the code reaches 0 at both crossings: at fast_passives_high the loop would need a code below 0, so code 0 leaves -1.21% and no margin, as the plan expected; at slow_hot the ideal code is 0.25. On the schematic op-amp (revision fce4a1b) the codes were the same and the errors +0.94, -0.38, +0.34, +0.11 and -1.12%, as in the earlier hand-edited runs of four of these crossings.
 
 ## Limits
 

@@ -80,7 +80,7 @@ The offset bench ramps the differential input at 0.25 mV a period from -10 to +1
 
 ## Crossings
 
-The crossings that the three corners leave out, schematic with estimated wire loads, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml comparator --corner C --samples 0`, where the configuration is signoff/sdm.toml with these corners added by tools/crossings_config.py and ngspice's default trtol of 1. The runs are of the revision that merged main at 77d4e86; build/crossings/summary.md holds every figure.
+The crossings that the three corners leave out, schematic with estimated wire loads, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml comparator --corner C --samples 0`, where the configuration is signoff/sdm.toml with these corners added by tools/crossings_config.py and ngspice's default trtol of 1. The runs are of revision c8f265c (the figures are the same on fce4a1b, before the drawn op-amp, which this bench does not hold); build/crossings/summary.md holds every figure.
 
 | figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | limit |
 |---|---|---|---|---|---|---|
@@ -92,6 +92,7 @@ The crossings that the three corners leave out, schematic with estimated wire lo
 | DAC edge spread (ps) | 0.7 | 0.3 | 0.5 | 1.1 | 0.3 | <= 20, met |
 | DAC p/n skew (ps) | 12.2 | 2.6 | 8.0 | 11.1 | 3.3 | <= 20, met |
 | DAC Ron, larger of PMOS and NMOS (Ohm) | 148 | 126 | 117 | 167 | 117 | <= 250, met |
+| decisions against the overdrive's sign, 1, 10, 100 mV | 0 | 0 | 0 | 0 | 0 | 0, met |
 
 Every row holds at every crossing; the decision time at 1.7 V, slow and hot is 1.40 ns against the 4 ns that the specification sets at slow and cold.
 

@@ -1,18 +1,23 @@
 # Modulator on transistors
 
-The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits. The three corners are in the README's results.
-
-## Decisions
-
-A bench where the comparator decides must show its decisions resolved. The crossing and mismatch runs use a copy of the deck (build/crossings/modulator.sp, written by tools/crossings_config.py) that also writes the quantizer's input and decision, and tools/decisions.py reads them: the differential input at each rising clock edge after done, and the decision 0.45 T later, before the DAC takes it.
-
-| figure | meaning |
-|---|---|
-| decisions | decisions judged |
-| decision_overlap_mv | highest input decided 0 less the lowest decided 1; at most 0 when the decisions split the inputs cleanly |
-| decisions_mixed | decisions whose input lies in that overlap |
-| wrong_sign_max_mv | largest input of a decision against its sign; this includes the comparator's offset |
+The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The three corners are in the README's results.
 
 ## Crossings
 
-RESULTS
+From `make -j2 crossings` (mk/crossings.mk): `signoff sim build/crossings/crossings.toml modulator --corner C --samples 0`, where the configuration is signoff/sdm.toml with the five crossings added by tools/crossings_config.py and no xtrtol, so these runs used ngspice's default trtol of 1. They are of revision 5626ecd: main's circuits at 77d4e86 (calibration logic's pins buffered), the op-amp on its schematic with estimated wire loads. A run took about 100 minutes of one core at trtol 1 on a shared machine.
+
+| crossing | process, supply, temperature, passives | SNDR (dB) | power (mW) | tone (dBFS) | quantizer threshold (mV) | inconsistent decisions | wrong beyond 2 mV |
+|---|---|---|---|---|---|---|---|
+| fast_low | ff, 1.7 V, 85 C, low | 61.1 | 1.84 | -3.11 | -0.32 | 8 of 4198 | 0 |
+| fast_passives_high | ff, 1.9 V, 85 C, high | 60.3 | 1.55 | -3.10 | -0.07 | 11 of 4198 | 0 |
+| slow_hot | ss, 1.7 V, 85 C, high | not run | | | | | |
+| fast_cold | ff, 1.9 V, -40 C, low | not run | | | | | |
+| slow_passives_low | ss, 1.7 V, -40 C, low | not run | | | | | |
+
+Both runs meet the rows (SNDR >= 50 dB at every corner, and >= 54 dB, power <= 3.6 mW, which the specification sets at tt only). The calibration found code 23 at fast_low and code 0 at fast_passives_high, where the loop is left at -1.1% (calibration datasheet). The decisions resolve: the project's quantizer rows ask a threshold within 2 mV and no decision against an input beyond 2 mV. These runs were made before the bench wrote the quantizer's input itself, so they wrote it from a copy of the deck; the decision figures above are the project's tools/decisions.py run afterwards on those waveforms (out.txt and qp - qn on the same time points). The copy's own reading, with the decision taken 0.45 T after the edge from the comparator's latch, found the decisions that disagree with a clean threshold all within an input band of 1.1 mV (fast_low) and 1.0 mV (fast_passives_high), and no decision against an input beyond 0.64 mV.
+
+The three other crossings were not run in the time available: each takes about 100 minutes at trtol 1, and two lanes of simulation were the budget. Nor was the modulator run with the extracted op-amp at these crossings.
+
+## Mismatch
+
+`make modulator-mismatch` runs the modulator at tt for three fixed-seed mismatch samples and the nominal run beside them, from the same generated configuration (trtol 1), and writes build/modulator_mismatch/summary.md. It has not been run: at about 100 minutes a run, the four runs on two cores take over three hours.

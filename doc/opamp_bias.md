@@ -76,38 +76,38 @@ Drawn, the op-amp loses 9 to 16% of its loaded UGF and 1 to 3 deg of differentia
 
 ## Crossings
 
-The crossings of process, supply, temperature and passives that the three corners leave out, schematic, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml BENCH --corner C --samples 0`, where the configuration is signoff/sdm.toml with these five corners added by tools/crossings_config.py and ngspice's default trtol of 1 (no xtrtol). The runs are of the revision that merged main at 77d4e86 (the calibration logic's pin buffers); build/crossings/summary.md holds every figure.
+The crossings of process, supply, temperature and passives that the three corners leave out, from `make -j2 crossings` (mk/crossings.mk): each is `signoff sim build/crossings/crossings.toml BENCH --corner C --samples 0`, where the configuration is signoff/sdm.toml with these five corners added by tools/crossings_config.py and no xtrtol, so ngspice's default trtol of 1. The runs are of revision c8f265c: the op-amp is its extracted layout (capacitance only, parallel fingers merged), the bias cell and the network schematic. build/crossings/summary.md holds every figure.
 
 | figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | limit |
 |---|---|---|---|---|---|---|
 | process, supply, temperature, passives | ss, 1.7 V, 85 C, high | ff, 1.9 V, -40 C, low | ff, 1.7 V, 85 C, low | ss, 1.7 V, -40 C, low | ff, 1.9 V, 85 C, high | |
-| loaded UGF (MHz) | 226 | 294 | 245 | 311 | 213 | >= 60 at ss_cold |
-| loop crossover (MHz) | 169 | 210 | 176 | 218 | 160 | |
-| phase margin, differential loop (deg) | 75.3 | 71.7 | 70.9 | 73.8 | 75.1 | >= 55, met |
-| CM loop crossover (MHz) | 14.8 | 24.6 | 22.0 | 24.6 | 14.8 | |
-| phase margin, CM loop (deg) | 74.3 | 67.9 | 64.2 | 68.7 | 74.7 | >= 55, met |
-| A0 under the network's load (dB) | 64.1 | 64.9 | 62.3 | 64.4 | 63.4 | |
-| input pair Vds - Vdsat (V) | 0.54 | 0.80 | 0.62 | 0.47 | 0.87 | >= 0.1, met |
-| output CM error (mV) | 32.4 | 5.1 | 18.0 | 23.0 | 14.7 | |
+| loaded UGF (MHz) | 194 | 271 | 225 | 265 | 195 | >= 60 at ss_cold |
+| loop crossover (MHz) | 145 | 196 | 163 | 188 | 148 | |
+| phase margin, differential loop (deg) | 73.8 | 68.2 | 68.2 | 72.2 | 71.2 | >= 55, met |
+| CM loop crossover (MHz) | 13.1 | 21.4 | 19.1 | 21.0 | 13.2 | |
+| phase margin, CM loop (deg) | 69.6 | 62.9 | 58.9 | 62.9 | 70.5 | >= 55, met |
+| A0 under the network's load (dB) | 64.2 | 64.9 | 62.3 | 64.4 | 63.4 | |
+| input pair Vds - Vdsat (V) | 0.54 | 0.79 | 0.62 | 0.47 | 0.86 | >= 0.1, met |
+| output CM error (mV) | 26.3 | 12.7 | 25.0 | 16.7 | 22.3 | |
 | bias reference (uA) | 9.46 | 10.3 | 12.9 | 9.91 | 9.65 | |
 | bias supply current (uA) | 28.8 | 31.9 | 39.3 | 30.2 | 29.7 | <= 60, met |
 | startup_ratio, fast_ramp_ratio | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 0.95 to 1.05, met |
 
-Every row holds at every crossing. The first run at slow_passives_low gave a differential margin of -286 degrees, an artefact of the bench's phase unwrapping near the resonance, not of the loop (failure note "Phase margin of -286 degrees at ss, 1.7 V, -40 C, passives low"); both margins are now the angle of -T at the crossover, which gives the same figures as before at the three corners.
+Every row holds at every crossing. The CM loop is closest at fast_low (ff, 1.7 V, 85 C), 58.9 deg, 0.3 deg above ff_hot's. On the schematic op-amp (revision fce4a1b) the same crossings gave 70.9 to 75.3 deg and 64.2 to 74.7 deg. That first schematic run at slow_passives_low gave a differential margin of -286 deg, an artefact of the bench's phase unwrapping near the resonance, not of the loop (failure note "Phase margin of -286 degrees at ss, 1.7 V, -40 C, passives low"); both margins are now the angle of -T at the crossover, which gives the same figures as before at the three corners.
 
 ## Mismatch
 
-Ten fixed-seed mismatch samples at tt, schematic, from `signoff sim signoff/sdm.toml stability --corner tt --samples 10`. The offset is the differential input that the closed loop holds at the op-amp (inp - inn, v(vgb) - v(vga)) at its operating point in the network, which equals the input-referred offset within 1/(1 + T0), about 1%: the network's DC noise gain is 21 and A0 about 64.6 dB.
+Ten fixed-seed mismatch samples at tt, extracted op-amp, from `signoff sim signoff/sdm.toml stability --corner tt --samples 10` on revision c8f265c. The offset (figure offset_mv) is the differential input that the closed loop holds at the op-amp (inp - inn, v(vgb) - v(vga)) at its operating point in the network, which equals the input-referred offset within 1/(1 + T0), about 1%: the network's DC noise gain is 21 and A0 about 64.6 dB.
 
 | figure | nominal | 10 samples | row |
 |---|---|---|---|
-| input-referred offset (mV) | 0.00 | -1.68 to +1.82, mean +0.21, sigma 0.90 | mean less and plus 3 sigma within +-9.5 (opamp_offset_3sigma): -2.49 to +2.91, met |
-| phase margin, differential loop (deg) | 74.2 | 73.2 to 77.4 | each >= 55 (opamp_pm_mismatch), met |
-| phase margin, CM loop (deg) | 71.7 | 71.5 to 72.7 | each >= 55 (opamp_cm_pm_mismatch), met |
-| loaded UGF (MHz) | 253 | 223 to 260 | |
-| output CM error (mV) | 19.8 | 12.0 to 40.8 | |
+| input-referred offset (mV) | 0.00 | -1.42 to +1.19, sigma 0.84 | mean less and plus 3 sigma within +-9.5 (opamp_offset_3sigma): -2.56 to +2.49, met |
+| phase margin, differential loop (deg) | 71.5 | 66.7 to 73.6 | each >= 55 (opamp_pm_mismatch), met |
+| phase margin, CM loop (deg) | 66.7 | 66.2 to 67.1 | each >= 55 (opamp_cm_pm_mismatch), met |
+| loaded UGF (MHz) | 224 | 206 to 253 | |
+| output CM error (mV) | 20.3 | 4.9 to 30.9 | |
 
-The offset bound is the specification's noise row carried back: at 9.5 mV the outputs in the network sit 200 mV apart (DC noise gain 21), where the noise bench's balance row ends.
+On the schematic op-amp (revision ee2a7f7) the offset ranged from -1.68 to +1.82 mV (sigma 0.90) and the margins from 73.2 to 77.4 and 71.5 to 72.7 deg. The offset bound is the specification's noise row carried back: at 9.5 mV the outputs in the network sit 200 mV apart (DC noise gain 21), where the noise bench's balance row ends. The mismatch of the extracted pair is one draw for each half of merged fingers, which the kit scales by 1/sqrt(w l mult), as for the schematic's single device of 24 fingers.
 
 ## Known limits
 
