@@ -4,7 +4,7 @@ The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz 
 
 ## Crossings
 
-From `make -j2 crossings` (mk/crossings.mk): `signoff sim build/crossings/crossings.toml modulator --corner C --samples 0`, where the configuration is signoff/sdm.toml with the five crossings added by tools/crossings_config.py and no xtrtol, so these runs used ngspice's default trtol of 1. They are of revision 5626ecd: main's circuits at 77d4e86 (calibration logic's pins buffered), the op-amp on its schematic with estimated wire loads. A run took about 100 minutes of one core at trtol 1 on a shared machine.
+From `make -j2 build/crossings/runs/modulator.fast_low.log build/crossings/runs/modulator.fast_passives_high.log`, two of the runs of `make -j2 crossings` (mk/crossings.mk), each `signoff sim build/crossings/crossings.toml modulator --corner C --samples 0`, where the configuration is signoff/sdm.toml with the five crossings added by tools/crossings_config.py and no xtrtol, so these runs used ngspice's default trtol of 1. They are of revision 5626ecd: main's circuits at 77d4e86 (calibration logic's pins buffered), the op-amp on its schematic with estimated wire loads. A run took about 100 minutes of one core at trtol 1 on a shared machine.
 
 | crossing | process, supply, temperature, passives | SNDR (dB) | power (mW) | tone (dBFS) | quantizer threshold (mV) | inconsistent decisions | wrong beyond 2 mV |
 |---|---|---|---|---|---|---|---|
@@ -14,9 +14,9 @@ From `make -j2 crossings` (mk/crossings.mk): `signoff sim build/crossings/crossi
 | fast_cold | ff, 1.9 V, -40 C, low | not run | | | | | |
 | slow_passives_low | ss, 1.7 V, -40 C, low | not run | | | | | |
 
-Both runs meet the rows (SNDR >= 50 dB at every corner, and >= 54 dB, power <= 3.6 mW, which the specification sets at tt only). The calibration found code 23 at fast_low and code 0 at fast_passives_high, where the loop is left at -1.1% (calibration datasheet). The decisions resolve: the project's quantizer rows ask a threshold within 2 mV and no decision against an input beyond 2 mV. These runs were made before the bench wrote the quantizer's input itself, so they wrote it from a copy of the deck; the decision figures above are the project's tools/decisions.py run afterwards on those waveforms (out.txt and qp - qn on the same time points). The copy's own reading, with the decision taken 0.45 T after the edge from the comparator's latch, found the decisions that disagree with a clean threshold all within an input band of 1.1 mV (fast_low) and 1.0 mV (fast_passives_high), and no decision against an input beyond 0.64 mV.
+Both runs meet the row that holds at every corner (SNDR >= 50 dB), and also the bars that the specification sets at tt only (SNDR >= 54 dB, power <= 3.6 mW). The calibration found code 23 at fast_low and code 0 at fast_passives_high, where the loop is left at -1.1% (calibration datasheet). The decisions resolve: the project's quantizer rows ask a threshold within 2 mV and no decision against an input beyond 2 mV. These runs were made before the bench wrote the quantizer's input itself, so they wrote it from a copy of the deck; the decision figures above are the project's tools/decisions.py run afterwards on those waveforms (out.txt and qp - qn on the same time points). The copy's own reading, with the decision taken 0.45 T after the edge from the comparator's latch, found the decisions that disagree with a clean threshold all within an input band of 1.1 mV (fast_low) and 1.0 mV (fast_passives_high), and no decision against an input beyond 0.64 mV.
 
-The three other crossings were not run in the time available: each takes about 100 minutes at trtol 1, and two lanes of simulation were the budget. Nor was the modulator run with the extracted op-amp at these crossings.
+The three other crossings have not been run; each takes about 100 minutes of one core at trtol 1. Nor has the modulator been run with the extracted op-amp at any crossing.
 
 ## Mismatch
 
