@@ -98,7 +98,7 @@ Every row holds at every crossing; the decision time at 1.7 V, slow and hot is 1
 
 ## Mismatch
 
-Ten fixed-seed mismatch samples at tt, from `signoff sim signoff/sdm.toml comparator --corner tt --samples 10` (row dac_skew_mismatch, each sample <= 20 ps), on the revision before main's 77d4e86 was merged, which changed only the calibration logic's pins: the DAC skew ranged from 0.63 to 7.19 ps (nominal 1.28 ps), met. In 7 of the 10 samples the comparator's own offset exceeded 1 mV, so its +-1 mV decisions went the other way and the 1 mV decision time read a later edge (63.6 ns); the six transitions then include repeats, and the skew is still taken between outp and outn on the same transition.
+Ten fixed-seed mismatch samples at tt, from `signoff sim signoff/sdm.toml comparator --corner tt --samples 10` (row dac_skew_mismatch, each sample <= 20 ps), on revision c8f265c and, with the same figures, on ee2a7f7: the DAC skew ranged from 0.63 to 7.19 ps (nominal 1.28 ps), met. In 7 of the 10 samples the comparator's own offset exceeded 1 mV, so its +-1 mV decisions went the other way and the 1 mV decision time read a later edge (63.6 ns); the six transitions then include repeats, and the skew is still taken between outp and outn on the same transition.
 
 ## Not covered yet
 
