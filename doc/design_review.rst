@@ -106,6 +106,11 @@ Found while building
      - Both DAC flip-flops take d; the output is the DAC's own retimed bit.
      - modulator bench.
      - Fixed; see the datasheet for the figures at each corner.
+   * - The stability bench took the margins as 180 degrees plus the continuous phase of T, which near the resonance (396 kHz, abs(T) = 0.016) can unwrap either way; at ss, 1.7 V, -40 C with passives low it read -286 degrees.
+     - serious
+     - Both margins are the angle of -T at the crossover, 180/pi*ph(-T), which lies in (-180, 180].
+     - ``make -j2 crossings``; the stability bench at tt, ss_cold and ff_hot; a 40 Hz sweep from 300 to 460 kHz shows the phase passing -180 degrees at abs(T) = 0.02.
+     - Fixed: 73.8 degrees at that crossing on the schematic op-amp (72.2 extracted); the three corners unchanged.
 
 Review of the first whole-circuit revision
 ------------------------------------------
@@ -136,3 +141,8 @@ The first revision that converted at three corners was read again against the sp
      - Removed. No script, deck or make target of the project names it, and the noise bench run through ``signoff sim`` leaves nothing at the root, so it was left by a command run outside the project's targets; which one is not known.
      - ``git ls-files``.
      - Fixed.
+   * - At ff_hot the modulator gave 53.8 dB against 60.5 dB at tt. The review traced it to the transient, not the circuit: with ``set xtrtol=7`` the StrongARM's regeneration got about 15 time points in its first nanosecond and decisions of inputs under about 11 mV came out at random.
+     - serious
+     - ``set xtrtol=2``. Runs of 1400 clocks at ff_hot on the schematic op-amp resolved the decisions at xtrtol 3 and 2, not at 4 or 5; the whole run at xtrtol 3 with the extracted op-amp still decided one input of 2.09 mV wrongly at ff_hot, so the setting is one finer. The modulator bench prints the quantizer's threshold and its wrong decisions, held by two rows at every corner; a goal holds tt less ff_hot within 1.5 dB.
+     - modulator bench (quantizer_threshold, quantizer_wrong_decisions, goal modulator_corner_spread_db); doc/failures/quantizer_time_step.md.
+     - With the extracted op-amp at xtrtol 3 (``signoff sim signoff/sdm.toml modulator --corner C``): 62.6 dB at tt and 61.6 dB at ff_hot, a spread of 1.0 dB, thresholds 0.12 and 0.06 mV, no wrong decision at tt and one at ff_hot (2.09 mV). The figures at xtrtol 2 are those of the CI run in the datasheet.
