@@ -24,7 +24,7 @@ The CPU times were taken on a machine running 5 to 12 simulations on 8 cores, so
 
 ## Fix
 
-`set xtrtol=3` in the configuration's [spice] init, the largest that resolved the regeneration. The modulator bench prints the quantizer's threshold and wrong decisions, and two rows hold them at every corner (within 2 mV, none wrong). Whole runs at xtrtol 3 (`signoff sim signoff/sdm.toml modulator --corner C`):
+The modulator bench prints the quantizer's threshold and wrong decisions, and two rows hold them at every corner (within 2 mV, none wrong). Whole runs at xtrtol 3 with the schematic op-amp (`signoff sim signoff/sdm.toml modulator --corner C`, revision 61c9b44) decided every input beyond 2 mV right:
 
 | corner | SNDR (dB) | threshold (mV) | inconsistent | wrong beyond 2 mV | CPU (s) | wall (min) |
 |---|---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The CPU times were taken on a machine running 5 to 12 simulations on 8 cores, so
 | ss_cold | 60.8 | +0.29 | 8 | 0 | 3549 | 59.9 |
 | ff_hot | 59.2 | +0.12 | 16 | 0 | 3417 | 57.6 |
 
-The three ran together with four other simulations on the machine.
+The three ran together with four other simulations on the machine. With the extracted op-amp, xtrtol 3 still decided one input of 2.09 mV wrongly at ff_hot in 4198, so the configuration sets `set xtrtol=2`, one step finer, which costs about 1.17 times the time points of xtrtol 3.
 
-The calibration search (same codes, 11, 2 and 23, as before) decided every trial by the sign of v(cap) - vth, the smallest input being 2.6 mV at ss_cold. The comparator bench decided 1, 10 and 100 mV of each sign right at every corner, and the offset bench found its thresholds at -0.085 and +0.085 mV at ff_hot; both gave the same figures with `.options trtol=1` at ff_hot (delay 0.9591 ns both, thresholds within 0.01 uV).
+The calibration search (same codes, 11, 2 and 23, as before) decided every trial by the sign of v(cap) - vth at xtrtol 3, the smallest input being 2.6 mV at ss_cold. The comparator bench decided 1, 10 and 100 mV of each sign right at every corner, and the offset bench found its thresholds at -0.085 and +0.085 mV at ff_hot; both decks limit their step to 5 and 20 ps, have no XSPICE device, and gave the same figures with `.options trtol=1` at ff_hot (delay 0.9591 ns both, thresholds within 0.01 uV).
 
 ## Still open
 
-xtrtol 2 moved no decision figure on the 1400-clock runs above, but the whole-run spectrum at a finer setting is not yet compared on this revision, so the setting is kept on the decisions alone (signoff/pending, modulator_step_setting). Earlier whole runs at trtol 1, before the logic's standard-cell buffers, gave 62.0 dB at tt, 61.1 dB at ss_cold and 62.8 dB at ff_hot; at xtrtol 3 ff_hot gives 59.2 dB. Its in-band floor (Blackman-Harris, 2048 clocks, 0 to 500 kHz) is -80.4, -86.0 and -82.7 dB in three windows starting 64, 1064 and 2112 clocks after done, against -87.0, -85.8 and -86.0 dB at tt, so the extra noise comes in bursts. Whether a finer step or a circuit effect at fast and hot causes it is not yet known; the off trim switches' floating plates at 85 C are the first suspect to check.
+The whole-run spectrum at a setting finer than the one kept is not yet compared (signoff/pending, modulator_step_setting). With the schematic op-amp at xtrtol 3, ff_hot gave 59.2 dB against 63.1 dB at tt, and its in-band floor (Blackman-Harris, 2048 clocks, 0 to 500 kHz) was -80.4, -86.0 and -82.7 dB in three windows starting 64, 1064 and 2112 clocks after done, against -87.0, -85.8 and -86.0 dB at tt: the extra noise comes in bursts. With the extracted op-amp at xtrtol 3 the two corners gave 62.6 and 61.6 dB. Whether the schematic run's bursts come from the step or from the circuit at fast and hot is not known.
