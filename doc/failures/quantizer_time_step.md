@@ -36,6 +36,6 @@ The three ran together with four other simulations on the machine. With the extr
 
 The calibration search (same codes, 11, 2 and 23, as before) decided every trial by the sign of v(cap) - vth at xtrtol 3, the smallest input being 2.6 mV at ss_cold. The comparator bench decided 1, 10 and 100 mV of each sign right at every corner, and the offset bench found its thresholds at -0.085 and +0.085 mV at ff_hot; both decks limit their step to 5 and 20 ps, have no XSPICE device, and gave the same figures with `.options trtol=1` at ff_hot (delay 0.9591 ns both, thresholds within 0.01 uV).
 
-## Still open
+## Finer step
 
-The whole-run spectrum at a setting finer than the one kept is not yet compared (signoff/pending, modulator_step_setting). With the schematic op-amp at xtrtol 3, ff_hot gave 59.2 dB against 63.1 dB at tt, and its in-band floor (Blackman-Harris, 2048 clocks, 0 to 500 kHz) was -80.4, -86.0 and -82.7 dB in three windows starting 64, 1064 and 2112 clocks after done, against -87.0, -85.8 and -86.0 dB at tt: the extra noise comes in bursts. With the extracted op-amp at xtrtol 3 the two corners gave 62.6 and 61.6 dB. Whether the schematic run's bursts come from the step or from the circuit at fast and hot is not known.
+A whole run at xtrtol 2 at ff_hot with the schematic op-amp (a copy of the bench deck, revision 61c9b44; 3451 s CPU, 60 minutes) gave 63.8 dB against 59.2 dB at xtrtol 3, with threshold +0.04 mV, 9 inconsistent and no wrong decision. Its in-band floor over the 4096 clocks (Blackman-Harris, 0 to 500 kHz, 50 bins) is -91.1 dB against -86.2 dB at xtrtol 3 and -89.1 dB at tt, while 0.5 to 2 MHz moved by under 2 dB. So xtrtol 3 resolved the decisions but not the SNDR at ff_hot, and the bursts of in-band noise were the step's. Whether xtrtol 2 is itself fine enough, against xtrtol 1, is not yet shown (signoff/pending, modulator_step_setting).
