@@ -18,43 +18,49 @@ A second-order, single-bit, continuous-time sigma-delta modulator on SKY130 for 
 
 ## Results
 
-Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each from `signoff sim signoff/sdm.toml BENCH --corner C`, the run that CI repeats within `signoff run`. The op-amp is drawn (layout/opamp.tcl) and every bench now simulates its extraction; the rows marked extracted were run that way on this revision. The rows marked schematic come from the revision before the layout, with the op-amp's schematic and estimated wire loads, and were not rerun with the extraction; the other blocks are schematics with estimated wire loads.
+Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low). The op-amp with its CMFB is drawn (layout/opamp.tcl) and every bench simulates its extraction (capacitance only, parallel fingers merged); the comparator, DAC, trim banks, replica and bias are schematics with junction areas and estimated wire loads, and the calibration logic runs as RTL in d_cosim behind the kit's standard-cell buffers. The source column says which. Each figure names its run: CI means `signoff run signoff/sdm.toml` in .ci/run on this revision (the same bench as `signoff sim signoff/sdm.toml BENCH --corner C`).
 
-| figure | limit | tt | ss_cold | ff_hot | source |
+| figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.5 | 59.6 | 53.8 | schematic, modulator |
-| power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.09 | 2.14 | schematic, modulator |
-| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 224 | 216 | 241 | extracted op-amp, stability |
-| phase margin, differential loop (deg) | >= 55 | 71.5 | 76.9 | 67.1 | extracted op-amp, stability |
-| phase margin, CMFB loop (deg) | >= 55 | 66.7 | 74.2 | 58.6 | extracted op-amp, stability |
-| f0 error after calibration (%) | within +-5 | -0.32 | +1.22 | +0.36 | schematic, calibration |
-| f0 error after calibration, 10 mismatch samples (%) | within +-5 | -0.47 to -0.15 | +0.95 to +1.48 | +0.26 to +0.52 | schematic, calibration |
-| f0 error before trim, code 12 (%) | recorded | -2.5 | -20.7 | +24.1 | schematic, calibration |
-| comparator decision time at 1 mV (ns) | <= 4 at ss_cold | 1.18 | 1.71 | 0.96 | schematic, comparator |
-| input-referred noise, 10 Hz to 500 kHz, .noise estimate (uV rms) | <= 60 | 49.6 | 49.4 | 46.4 | extracted op-amp at tt, schematic at ss_cold and ff_hot, noise |
-| bias start-up, slow ramp over intended state | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, logic |
+| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 62.0 | 62.2 | 60.5 | extracted op-amp in the loop, CI (modulator) |
+| tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | 1.49 | | | extracted op-amp in the loop, CI |
+| quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.17; 0 | -0.39; 0 | -0.16; 0 | extracted op-amp in the loop, CI (modulator) |
+| power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.06 | 2.18 | extracted op-amp in the loop, CI (modulator) |
+| op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 224 | 216 | 241 | extracted op-amp, CI (stability) |
+| phase margin, differential loop (deg) | >= 55 | 71.5 | 76.9 | 67.1 | extracted op-amp, CI (stability) |
+| phase margin, CMFB loop (deg) | >= 55 | 66.7 | 74.2 | 58.6 | extracted op-amp, CI (stability) |
+| phase margins over 10 mismatch samples, differential and CM (deg) | >= 55 | 66.7 to 73.6, 66.2 to 67.1 | | | extracted op-amp, CI (stability) |
+| phase margin of the op-amp alone, loaded as at code 12 (deg) | >= 55 | 69.7 | 63.2 | 69.6 | extracted op-amp, `signoff run signoff/opamp.toml` (layout run) |
+| f0 error after calibration (%) | within +-5 | -0.45 | +1.01 | +0.27 | extracted op-amp, CI (calibration) |
+| f0 error after calibration, 10 mismatch samples (%) | within +-5 | -0.55 to -0.32 | | | extracted op-amp, CI (calibration) |
+| f0 error before trim, code 12 (%) | recorded | -2.6 | -20.8 | +24.0 | extracted op-amp, CI (calibration) |
+| comparator decision time at 1 mV (ns) | <= 4 at ss_cold | 1.18 | 1.71 | 0.96 | schematic, CI (comparator) |
+| input-referred noise, 10 Hz to 500 kHz, .noise estimate (uV rms) | <= 60 | 49.6 | 49.0 | 45.8 | extracted op-amp, CI (noise) |
+| bias start-up, slow ramp over intended state | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, CI (bias) |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, CI (logic) |
+| setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, CI (flow) |
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
-| setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, flow |
 
-At ff_hot the low-frequency floor of the spectrum sits about 6 dB above that of tt, which costs the 6.7 dB; the cause is not yet found and the figure is recorded as it is. The project's own rows (DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. What is not built or not met is listed in signoff/pending, which CI prints. In the noise bench at least one corner's operating point came from ngspice's transient fallback; the bench's balance row shows the op-amp outputs within 1 uV of each other there, so the .noise figure is taken at the intended point.
+The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not built or not met is listed in signoff/pending, which CI prints: the real-number model and its rows, two planted faults that belong to it and to the logic, three modulator crossings and the modulator's mismatch runs.
+
+At ff_hot the modulator once gave 53.8 dB against 60.5 dB at tt. The loss was the simulator's, not the circuit's: the StrongARM's regeneration got too few time points at the transient accuracy then used, and decisions of inputs under about 11 mV came out at random. The bench now prints the quantizer's decisions against its input and two rows hold them at every corner, and the accuracy is set where they resolve (doc/failures/quantizer_time_step.md). A goal holds tt less ff_hot within 1.5 dB.
 
 ![Bitstream spectrum at tt](doc/plots/spectrum_tt.png)
 
-The spectrum is drawn by `make modulator` (tools/plot_spectrum.py) from the modulator bench at tt.
+The spectrum is the CI run's at tt, drawn by tools/plot_spectrum.py; `make modulator` draws the main job's spectrum into build/plots/spectrum_tt.png and `make doc-plots` refreshes the committed one.
 
 ## Use
 
-The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, Magic (the op-amp's layout), GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. The set-up step (tools/setup.sh) installs what Debian and PyPI serve and checks for the rest.
+The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, Magic (the op-amp's layout), GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-make modulator   # whole circuit at tt on transistors, calibration included, and doc/plots/spectrum_tt.png
-make test        # builds from source, runs the Python tests, then signoff run on each configuration in signoff/
-make opamp-gds   # the op-amp's layout, build/gds/opamp.gds (part of every build)
-make opamp-plot  # doc/plots/opamp_layout.png from it
+bash tools/setup.sh   # set-up: installs what Debian and PyPI serve, checks for the rest
+make build            # set-up: the logic for d_cosim, the op-amp's GDS and its extraction
+make modulator        # main job: the whole circuit at tt on transistors, calibration included, and its spectrum
+make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-The first two do their own set-up. `make test` is what CI runs (.ci/run); a whole run took 13 minutes (775 s) on 8 cores, most of it the modulator bench at three corners, before the op-amp was drawn.
+`make test` is what CI runs (.ci/run), which prints its wall time. On this revision it took 70 minutes (4185 s) on 8 cores, most of it the modulator bench, whose three corners run side by side for about 68 minutes each at xtrtol 2; that is over the 30 minutes that CI aims at, and no cheaper setting that resolves the quantizer's decisions has been found. Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
 
 ## Ports
 
@@ -85,7 +91,7 @@ The first two do their own set-up. `make test` is what CI runs (.ci/run); a whol
 | tests/ | pytest tests of the measurement code, the logic's self-checking bench, test cases |
 | doc/ | datasheets of the blocks, the design review, notes of design failures |
 
-The block datasheets are doc/opamp_bias.md, doc/comparator_dac.md and doc/calibration.md; doc/design_review.rst keeps the review's findings with the runs that show them, and doc/failures/ one note for each design failure met while building.
+The block datasheets are doc/opamp_bias.md (with the layout), doc/comparator_dac.md, doc/calibration.md and doc/modulator.md; doc/design_review.rst keeps the review's findings with the runs that show them, and doc/failures/ one note for each design failure met while building.
 
 ## References
 

@@ -1,6 +1,18 @@
 # Modulator on transistors
 
-The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The three corners are in the README's results.
+The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The op-amp in the loop is its extraction, and the transient runs at `set xtrtol=2`.
+
+## Corners
+
+From CI on this revision (`signoff run signoff/sdm.toml`, the modulator bench at each corner; extracted op-amp, other blocks schematic):
+
+| corner | SNDR (dB) | power (mW) | quantizer threshold (mV) | inconsistent decisions | wrong beyond 2 mV | wall time (min) |
+|---|---|---|---|---|---|---|
+| tt | 62.0 | 1.54 | +0.17 | 6 of 4198 | 0 | about 68 |
+| ss_cold | 62.2 | 1.06 | -0.39 | 14 of 4198 | 0 | about 68 |
+| ff_hot | 60.5 | 2.18 | -0.16 | 14 of 4198 | 0 | about 68 |
+
+tt less ff_hot is 1.49 dB, inside the goal's 1.5 dB with little to spare. The three ran side by side with the other benches on 8 cores.
 
 ## Crossings
 
