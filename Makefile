@@ -16,8 +16,17 @@ build: setup $(BUILD_TARGETS)
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration's sign-off runs side by side (the modulator bench is the long pole), and
+# each one's output is printed whole when it ends (-O).
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: build
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 test: pytest signoff
 

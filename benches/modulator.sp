@@ -50,6 +50,13 @@ xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .csparam vrefplus={vcm+vref}
 .csparam vrefminus={vcm-vref}
 
+* SIMULATOR
+* KLU factors the 1773 equations faster than the default sparse solver, and bypass skips the
+* evaluation of a device whose terminal voltages have not moved since its last one (the trim
+* switches, the idle calibration path): together 1.37 times faster over 600 clocks at tt, with the
+* same time points. The finer reference (xtrtol 1, no bypass) is compared in doc/modulator.md.
+.options klu bypass=1
+
 .control
 set wr_singlescale
 * A .tran card would run a second time here, where the logic's simulation can't restart.

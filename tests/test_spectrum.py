@@ -49,6 +49,43 @@ def test_noise_out_of_band_is_not_counted():
     assert spectrum.sndr(loud, RATE, 500e3)[0] > 80
 
 
+@pytest.mark.parametrize("sigma", [0.01, 0.02])
+def test_band_floor_of_white_noise(sigma):
+    # White noise reads 10 log10(4 s^2 / N) per bin. The mean over about 1000 bins scatters by 0.3 dB
+    # from seed to seed; a factor of 2 in power is 3 dB.
+    count = 65536
+    bits = tone_with_noise(0.7, sigma, count, 208)
+    expected = 10 * math.log10(4 * sigma ** 2 / count)
+    assert spectrum.band_floor(bits, RATE, 0, 500e3) == pytest.approx(expected, abs=0.6)
+    assert spectrum.band_floor(bits, RATE, 500e3, 2e6) == pytest.approx(expected, abs=0.6)
+
+
+def test_band_floor_sees_the_noise_of_its_own_band_only():
+    # Noise shaped up in frequency: the higher band reads the louder floor, in either order of bands.
+    count = 65536
+    rng = np.random.default_rng(3)
+    white = rng.normal(0, 0.01, count)
+    shaped = np.diff(np.concatenate([[0.0], white]))  # first difference: |H|^2 = 4 sin^2(pi f / fs)
+    low = spectrum.band_floor(shaped, RATE, 0, 500e3)
+    high = spectrum.band_floor(shaped, RATE, 4e6, 8e6)
+    assert high - low > 20
+    assert low == pytest.approx(10 * math.log10(4 * 0.01 ** 2 / count * 4 * math.sin(math.pi * 0.25e6 / RATE) ** 2), abs=2.5)
+
+
+def test_band_floor_leaves_out_the_tone():
+    count = 4096
+    quiet = spectrum.band_floor(tone_with_noise(0.0, 0.01, count), RATE, 0, 500e3)
+    loud = spectrum.band_floor(tone_with_noise(0.7, 0.01, count), RATE, 0, 500e3)
+    assert loud == pytest.approx(quiet, abs=1.0)
+
+
+def test_band_floor_rejects_a_band_outside_the_spectrum():
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.band_floor(tone_with_noise(0.7, 0.01), RATE, 0, 20e6)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.band_floor(tone_with_noise(0.7, 0.01), RATE, 2e6, 1e6)
+
+
 def clocked_waveform(bits, period=31.25e-9, steps=50, vdd=1.8, out_delay=0.3):
     """A clock starting low with rising edges at (n + 0.5) T, and out changing to bits[n] at out_delay*T after edge n."""
     time = np.arange(len(bits) * steps + steps) * period / steps
@@ -118,6 +155,9 @@ def test_post_reads_a_whole_run(tmp_path, capsys):
     level = float(printed.split("tone_dbfs = ")[1].split()[0])
     assert 30 < value < 60  # first order at OSR 32
     assert level == pytest.approx(-6.0, abs=0.3)
+    floor_band = float(printed.split("floor_band_db = ")[1].split()[0])
+    floor_above = float(printed.split("floor_above_db = ")[1].split()[0])
+    assert floor_above > floor_band + 10  # first-order shaping rises 20 dB a decade
 
 
 def test_done_must_rise(tmp_path):

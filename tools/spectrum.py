@@ -85,6 +85,34 @@ def sndr(bits, rate, band):
     return 10 * math.log10(signal / noise), tone * rate / count, amplitude
 
 
+def band_floor(bits, rate, low, high):
+    """Mean noise power per bin from `low` to `high` Hz, Hann window, in dB below the total power of a
+    full-scale sine. The DC bins and the strongest tone's lobe are left out when the band holds them.
+    White noise of variance s^2 over N samples reads 10 log10(4 s^2 / N)."""
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if count < 256:
+        raise MeasurementError(f"{count} samples are too few for a spectrum")
+    if not 0 <= low < high <= rate / 2:
+        raise MeasurementError(f"band {low:.4g} to {high:.4g} Hz lies outside 0 to {rate / 2:.4g} Hz")
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    counted = np.zeros(len(spectrum), dtype=bool)
+    counted[int(math.ceil(low / rate * count)) : int(high / rate * count) + 1] = True
+    counted[:DC_BINS] = False
+    search = spectrum.copy()
+    search[:DC_BINS] = 0
+    tone = int(np.argmax(search))
+    counted[max(tone - SIGNAL_HALF_WIDTH, 0) : tone + SIGNAL_HALF_WIDTH + 1] = False
+    if counted.sum() < 16:
+        raise MeasurementError("the band holds too few bins")
+    mean = spectrum[counted].mean()
+    if mean <= 0:
+        raise MeasurementError("no noise in the band")
+    # A full-scale sine sums to N sum(w^2) / 4 over its lobe.
+    return 10 * math.log10(mean / (count * np.sum(window ** 2) / 4))
+
+
 def bits_of_run(path, vdd, clocks=4096, settle=64):
     """The bits of `clocks` clocks from `settle` clocks after done rose, read from the deck's wrdata file
     of the columns time v(clk) v(out) v(done) (wr_singlescale). Each bit is read 0.9 T after its rising edge."""
@@ -114,6 +142,8 @@ def main(argv):
             raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
         bits, rate = bits_of_run(args.file, args.vdd, args.clocks, args.settle)
         value, tone, amplitude = sndr(bits, rate, args.band)
+        floor_band = band_floor(bits, rate, 0, args.band)
+        floor_above = band_floor(bits, rate, args.band, 4 * args.band)
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -121,6 +151,10 @@ def main(argv):
     print(f"tone_khz = {tone / 1e3:.3f}")
     print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
     print(f"ones_share = {np.mean(bits > 0):.4f}")
+    # Noise per bin in the band and in the next two octaves: two runs that differ only in a
+    # simulator setting are compared on these, which scatter far less than one SNDR figure.
+    print(f"floor_band_db = {floor_band:.2f}")
+    print(f"floor_above_db = {floor_above:.2f}")
     return 0
 
 
