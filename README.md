@@ -23,6 +23,8 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
 | SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 62.0 | 62.2 | 60.5 | extracted op-amp in the loop, CI (modulator) |
+| SNDR at the five crossings (slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high) (dB) | >= 50 | 57.4, 62.4, 63.4, 61.4, 61.3 | | | extracted op-amp in the loop, `make crossings` at trtol 1, revision 106db21 (doc/modulator.md) |
+| SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 60.3 to 62.2 (nominal 61.4) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1, revision 106db21 (doc/modulator.md) |
 | tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | 1.49 | | | extracted op-amp in the loop, CI |
 | quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.17; 0 | -0.39; 0 | -0.16; 0 | extracted op-amp in the loop, CI (modulator) |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.06 | 2.18 | extracted op-amp in the loop, CI (modulator) |
@@ -41,7 +43,7 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 | setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, CI (flow) |
 | peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
 
-The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not built or not met is listed in signoff/pending, which CI prints: the real-number model and its rows, two planted faults that belong to it and to the logic, three modulator crossings and the modulator's mismatch runs.
+The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not built or not met is listed in signoff/pending, which CI prints: the real-number model and its rows and two planted faults that belong to it and to the logic.
 
 At ff_hot the modulator once gave 53.8 dB against 60.5 dB at tt. The loss was the simulator's, not the circuit's: the StrongARM's regeneration got too few time points at the transient accuracy then used, and decisions of inputs under about 11 mV came out at random. The bench now prints the quantizer's decisions against its input and two rows hold them at every corner, and the accuracy is set where they resolve (doc/failures/quantizer_time_step.md). A goal holds tt less ff_hot within 1.5 dB.
 

@@ -38,4 +38,26 @@ The calibration search (same codes, 11, 2 and 23, as before) decided every trial
 
 ## Finer step
 
-A whole run at xtrtol 2 at ff_hot with the schematic op-amp (a copy of the bench deck, revision 61c9b44; 3451 s CPU, 60 minutes) gave 63.8 dB against 59.2 dB at xtrtol 3, with threshold +0.04 mV, 9 inconsistent and no wrong decision. Its in-band floor over the 4096 clocks (Blackman-Harris, 0 to 500 kHz, 50 bins) is -91.1 dB against -86.2 dB at xtrtol 3 and -89.1 dB at tt, while 0.5 to 2 MHz moved by under 2 dB. So xtrtol 3 resolved the decisions but not the SNDR at ff_hot, and the bursts of in-band noise were the step's. Whether xtrtol 2 is itself fine enough, against xtrtol 1, is not yet shown (signoff/pending, modulator_step_setting).
+A whole run at xtrtol 2 at ff_hot with the schematic op-amp (a copy of the bench deck, revision 61c9b44; 3451 s CPU, 60 minutes) gave 63.8 dB against 59.2 dB at xtrtol 3, with threshold +0.04 mV, 9 inconsistent and no wrong decision. Its in-band floor over the 4096 clocks (Blackman-Harris, 0 to 500 kHz, 50 bins) is -91.1 dB against -86.2 dB at xtrtol 3 and -89.1 dB at tt, while 0.5 to 2 MHz moved by under 2 dB. So xtrtol 3 resolved the decisions but not the SNDR at ff_hot, and the bursts of in-band noise were the step's. Whether xtrtol 2 is itself fine enough is shown in the next section, over several input phases.
+
+## Solver, bypass and finer settings
+
+CI took 70 minutes, most of it the three modulator runs at xtrtol 2. Over 600 clocks at tt (copies of the bench deck, two runs side by side on an otherwise idle machine) the default solver took 197 s and `.options klu bypass=1` 144 s, with 54057 and 54397 accepted time points: KLU factors the 1773 equations faster, and bypass skips a device whose terminal voltages and currents moved less than reltol since its last evaluation (the static trim switches, buffers and calibration path). The modulator bench now sets both; the noise bench keeps the default solver, under which .noise works.
+
+Whole runs at ff_hot on revision 106db21 compare the kept setting with finer ones and with the same setting at other input phases (the phase moves the tone's start, not its frequency or level). Each is a copy of the bench deck run by hand, except the first, which is `signoff sim signoff/sdm.toml modulator --corner ff_hot`; tools/spectrum.py and tools/decisions.py read them all. The floors are the mean noise power a bin below a full-scale sine, in the band (54 bins) and from 0.5 to 2 MHz (192 bins). CPU times were taken with four to nine runs sharing 8 cores.
+
+| run | xtrtol | reltol | bypass | input phase (deg) | SNDR (dB) | in-band floor (dB) | 0.5 to 2 MHz floor (dB) | threshold (mV) | inconsistent | wrong beyond 2 mV | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| kept | 2 | 1e-3 | yes | 0 | 61.65 | -82.16 | -51.72 | +0.04 | 15 | 0 | |
+| kept | 2 | 1e-3 | yes | 37 | 62.00 | -82.52 | -52.34 | -0.04 | 12 | 0 | 1935 |
+| kept | 2 | 1e-3 | yes | 74 | 60.63 | -81.14 | -52.24 | -0.06 | 16 | 0 | 1999 |
+| kept | 2 | 1e-3 | yes | 111 | 61.61 | -82.12 | -51.18 | +0.15 | 20 | 0 | 2035 |
+| no bypass | 2 | 1e-3 | no | 0 | 60.26 | -80.69 | -50.99 | +0.10 | 15 | 0 | 2401 |
+| finer step | 1 | 1e-3 | yes | 0 | 63.75 | -84.18 | -52.01 | +0.04 | 12 | 0 | 2359 |
+| finer step, no bypass | 1 | 1e-3 | no | 0 | 59.56 | -80.00 | -50.97 | +0.00 | 13 | 0 | 2278 |
+| finer reltol | 2 | 1e-4 | yes | 0 | 60.43 | -80.86 | -51.32 | +0.26 | 10 | 0 | 3926 |
+| finest | 1 | 1e-4 | no | 0 | 61.42 | -81.94 | -51.20 | -0.03 | 13 | 0 | 5054 |
+| finest | 1 | 1e-4 | no | 37 | 60.78 | -81.30 | -50.90 | +0.13 | 9 | 0 | 4943 |
+| finest | 1 | 1e-4 | no | 74 | 61.16 | -81.60 | -52.04 | -0.48 | 10 | 0 | 4980 |
+
+Every run decides right (no decision against an input beyond 2 mV, threshold within 0.5 mV). One run decides nothing about a setting: at the kept setting alone the four phases spread over 1.4 dB in SNDR and in the in-band floor, and the single-phase runs of the other settings (59.6 to 63.7 dB) lie within about 2 dB of the kept setting's mean, in both directions. Over the same three phases (0, 37 and 74 degrees) the finest setting, at every accuracy control finer (xtrtol 1, reltol 1e-4, no bypass) and 2.5 times the CPU time, gives a mean SNDR of 61.12 dB against 61.42 dB, an in-band floor of -81.61 against -81.94 dB and a floor from 0.5 to 2 MHz of -51.38 against -52.10 dB. The kept setting thus reads the in-band noise 0.3 dB lower than the finest, and the noise above the band 0.7 dB lower, both under the phase-to-phase scatter of a single run; the SNDR rows hold by 10 dB at every setting. The kept setting stays, and the 0.3 dB is the figure's known resolution at ff_hot beside the 1.4 dB scatter of one tone.
