@@ -21,7 +21,10 @@ cores=$(nproc)
 (( cores > 4 )) && cores=4
 
 # FLOW
-# Always from scratch, so that no stale result stands for this run
+# Always from scratch, so that no stale result stands for this run. A caller's make flags
+# (make signoff runs the configurations with -j and -O) must not reach the flow's make,
+# whose steps are not safe to run in parallel.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work"
 mkdir -p "$work/timing"
 (cd "$work" && make -f "$FLOW_HOME/Makefile" \
