@@ -145,4 +145,9 @@ The first revision that converted at three corners was read again against the sp
      - serious
      - ``set xtrtol=2``. Runs of 1400 clocks at ff_hot on the schematic op-amp resolved the decisions at xtrtol 3 and 2, not at 4 or 5; the whole run at xtrtol 3 with the extracted op-amp still decided one input of 2.09 mV wrongly at ff_hot, so the setting is one finer. The modulator bench prints the quantizer's threshold and its wrong decisions, held by two rows at every corner; a goal holds tt less ff_hot within 1.5 dB.
      - modulator bench (quantizer_threshold, quantizer_wrong_decisions, goal modulator_corner_spread_db); doc/failures/quantizer_time_step.md.
-     - With the extracted op-amp at xtrtol 3 (``signoff sim signoff/sdm.toml modulator --corner C``): 62.6 dB at tt and 61.6 dB at ff_hot, a spread of 1.0 dB, thresholds 0.12 and 0.06 mV, no wrong decision at tt and one at ff_hot (2.09 mV). At xtrtol 2 in CI (``signoff run signoff/sdm.toml``): 62.0, 62.2 and 60.5 dB at tt, ss_cold and ff_hot, a spread of 1.49 dB against the goal's 1.5, no wrong decision at any corner. Whether a finer step still moves the ff_hot figure is open (signoff/pending, modulator_step_setting).
+     - With the extracted op-amp at xtrtol 3 (``signoff sim signoff/sdm.toml modulator --corner C``): 62.6 dB at tt and 61.6 dB at ff_hot, a spread of 1.0 dB, thresholds 0.12 and 0.06 mV, no wrong decision at tt and one at ff_hot (2.09 mV). At xtrtol 2 in CI (``signoff run signoff/sdm.toml``): 62.0, 62.2 and 60.5 dB at tt, ss_cold and ff_hot, a spread of 1.49 dB against the goal's 1.5, no wrong decision at any corner. Over three input phases at ff_hot, the finest setting (xtrtol 1, reltol 1e-4, no bypass) gives a mean SNDR 0.3 dB below the kept setting's and an in-band floor 0.3 dB above it, under the 1.4 dB scatter of one tone from phase to phase (doc/failures/quantizer_time_step.md, section on solver, bypass and finer settings).
+   * - CI took 70 minutes against the 30 it aims at, almost all of it the three modulator runs at xtrtol 2, and the two sign-off configurations ran one after the other.
+     - moderate
+     - The modulator deck sets ``.options klu bypass=1`` (1.37 times faster over 600 clocks, with the same time points); ``make signoff`` runs every configuration side by side. The setting was compared with the finest (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot.
+     - .ci/run's printed wall time; doc/failures/quantizer_time_step.md.
+     - Fixed: CI on a fresh clone with an empty HOME passed in 1007 s (17 minutes), each modulator corner taking about 16 minutes; SNDR 60.9, 61.6 and 61.6 dB at tt, ss_cold and ff_hot with no wrong decision. Running the configurations side by side first broke the logic's flow, which inherited make's -j; flow/run.sh now clears the caller's make flags (doc/failures/flow_make_flags.md).

@@ -24,7 +24,7 @@ $(CROSSINGS_DIR)/runs/%.log: $(CROSSINGS_CONFIG)
 		--out $(CROSSINGS_DIR)/runs/$* > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
 	mv $@.part $@
 
-# The modulator last: it takes 12 to 25 minutes a run
+# The modulator last: at trtol 1 it took 35 to 42 minutes a run, nine runs sharing 8 cores
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/runs/$(bench).$(crossing).log))
 
 $(CROSSINGS_DIR)/summary.md: $(CROSSING_RUNS) tools/crossings_table.py

@@ -22,11 +22,11 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 62.0 | 62.2 | 60.5 | extracted op-amp in the loop, CI (modulator) |
+| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.9 | 61.6 | 61.6 | extracted op-amp in the loop, CI (modulator) |
 | SNDR at the five crossings (slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high) (dB) | >= 50 | 57.4, 62.4, 63.4, 61.4, 61.3 | | | extracted op-amp in the loop, `make crossings` at trtol 1, revision 106db21 (doc/modulator.md) |
 | SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 60.3 to 62.2 (nominal 61.4) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1, revision 106db21 (doc/modulator.md) |
-| tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | 1.49 | | | extracted op-amp in the loop, CI |
-| quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.17; 0 | -0.39; 0 | -0.16; 0 | extracted op-amp in the loop, CI (modulator) |
+| tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | -0.76 | | | extracted op-amp in the loop, CI |
+| quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.29; 0 | 0.53; 0 | 0.04; 0 | extracted op-amp in the loop, CI (modulator) |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.06 | 2.18 | extracted op-amp in the loop, CI (modulator) |
 | op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 224 | 216 | 241 | extracted op-amp, CI (stability) |
 | phase margin, differential loop (deg) | >= 55 | 71.5 | 76.9 | 67.1 | extracted op-amp, CI (stability) |
@@ -62,7 +62,7 @@ make modulator        # main job: the whole circuit at tt on transistors, calibr
 make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run), which prints its wall time. On this revision it took 70 minutes (4185 s) on 8 cores, most of it the modulator bench, whose three corners run side by side for about 68 minutes each at xtrtol 2; that is over the 30 minutes that CI aims at, and no cheaper setting that resolves the quantizer's decisions has been found. Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
+`make test` is what CI runs (.ci/run), which prints its wall time. On this revision it took 17 minutes (1007 s) on 8 cores with an empty HOME, most of it the modulator bench, whose three corners run side by side for about 16 minutes each at xtrtol 2 with the KLU solver and device bypass; the two sign-off configurations run side by side. The setting was compared with the finest one (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot: the mean SNDR moved by 0.3 dB, under the 1.4 dB by which one tone scatters from phase to phase (doc/failures/quantizer_time_step.md). Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
 
 ## Ports
 

@@ -1,18 +1,18 @@
 # Modulator on transistors
 
-The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The op-amp in the loop is its extraction, and the transient runs at `set xtrtol=2`.
+The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The op-amp in the loop is its extraction, and the transient runs at `set xtrtol=2` with the KLU solver and device bypass (doc/failures/quantizer_time_step.md).
 
 ## Corners
 
-From CI on this revision (`signoff run signoff/sdm.toml`, the modulator bench at each corner; extracted op-amp, other blocks schematic):
+From CI on revision a4028e5 (`signoff run signoff/sdm.toml` in .ci/run, the modulator bench at each corner; extracted op-amp, other blocks schematic):
 
-| corner | SNDR (dB) | power (mW) | quantizer threshold (mV) | inconsistent decisions | wrong beyond 2 mV | wall time (min) |
-|---|---|---|---|---|---|---|
-| tt | 62.0 | 1.54 | +0.17 | 6 of 4198 | 0 | about 68 |
-| ss_cold | 62.2 | 1.06 | -0.39 | 14 of 4198 | 0 | about 68 |
-| ff_hot | 60.5 | 2.18 | -0.16 | 14 of 4198 | 0 | about 68 |
+| corner | SNDR (dB) | power (mW) | in-band floor (dB a bin) | 0.5 to 2 MHz floor (dB a bin) | quantizer threshold (mV) | inconsistent decisions | wrong beyond 2 mV | wall time (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 60.9 | 1.54 | -81.4 | -52.2 | +0.29 | 17 of 4198 | 0 | 15.5 |
+| ss_cold | 61.6 | 1.06 | -82.0 | -51.4 | +0.53 | 17 of 4198 | 0 | 16.1 |
+| ff_hot | 61.6 | 2.18 | -82.2 | -51.7 | +0.04 | 15 of 4198 | 0 | 15.6 |
 
-tt less ff_hot is 1.49 dB, inside the goal's 1.5 dB with little to spare. The three ran side by side with the other benches on 8 cores.
+tt less ff_hot is -0.76 dB, inside the goal's 1.5 dB. The three ran side by side with the other benches on 8 cores. The earlier CI run at xtrtol 2 with the default solver and no bypass gave 62.0, 62.2 and 60.5 dB; one tone of 4096 clocks scatters by about 1.4 dB from input phase to input phase at one setting (doc/failures/quantizer_time_step.md), so neither the old 1.49 dB spread nor the new -0.76 dB is resolved finer than that.
 
 ## Crossings
 
