@@ -52,9 +52,10 @@ xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * SIMULATOR
 * KLU factors the 1773 equations faster than the default sparse solver, and bypass skips the
-* evaluation of a device whose terminal voltages have not moved since its last one (the trim
-* switches, the idle calibration path): together 1.37 times faster over 600 clocks at tt, with the
-* same time points. The finer reference (xtrtol 1, no bypass) is compared in doc/modulator.md.
+* evaluation of a device whose terminal voltages and currents moved by less than reltol since its
+* last one (the trim switches, the idle calibration path): together 1.37 times faster over 600
+* clocks at tt, with the same time points. The finest setting (xtrtol 1, reltol 1e-4, no bypass)
+* is compared with this one in doc/failures/quantizer_time_step.md.
 .options klu bypass=1
 
 .control

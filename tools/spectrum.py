@@ -60,14 +60,19 @@ def sample_bits(time, out, clk, threshold, start, count, delay):
     return np.where(levels > threshold, 1.0, -1.0), 1.0 / period
 
 
-def sndr(bits, rate, band):
-    """(SNDR in dB, tone frequency, tone amplitude in full scale) of a +/-1 stream, Hann window, noise to `band`."""
+def hann_power(bits):
+    """(sample count, Hann window, power a bin of the windowed one-sided spectrum) of a stream."""
     bits = np.asarray(bits, dtype=float)
     count = len(bits)
     if count < 256:
         raise MeasurementError(f"{count} samples are too few for a spectrum")
     window = np.hanning(count)
-    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    return count, window, np.abs(np.fft.rfft(bits * window)) ** 2
+
+
+def sndr(bits, rate, band):
+    """(SNDR in dB, tone frequency, tone amplitude in full scale) of a +/-1 stream, Hann window, noise to `band`."""
+    count, window, spectrum = hann_power(bits)
     edge = int(band / rate * count)
     if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH:
         raise MeasurementError("the band holds too few bins")
@@ -89,14 +94,9 @@ def band_floor(bits, rate, low, high):
     """Mean noise power per bin from `low` to `high` Hz, Hann window, in dB below the total power of a
     full-scale sine. The DC bins and the strongest tone's lobe are left out when the band holds them.
     White noise of variance s^2 over N samples reads 10 log10(4 s^2 / N)."""
-    bits = np.asarray(bits, dtype=float)
-    count = len(bits)
-    if count < 256:
-        raise MeasurementError(f"{count} samples are too few for a spectrum")
     if not 0 <= low < high <= rate / 2:
         raise MeasurementError(f"band {low:.4g} to {high:.4g} Hz lies outside 0 to {rate / 2:.4g} Hz")
-    window = np.hanning(count)
-    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    count, window, spectrum = hann_power(bits)
     counted = np.zeros(len(spectrum), dtype=bool)
     counted[int(math.ceil(low / rate * count)) : int(high / rate * count) + 1] = True
     counted[:DC_BINS] = False
@@ -151,8 +151,8 @@ def main(argv):
     print(f"tone_khz = {tone / 1e3:.3f}")
     print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
     print(f"ones_share = {np.mean(bits > 0):.4f}")
-    # Noise per bin in the band and in the next two octaves: two runs that differ only in a
-    # simulator setting are compared on these, which scatter far less than one SNDR figure.
+    # Noise per bin in the band and in the next two octaves, so that two runs that differ only in a
+    # simulator setting can be compared on the noise inside and above the band separately.
     print(f"floor_band_db = {floor_band:.2f}")
     print(f"floor_above_db = {floor_above:.2f}")
     return 0
