@@ -150,4 +150,4 @@ The first revision that converted at three corners was read again against the sp
      - moderate
      - The modulator deck sets ``.options klu bypass=1`` (1.37 times faster over 600 clocks, with the same time points); ``make signoff`` runs every configuration side by side. The setting was compared with the finest (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot.
      - .ci/run's printed wall time; doc/failures/quantizer_time_step.md.
-     - Fixed: CI on a fresh clone with an empty HOME passed in 1007 s (17 minutes), each modulator corner taking about 16 minutes. Most of that drop is not the setting's: the 600-clock profile of the old setting (197 s, two runs side by side) scales to about 24 minutes a corner on a quiet machine, so KLU and bypass gave the factor of 1.37 and the rest was load on the machine during the earlier run, which was not recorded; SNDR 60.9, 61.6 and 61.6 dB at tt, ss_cold and ff_hot with no wrong decision. Running the configurations side by side first broke the logic's flow, which inherited make's -j; flow/run.sh now clears the caller's make flags (doc/failures/flow_make_flags.md).
+     - Fixed: CI on a fresh clone with an empty HOME passed in 1007 s (17 minutes) beside shared/ and in 1193 s (20 minutes) in /tmp with nothing beside it, each modulator corner taking about 16 minutes. Most of that drop is not the setting's: the 600-clock profile of the old setting (197 s, two runs side by side) scales to about 24 minutes a corner on a quiet machine, so KLU and bypass gave the factor of 1.37 and the rest was load on the machine during the earlier run, which was not recorded; SNDR 60.9, 61.6 and 61.6 dB at tt, ss_cold and ff_hot with no wrong decision. Running the configurations side by side first broke the logic's flow, which inherited make's -j; flow/run.sh now clears the caller's make flags (doc/failures/flow_make_flags.md).
