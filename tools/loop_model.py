@@ -42,7 +42,7 @@ PARAMETERS = {
     "comparator_offset_v": "comparator threshold at its input",
     "comparator_hysteresis_v": "threshold shift toward the last decision",
     "dac_delay_s": "rising (sampling) clock edge to the DAC output's mid-swing crossing",
-    "dac_level_v": "differential DAC output for a bit of 1 (minus that for 0)",
+    "dac_level_v": "differential DAC output d for a bit of 1; a bit of 0 gives -d",
 }
 
 
