@@ -145,3 +145,66 @@ def frequency_response(p, frequency):
     for i, f in enumerate(frequency):
         response[i] = np.linalg.solve(2j * math.pi * f * np.eye(4) - a, b)[3]
     return response
+
+
+def transitions(matrix, column, step):
+    """(Phi, Gamma) of x' = F x + g u over `step` with u held: x(step) = Phi x(0) + Gamma u."""
+    from loop_study import expm
+
+    size = len(matrix)
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = matrix
+    augmented[:size, size] = column
+    exponential = expm(augmented * step)
+    return exponential[:size, :size], exponential[:size, size]
+
+
+def noise_transfer(p, frequency, quantizer_gain=1.0):
+    """|NTF| = 1/|1 + k L(z)| of the sampled loop at each frequency (Hz), z = exp(j 2 pi f / clock_hz),
+    for a quantizer of effective gain k (1 unless given).
+
+    L(z) is minus the z-transform of the quantizer input at the sampling edges for one bit of 1 at
+    edge 0, quantizer gain 1: the loop filter's response to one NRZ DAC pulse of one volt from
+    dac_delay_s to dac_delay_s + T (pulse-invariant, exact), plus the bypass, which at edge 1 sees
+    the bit in force with weight w. With quantizer_tau_s > 0 both pass the quantizer's first-order
+    node, as in the model.
+    """
+    a, b = state_equations(p)
+    period = 1 / p["clock_hz"]
+    delay = p["dac_delay_s"]
+    weight = p["bypass_weight"]
+    tau = p["quantizer_tau_s"]
+
+    # States [g m x o] or [g m x o q], input d (e = -d); the quantizer input is output @ state + through d
+    if tau > 0:
+        matrix = np.zeros((5, 5))
+        matrix[:4, :4] = a
+        matrix[4, 3] = -1 / tau
+        matrix[4, 4] = -1 / tau
+        column = np.concatenate([-b, [-weight / tau]])
+        output = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
+        through = 0.0
+    else:
+        matrix = a
+        column = -b
+        output = np.array([0.0, 0.0, 0.0, -1.0])
+        through = -weight
+
+    # Pulse on from delay to T + delay; the state starts at zero on edge 0
+    phi_on, gamma_on = transitions(matrix, column, period - delay)
+    phi_delay, gamma_delay = transitions(matrix, column, delay)
+    phi_off, _ = transitions(matrix, column, period - delay)
+    phi_period, _ = transitions(matrix, column, period)
+    state_1 = gamma_on
+    state_2 = phi_off @ (phi_delay @ state_1 + gamma_delay)
+    sample_1 = output @ state_1 + through
+
+    # R(z) = r1 z^-1 + sum over k >= 2 of output Phi^(k-2) state_2 z^-k
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    ntf = np.empty(len(frequency))
+    identity = np.eye(len(matrix))
+    for i, f in enumerate(frequency):
+        z = np.exp(2j * math.pi * f * period)
+        response = sample_1 / z + output @ np.linalg.solve(z * identity - phi_period, state_2) / z
+        ntf[i] = 1 / abs(1 - quantizer_gain * response)
+    return ntf

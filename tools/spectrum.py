@@ -10,6 +10,7 @@ import numpy as np
 
 SIGNAL_HALF_WIDTH = 3  # Hann main lobe plus the skirt of a tone that drifts by a fraction of a bin
 DC_BINS = 3
+SPUR_HALF_WIDTH = 1  # a bin-centred tone's Hann lobe
 
 
 class MeasurementError(Exception):
@@ -88,6 +89,36 @@ def sndr(bits, rate, band):
     # A sine of amplitude a gives a Hann-windowed power of a^2 N^2 sum(w^2)/(4 N) summed over its lobe.
     amplitude = math.sqrt(4 * signal / (count * np.sum(window ** 2)))
     return 10 * math.log10(signal / noise), tone * rate / count, amplitude
+
+
+def sfdr(bits, rate, band):
+    """(SFDR in dB, tone frequency, spur frequency) of a stream, Hann window, spurs searched up to `band`.
+
+    The tone is the strongest in-band bin and its power is summed over its lobe, as in sndr. The
+    spur is the strongest other in-band bin, with the DC bins and the tone's lobe left out. Its power
+    is summed over that bin and its two neighbours, which hold the whole of a bin-centred tone under
+    a Hann window, so that a spur and the tone are weighed alike."""
+    try:
+        values = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the stream is not a row of numbers") from None
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the stream is not a row of finite numbers")
+    count, window, spectrum = hann_power(values)
+    edge = int(band / rate * count)
+    if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH + 2 * SPUR_HALF_WIDTH:
+        raise MeasurementError("the band holds too few bins")
+    inband = spectrum[: edge + 1].copy()
+    inband[:DC_BINS] = 0
+    tone = int(np.argmax(inband))
+    signal_bins = slice(max(tone - SIGNAL_HALF_WIDTH, DC_BINS), tone + SIGNAL_HALF_WIDTH + 1)
+    signal = inband[signal_bins].sum()
+    inband[signal_bins] = 0
+    spur = int(np.argmax(inband))
+    spur_power = inband[max(spur - SPUR_HALF_WIDTH, 0) : spur + SPUR_HALF_WIDTH + 1].sum()
+    if spur_power <= 0 or signal <= 0:
+        raise MeasurementError("no spur or no signal in the band")
+    return 10 * math.log10(signal / spur_power), tone * rate / count, spur * rate / count
 
 
 def band_floor(bits, rate, low, high):

@@ -1,0 +1,23 @@
+# Real-number model of the modulator, compiled by Verilator
+
+VERILATOR ?= verilator
+MODEL_DIR := build/model
+# The whole model runs in one initial block, which Verilator compiles as its slow, unoptimised code;
+# unrolled loops made 24 MB of C++ that took minutes to compile, so loops stay rolled and -O2 is given.
+MODEL_FLAGS := --binary -Wall -Wno-DECLFILENAME --unroll-count 1 -MAKEFLAGS "OPT_SLOW=-O2 OPT_FAST=-O2"
+
+.PHONY: model model-budget
+
+BUILD_TARGETS += model
+
+model: $(MODEL_DIR)/sdm_model
+
+$(MODEL_DIR)/sdm_model: model/sdm_model.sv
+	@mkdir -p $(MODEL_DIR)
+	$(VERILATOR) $(MODEL_FLAGS) --Mdir $(MODEL_DIR)/obj -o ../sdm_model $< > $(MODEL_DIR)/verilator.log 2>&1 \
+		|| { cat $(MODEL_DIR)/verilator.log; exit 1; }
+
+# SNDR of the ideal loop and of each impairment alone, from a parameter file (PARAMS=...)
+model-budget: $(MODEL_DIR)/sdm_model
+	@test -n "$(PARAMS)" || { echo "model-budget: give PARAMS=FILE"; exit 1; }
+	$(PYTHON) tools/model_run.py $(PARAMS) --out $(MODEL_DIR)/budget --budget
