@@ -24,11 +24,10 @@ vcommon vcms 0 {{vcm}}
 rcommon vcms vcm 50
 
 * CLOCK, RESET AND CAL
-* 32 MHz with 100 ps edges. Reset is released after 2 clocks and cal stays low, so
-* the run is the search that follows reset.
-vclock clks 0 pulse(0 {{vdd}} 10n 100p 100p 15.525n 31.25n)
+* 32 MHz with 100 ps edges. Cal stays low, so the run is the search that follows reset.
+vclock clks 0 pulse(0 {{vdd}} {clock_delay} 100p 100p 15.525n 31.25n)
 rclock clks clk 50
-vreset rsts 0 pwl(0 0 70n 0 70.1n {{vdd}})
+vreset rsts 0 pwl(0 0 {reset_start} 0 {reset_end} {{vdd}})
 rreset rsts rst_n 1k
 vcal cals 0 0
 rcal cals cal 1k
@@ -76,12 +75,13 @@ xcalibration clk rst_n cal vcm vdd 0 t4 t3 t2 t1 t0 done calibration
 
 SEARCH_CONTROL = """
 .save v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.xanalog.cap) v(xcalibration.xanalog.vth)
-+ v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(rst_n) v(vdd)
++ v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(rst_n) v(vdd){save}
 .control
-tran 1n 3.5u
+tran 1n {stop}
 set wr_singlescale
 wrdata trials.txt v(xcalibration.cal_clk) v(xcalibration.charge) v(xcalibration.xanalog.cap) v(xcalibration.xanalog.vth)
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(rst_n) v(vdd)
+{write}
 .endc
 """
 
@@ -109,6 +109,11 @@ wrdata resonance_code{code}.txt v(outp)-v(outn)
 """
 
 
+# Reset is released after 2 clocks; the search ends near 3.1 us.
+TIMING = {"clock_delay": "10n", "reset_start": "70n", "reset_end": "70.1n"}
+SEARCH_END = {"stop": "3.5u", "save": "", "write": ""}
+
+
 class BenchError(Exception):
     pass
 
@@ -133,14 +138,14 @@ def levels(root, folder):
         raise BenchError("build/cosim/cal_sar.vvp is missing: run make cosim")
 
 
-def deck(title, header, netlist, calibration, control, loop=""):
+def deck(title, header, netlist, calibration, control, loop="", timing=TIMING):
     return "\n".join([
         title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         ".include calibration.spice",
         ".include loopfilter.spice",
-        BODY.format(calibration=calibration),
+        BODY.format(calibration=calibration, **timing),
         loop,
         control,
         ".end",
@@ -174,7 +179,7 @@ def main():
         root = Path.cwd()
         levels(root, folder)
         title = "calibration: replica SAR search on transistors"
-        run(folder, "search", deck(title, header, netlist, SEARCH, SEARCH_CONTROL))
+        run(folder, "search", deck(title, header, netlist, SEARCH, SEARCH_CONTROL.format(**SEARCH_END)))
         code = measure.read_trials(folder / "trials.txt")["code"]
         title = "calibration: loop filter resonance at the code found"
         run(folder, "resonance", deck(title, header, netlist, HELD, ac_control(code, supply), LOOP.format()))
