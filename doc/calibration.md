@@ -115,6 +115,18 @@ The crossings that the three corners leave out, from `make -j2 crossings` (mk/cr
 
 Every row (f0_error within +-5%, f0_nearest_code 0, calibration_wrong_decisions 0) holds at every crossing. With the passives high at 85 C the code reaches 0 at both crossings: at fast_passives_high the loop would need a code below 0, so code 0 leaves -1.21% and no margin, as the plan expected; at slow_hot the ideal code is 0.25. On the schematic op-amp (revision fce4a1b) the codes were the same and the errors +0.94, -0.38, +0.34, +0.11 and -1.12%, as in the earlier hand-edited runs of four of these crossings.
 
+## Planted fault: divider tapped one unit off
+
+tests/faults/divider_tap.patch moves one unit of the threshold divider from above the tap to below it, 38/68 in place of 37/68, a slip that the 68-unit chain allows. The tap then sits at 0.559 of vdd, which the replica reaches with a 4% shorter RC, so the search ends on a smaller capacitance and the loop's f0 rises. We ran the calibration bench on a copy of revision c1a3eaa with the patch applied (`signoff sim signoff/sdm.toml calibration --corner C -j 1`, runs tap_tt, tap_ss_cold and tap_ff_hot) and on the same revision without it (`... --samples 0`, runs clean_tt, clean_ss_cold and clean_ff_hot). The op-amp of the resonance deck is its extraction, the rest schematic.
+
+| corner | code, 37/68 | code, 38/68 | f0_error_pct, 37/68 | f0_error_pct, 38/68 | f0_error_pct, 38/68, 10 samples | replica_code, 37/68 and 38/68 | nearest_code_error, 38/68 |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 9 | -0.45 | +4.14 | +4.03 to +4.28 | 11.34, 9.55 | -1 |
+| ss_cold | 2 | 1 | +1.01 | +3.88 | +3.74 to +4.12 | 2.89, 1.44 | -1 |
+| ff_hot | 23 | 21 | +0.27 | +3.83 | +3.73 to +3.91 | 23.66, 21.36 | -1 |
+
+The clean runs repeat CI's figures exactly. The fault moves the replica's crossing by 1.8, 1.4 and 2.3 steps (the step is a fixed share of the nominal capacitance, so the 4% is more steps where the code is high) and f0 by +4.6, +2.9 and +3.6%. It stays inside the +-5% of the f0_error rows at every corner and in every sample, so those rows cannot catch it. The project's f0_nearest_code row misses at all three corners. The fault's entry in signoff/sdm.toml is aimed at the model's resonance at the calibrated code (within +-2.4% of 288.7 kHz) and is commented out until the model bench exists; signoff/pending lists it as not built.
+
 ## Limits
 
 - With the passives high at 85 C the code reaches 0 and has no margin left; the two runs there still land within 1.2%.
