@@ -33,8 +33,10 @@ FINE = (150e3, 550e3, 4000)
 MEMORY_LIMIT_V = 0.5e-3  # the comparator's memory row
 
 # COMPARATOR RAMP
-# Edge k samples at RAMP_FIRST_EDGE + k periods. The input holds -RAMP_V for HOLD_EDGES edges, rises to
-# +RAMP_V over RAMP_EDGES edges and falls back over as many, RAMP_V / RAMP_EDGES * 2 a period.
+# Edge k samples at FIRST_EDGE_S + k periods. The input holds -RAMP_V up to edge HOLD_EDGES, then rises
+# to +RAMP_V and falls back, RAMP_EDGES periods each way, turning half a period after an edge. The
+# edges then sample the ramp half a step off zero, so that a threshold near zero falls between two
+# samples and not onto one.
 RAMP_V = 4e-3
 RAMP_EDGES = 100
 HOLD_EDGES = 8
@@ -66,15 +68,15 @@ xw_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xclk_load clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__buf_1
 
 * QUANTIZER INPUT
-* The differential source stands for the op-amp outputs behind Rq; Rb ends at vcm, so the DAC's bit
+* The differential source stands for the op-amp outputs behind Rq; Rb, as in the loop filter, ends at vcm, so the DAC's bit
 * does not reach the comparator and the input is set by the source alone.
 vin_cm in_cm 0 {{vcm}}
 vin_p in_ps in_cm pwl({positive})
 vin_n in_ns in_cm pwl({negative})
 xrq_p in_ps qp 0 sky130_fd_pr__res_high_po w=1 l=29.6
 xrq_n in_ns qn 0 sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_p vcm qp 0 sky130_fd_pr__res_high_po w=0.35 l=311
-xrb_n vcm qn 0 sky130_fd_pr__res_high_po w=0.35 l=311
+xrb_p vcm qp 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
+xrb_n vcm qn 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
 xw_qp qp 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_qn qn 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
@@ -144,9 +146,16 @@ def edge_time(k):
 
 def ramp_points():
     """(time, differential input) of the comparator ramp."""
+    start = edge_time(HOLD_EDGES) + PERIOD_S / 2
+    return [(0, -RAMP_V), (start, -RAMP_V), (start + RAMP_EDGES * PERIOD_S, RAMP_V),
+            (start + 2 * RAMP_EDGES * PERIOD_S, -RAMP_V)]
+
+
+def ramp_segments():
+    """Edges of the upward ramp and of the downward one, as slices; both hold every edge at which
+    the input moves, and each its turning edge."""
     top = HOLD_EDGES + RAMP_EDGES
-    return [(0, -RAMP_V), (edge_time(HOLD_EDGES), -RAMP_V), (edge_time(top), RAMP_V),
-            (edge_time(top + RAMP_EDGES), -RAMP_V)]
+    return slice(HOLD_EDGES, top + 1), slice(top + 1, top + RAMP_EDGES + 2)
 
 
 def step_points(steps):
@@ -215,15 +224,14 @@ def transient(folder, name):
 def comparator_thresholds(folder, supply):
     time, clk, dec, vin, _ = transient(folder, "ramp")
     edges, inputs, decided = measure.edge_decisions(time, clk, vin, dec, supply, PERIOD_S)
-    count = HOLD_EDGES + 2 * RAMP_EDGES + 1
+    up, down = ramp_segments()
+    count = down.stop
     if len(edges) < count or abs(edges[0] - FIRST_EDGE_S) > PERIOD_S / 4:
         raise BenchError(f"ramp: {len(edges)} rising clock edges from {edges[0] * 1e9:.2f} ns, expected {count} from {FIRST_EDGE_S * 1e9:.2f} ns")
     wrong = measure.wrong_decisions(inputs[:count], decided[:count])
     if wrong:
         raise BenchError(f"ramp: {wrong} decisions against the sign of an input beyond {measure.MARGIN_V * 1e3:g} mV")
-    top = HOLD_EDGES + RAMP_EDGES
-    offset, hysteresis = measure.offset_hysteresis(inputs[HOLD_EDGES:top + 1], decided[HOLD_EDGES:top + 1],
-                                                   inputs[top:count], decided[top:count])
+    offset, hysteresis = measure.offset_hysteresis(inputs[up], decided[up], inputs[down], decided[down])
     return offset, hysteresis, wrong
 
 
@@ -303,7 +311,7 @@ def main():
         tau = model_fit.quantizer_tau(frequency, y_d, q_d, quantizer_gain, weight)
 
         # Comparator and DAC transients
-        ramp_stop = edge_time(HOLD_EDGES + 2 * RAMP_EDGES) + PERIOD_S
+        ramp_stop = edge_time(ramp_segments()[1].stop)
         calibration.run(folder, "ramp", transient_deck(
             "model: comparator thresholds on an upward and a downward ramp", header, netlist,
             ramp_points(), code, supply, ramp_stop, "ramp.txt"))
@@ -323,8 +331,10 @@ def main():
                                  f"beyond the memory row's {MEMORY_LIMIT_V * 1e3:g} mV")
             # The model takes no negative hysteresis; one within the memory row's bound is set to zero.
             model_hysteresis = 0.0
-            notes["comparator_hysteresis_v"] = (f"measured {hysteresis * 1e3:.4f} mV, toward the other decision; "
-                                                "the model takes none below zero")
+            half_step = RAMP_V / RAMP_EDGES
+            where = (f"inside the ramp's half step of {half_step * 1e3:g} mV" if -hysteresis <= half_step
+                     else "toward the other decision")
+            notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV, {where}; the model takes none below zero"
         values = dict(fitted, clock_hz=CLOCK_HZ, input_gain=gain_in, quantizer_gain=quantizer_gain,
                       bypass_weight=weight, quantizer_tau_s=tau, comparator_offset_v=offset,
                       comparator_hysteresis_v=model_hysteresis, dac_delay_s=delay, dac_level_v=2 * float(reference))
@@ -361,7 +371,10 @@ def main():
         except ImportError as error:
             raise BenchError(f"the model's driver is missing ({error}); parameters are in {params_path}") from None
         bench = (timing["frequency_hz"], timing["level_dbfs"], timing["phase_rad"], n0, BITS)
-        result = model_run.figures(params_path, folder, bench=bench)
+        try:
+            result = model_run.figures(params_path, folder, bench=bench)
+        except model_run.ModelError as error:
+            raise BenchError(f"the model failed: {error}") from None
         wanted = ["sndr_peak_db", "sndr_tone_db", "sfdr_db", "peak_level_dbfs", "sndr_450k_db", "sndr_bench_db", "f0_khz"]
         missing = [name for name in wanted if name not in result or not math.isfinite(result[name])]
         if missing:
@@ -372,12 +385,9 @@ def main():
         print(f"f0_model_khz = {f0_model / 1e3:.6g}")
         print(f"f0_match_pct = {100 * (f0_model / f0_transistor - 1):.6g}")
         print(f"f0_error_pct = {100 * (f0_model / calibration_measure.F0_TARGET_HZ - 1):.6g}")
-    except Exception as error:  # noqa: BLE001 - every failure fails the bench with its message
-        known = (BenchError, measure.MeasurementError, model_fit.FitError, calibration.BenchError,
-                 calibration_measure.MeasurementError, spectrum.MeasurementError, loop_model.ParameterError,
-                 OSError, subprocess.SubprocessError)
-        if not isinstance(error, known) and type(error).__name__ != "ModelError":
-            raise
+    except (BenchError, measure.MeasurementError, model_fit.FitError, calibration.BenchError,
+            calibration_measure.MeasurementError, spectrum.MeasurementError, loop_model.ParameterError,
+            OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -38,14 +38,15 @@ xc2_b mb vga t4 t3 t2 t1 t0 vss trim_bank
 xc3_b mb outp t4 t3 t2 t1 t0 vss trim_bank
 
 * BYPASS TO THE QUANTIZER
-* Rq/(Rq + Rb) = 0.031 of the DAC swing subtracts the bit in force, which compensates
-* the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6). The weight is
-* the resonator's high-frequency gain times T/2, 2.3e6/s * 15.6 ns = 0.036, trimmed to the
-* best SQNR of the loop study (tools/loop_study.py).
+* The DAC output, weighted against the op-amp output by about Rq/Rb, subtracts the bit in force,
+* which compensates the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6). The
+* weight is the resonator's high-frequency gain times T/2, 2.3e6/s * 15.6 ns = 0.036. The model
+* bench fits 0.037 to 0.039 over the corners with Rb of 259 um (0.032 with 311 um, the first cut);
+* the real-number model's peak SNDR is best there (doc/model.md, Attempts).
 xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=311
+xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=259.2
 xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=311
+xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=259.2
 
 * WIRE LOADS
 * Estimated routing to the op-amp, the DAC and the quantizer, 15 fF a net.

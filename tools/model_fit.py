@@ -23,11 +23,12 @@ NOMINAL_CODE = 12
 BANK_BASE_F = 1.868e-12  # trimmed capacitor at code 0 (trim_bank, default plate)
 BANK_UNIT_F = 56.5e-15  # one code step
 
-# The fit's rms misfit, in percent of |y/e| (an error of 1% in gain or 0.01 rad in phase each count
-# as 1%), may not exceed this. A resonance misplaced by 0.5% alone, against the peak's half-power
-# width of a Q near 70, reads about 40% over the fine sweep; what the model leaves out (the
-# op-amp's second pole, the resistors' distributed capacitance) stays a few percent at 30 MHz.
-MISFIT_LIMIT_PCT = 5.0
+# The fit's rms misfit, in percent of |y/e| (a gain error of 1% or a phase error of 0.01 rad each
+# count as 1%), with the wide and the fine sweep weighted alike. At tt, 2% is what the fitted loop
+# gives with its resonance alone moved by 0.3%, a tenth of the model's f0 row, or its gain alone by
+# 2%; the fit itself left 0.39%, most of it above 10 MHz, where the op-amp's second pole and the
+# resistors' distributed capacitance, which the model leaves out, act.
+MISFIT_LIMIT_PCT = 2.0
 
 LOW_FREQUENCY_HZ = 10e3  # below this the ratios of the two drives are read
 POLE_BAND_HZ = (3e6, 30e6)  # where the quantizer node's pole is read
@@ -110,7 +111,7 @@ def fit_loop(sweeps, start, clock_hz=32e6):
             raise FitError(f"the fit failed: {error}") from None
     if not result.success or not np.all(np.isfinite(result.fun)):
         raise FitError(f"the fit did not converge: {result.message}")
-    misfit = 100 * math.sqrt(2 * np.sum(result.fun ** 2))
+    misfit = 100 * math.sqrt(np.sum(result.fun ** 2))
     if misfit > MISFIT_LIMIT_PCT:
         raise FitError(f"the fit's rms misfit is {misfit:.3g}%, above {MISFIT_LIMIT_PCT}%")
     parameters = unpack(result.x, start, clock_hz)

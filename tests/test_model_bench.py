@@ -1,0 +1,268 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import model_measure as measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "model_bench"
+SUPPLY = 1.8
+PERIOD = 31.25e-9
+FIRST = 5.05e-9
+
+
+# SYNTHETIC TRANSIENTS
+
+def clock(time, first=FIRST, period=PERIOD, supply=SUPPLY, edge=100e-12):
+    """A clock that rises through half the supply at first + k periods and falls half a period later."""
+    phase = np.mod(time - first + edge / 2, period)
+    high = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    return supply * np.where(time < first - edge / 2, 0.0, high)
+
+
+def ramp_record(up_threshold, down_threshold, step=0.08e-3, hold=8, edges=100, top=4e-3):
+    """Time, clk, decision and input of an upward then downward ramp around two thresholds: each
+    decision is taken at its rising edge and held until the next."""
+    time = np.arange(0, FIRST + (hold + 2 * edges + 2) * PERIOD, 25e-12)
+    k = (time - FIRST) / PERIOD
+    vin = np.where(k < hold, -top, np.where(k < hold + edges, -top + step * (k - hold),
+                                            top - step * (k - hold - edges)))
+    vin = np.maximum(vin, -top)
+    clk = clock(time)
+    q = np.zeros_like(time)
+    last = 0
+    for n in range(hold + 2 * edges + 2):
+        at = FIRST + n * PERIOD
+        value = np.interp(at - measure.LEAD_S, time, vin)
+        rising = n <= hold + edges
+        last = int(value > (up_threshold if rising else down_threshold))
+        q[time >= at + 1e-9] = SUPPLY * last
+    return time, clk, q, vin
+
+
+def ramp_thresholds(up_threshold, down_threshold, hold=8, edges=100):
+    time, clk, q, vin = ramp_record(up_threshold, down_threshold, hold=hold, edges=edges)
+    _, inputs, decided = measure.edge_decisions(time, clk, vin, q, SUPPLY, PERIOD)
+    top = hold + edges
+    return measure.offset_hysteresis(inputs[hold:top + 1], decided[hold:top + 1],
+                                     inputs[top:top + edges + 1], decided[top:top + edges + 1])
+
+
+# COMPARATOR THRESHOLDS
+
+@pytest.mark.parametrize("up, down", [(0.5e-3, -0.3e-3), (-0.3e-3, 0.5e-3)])
+def test_offset_and_hysteresis_both_orders(up, down):
+    offset, hysteresis = ramp_thresholds(up, down)
+    # One ramp step is 0.08 mV, so each threshold lies within half a step.
+    assert offset == pytest.approx((up + down) / 2, abs=0.04e-3)
+    assert hysteresis == pytest.approx((up - down) / 2, abs=0.04e-3)
+    assert (hysteresis > 0) == (up > down)
+
+
+def test_offset_of_one_sign():
+    offset, hysteresis = ramp_thresholds(1.2e-3, 1.0e-3)
+    assert offset == pytest.approx(1.1e-3, abs=0.04e-3)
+    assert hysteresis == pytest.approx(0.1e-3, abs=0.04e-3)
+
+
+def test_ramp_that_changes_twice_fails():
+    inputs = np.linspace(-4e-3, 4e-3, 101)
+    decided = inputs > 0
+    decided[10] = True
+    with pytest.raises(measure.MeasurementError, match="3 times"):
+        measure.ramp_threshold(inputs, decided, True)
+
+
+def test_ramp_that_never_changes_fails():
+    inputs = np.linspace(4e-3, -4e-3, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.ramp_threshold(inputs, np.ones(101, dtype=bool), False)
+
+
+def test_ramp_of_wrong_direction_fails():
+    inputs = np.linspace(-4e-3, 4e-3, 101)
+    with pytest.raises(measure.MeasurementError, match="monotonic"):
+        measure.ramp_threshold(inputs, inputs < 0, False)
+
+
+def test_wrong_decisions_count_beyond_the_margin():
+    inputs = [-3e-3, -1e-3, 1e-3, 3e-3, 2.5e-3]
+    decided = [True, True, False, True, False]
+    assert measure.wrong_decisions(inputs, decided) == 2
+    assert measure.wrong_decisions(inputs, decided, margin=0.0) == 4
+
+
+def test_unresolved_decision_level_fails():
+    time, clk, q, vin = ramp_record(0.0, 0.0, edges=10)
+    q[(time > FIRST + 3 * PERIOD + 10e-9) & (time < FIRST + 4 * PERIOD)] = SUPPLY / 2
+    with pytest.raises(measure.MeasurementError, match="logic level"):
+        measure.edge_decisions(time, clk, vin, q, SUPPLY, PERIOD)
+
+
+# DAC DELAY
+
+def dac_record(rise_delay, fall_delay, bits=(0, 0, 0, 1, 0, 1, 0)):
+    """Time, clk and differential DAC output that takes each bit at the falling edge after its rising
+    edge, crossing zero rise_delay or fall_delay after that falling edge with a 60 ps slope."""
+    time = np.arange(0, FIRST + (len(bits) + 1) * PERIOD, 5e-12)
+    dac = np.full_like(time, -1.0)
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        cross = FIRST + n * PERIOD + PERIOD / 2 + (rise_delay if bits[n] else fall_delay)
+        shape = np.clip((time - cross) / 60e-12, -0.5, 0.5) * 2
+        after = time >= cross - 30e-12
+        dac[after] = shape[after] if bits[n] else -shape[after]
+    return time, clock(time), dac
+
+
+@pytest.mark.parametrize("rise, fall", [(0.30e-9, 0.36e-9), (0.36e-9, 0.30e-9)])
+def test_dac_delay_both_orders(rise, fall):
+    time, clk, dac = dac_record(rise, fall)
+    edges = measure.dac_edges(time, clk, dac, SUPPLY, PERIOD)
+    assert [up for _, up in edges] == [True, False, True, False]
+    delay, mean_rise, mean_fall = measure.dac_delay(edges, PERIOD)
+    assert delay == pytest.approx(PERIOD / 2 + 0.33e-9, abs=2e-12)
+    assert mean_rise == pytest.approx(rise, abs=2e-12)
+    assert mean_fall == pytest.approx(fall, abs=2e-12)
+
+
+def test_dac_delay_needs_both_directions():
+    time, clk, dac = dac_record(0.3e-9, 0.3e-9, bits=(0, 0, 1, 1, 1))
+    edges = measure.dac_edges(time, clk, dac, SUPPLY, PERIOD)
+    with pytest.raises(measure.MeasurementError, match="both directions"):
+        measure.dac_delay(edges, PERIOD)
+
+
+def test_dac_edge_outside_half_a_period_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.dac_delay([(0.3e-9, True), (-0.1e-9, False)], PERIOD)
+
+
+# MODULATOR DECK
+
+def test_modulator_deck_of_the_project():
+    timing = measure.read_modulator_input(ROOT / "benches" / "modulator.sp")
+    assert timing["period_s"] == pytest.approx(31.25e-9)
+    assert timing["frequency_hz"] == pytest.approx(13 / (4096 * 31.25e-9))
+    assert timing["level_dbfs"] == pytest.approx(-3.0, abs=0.01)
+    assert timing["edge0_s"] == pytest.approx(15.625e-9 + 50e-12)
+    assert timing["phase_rad"] == pytest.approx(2 * math.pi * 101562.5 * 15.675e-9)
+    assert timing["reset_start_s"] == pytest.approx(4.25 * 31.25e-9)
+
+
+def test_modulator_deck_known_values():
+    timing = measure.read_modulator_input(CASES / "modulator_minimal.sp")
+    assert timing["frequency_hz"] == pytest.approx(11 / (2048 * 50e-9))
+    assert timing["level_dbfs"] == pytest.approx(20 * math.log10(0.5 * 1.0023))
+    assert timing["edge0_s"] == pytest.approx(12.5e-9 + 100e-12)
+    assert timing["reset_end_s"] == pytest.approx(151e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("modulator_no_fin.sp", "no .param fin"),
+    ("modulator_garbled_param.sp", "not an expression"),
+    ("modulator_phase.sp", "sin arguments"),
+    ("modulator_same_sign.sp", "vin is not"),
+    ("no_such_deck.sp", "no such file"),
+])
+def test_bad_modulator_deck_fails(name, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.read_modulator_input(CASES / name)
+
+
+@pytest.mark.parametrize("text, value", [("31.25n", 31.25e-9), ("{2meg/4}", 0.5e6), ("{-ain*2}", -1.0), ("1.5e-3", 1.5e-3),
+                                         ("{3*period+1n}", 151e-9), ("10pF", 10e-12)])
+def test_spice_expressions(text, value):
+    assert measure.evaluate(text, {"ain": 0.5, "period": 50e-9}, {}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{__import__('os')}", "{period(1)}", "{1/0}", "{vdd}"])
+def test_spice_expressions_that_fail(text):
+    with pytest.raises(measure.MeasurementError):
+        measure.evaluate(text, {"period": 50e-9}, {})
+
+
+# FIRST ANALYSED EDGE
+
+def search_record(done_at, period=PERIOD, first=PERIOD / 2 + 50e-12, count=40):
+    time = np.arange(0, first + count * period, 20e-12)
+    done = np.where(time >= done_at, SUPPLY, 0.0)
+    return time, clock(time, first, period), done
+
+
+@pytest.mark.parametrize("done_at, settle, expected", [(10.2, 3, 14), (10.7, 3, 14), (11.2, 0, 12), (5.5, 20, 26)])
+def test_first_analysed_edge(done_at, settle, expected):
+    # Edge k rises at T/2 + 50 ps + k T; done rising between edges 10 and 11 leaves edge 11 the first
+    # after it, and the spectrum starts settle edges later.
+    first = PERIOD / 2 + 50e-12
+    time, clk, done = search_record(first + done_at * PERIOD)
+    assert measure.first_analysed_edge(time, clk, done, SUPPLY, PERIOD, first, settle) == expected
+
+
+def test_first_analysed_edge_failures():
+    first = PERIOD / 2 + 50e-12
+    time, clk, done = search_record(first + 10.5 * PERIOD)
+    with pytest.raises(measure.MeasurementError, match="done never rose"):
+        measure.first_analysed_edge(time, clk, np.zeros_like(done), SUPPLY, PERIOD, first, 3)
+    with pytest.raises(measure.MeasurementError, match="needed"):
+        measure.first_analysed_edge(time, clk, done, SUPPLY, PERIOD, first, 64)
+    with pytest.raises(measure.MeasurementError, match="first rising"):
+        measure.first_analysed_edge(time, clk, done, SUPPLY, PERIOD, first + PERIOD, 3)
+    gap = (time > first + 20.2 * PERIOD) & (time < first + 21.8 * PERIOD)
+    with pytest.raises(measure.MeasurementError, match="one period apart"):
+        measure.first_analysed_edge(time, np.where(gap, 0.0, clk), done, SUPPLY, PERIOD, first, 3)
+
+
+# DECKS
+
+def test_ac_control_drives_input_then_dac():
+    control = model.ac_control(11, 1.8)
+    assert "alter vlt0 dc = 1.8" in control and "alter vlt2 dc = 0.0" in control and "alter vlt3 dc = 1.8" in control
+    dac = control.index("alter @vdacp[acmag] = 0.5")
+    assert control.index("wrdata input_fine_y.txt") < dac < control.index("wrdata dac_wide_y.txt")
+    assert "alter @vinp[acmag] = 0" in control and "alter @vdacn[acphase] = 180" in control
+
+
+def test_step_points_set_each_value_before_its_edge():
+    points = model.step_points(model.DAC_STEPS_V)
+    for k, value in enumerate(model.DAC_STEPS_V):
+        at = model.edge_time(k) - measure.LEAD_S
+        assert np.interp(at, [t for t, _ in points], [v for _, v in points]) == pytest.approx(value)
+
+
+def test_trim_sources_hold_the_code():
+    text = model.trim_sources(19, 1.7)
+    assert "vlt4 lt4s 0 1.7" in text and "vlt1 lt1s 0 1.7" in text and "vlt0 lt0s 0 1.7" in text
+    assert "vlt3 lt3s 0 0" in text and "vlt2 lt2s 0 0" in text
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]:
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_missing_reference_fails(tmp_path, monkeypatch, capsys):
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8")]:
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    assert model.main() == 1
+    assert "SIGNOFF_VREF" in capsys.readouterr().err
+
+
+def test_ramp_segments_are_monotonic_and_miss_zero():
+    points = model.ramp_points()
+    times, values = [t for t, _ in points], [v for _, v in points]
+    up, down = model.ramp_segments()
+    inputs = np.interp([model.edge_time(k) for k in range(down.stop)], times, values)
+    assert np.all(np.diff(inputs[up]) > 0) and np.all(np.diff(inputs[down]) < 0)
+    assert inputs[up][0] == pytest.approx(-model.RAMP_V) and inputs[down][-1] == pytest.approx(-model.RAMP_V)
+    step = 2 * model.RAMP_V / model.RAMP_EDGES
+    assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(step / 2)
