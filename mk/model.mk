@@ -1,7 +1,8 @@
 # Real-number model of the modulator, compiled by Verilator
 
 VERILATOR ?= verilator
-MODEL_DIR := build/model
+MODEL_DIR ?= build/model
+MODEL_SOURCE ?= model/sdm_model.sv
 # The whole model runs in one initial block, which Verilator compiles as its slow, unoptimised code;
 # unrolled loops made 24 MB of C++ that took minutes to compile, so loops stay rolled and -O2 is given.
 MODEL_FLAGS := --binary -Wall -Wno-DECLFILENAME --unroll-count 1 -MAKEFLAGS "OPT_SLOW=-O2 OPT_FAST=-O2"
@@ -12,7 +13,7 @@ BUILD_TARGETS += model
 
 model: $(MODEL_DIR)/sdm_model
 
-$(MODEL_DIR)/sdm_model: model/sdm_model.sv
+$(MODEL_DIR)/sdm_model: $(MODEL_SOURCE)
 	@mkdir -p $(MODEL_DIR)
 	$(VERILATOR) $(MODEL_FLAGS) --Mdir $(MODEL_DIR)/obj -o ../sdm_model $< > $(MODEL_DIR)/verilator.log 2>&1 \
 		|| { cat $(MODEL_DIR)/verilator.log; exit 1; }

@@ -128,13 +128,13 @@ module sdm_model;
         $fatal(1, "%s:%0d: not a parameter line: '%s'", path, number, text);
       name = strip(text.substr(0, equals - 1));
       if (!known_name(name)) $fatal(1, "%s:%0d: not a parameter line: '%s'", path, number, text);
-      if (p.exists(name)) $fatal(1, "%s:%0d: %s given twice", path, number, name);
+      if (p.exists(name) != 0) $fatal(1, "%s:%0d: %s given twice", path, number, name);
       if (!parse_real(strip(text.substr(equals + 1, text.len() - 1)), value))
         $fatal(1, "%s:%0d: %s is not a finite number: '%s'", path, number, name, text);
       p[name] = value;
     end
     $fclose(fd);
-    foreach (names[i]) if (!p.exists(names[i])) $fatal(1, "%s: missing %s", path, names[i]);
+    foreach (names[i]) if (p.exists(names[i]) == 0) $fatal(1, "%s: missing %s", path, names[i]);
   endtask
 
   // Bounds of a circuit of this kind
@@ -234,7 +234,7 @@ module sdm_model;
   //   v' = A v + b e,  e = u - d,  u = U s
   //   s' = w c,  c' = -w s,  d' = 0
   //   q' = (-kq (o + wb d) - q) / tau   (only when tau > 0)
-  // U is the input amplitude (0 leaves the input out), d is held by the caller between edges.
+  // U is the input amplitude; d is set by the caller at each DAC edge.
   task automatic build_system(real amplitude, real frequency);
     real w = 2 * PI * frequency;
     real tau = p["quantizer_tau_s"];
@@ -254,6 +254,15 @@ module sdm_model;
       mz[Q][Q] = -1 / tau;
     end
   endtask
+
+  function automatic void multiply(const ref real left [N][N], const ref real right [N][N],
+                                   ref real product [N][N]);
+    for (int i = 0; i < N; i++)
+      for (int j = 0; j < N; j++) begin
+        product[i][j] = 0.0;
+        for (int k = 0; k < N; k++) product[i][j] += left[i][k] * right[k][j];
+      end
+  endfunction
 
   // expm(Mz h) by scaling and squaring of a Taylor series
   task automatic transition(real step, output real phi [N][N]);
@@ -276,11 +285,7 @@ module sdm_model;
       end
     end
     for (int order = 1; order < TAYLOR_TERMS; order++) begin
-      for (int i = 0; i < N; i++)
-        for (int j = 0; j < N; j++) begin
-          product[i][j] = 0.0;
-          for (int k = 0; k < N; k++) product[i][j] += term[i][k] * scaled[k][j];
-        end
+      multiply(term, scaled, product);
       for (int i = 0; i < N; i++)
         for (int j = 0; j < N; j++) begin
           term[i][j] = product[i][j] / order;
@@ -288,12 +293,9 @@ module sdm_model;
         end
     end
     for (int s = 0; s < squarings; s++) begin
+      multiply(phi, phi, product);
       for (int i = 0; i < N; i++)
-        for (int j = 0; j < N; j++) begin
-          product[i][j] = 0.0;
-          for (int k = 0; k < N; k++) product[i][j] += phi[i][k] * phi[k][j];
-        end
-      phi = product;
+        for (int j = 0; j < N; j++) phi[i][j] = product[i][j];
     end
   endtask
 
@@ -303,7 +305,7 @@ module sdm_model;
       next[i] = 0.0;
       for (int j = 0; j < N; j++) next[i] += phi[i][j] * z[j];
     end
-    z = next;
+    for (int i = 0; i < N; i++) z[i] = next[i];
   endfunction
 
   // JOBS

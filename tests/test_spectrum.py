@@ -165,3 +165,51 @@ def test_done_must_rise(tmp_path):
     path = tmp_path / "out.txt"
     np.savetxt(path, np.column_stack([time, clk, out, np.zeros_like(time)]))
     assert spectrum.main(["--file", str(path), "--vdd", "1.8"]) == 1
+
+
+def tone_and_spurs(spurs, count=65536, tone_bin=205, amplitude=0.5, sigma=1e-5, seed=11):
+    """A bin-centred tone plus bin-centred spurs {bin: amplitude} and a faint white floor."""
+    n = np.arange(count)
+    wave = amplitude * np.sin(2 * np.pi * tone_bin * n / count + 0.4)
+    for spur_bin, spur_amplitude in spurs.items():
+        wave += spur_amplitude * np.sin(2 * np.pi * spur_bin * n / count + 1.1)
+    return wave + np.random.default_rng(seed).normal(0, sigma, count)
+
+
+def test_sfdr_of_a_known_spur():
+    # A spur 66 dB under the tone; a factor of 2 in its amplitude is 6 dB.
+    spur = 0.5 * 10 ** (-66 / 20)
+    value, tone, spur_frequency = spectrum.sfdr(tone_and_spurs({615: spur}), RATE, 500e3)
+    assert value == pytest.approx(66.0, abs=0.05)
+    assert tone == pytest.approx(205 * RATE / 65536)
+    assert spur_frequency == pytest.approx(615 * RATE / 65536)
+
+
+def test_sfdr_takes_the_larger_of_two_spurs_in_either_order():
+    low, high = 0.5 * 10 ** (-70 / 20), 0.5 * 10 ** (-64 / 20)
+    first = spectrum.sfdr(tone_and_spurs({410: high, 615: low}), RATE, 500e3)
+    second = spectrum.sfdr(tone_and_spurs({410: low, 615: high}), RATE, 500e3)
+    assert first[0] == pytest.approx(64.0, abs=0.05)
+    assert second[0] == pytest.approx(64.0, abs=0.05)
+    assert first[2] == pytest.approx(410 * RATE / 65536)
+    assert second[2] == pytest.approx(615 * RATE / 65536)
+
+
+def test_sfdr_leaves_out_spurs_above_the_band_and_at_dc():
+    value = spectrum.sfdr(tone_and_spurs({1500: 0.05, 1: 0.05}) + 0.1, RATE, 500e3)[0]
+    assert value > 90
+
+
+def test_sfdr_rejects_garbled_or_short_input():
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sfdr(np.ones(100), RATE, 500e3)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sfdr(["1", "x"] * 300, RATE, 500e3)
+    garbled = tone_and_spurs({615: 1e-3})
+    garbled[50] = np.nan
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sfdr(garbled, RATE, 500e3)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sfdr(np.zeros(4096), RATE, 500e3)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sfdr(np.ones((2, 4096)), RATE, 500e3)

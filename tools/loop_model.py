@@ -201,10 +201,8 @@ def noise_transfer(p, frequency, quantizer_gain=1.0):
 
     # R(z) = r1 z^-1 + sum over k >= 2 of output Phi^(k-2) state_2 z^-k
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    ntf = np.empty(len(frequency))
-    identity = np.eye(len(matrix))
-    for i, f in enumerate(frequency):
-        z = np.exp(2j * math.pi * f * period)
-        response = sample_1 / z + output @ np.linalg.solve(z * identity - phi_period, state_2) / z
-        ntf[i] = 1 / abs(1 - quantizer_gain * response)
-    return ntf
+    z = np.exp(2j * math.pi * frequency * period)
+    resolvent = z[:, None, None] * np.eye(len(matrix)) - phi_period
+    free = np.linalg.solve(resolvent, np.broadcast_to(state_2, (len(z), len(state_2)))[..., None])[..., 0]
+    response = (sample_1 + free @ output) / z
+    return 1 / np.abs(1 - quantizer_gain * response)

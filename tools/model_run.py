@@ -366,16 +366,15 @@ def main(argv):
     parser.add_argument("--model", default=str(MODEL), help="model binary")
     args = parser.parse_args(argv)
     try:
-        for name, value in figures(args.params, args.out, model=args.model).items():
-            print(f"{name} = {value:.3f}")
+        lines = [f"{name} = {value:.3f}" for name, value in figures(args.params, args.out, model=args.model).items()]
         if args.budget:
-            for name, value in budget(args.params, Path(args.out) / "budget", model=args.model):
-                print(f"budget_{name}_db = {value:.3f}")
+            rows = budget(args.params, Path(args.out) / "budget", model=args.model)
+            lines += [f"budget_{name}_db = {value:.3f}" for name, value in rows]
     except ModelError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

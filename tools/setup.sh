@@ -6,6 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 missing=()
 command -v ngspice >/dev/null || missing+=(ngspice)
 command -v iverilog >/dev/null || missing+=(iverilog)
+command -v verilator >/dev/null || missing+=(verilator)
 command -v make >/dev/null || missing+=(make)
 command -v rsync >/dev/null || missing+=(rsync)
 command -v stdbuf >/dev/null || missing+=(coreutils)
@@ -16,7 +17,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in ngspice iverilog vvp magic signoff; do
+for tool in ngspice iverilog vvp verilator magic signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }

@@ -71,11 +71,11 @@ def hann_power(bits):
     return count, window, np.abs(np.fft.rfft(bits * window)) ** 2
 
 
-def sndr(bits, rate, band):
-    """(SNDR in dB, tone frequency, tone amplitude in full scale) of a +/-1 stream, Hann window, noise to `band`."""
-    count, window, spectrum = hann_power(bits)
+def tone_in_band(spectrum, count, rate, band, margin=0):
+    """(in-band spectrum with the DC bins and the tone's lobe zeroed, tone bin, tone power summed over
+    its lobe). The band must hold `margin` bins more than the DC bins and the lobe."""
     edge = int(band / rate * count)
-    if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH:
+    if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH + margin:
         raise MeasurementError("the band holds too few bins")
     inband = spectrum[: edge + 1].copy()
     inband[:DC_BINS] = 0
@@ -83,6 +83,13 @@ def sndr(bits, rate, band):
     signal_bins = slice(max(tone - SIGNAL_HALF_WIDTH, DC_BINS), tone + SIGNAL_HALF_WIDTH + 1)
     signal = inband[signal_bins].sum()
     inband[signal_bins] = 0
+    return inband, tone, signal
+
+
+def sndr(bits, rate, band):
+    """(SNDR in dB, tone frequency, tone amplitude in full scale) of a +/-1 stream, Hann window, noise to `band`."""
+    count, window, spectrum = hann_power(bits)
+    inband, tone, signal = tone_in_band(spectrum, count, rate, band)
     noise = inband.sum()
     if noise <= 0 or signal <= 0:
         raise MeasurementError("no noise or no signal in the band")
@@ -104,16 +111,8 @@ def sfdr(bits, rate, band):
         raise MeasurementError("the stream is not a row of numbers") from None
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise MeasurementError("the stream is not a row of finite numbers")
-    count, window, spectrum = hann_power(values)
-    edge = int(band / rate * count)
-    if edge <= DC_BINS + 2 * SIGNAL_HALF_WIDTH + 2 * SPUR_HALF_WIDTH:
-        raise MeasurementError("the band holds too few bins")
-    inband = spectrum[: edge + 1].copy()
-    inband[:DC_BINS] = 0
-    tone = int(np.argmax(inband))
-    signal_bins = slice(max(tone - SIGNAL_HALF_WIDTH, DC_BINS), tone + SIGNAL_HALF_WIDTH + 1)
-    signal = inband[signal_bins].sum()
-    inband[signal_bins] = 0
+    count, _, spectrum = hann_power(values)
+    inband, tone, signal = tone_in_band(spectrum, count, rate, band, 2 * SPUR_HALF_WIDTH)
     spur = int(np.argmax(inband))
     spur_power = inband[max(spur - SPUR_HALF_WIDTH, 0) : spur + SPUR_HALF_WIDTH + 1].sum()
     if spur_power <= 0 or signal <= 0:

@@ -1,0 +1,115 @@
+# Real-number model
+
+The model (model/sdm_model.sv) is the modulator's loop written as state equations in SystemVerilog and compiled by Verilator (`make model` builds build/model/sdm_model). It holds the CXX loop filter with a one-pole op-amp, the NRZ DAC that takes each bit a fixed delay after its sampling edge, the resistive bypass of the DAC output to the quantizer, and the quantizer with its input pole, offset and hysteresis. The sign-off SNDR rows are judged on it, with parameters that the transistor benches extract at each corner. tools/model_run.py runs it and forms the figures.
+
+## Parameters
+
+The model reads a file of `name = value` lines (`#` starts a comment). Every name below must appear exactly once with a finite number, and the bounds of tools/loop_model.py (`check`) are enforced. Anything else stops the model with a message and a non-zero exit.
+
+| name | meaning |
+|---|---|
+| clock_hz | clock; the quantizer samples on the rising edge |
+| f0_hz | passive resonance of the CXX network, 1/(2π R0 C), at the trim code |
+| fx_hz | pole of the Rx–Cx branches, 1/(2π Rx Cx) |
+| fz_hz | relocated feed-in zero f*x = fx/(1 − Ri/Rx) |
+| gain | R0/Ri |
+| opamp_a0, opamp_gbw_hz | DC gain and gain-bandwidth of the op-amp's one pole |
+| input_gain | input transfer over the DAC transfer at low frequency |
+| quantizer_gain | quantizer input per volt of y + w·d |
+| bypass_weight | w, the DAC output's weight against y at the quantizer |
+| quantizer_tau_s | time constant of the quantizer input node (0: none) |
+| comparator_offset_v, comparator_hysteresis_v | threshold, and its shift toward the last decision |
+| dac_delay_s | sampling edge to the DAC output's mid-swing crossing |
+| dac_level_v | DAC output d for a bit of 1 (1.0 V: references vcm ± 0.5 V) |
+
+## Equations
+
+The loop filter is the differential half-circuit of the resonator, with Ri normalised to 1 Ω, R2 = R3 = R0/2, C1 = C2 = C3 = Cr = 2C/√3 and the two Rx–Cx branches into the opposite virtual ground. Its states are g (virtual grounds), m (midpoints), x (sum of the Rx–Cx midpoints) and o (the output y). With e = u − d, Kirchhoff's law at the three nodes and the op-amp give
+
+    g:  (e - 2g)/Ri + (m - g)/R2 + Cx (x' - 2g') + Cr (o' - 2g' - m') = 0
+    m:  (g - m)/R2 + (o - m)/R3 - Cr (g' + m') - Cr (o' + m')          = 0
+    x:  (-e - x)/Rx - Cx (x' - 2g')                                    = 0
+    o' = -wa (o + A0 g),  wa = 2π GBW / A0
+
+The model solves the three node equations for g', m' and x' and so builds A and b of v' = A v + b e, from the same element formulas as tools/loop_model.py. With an ideal op-amp this is y/e = −(R0/Ri)(1 + s/2πfz)/(1 + (s/2πf0)²).
+
+The input is u(t) = input_gain · 10^(level/20) · 1 V · sin(2πft + phase), with t = 0 at sampling edge 0, so 0 dBFS is 1 V peak differential. The quantizer input is
+
+    vq = -kq (y + w d)                      for tau = 0
+    vq' = (-kq (y + w d) - vq) / tau        for tau > 0
+
+and at each rising edge the bit is b = +1 when vq > offset − hysteresis · b_prev, else −1. The DAC holds d = b · dac_level_v from dac_delay_s after the edge until dac_delay_s after the next one, so the quantizer at edge n sees the bit of edge n − 1, and the bypass subtracts the bit in force.
+
+## Discretisation
+
+We augment the state with the sine (s' = ωc, c' = −ωs, u = U·s), with d (d' = 0) and with vq when tau > 0. The whole system is then linear between DAC edges, z' = M z, and each clock is two exact steps
+
+    z <- expm(M · dac_delay_s) z,  d <- b · dac_level_v,  z <- expm(M · (T - dac_delay_s)) z
+
+with expm formed in the model by scaling and squaring of a Taylor series. There is no fixed time step, so the result holds for any op-amp pole, however stiff. A DC input is a frequency of 0 with a phase of π/2.
+
+## Jobs
+
+The model reads one job a line (`+jobs=PATH`) and writes one result line a job (`+out=PATH`). A garbled line stops it with a message and a non-zero exit.
+
+| job | result |
+|---|---|
+| `loop NAME LEVEL_DBFS FREQ_HZ PHASE_RAD SKIP CLOCKS` | `NAME` and CLOCKS characters 1/0, the decisions of edges SKIP to SKIP + CLOCKS − 1, from a zero state with the bit in force +1 |
+| `ac NAME FREQ_HZ SETTLE CLOCKS` | `NAME RE IM`, y/u of the open loop (d = 0), from correlations of y and u at CLOCKS edges after SETTLE edges |
+
+The ac correlation is weighted by a periodic Hann window. At a coherent frequency the window removes nothing from the forced response, and it keeps the free ringing of the resonator out of the ratio, which a rectangular window would let through for a resonator with little loss.
+
+## Sweep and figures
+
+`figures(params, folder)` in tools/model_run.py forms these figures and writes every loop run to model_sweep.csv.
+
+| figure | how it is formed |
+|---|---|
+| sndr_peak_db | peak over level of the power mean −10·log10(mean(10^(−SNDR/10))) over 8 tones of 2^16 clocks (bins 123 to 367, 60 to 180 kHz), each with its own phase; levels in 0.25 dB steps from −6 to −1.5 dBFS, widened by 2 dB on the side of the peak while the peak sits at an end; a peak at the end of −30 to +6 dBFS fails |
+| peak_level_dbfs | level of that peak |
+| sfdr_db | at the peak level, the smallest SFDR of the 8 tones |
+| sndr_tone_db | the same peak for bin 205 (100.1 kHz) over 8 phases |
+| sndr_450k_db | bin 921 (449.7 kHz) at −3 dBFS, power mean over 4 phases |
+| f0_khz | peak of \|y/u\|: coherent frequencies of 2^14 clocks within ±25% of the passive f0, then those of 2^17 clocks within one coarse step of the coarse peak, fitted by a parabola in dB over log frequency through the peak and its neighbours (the calibration bench's `resonance`) |
+| sndr_bench_db | SNDR of one given run, for the comparison with the transistor bench |
+
+Every SNDR is tools/spectrum.py `sndr` (Hann window, 500 kHz band) of 2^16 clocks after 1024 clocks of settling. The SFDR is `spectrum.sfdr`, the tone's lobe over the strongest other in-band component, DC bins and the tone's lobe left out. A spur's power is summed over its bin and the two beside it, which hold all of a bin-centred tone under the Hann window, so a spur and the tone are weighed alike. The ac jobs settle for 12 time constants of the slowest open-loop mode (1024 to 2^17 clocks).
+
+`budget(params, folder)` runs the ideal loop (A0 1e7, GBW 10 THz, no offset, hysteresis or quantizer pole, DAC delay T/2, f0 = 288.7 kHz, fx = √3·f0, fz = 2.25 MHz, gain 10, bypass weight 0.033 and quantizer gain 1), then the ideal loop with each impairment of the file alone, then the file's loop. Each row is the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side, the best of the three. The clock, input gain and DAC level are taken from the file in every row. `make model-budget PARAMS=FILE` writes model_budget.csv under build/model/budget.
+
+## Results
+
+All runs below were made on one core, from the test parameter files of tests/cases.
+
+| figure | nominal file | ideal loop |
+|---|---|---|
+| sndr_peak_db | 59.96 | 59.77 |
+| peak_level_dbfs | −3.50 | −3.75 |
+| sfdr_db | 62.9 | 61.7 |
+| sndr_tone_db | 60.96 | 61.09 |
+| sndr_450k_db | 60.57 | 61.34 |
+| f0_khz | 284.46 | 288.73 |
+| run time of figures() | 7.2 to 12.1 s | 9.0 s |
+
+The nominal file is a typical-corner set (A0 3000, GBW 200 MHz, quantizer gain 0.97, bypass weight 0.033, quantizer pole 1 ns, DAC delay 15.9 ns). The budget of the nominal file took 9.2 s. The times were taken on a machine shared with other jobs, pinned to one core, and vary by about half between runs. The ideal loop's 59.8 dB lies 0.3 to 0.5 dB under the 60.1 to 60.3 dB of the design study (architecture, Loop filter), which used 4 tones, another bypass weight and an op-amp pole at 90 MHz. We did not tune the model toward it. Shifting all 8 phases by 0.1 to 0.4 rad moves the ideal figure between 59.77 and 59.88 dB and the nominal one between 59.86 and 59.96 dB, so budget rows closer than about 0.1 dB are not told apart. In both files the SFDR is set by the third harmonic of the highest tones, which falls near the band edge where the shaped noise is highest.
+
+Against the older behavioural study (tools/loop_study.py, the same loop with a held input over 32 steps a clock), bitstreams of two tones of 2^14 clocks at −3.5 dBFS part after a few dozen clocks, as any small difference makes them, and give 61.2 and 59.8 dB where the study gives 60.8 and 60.6 dB.
+
+## Tests
+
+tests/test_model.py and tests/test_loop_model.py hold the model to closed forms:
+- The ideal model's bits (−10 dBFS, 2^20 clocks) follow |NTF|² of the same sampled loop (`loop_model.noise_transfer`, pulse-invariant and exact) within 1 dB in bands of 62.5 kHz from DC to 4 MHz, after fitting the quantizer's effective gain and one constant. The deviation found is 0.64 dB at an effective gain of 16.4.
+- DC inputs of ±0.25 V and ±0.5 V give their bit density within 0.01 (found within 0.005).
+- Four slips applied by sed to copies of the model are caught: the bypass's sign (NTF off by 3.2 dB) and a doubled bypass (2.2 dB), the DAC's sign (80 dB, and the density) and a doubled DAC feed (1.4 dB, and the density off by 0.125).
+- The ac jobs match `loop_model.frequency_response` within 0.1% from 10 kHz to 10 MHz, for the ideal loop and the nominal op-amp.
+- `noise_transfer` matches a closed form of the ideal resonator's sampled pulse response, also with a moved DAC edge and a changed bypass.
+- Garbled, missing, repeated and out-of-bounds parameters and garbled jobs fail with a non-zero exit.
+
+## Not modelled
+
+- Thermal and flicker noise. The transistor transient in ngspice is noiseless too, and the input-referred noise is a separate .noise estimate (36 µV against 0.47 V rms, 0.03 dB).
+- The DAC's edge shape and its rise and fall skew, apart from the mean delay.
+- Clock jitter and the clock's duty cycle, apart from the fixed DAC delay.
+- Slewing and every other large-signal limit of the op-amp, and the comparator's metastability.
+
+## Budget
