@@ -19,7 +19,7 @@ First review
      - fatal
      - A flip-flop in the dac cell retimes the bit on the falling clock edge; a resistive bypass to the quantizer compensates the fixed T/2; f*x at 2.25 MHz.
      - comparator bench: DAC edge at 1, 10 and 100 mV (dac_edge_spread_ps); model SNDR with and without the bypass.
-     - Met: the edges lie within 1 ps of each other at every corner. The model is not built yet (pending). The bypass weight of the plan was half the needed value; see the last section.
+     - Met: the edges lie within 1 ps of each other at every corner. The bypass weight of the plan was half the needed value; see the last section. The real-number model with the tt parameters of the model bench (revision 35831a1) peaks at 60.03 dB with the bypass and at 49.6 dB with its weight set to zero (tools/model_run.py on that run's parameter file).
    * - 2. The op-amp's finite GBW pulled f0 down, which the passive replica cannot see.
      - fatal
      - Loaded UGF aimed at 90 MHz or more at ss_cold; GBW made to track 1/RC; the replica base corrects the loop's excess at tt.
@@ -54,7 +54,7 @@ First review
      - serious
      - Each impairment budgeted as a noise power from model runs; the model averages 8 tones and phases; the transistor rows use -3 dBFS and 4096 clocks.
      - Model bench (sndr_peak_db with and without each impairment).
-     - Pending: the model is not built yet. The loop study (tools/loop_study.py) gives 60.6 dB averaged over four tones for the ideal loop.
+     - Unmet by 0.001 dB at ff_hot, pending: the model peaks at 60.03, 60.02 and 59.999 dB at tt, ss_cold and ff_hot (``signoff sim signoff/sdm.toml model --corner C``, revision 35831a1), after a bypass weight raised from 0.032 to 0.038 on transistors. Its ideal loop gives 59.8 to 60.0 dB by the same measure, and no impairment alone moves the figure by more than the measure's 0.1 dB scatter (doc/model.md, Budget and Attempts), so the row sits on the ideal ceiling as the review found.
 
 Second review
 -------------
@@ -71,8 +71,8 @@ Second review
    * - 1. The input kept the 500 kHz feed-in zero that only the DAC's Rx-Cx branch cancels, so the signal gain rose to 1.38 at the band edge and a -3 dBFS tone near 450 kHz overloaded the loop.
      - serious
      - The input takes the same Rin and Rx-Cx cross branch as the DAC, so both see the same transfer and the signal gain is flat in band.
-     - An AC check of lf_network with an ideal scratch amplifier showed the input and DAC transfers equal to within 0.1% from 10 kHz to 5 MHz; the loop study gives 63.5 dB for a -3 dBFS tone at 445 kHz. The model's level sweep with a tone near 450 kHz is pending.
-     - Fixed in the network; model case pending.
+     - An AC check of lf_network with an ideal scratch amplifier showed the input and DAC transfers equal to within 0.1% from 10 kHz to 5 MHz; the model bench prints sndr_450k_db, a -3 dBFS tone at 449.7 kHz over 4 phases.
+     - Fixed: the model gives 60.60, 60.84 and 60.66 dB for the 449.7 kHz tone at tt, ss_cold and ff_hot (revision 35831a1), and the model bench measures the input's transfer within 0.3% of the DAC's (input_gain 1.0026 to 1.0032).
    * - 2. The half-unit rounding made the replica base larger, which ends the keep-while-passed search 0.5 to 1.5 LSB low.
      - serious
      - The replica base is half a unit smaller than the loop's.
@@ -151,3 +151,13 @@ The first revision that converted at three corners was read again against the sp
      - The modulator deck sets ``.options klu bypass=1`` (1.37 times faster over 600 clocks, with the same time points); ``make signoff`` runs every configuration side by side. The setting was compared with the finest (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot.
      - .ci/run's printed wall time; doc/failures/quantizer_time_step.md.
      - Fixed: CI on a fresh clone with an empty HOME passed in 1007 s (17 minutes) beside shared/ and in 1193 s (20 minutes) in /tmp with nothing beside it, each modulator corner taking about 16 minutes. Most of that drop is not the setting's: the 600-clock profile of the old setting (197 s, two runs side by side) scales to about 24 minutes a corner on a quiet machine, so KLU and bypass gave the factor of 1.37 and the rest was load on the machine during the earlier run, which was not recorded; SNDR 60.9, 61.6 and 61.6 dB at tt, ss_cold and ff_hot with no wrong decision. Running the configurations side by side first broke the logic's flow, which inherited make's -j; flow/run.sh now clears the caller's make flags (doc/failures/flow_make_flags.md).
+   * - The plan put the ideal loop's peak at 60.1 to 60.3 dB over four tones; the model's measure of 8 tones and phases of 2^16 clocks gives 59.8 to 60.0 dB for the ideal loop, so the binding 60 dB row lies at or above this loop's ceiling.
+     - serious
+     - The bypass weight raised from 0.032 to 0.038 (Rb 259.2 um), the best of the weights tried on the model and on transistors; the row stays pending with its best figure, and the third-order mode of the plan is the way past it.
+     - model bench (sndr_peak_db and the budget of doc/model.md); modulator bench at ss_cold for the new weight.
+     - Unmet by 0.001 dB at ff_hot (60.03, 60.02, 59.999 dB), pending; the transistor modulator at ss_cold gave 62.18 dB with the new weight.
+   * - The replica divider tapped one unit off (38/68) moves f0 after calibration by +3.8 to +4.1%, inside the +-5% of the f0 rows at every corner and every mismatch sample, so no row of the specification catches the slip.
+     - moderate
+     - The project's row model_f0_error holds the model's resonance at the calibrated code within +-2.4% of 288.7 kHz, the calibration budget's lines without mismatch; the planted fault fault_divider_tap is aimed at it.
+     - signoff run (faults); doc/calibration.md, planted fault.
+     - The model's resonance lies at -0.51, +0.94 and +0.20% without the fault (revision 35831a1).

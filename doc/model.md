@@ -113,3 +113,56 @@ tests/test_model.py and tests/test_loop_model.py hold the model to closed forms:
 - Slewing and every other large-signal limit of the op-amp, and the comparator's metastability.
 
 ## Budget
+
+The SNDR of the ideal loop, of the ideal loop with each impairment alone at this corner's value, and of the whole loop, each the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side (`tools/model_run.py PARAMS --budget`, on the parameter files of `signoff sim signoff/sdm.toml model --corner C` at revision 35831a1). The ideal rows differ between corners only by the input gain that each file carries. Rows closer than about 0.1 dB are not told apart (see Results): no impairment costs more than that, so the budget is spent by the loop itself, whose ideal peak lies at 59.8 to 60.0 dB.
+
+| loop | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| ideal | 59.78 | 59.86 | 60.00 |
+| f0 and fx of the corner | 59.96 | 59.83 | 59.94 |
+| op-amp A0 and GBW | 59.84 | 59.95 | 59.96 |
+| bypass weight and quantizer gain | 59.74 | 60.06 | 59.76 |
+| comparator offset | 59.78 | 59.86 | 60.00 |
+| comparator hysteresis | 59.78 | 59.86 | 60.00 |
+| quantizer pole | 59.86 | 59.79 | 59.75 |
+| DAC delay beyond T/2 | 59.86 | 59.81 | 59.84 |
+| all | 60.03 | 59.95 | 59.92 |
+
+The comparator's offset and hysteresis rows equal the ideal one because the bench measures them at a few nV and at zero (the hysteresis is inside the ramp's half step; parameter files say so). The same runs give the model's figures:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_peak_db (limit 60) | 60.03 | 60.02 | 59.999 |
+| peak_level_dbfs | -3.5 | -3.25 | -3.5 |
+| sndr_tone_db, 100 kHz over 8 phases | 61.08 | 61.02 | 61.19 |
+| sfdr_db (stretch 70) | 62.8 | 62.0 | 62.1 |
+| sndr_450k_db, -3 dBFS | 60.60 | 60.84 | 60.66 |
+| f0_match_pct (limit +-3) | 0.0008 | -0.00003 | 0.001 |
+| f0_error_pct (project's limit +-2.4) | -0.51 | +0.94 | +0.20 |
+| bypass_weight fitted | 0.0382 | 0.0391 | 0.0373 |
+
+## Attempts on the peak SNDR
+
+The first cut of the model bench (bypass resistor Rb of 311 um, weight 0.031 to 0.033) gave a peak SNDR of 59.89 dB at tt, 59.39 dB at ss_cold and 59.69 dB at ff_hot, against the specification's 60 dB (`signoff sim signoff/sdm.toml model --corner C`, revision 157a530 with the bench's first cut). The ideal loop of the same measure (A0 1e7, GBW 1e13, no offset, hysteresis or quantizer pole, DAC at T/2) gives 59.77 to 59.86 dB with this tone set, so the row sits on the loop's own ceiling, not on an impairment. In the model alone, with the tt, ss_cold and ff_hot parameters of those runs:
+
+| change, in the model only | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (first cut) | 59.89 | 59.39 | 59.69 |
+| bypass weight x1.1 | 59.98 | 59.90 | 59.92 |
+| bypass weight x1.2 | 60.04 | 59.92 | 60.03 |
+| bypass weight x1.3 | 59.95 | 59.84 | 60.03 |
+| bypass weight x1.2, f*x x0.93 | 59.77 | 59.93 | 59.88 |
+| bypass weight x1.2, f*x x1.07 | 59.68 | 59.74 | 59.98 |
+| bypass weight x1.4, f*x x1.1 | 59.69 | 59.49 | 59.74 |
+
+Two of these were then built in the circuit and simulated on transistors (the model bench, which fits its parameters again, at every corner; the modulator bench at ss_cold for the first):
+
+| attempt | bypass weight fitted | peak SNDR tt / ss_cold / ff_hot (dB) | 100 kHz tone, mean over phases (dB) | transistor modulator, ss_cold (dB) |
+|---|---|---|---|---|
+| first cut, Rb 311 um | 0.032 / 0.033 / 0.031 | 59.89 / 59.39 / 59.69 | 60.62 / 60.15 / 60.51 | 61.62 (CI, revision 562b189) |
+| 1: Rb 259.2 um (weight x1.2) | 0.038 / 0.039 / 0.037 | 60.10 / 59.997 / 60.08 | 61.08 / 61.03 / 61.11 | 62.18 |
+| 2: Rb 248.8 um (weight x1.25) | 0.040 / 0.041 / 0.039 | 59.99 / 59.98 / 59.97 | 60.99 / 60.86 / 61.05 | not run |
+
+Attempt 1 raised every corner's peak by 0.2 to 0.6 dB and the phase-averaged 100 kHz tone by 0.5 to 0.9 dB, and the transistor modulator at ss_cold kept its decisions resolved (quantizer threshold -0.56 mV, no wrong decision) at 62.18 dB; it is the design now. Attempt 2 went past the optimum. With the bench's and the model's final cut (revision 35831a1, Budget above) the same circuit gives 60.03, 60.02 and 59.999 dB: ff_hot is 0.001 dB short of 60 dB, and which corner falls short moves with any detail of the bench, as the 0.1 dB scatter of the measure says. A change of f*x moves the loop away from its best in the model (table above), so it was not built. No third attempt has been simulated on transistors; the row stays in signoff/pending with its worst-corner figure, 59.999 dB at ff_hot. Beyond the scatter of the measure (a few tenths of a dB from any parameter), this second-order single-bit loop at OSR 32 does not reach 60 dB with margin; the third-order mode of the plan is the way past it.
+
+Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/sdm.toml modulator --corner ss_cold` on copies of the revision that adopts attempt 1 with Rb changed in levels/loopfilter.spice (the bench's comparator deck still had Rb 311 um there, which sets only the source impedance of the threshold ramps); model-only rows from tools/model_run.py's figures() on the parameter files of the first-cut runs with one parameter scaled.

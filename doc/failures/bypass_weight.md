@@ -21,3 +21,7 @@ Rb is 310 kOhm against Rq = 10 kOhm (weight 0.031). The loop study over four ton
 | 0.040 | 60.3 dB |
 
 The optimum is flat from 0.03 to 0.035, so the resistor ratio's spread over corners costs nothing. The transistor loop adds the op-amp's delay, which pushes the optimum slightly up; the whole-modulator bench shows the result on transistors.
+
+## Second step, from the real-number model
+
+With the model's parameters fitted to the transistor loop at each corner, the weight of 0.031 to 0.033 gave a model peak SNDR of 59.4 to 59.9 dB over the corners, against the specification's 60 dB. Rb of 259.2 um in place of 311 um (a weight of 0.037 to 0.039 as the model bench fits it) raised the model's peak by 0.2 to 0.6 dB and its phase-averaged 100 kHz tone by 0.5 to 0.9 dB at every corner, and 1.25 times the first weight was past the optimum. The runs and their figures are in doc/model.md (Attempts). The first study's four tones of 16384 clocks read the optimum lower than the model's 8 tones of 2^16 clocks, within their scatter.
