@@ -166,3 +166,15 @@ Two of these were then built in the circuit and simulated on transistors (the mo
 Attempt 1 raised every corner's peak by 0.2 to 0.6 dB and the phase-averaged 100 kHz tone by 0.5 to 0.9 dB, and the transistor modulator at ss_cold kept its decisions resolved (quantizer threshold -0.56 mV, no wrong decision) at 62.18 dB; it is the design now. Attempt 2 went past the optimum. With the bench's and the model's final cut (revision 35831a1, Budget above) the same circuit gives 60.03, 60.02 and 59.999 dB: ff_hot is 0.001 dB short of 60 dB, and which corner falls short moves with any detail of the bench, as the 0.1 dB scatter of the measure says. A change of f*x moves the loop away from its best in the model (table above), so it was not built. No third attempt has been simulated on transistors; the row stays in signoff/pending with its worst-corner figure, 59.999 dB at ff_hot. Beyond the scatter of the measure (a few tenths of a dB from any parameter), this second-order single-bit loop at OSR 32 does not reach 60 dB with margin; the third-order mode of the plan is the way past it.
 
 Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/sdm.toml modulator --corner ss_cold` on copies of the revision that adopts attempt 1 with Rb changed in levels/loopfilter.spice (the bench's comparator deck still had Rb 311 um there, which sets only the source impedance of the threshold ramps); model-only rows from tools/model_run.py's figures() on the parameter files of the first-cut runs with one parameter scaled.
+
+## Agreement with the transistors
+
+The goal model_agreement_CORNER_db bounds the transistor modulator's SNDR less the model's on the same input (101.6 kHz, -3 dBFS, the 4096 decisions from edge 165, the modulator bench's phase) within 1.5 dB. Runs at revision 35831a1 (`signoff sim signoff/sdm.toml modulator --corner C` and `... model --corner C`; ss_cold's modulator run is the attempt-1 run of the same circuit):
+
+| corner | transistors (dB) | model (dB) | difference (dB) |
+|---|---|---|---|
+| tt | 60.62 | 62.89 | -2.27, unmet |
+| ss_cold | 62.18 | 61.01 | +1.17 |
+| ff_hot | 63.54 | 61.47 | +2.06, unmet |
+
+The differences take both signs, and one tone of 4096 clocks is chaotic: on the first-cut parameter files, a 0.5% change of the bypass weight, or a 0.05% change of the DAC delay, moved the model's figure on this input by about 2 dB (59.2 to 61.4 dB at ss_cold), while its phase-averaged 100 kHz tone (sndr_tone_db) moves by a few tenths. The transistor figures of the three corners lie 0.5 to 2.4 dB above the model's phase-averaged tone at 101.6 kHz's neighbour (61.0 to 61.2 dB). The two unmet goals stay in signoff/pending with these figures; comparing the noise per bin over hundreds of bins, or more tones on transistors, would tell a real difference from this scatter, and neither was run.
