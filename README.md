@@ -41,9 +41,15 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 | bias start-up, slow ramp over intended state | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, CI (bias) |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus, CI (logic) |
 | setup slack, hold slack (ns) and route violations of the logic, slow and fast corners, 5% derate | >= 0, >= 0, 0 | 8.63, 0.081, 0 | | | routed layout, CI (flow) |
-| peak SNDR from the model (dB) | >= 60 (stretch 64) | not built | | | model |
+| peak SNDR from the model, power mean of 8 tones of 2^16 clocks (dB) | >= 60 (stretch 64) | 60.03 | 60.02 | 59.999 (unmet, pending) | model with this corner's parameters, CI (model) |
+| SFDR from the model at the peak level (dB) | stretch 70 | 62.8 | 62.0 | 62.1 | model, CI (model) |
+| model resonance against the transistor loop filter's (%) | within +-3 | 0.0008 | -0.00003 | 0.001 | model and extracted op-amp, CI (model) |
+| model resonance at the calibrated code against 288.7 kHz (%, project's row) | within +-2.4 | -0.51 | +0.94 | +0.20 | model, CI (model) |
+| SNDR of a -3 dBFS tone at 449.7 kHz from the model (dB) | recorded | 60.60 | 60.84 | 60.66 | model, CI (model) |
 
-The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not built or not met is listed in signoff/pending, which CI prints: the real-number model and its rows and two planted faults that belong to it and to the logic.
+The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB by 0.001 dB at ff_hot after two attempts built on transistors, since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md). All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI.
+
+The real-number model (model/sdm_model.sv, SystemVerilog compiled by Verilator) is the loop's state equations with exact discretisation: the CXX network with a one-pole op-amp, the NRZ DAC half a period after the quantizer samples, the bypass, and the comparator's offset and hysteresis. The model bench (benches/model.py) runs the calibration search, the loop filter's AC at the code found and short transients of the comparator and DAC on transistors at each corner, fits the model's parameters, and runs the level sweep of 8 tones and phases in about 10 seconds; doc/model.md and doc/model_bench.md give the equations, the parameters at each corner, the impairment budget and the attempts.
 
 At ff_hot the modulator once gave 53.8 dB against 60.5 dB at tt. The loss was the simulator's, not the circuit's: the StrongARM's regeneration got too few time points at the transient accuracy then used, and decisions of inputs under about 11 mV came out at random. The bench now prints the quantizer's decisions against its input and two rows hold them at every corner, and the accuracy is set where they resolve (doc/failures/quantizer_time_step.md). A goal holds tt less ff_hot within 1.5 dB.
 
@@ -53,7 +59,7 @@ The spectrum is the CI run's at tt, drawn by tools/plot_spectrum.py; `make modul
 
 ## Use
 
-The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, Magic (the op-amp's layout), GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with its XSPICE code models and d_cosim's Icarus bridge (ivlng), Icarus Verilog, Verilator (the real-number model), Magic (the op-amp's layout), GNU make, Python 3 with venv, the SKY130 kit in `$PDK_ROOT/sky130A`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 bash tools/setup.sh   # set-up: installs what Debian and PyPI serve, checks for the rest

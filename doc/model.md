@@ -177,4 +177,4 @@ The goal model_agreement_CORNER_db bounds the transistor modulator's SNDR less t
 | ss_cold | 62.18 | 61.01 | +1.17 |
 | ff_hot | 63.54 | 61.47 | +2.06, unmet |
 
-The differences take both signs, and one tone of 4096 clocks is chaotic: on the first-cut parameter files, a 0.5% change of the bypass weight, or a 0.05% change of the DAC delay, moved the model's figure on this input by about 2 dB (59.2 to 61.4 dB at ss_cold), while its phase-averaged 100 kHz tone (sndr_tone_db) moves by a few tenths. The transistor figures of the three corners lie 0.5 to 2.4 dB above the model's phase-averaged tone at 101.6 kHz's neighbour (61.0 to 61.2 dB). The two unmet goals stay in signoff/pending with these figures; comparing the noise per bin over hundreds of bins, or more tones on transistors, would tell a real difference from this scatter, and neither was run.
+The differences take both signs, and one tone of 4096 clocks is chaotic: on the first-cut parameter files, a 0.5% change of the bypass weight, or a 0.05% change of the DAC delay, moved the model's figure on this input by about 2 dB (59.2 to 61.4 dB at ss_cold), while its phase-averaged 100 kHz tone (sndr_tone_db) moves by a few tenths. The transistor figures of the three corners lie between 0.5 dB below and 2.4 dB above the model's phase-averaged tone at 100.1 kHz (61.0 to 61.2 dB). The two unmet goals stay in signoff/pending with these figures; comparing the noise per bin over hundreds of bins, or more tones on transistors, would tell a real difference from this scatter, and neither was run.
