@@ -22,11 +22,11 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.9 | 61.6 | 61.6 | extracted op-amp in the loop, CI (modulator) |
-| SNDR at the five crossings (slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high) (dB) | >= 50 | 57.4, 62.4, 63.4, 61.4, 61.3 | | | extracted op-amp in the loop, `make crossings` at trtol 1, revision 106db21 (doc/modulator.md) |
-| SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 60.3 to 62.2 (nominal 61.4) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1, revision 106db21 (doc/modulator.md) |
-| tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | -0.76 | | | extracted op-amp in the loop, CI |
-| quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.29; 0 | 0.53; 0 | 0.04; 0 | extracted op-amp in the loop, CI (modulator) |
+| SNDR of the transistor bitstream, -3 dBFS at 101.6 kHz, 4096 clocks after calibration (dB) | >= 54 at tt, >= 50 at every corner | 60.6 | 62.2 | 63.5 | extracted op-amp in the loop, CI (modulator) |
+| SNDR at the five crossings (slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high) (dB) | >= 50 | 57.4, 62.4, 63.4, 61.4, 61.3 | | | extracted op-amp in the loop, `make crossings` at trtol 1, revision 106db21 with the first bypass weight, Rb 311 um (doc/modulator.md) |
+| SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 60.3 to 62.2 (nominal 61.4) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1, revision 106db21 with the first bypass weight, Rb 311 um (doc/modulator.md) |
+| tt less ff_hot SNDR (dB, goal of the project) | <= 1.5 | -2.91 | | | extracted op-amp in the loop, CI |
+| quantizer threshold in the loop (mV); decisions against an input beyond 2 mV | within +-2; 0 | 0.14; 0 | -0.56; 0 | -0.12; 0 | extracted op-amp in the loop, CI (modulator) |
 | power from vdd, vrefp and vrefn while converting (mW) | <= 3.6 at tt | 1.54 | 1.06 | 2.18 | extracted op-amp in the loop, CI (modulator) |
 | op-amp UGF with the resonator as load (MHz) | >= 60 at ss_cold | 224 | 216 | 241 | extracted op-amp, CI (stability) |
 | phase margin, differential loop (deg) | >= 55 | 71.5 | 76.9 | 67.1 | extracted op-amp, CI (stability) |
