@@ -23,6 +23,7 @@ import calibration_measure  # noqa: E402
 import loop_model  # noqa: E402
 import model_fit  # noqa: E402
 import model_measure as measure  # noqa: E402
+import model_run  # noqa: E402
 import spectrum  # noqa: E402
 
 CLOCK_HZ = 32e6
@@ -366,10 +367,6 @@ def main():
         sys.stdout.flush()
 
         # Model
-        try:
-            import model_run
-        except ImportError as error:
-            raise BenchError(f"the model's driver is missing ({error}); parameters are in {params_path}") from None
         bench = (timing["frequency_hz"], timing["level_dbfs"], timing["phase_rad"], n0, BITS)
         try:
             result = model_run.figures(params_path, folder, bench=bench)

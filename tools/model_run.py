@@ -53,7 +53,7 @@ IDEAL = {
     "fz_hz": 2.25e6,
     "gain": 10.0,
 }
-DESIGN_BYPASS_WEIGHT = 0.033  # Rq/(Rq + Rb) of the bypass resistors per volt of DAC output
+DESIGN_BYPASS_WEIGHT = 0.038  # w = Rq/Rb; the model bench fits 0.037 to 0.039 over the corners with Rb of 259.2 um
 DESIGN_QUANTIZER_GAIN = 1.0
 IMPAIRMENTS = [
     ("f0_fx", ["f0_hz", "fx_hz"]),
