@@ -68,7 +68,7 @@ make modulator        # main job: the whole circuit at tt on transistors, calibr
 make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run), which prints its wall time. On revision cf0eabb it took 40 minutes (2406 s) on 8 cores in a clone in /tmp with an empty HOME, where nothing stands beside the clone and signoff compares no lock, against the 30 minutes that CI aims at; the modulator's spec check took 29 minutes (1740 s) and the three planted faults of the modulator configuration 9 minutes (546 s), the divider fault rerunning the model bench at every corner; most of it the modulator bench, whose three corners run side by side for about 16 minutes each at xtrtol 2 with the KLU solver and device bypass; the two sign-off configurations run side by side. Of the drop from the 70 minutes of the revision before, KLU and bypass give a factor of 1.37; the rest points to load on the machine during that earlier run (the old setting's 600-clock profile scales to about 24 minutes a corner on a quiet machine), which was not recorded. The setting was compared with the finest one (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot: the mean SNDR moved by 0.3 dB, under the 1.4 dB by which one tone scatters from phase to phase (doc/failures/quantizer_time_step.md). Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
+`make test` is what CI runs (.ci/run), which prints its wall time. On revision cf0eabb it took 40 minutes (2406 s) on 8 cores in a clone in /tmp with an empty HOME, where nothing stands beside the clone and signoff compares no lock, against the 30 minutes that CI aims at; the modulator's spec check took 29 minutes (1740 s) and the three planted faults of the modulator configuration 9 minutes (546 s), the divider fault rerunning the model bench at every corner; most of it the modulator bench, whose three corners run side by side at xtrtol 2 with the KLU solver and device bypass (about 16 minutes each on an earlier, less loaded run); the two sign-off configurations run side by side. Of the drop from the 70 minutes of the revision before, KLU and bypass give a factor of 1.37; the rest points to load on the machine during that earlier run (the old setting's 600-clock profile scales to about 24 minutes a corner on a quiet machine), which was not recorded. The setting was compared with the finest one (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot: the mean SNDR moved by 0.3 dB, under the 1.4 dB by which one tone scatters from phase to phase (doc/failures/quantizer_time_step.md). Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
 
 ## Ports
 
