@@ -19,7 +19,7 @@ First review
      - fatal
      - A flip-flop in the dac cell retimes the bit on the falling clock edge; a resistive bypass to the quantizer compensates the fixed T/2; f*x at 2.25 MHz.
      - comparator bench: DAC edge at 1, 10 and 100 mV (dac_edge_spread_ps); model SNDR with and without the bypass.
-     - Met: the edges lie within 1 ps of each other at every corner. The bypass weight of the plan was half the needed value; see the last section. The real-number model with the tt parameters of the model bench (revision 35831a1) peaks at 60.03 dB with the bypass and at 49.6 dB with its weight set to zero (tools/model_run.py on that run's parameter file).
+     - Met: the edges lie within 1 ps of each other at every corner. The bypass weight of the plan was half the needed value; see the last section. The real-number model with the tt parameters of the model bench (revision 35831a1) peaks at 60.03 dB with the bypass and at 49.6 dB with its weight set to zero (model/model_run.py on that run's parameter file).
    * - 2. The op-amp's finite GBW pulled f0 down, which the passive replica cannot see.
      - fatal
      - Loaded UGF aimed at 90 MHz or more at ss_cold; GBW made to track 1/RC; the replica base corrects the loop's excess at tt.
@@ -99,7 +99,7 @@ Found while building
    * - The plan's bypass weight (Rq/Rb = 0.017) is half of the resonator's high-frequency gain times T/2, and gave 53.0 dB in the loop study.
      - serious
      - Rb = 310 kOhm against Rq = 10 kOhm (weight 0.031).
-     - ``python3 tools/loop_study.py``; the whole-modulator bench.
+     - ``python3 model/loop_study.py``; the whole-modulator bench.
      - Fixed: 60.6 dB in the loop study; the transistor runs are in the datasheet.
    * - The output bitstream was read from the quantizer's latch while the DAC's two flip-flops took q and qn, so bits the loop never fed back reached the output (32.0 dB at tt).
      - fatal

@@ -8,4 +8,4 @@ SIGNOFF_SPEC ?= build/signoff/sdm/spec
 datasheet: setup
 	@test -n "$(RUN)" || { echo 'datasheet: name the run that made $(SIGNOFF_SPEC), e.g. RUN="CI, revision 1234abc"'; exit 1; }
 	$(PYTHON) tools/datasheet.py --values $(SIGNOFF_SPEC)/values.csv --run "$(RUN)"
-	$(PYTHON) tools/plot_model.py --run "$(RUN)" --spec $(SIGNOFF_SPEC)
+	$(PYTHON) model/plot_model.py --run "$(RUN)" --spec $(SIGNOFF_SPEC)

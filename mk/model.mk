@@ -21,4 +21,4 @@ $(MODEL_DIR)/sdm_model: $(MODEL_SOURCE)
 # SNDR of the ideal loop and of each impairment alone, from a parameter file (PARAMS=...)
 model-budget: $(MODEL_DIR)/sdm_model
 	@test -n "$(PARAMS)" || { echo "model-budget: give PARAMS=FILE"; exit 1; }
-	$(PYTHON) tools/model_run.py $(PARAMS) --out $(MODEL_DIR)/budget --budget
+	$(PYTHON) model/model_run.py $(PARAMS) --out $(MODEL_DIR)/budget --budget

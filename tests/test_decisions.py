@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import decisions  # noqa: E402
 import modulator_post  # noqa: E402
 from spectrum import MeasurementError  # noqa: E402

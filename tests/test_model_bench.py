@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
 import model_measure as measure  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model_bench"
@@ -222,7 +222,7 @@ def test_first_analysed_edge_failures():
 # DECKS
 
 def test_ac_control_drives_input_then_dac():
-    control = model.ac_control(11, 1.8)
+    control = bench.ac_control(11, 1.8)
     assert "alter vlt0 dc = 1.8" in control and "alter vlt2 dc = 0.0" in control and "alter vlt3 dc = 1.8" in control
     dac = control.index("alter @vdacp[acmag] = 0.5")
     assert control.index("wrdata input_fine_y.txt") < dac < control.index("wrdata dac_wide_y.txt")
@@ -230,14 +230,14 @@ def test_ac_control_drives_input_then_dac():
 
 
 def test_step_points_set_each_value_before_its_edge():
-    points = model.step_points(model.DAC_STEPS_V)
-    for k, value in enumerate(model.DAC_STEPS_V):
-        at = model.edge_time(k) - measure.LEAD_S
+    points = bench.step_points(bench.DAC_STEPS_V)
+    for k, value in enumerate(bench.DAC_STEPS_V):
+        at = bench.edge_time(k) - measure.LEAD_S
         assert np.interp(at, [t for t, _ in points], [v for _, v in points]) == pytest.approx(value)
 
 
 def test_trim_sources_hold_the_code():
-    text = model.trim_sources(19, 1.7)
+    text = bench.trim_sources(19, 1.7)
     assert "vlt4 lt4s 0 1.7" in text and "vlt1 lt1s 0 1.7" in text and "vlt0 lt0s 0 1.7" in text
     assert "vlt3 lt3s 0 0" in text and "vlt2 lt2s 0 0" in text
 
@@ -245,7 +245,7 @@ def test_trim_sources_hold_the_code():
 def test_missing_environment_fails(monkeypatch, capsys):
     for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]:
         monkeypatch.delenv(name, raising=False)
-    assert model.main() == 1
+    assert bench.main() == 1
     assert "not set" in capsys.readouterr().err
 
 
@@ -253,16 +253,16 @@ def test_missing_reference_fails(tmp_path, monkeypatch, capsys):
     for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8")]:
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
-    assert model.main() == 1
+    assert bench.main() == 1
     assert "SIGNOFF_VREF" in capsys.readouterr().err
 
 
 def test_ramp_segments_are_monotonic_and_miss_zero():
-    points = model.ramp_points()
+    points = bench.ramp_points()
     times, values = [t for t, _ in points], [v for _, v in points]
-    up, down = model.ramp_segments()
-    inputs = np.interp([model.edge_time(k) for k in range(down.stop)], times, values)
+    up, down = bench.ramp_segments()
+    inputs = np.interp([bench.edge_time(k) for k in range(down.stop)], times, values)
     assert np.all(np.diff(inputs[up]) > 0) and np.all(np.diff(inputs[down]) < 0)
-    assert inputs[up][0] == pytest.approx(-model.RAMP_V) and inputs[down][-1] == pytest.approx(-model.RAMP_V)
-    step = 2 * model.RAMP_V / model.RAMP_EDGES
+    assert inputs[up][0] == pytest.approx(-bench.RAMP_V) and inputs[down][-1] == pytest.approx(-bench.RAMP_V)
+    step = 2 * bench.RAMP_V / bench.RAMP_EDGES
     assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(step / 2)

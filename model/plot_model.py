@@ -16,7 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import datasheet  # noqa: E402
 import loop_model  # noqa: E402
 import spectrum  # noqa: E402
@@ -127,7 +129,7 @@ def corner_supply(config, corner):
 
 def noise_transfer(params, frequency):
     if not hasattr(loop_model, "noise_transfer"):
-        raise PlotError("tools/loop_model.py has no noise_transfer(params, frequency) yet")
+        raise PlotError("model/loop_model.py has no noise_transfer(params, frequency) yet")
     return np.abs(loop_model.noise_transfer(params, frequency))
 
 

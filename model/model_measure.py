@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spectrum  # noqa: E402
 
 MODEL_FULL_SCALE_V = 1.0  # 0 dBFS at the model's input, peak differential
@@ -158,7 +158,7 @@ def read_modulator_input(path):
 def first_analysed_edge(time, clk, done, supply, period, edge0, settle=64):
     """Index of the rising clock edge (edge 0 the first, near edge0) at which the modulator bench's
     spectrum starts: the (settle + 1)-th rising edge after done first lies above half the supply,
-    as tools/spectrum.bits_of_run takes it."""
+    as benches/spectrum.bits_of_run takes it."""
     time, clk, done = (np.asarray(trace, dtype=float) for trace in (time, clk, done))
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise MeasurementError("the transient's time does not increase")

@@ -49,7 +49,7 @@ Figures are from ngspice at the corners of the specification: tt (1.8 V, 27 C), 
 
 The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance) are in signoff/sdm.toml and are met at every corner where they apply. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB by 0.001 dB at ff_hot after two attempts built on transistors, since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md). All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI.
 
-The real-number model (model/sdm_model.sv, SystemVerilog compiled by Verilator) is the loop's state equations with exact discretisation: the CXX network with a one-pole op-amp, the NRZ DAC half a period after the quantizer samples, the bypass, and the comparator's offset and hysteresis. The model bench (benches/model.py) runs the calibration search, the loop filter's AC at the code found and short transients of the comparator and DAC on transistors at each corner, fits the model's parameters, and runs the level sweep of 8 tones and phases in about 10 seconds; doc/model.md and doc/model_bench.md give the equations, the parameters at each corner, the impairment budget and the attempts.
+The real-number model (model/sdm_model.sv, SystemVerilog compiled by Verilator) is the loop's state equations with exact discretisation: the CXX network with a one-pole op-amp, the NRZ DAC half a period after the quantizer samples, the bypass, and the comparator's offset and hysteresis. The model bench (model/bench.py) runs the calibration search, the loop filter's AC at the code found and short transients of the comparator and DAC on transistors at each corner, fits the model's parameters, and runs the level sweep of 8 tones and phases in about 10 seconds; doc/model.md and doc/model_bench.md give the equations, the parameters at each corner, the impairment budget and the attempts.
 
 At ff_hot the modulator once gave 53.8 dB against 60.5 dB at tt. The loss was the simulator's, not the circuit's: the StrongARM's regeneration got too few time points at the transient accuracy then used, and decisions of inputs under about 11 mV came out at random. The bench now prints the quantizer's decisions against its input and two rows hold them at every corner, and the accuracy is set where they resolve (doc/failures/quantizer_time_step.md). A goal holds tt less ff_hot within 1.5 dB.
 
@@ -91,12 +91,15 @@ make test             # tests: the Python tests, then signoff run on each config
 |---|---|
 | cells/ | the leaf cells, one hand-written SPICE subcircuit a file: opamp, comparator, dac, trim_bank, replica, bias |
 | levels/ | the loop filter, the calibration and the top level sdm, which the benches include |
-| layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds` |
+| layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds`, and the finger merge of its extraction |
 | rtl/ | cal_sar.sv, the calibration search, and its d_cosim wrapper |
-| benches/ | ngspice decks, and the calibration bench's command |
+| benches/ | ngspice decks, the calibration bench's command, and the measurements that the benches use: spectrum, decisions, calibration_measure, and the modulator bench's post |
+| model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the model's plots, and the early loop study |
+| flow/ | the calibration logic's OpenROAD script, its figures and its layout picture |
 | signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, pending |
-| tools/ | spectrum and resonance measurement, plots, the loop study, set-up |
-| tests/ | pytest tests of the measurement code, the logic's self-checking bench, test cases |
+| tools/ | the datasheet generator and the datasheets' plots, the crossings and mismatch tables, set-up |
+| mk/ | the Makefile's parts, one a job |
+| tests/ | pytest tests of the measurement code and the model, the logic's self-checking bench, test cases, planted faults |
 | doc/ | datasheets of the blocks, the design review, notes of design failures |
 
 The block datasheets are doc/opamp_bias.md (with the layout), doc/comparator_dac.md, doc/calibration.md and doc/modulator.md; doc/design_review.rst keeps the review's findings with the runs that show them, and doc/failures/ one note for each design failure met while building.

@@ -154,10 +154,10 @@ Calibration logic routed by the stock flow, flow run of revision b15de7a (flow/p
 
 ![Model SNDR against input level](plots/model_sndr_level.png)
 
-SNDR against input level from the model at each corner, the power mean of 8 tones and each tone faint; model with each corner's parameters from the model bench, CI run of revision cf0eabb (tools/plot_model.py).
+SNDR against input level from the model at each corner, the power mean of 8 tones and each tone faint; model with each corner's parameters from the model bench, CI run of revision cf0eabb (model/plot_model.py).
 
 ![Model SNDR against input frequency](plots/model_sndr_frequency.png)
 
 SNDR of the 8 tones at each corner's peak level; model, the same run.
 
-The noise-transfer plot of tools/plot_model.py (the model's |NTF| beside the transistor spectrum) is not committed: it draws the noise transfer with a quantizer gain of 1, while the loop's effective gain is about 16 (doc/model.md, Tests), so its curve does not follow the spectra's shape. It waits for the plot to use the fitted effective gain.
+The noise-transfer plot of model/plot_model.py (the model's |NTF| beside the transistor spectrum) is not committed: it draws the noise transfer with a quantizer gain of 1, while the loop's effective gain is about 16 (doc/model.md, Tests), so its curve does not follow the spectra's shape. It waits for the plot to use the fitted effective gain.

@@ -1,10 +1,10 @@
 # Real-number model
 
-The model (model/sdm_model.sv) is the modulator's loop written as state equations in SystemVerilog and compiled by Verilator (`make model` builds build/model/sdm_model). It holds the CXX loop filter with a one-pole op-amp, the NRZ DAC that takes each bit a fixed delay after its sampling edge, the resistive bypass of the DAC output to the quantizer, and the quantizer with its input pole, offset and hysteresis. The sign-off SNDR rows are judged on it, with parameters that the transistor benches extract at each corner. tools/model_run.py runs it and forms the figures.
+The model (model/sdm_model.sv) is the modulator's loop written as state equations in SystemVerilog and compiled by Verilator (`make model` builds build/model/sdm_model). It holds the CXX loop filter with a one-pole op-amp, the NRZ DAC that takes each bit a fixed delay after its sampling edge, the resistive bypass of the DAC output to the quantizer, and the quantizer with its input pole, offset and hysteresis. The sign-off SNDR rows are judged on it, with parameters that the transistor benches extract at each corner. model/model_run.py runs it and forms the figures.
 
 ## Parameters
 
-The model reads a file of `name = value` lines (`#` starts a comment). Every name below must appear exactly once with a finite number, and the bounds of tools/loop_model.py (`check`) are enforced. Anything else stops the model with a message and a non-zero exit.
+The model reads a file of `name = value` lines (`#` starts a comment). Every name below must appear exactly once with a finite number, and the bounds of model/loop_model.py (`check`) are enforced. Anything else stops the model with a message and a non-zero exit.
 
 | name | meaning |
 |---|---|
@@ -31,7 +31,7 @@ The loop filter is the differential half-circuit of the resonator, with Ri norma
     x:  (-e - x)/Rx - Cx (x' - 2g')                                    = 0
     o' = -wa (o + A0 g),  wa = 2π GBW / A0
 
-The model solves the three node equations for g', m' and x' and so builds A and b of v' = A v + b e, from the same element formulas as tools/loop_model.py. With an ideal op-amp this is y/e = −(R0/Ri)(1 + s/2πfz)/(1 + (s/2πf0)²).
+The model solves the three node equations for g', m' and x' and so builds A and b of v' = A v + b e, from the same element formulas as model/loop_model.py. With an ideal op-amp this is y/e = −(R0/Ri)(1 + s/2πfz)/(1 + (s/2πf0)²).
 
 The input is u(t) = input_gain · 10^(level/20) · 1 V · sin(2πft + phase), with t = 0 at sampling edge 0, so 0 dBFS is 1 V peak differential. The quantizer input is
 
@@ -61,7 +61,7 @@ The ac correlation is weighted by a periodic Hann window. At a coherent frequenc
 
 ## Sweep and figures
 
-`figures(params, folder)` in tools/model_run.py forms these figures and writes every loop run to model_sweep.csv.
+`figures(params, folder)` in model/model_run.py forms these figures and writes every loop run to model_sweep.csv.
 
 | figure | how it is formed |
 |---|---|
@@ -73,7 +73,7 @@ The ac correlation is weighted by a periodic Hann window. At a coherent frequenc
 | f0_khz | peak of \|y/u\|: coherent frequencies of 2^14 clocks within ±25% of the passive f0, then those of 2^17 clocks within one coarse step of the coarse peak, fitted by a parabola in dB over log frequency through the peak and its neighbours (the calibration bench's `resonance`) |
 | sndr_bench_db | SNDR of one given run, for the comparison with the transistor bench |
 
-Every SNDR is tools/spectrum.py `sndr` (Hann window, 500 kHz band) of 2^16 clocks after 1024 clocks of settling. The SFDR is `spectrum.sfdr`, the tone's lobe over the strongest other in-band component, DC bins and the tone's lobe left out. A spur's power is summed over its bin and the two beside it, which hold all of a bin-centred tone under the Hann window, so a spur and the tone are weighed alike. The ac jobs settle for 12 time constants of the slowest open-loop mode (1024 to 2^17 clocks).
+Every SNDR is benches/spectrum.py `sndr` (Hann window, 500 kHz band) of 2^16 clocks after 1024 clocks of settling. The SFDR is `spectrum.sfdr`, the tone's lobe over the strongest other in-band component, DC bins and the tone's lobe left out. A spur's power is summed over its bin and the two beside it, which hold all of a bin-centred tone under the Hann window, so a spur and the tone are weighed alike. The ac jobs settle for 12 time constants of the slowest open-loop mode (1024 to 2^17 clocks).
 
 `budget(params, folder)` runs the ideal loop (A0 1e7, GBW 10 THz, no offset, hysteresis or quantizer pole, DAC delay T/2, f0 = 288.7 kHz, fx = √3·f0, fz = 2.25 MHz, gain 10, bypass weight 0.038 (Rq/Rb as the model bench fits it at tt) and quantizer gain 1), then the ideal loop with each impairment of the file alone, then the file's loop. Each row is the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side, the best of the three. The clock, input gain and DAC level are taken from the file in every row. `make model-budget PARAMS=FILE` writes model_budget.csv under build/model/budget.
 
@@ -93,7 +93,7 @@ All runs below were made on one core, from the test parameter files of tests/cas
 
 The nominal file is a typical-corner set (A0 3000, GBW 200 MHz, quantizer gain 0.97, bypass weight 0.033, quantizer pole 1 ns, DAC delay 15.9 ns). The budget of the nominal file took 9.2 s. The times were taken on a machine shared with other jobs, pinned to one core, and vary by about half between runs. The ideal loop's 59.8 dB lies 0.3 to 0.5 dB under the 60.1 to 60.3 dB of the design study (architecture, Loop filter), which used 4 tones, another bypass weight and an op-amp pole at 90 MHz. We did not tune the model toward it. Shifting all 8 phases by 0.1 to 0.4 rad moves the ideal figure between 59.77 and 59.88 dB and the nominal one between 59.86 and 59.96 dB, so budget rows closer than about 0.1 dB are not told apart. In both files the SFDR is set by the third harmonic of the highest tones, which falls near the band edge where the shaped noise is highest.
 
-Against the older behavioural study (tools/loop_study.py, the same loop with a held input over 32 steps a clock), bitstreams of two tones of 2^14 clocks at −3.5 dBFS part after a few dozen clocks, as any small difference makes them, and give 61.2 and 59.8 dB where the study gives 60.8 and 60.6 dB.
+Against the older behavioural study (model/loop_study.py, the same loop with a held input over 32 steps a clock), bitstreams of two tones of 2^14 clocks at −3.5 dBFS part after a few dozen clocks, as any small difference makes them, and give 61.2 and 59.8 dB where the study gives 60.8 and 60.6 dB.
 
 ## Tests
 
@@ -114,7 +114,7 @@ tests/test_model.py and tests/test_loop_model.py hold the model to closed forms:
 
 ## Budget
 
-The SNDR of the ideal loop, of the ideal loop with each impairment alone at this corner's value, and of the whole loop, each the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side (`tools/model_run.py PARAMS --budget`, on the parameter files of `signoff sim signoff/sdm.toml model --corner C` at revision 35831a1, with the ideal loop's bypass weight at the design's 0.038). The ideal rows differ between corners only by the input gain that each file carries. Rows closer than about 0.1 dB are not told apart (see Results): no impairment costs more than that, so the budget is spent by the loop itself, whose ideal peak lies at 59.8 to 60.0 dB.
+The SNDR of the ideal loop, of the ideal loop with each impairment alone at this corner's value, and of the whole loop, each the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side (`model/model_run.py PARAMS --budget`, on the parameter files of `signoff sim signoff/sdm.toml model --corner C` at revision 35831a1, with the ideal loop's bypass weight at the design's 0.038). The ideal rows differ between corners only by the input gain that each file carries. Rows closer than about 0.1 dB are not told apart (see Results): no impairment costs more than that, so the budget is spent by the loop itself, whose ideal peak lies at 59.8 to 60.0 dB.
 
 | loop | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
@@ -165,7 +165,7 @@ Two of these were then built in the circuit and simulated on transistors (the mo
 
 Attempt 1 raised every corner's peak by 0.2 to 0.6 dB and the phase-averaged 100 kHz tone by 0.5 to 0.9 dB, and the transistor modulator at ss_cold kept its decisions resolved (quantizer threshold -0.56 mV, no wrong decision) at 62.18 dB; it is the design now. Attempt 2 went past the optimum. With the bench's and the model's final cut (revision 35831a1, Budget above) the same circuit gives 60.03, 60.02 and 59.999 dB: ff_hot is 0.001 dB short of 60 dB, and which corner falls short moves with any detail of the bench, as the 0.1 dB scatter of the measure says. A change of f*x moves the loop away from its best in the model (table above), so it was not built. No third attempt has been simulated on transistors; the row stays in signoff/pending with its worst-corner figure, 59.999 dB at ff_hot. Beyond the scatter of the measure (a few tenths of a dB from any parameter), this second-order single-bit loop at OSR 32 does not reach 60 dB with margin; the third-order mode of the plan is the way past it.
 
-Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/sdm.toml modulator --corner ss_cold` on copies of the revision that adopts attempt 1 with Rb changed in levels/loopfilter.spice (the bench's comparator deck still had Rb 311 um there, which sets only the source impedance of the threshold ramps); model-only rows from tools/model_run.py's figures() on the parameter files of the first-cut runs with one parameter scaled.
+Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/sdm.toml modulator --corner ss_cold` on copies of the revision that adopts attempt 1 with Rb changed in levels/loopfilter.spice (the bench's comparator deck still had Rb 311 um there, which sets only the source impedance of the threshold ramps); model-only rows from model/model_run.py's figures() on the parameter files of the first-cut runs with one parameter scaled.
 
 ## Agreement with the transistors
 

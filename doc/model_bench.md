@@ -1,10 +1,10 @@
 ## Model bench
 
-The model bench (benches/model.py, bench model in signoff/sdm.toml) takes every parameter of the real-number model from transistor runs at the corner it is given, writes them to params.txt in its run folder and then runs the model through tools/model_run.py. It simulates the op-amp as extracted and the comparator, DAC, trim banks, replica and bias as schematics with estimated wire loads. Each run writes its own files and shares nothing with another bench.
+The model bench (model/bench.py, bench model in signoff/sdm.toml) takes every parameter of the real-number model from transistor runs at the corner it is given, writes them to params.txt in its run folder and then runs the model through model/model_run.py. It simulates the op-amp as extracted and the comparator, DAC, trim banks, replica and bias as schematics with estimated wire loads. Each run writes its own files and shares nothing with another bench.
 
 We run four ngspice decks, one after another:
 
-1. The calibration search on transistors (the calibration bench's deck, with cal_sar in d_cosim), clocked and reset as the modulator bench is: first rising edge at T/2 with 100 ps edges, reset released at 4.25 periods. Both are read from the .param lines and sources of benches/modulator.sp, as are the tone's frequency, level and phase. The search gives this corner's code and the index of the rising clock edge at which the modulator bench's spectrum starts (the 65th after done rises, as tools/spectrum.py reads the bits, edge 0 being the first). Every trial decision must follow the sign of its input beyond 2 mV.
+1. The calibration search on transistors (the calibration bench's deck, with cal_sar in d_cosim), clocked and reset as the modulator bench is: first rising edge at T/2 with 100 ps edges, reset released at 4.25 periods. Both are read from the .param lines and sources of benches/modulator.sp, as are the tone's frequency, level and phase. The search gives this corner's code and the index of the rising clock edge at which the modulator bench's spectrum starts (the 65th after done rises, as benches/spectrum.py reads the bits, edge 0 being the first). Every trial decision must follow the sign of its input beyond 2 mV.
 2. The loop filter's AC at that code, with the calibration held idle and the quantizer connected and not clocked, as in the calibration bench's resonance deck. It is driven once from the input (1 V differential through the modulator bench's 2 x 200 Ohm) and once from the DAC sources behind the DAC switch's 250 Ohm, with the input's AC off. Each drive is swept from 1 kHz to 30 MHz at 50 points a decade and from 150 to 550 kHz at 4000 points a decade, and y = v(outp) - v(outn) and q = v(qp) - v(qn) are written.
 3. An upward and a downward ramp of the quantizer's differential input, from -4 to +4 mV and back at 0.08 mV a period, through the loop's Rq and Rb (Rb ending at vcm) and its wire loads, with the comparator loaded by the DAC and the DAC by the loop filter network at the code found. The edges sample the ramp half a step off zero.
 4. The DAC's clock to output: three decisions of -10 mV from a known state, then +1, -1, +1 and -1 mV, in the same circuit.
@@ -16,7 +16,7 @@ The ramp and the DAC decks show their decisions resolved: the decision half a pe
 | parameter | source |
 |---|---|
 | clock_hz | 32 MHz, the bench clock |
-| f0_hz, fx_hz, fz_hz, gain, opamp_a0, opamp_gbw_hz | fitted to -y/d (that is y/e, e = u - d) of the DAC-driven sweeps, both weighted alike, by least squares on the log of the complex ratio of model to measurement (tools/model_fit.py), starting from the design values with f0 and fx scaled by the code's capacitance |
+| f0_hz, fx_hz, fz_hz, gain, opamp_a0, opamp_gbw_hz | fitted to -y/d (that is y/e, e = u - d) of the DAC-driven sweeps, both weighted alike, by least squares on the log of the complex ratio of model to measurement (model/model_fit.py), starting from the design values with f0 and fx scaled by the code's capacitance |
 | input_gain | y/u over -(y/d) below 10 kHz |
 | quantizer_gain | -q/y of the input drive below 10 kHz, the Rb/(Rq + Rb) of q = -G (y + w d) |
 | bypass_weight | -q/(G d) - y/d of the DAC drive below 10 kHz |

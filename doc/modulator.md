@@ -1,6 +1,6 @@
 # Modulator on transistors
 
-The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; tools/spectrum.py takes the SNDR in 500 kHz from 4096 bits and tools/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The op-amp in the loop is its extraction, and the transient runs at `set xtrtol=2` with the KLU solver and device bypass (doc/failures/quantizer_time_step.md).
+The whole modulator (benches/modulator.sp) converts a -3 dBFS tone at 101.6 kHz through 2 x 200 Ohm after its calibration, for 4300 clocks, with every analog block on transistors and the calibration logic in d_cosim; benches/spectrum.py takes the SNDR in 500 kHz from 4096 bits and benches/decisions.py the quantizer's decisions against its input 20 ps before each sampling edge. The op-amp in the loop is its extraction, and the transient runs at `set xtrtol=2` with the KLU solver and device bypass (doc/failures/quantizer_time_step.md).
 
 ## Corners
 
@@ -26,7 +26,7 @@ From `make -j5 crossings` (mk/crossings.mk), whose modulator runs are each `sign
 | slow_passives_low | ss, 1.7 V, -40 C, low | 61.4 | 1.45 | -3.10 | -81.9 | -50.9 | +0.38 | 23 of 4198 | 0 |
 | fast_passives_high | ff, 1.9 V, 85 C, high | 61.3 | 1.58 | -3.10 | -81.8 | -51.1 | +0.08 | 11 of 4198 | 0 |
 
-Every run meets the row that holds at every corner (SNDR >= 50 dB) and also the bars that the specification sets at tt only (SNDR >= 54 dB, power <= 3.6 mW), and every run's decisions resolve (threshold within 2 mV, none against an input beyond 2 mV). The floors are the mean noise power a bin below a full-scale sine (tools/spectrum.py, Hann window, tone and DC bins left out).
+Every run meets the row that holds at every corner (SNDR >= 50 dB) and also the bars that the specification sets at tt only (SNDR >= 54 dB, power <= 3.6 mW), and every run's decisions resolve (threshold within 2 mV, none against an input beyond 2 mV). The floors are the mean noise power a bin below a full-scale sine (benches/spectrum.py, Hann window, tone and DC bins left out).
 
 slow_hot is the lowest, 57.4 dB: its in-band floor lies about 4 dB above the other crossings' while its floor from 0.5 to 2 MHz does not, so the loss is inside the band, where the resonator's notch works; its harmonics are small (second -75 dBFS, third -80 dBFS). A copy of its deck with the input's phase moved by 37 degrees (a diagnosis run, same setting) gave 59.3 dB, in-band floor -79.8 dB, 0.5 to 2 MHz floor -51.6 dB: one tone of 4096 clocks scatters by about 2 dB from phase to phase, and slow_hot stays the lowest crossing by about 2 dB. The calibration left f0 at +0.75% there and the stability bench of the same `make crossings` gives the op-amp a DC gain of 64.2 dB (62.3 dB at fast_low), neither of which is an outlier among the crossings. The cause has not been looked for further; the figure stands as measured, inside the limit.
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the bypass of the plan (Rb/Rq = 58, a weight of 0.017 of the differential DAC swing) the behavioural loop of `tools/loop_study.py` gave 53.0 dB at -3 dBFS, averaged over four tones of 16384 clocks, against 60 dB. A first scratch run of the same loop without the bypass gave 50.9 dB on one tone, so the bypass was working in the right sense but short of its full value.
+With the bypass of the plan (Rb/Rq = 58, a weight of 0.017 of the differential DAC swing) the behavioural loop of `model/loop_study.py` gave 53.0 dB at -3 dBFS, averaged over four tones of 16384 clocks, against 60 dB. A first scratch run of the same loop without the bypass gave 50.9 dB on one tone, so the bypass was working in the right sense but short of its full value.
 
 ## Cause
 
@@ -10,7 +10,7 @@ The DAC takes the bit half a period after the quantizer samples. In that half pe
 
 ## Fix
 
-Rb is 310 kOhm against Rq = 10 kOhm (weight 0.031). The loop study over four tones of 16384 clocks at -3 dBFS, run with `python3 tools/loop_study.py`:
+Rb is 310 kOhm against Rq = 10 kOhm (weight 0.031). The loop study over four tones of 16384 clocks at -3 dBFS, run with `python3 model/loop_study.py`:
 
 | weight Rq/Rb | power mean of four tones |
 |---|---|

@@ -6,7 +6,7 @@ The first runs of the model bench with each corner's transistor parameters gave 
 
 ## Cause
 
-The budget of the model's driver on the tt parameters (`tools/model_run.py PARAMS --budget`, same revision) puts the ideal loop at 59.82 dB, with its design f0, fx and fz, an ideal op-amp, a delay of exactly T/2 and the bypass weight and quantizer gain taken from tt. Each impairment alone moves that by -0.01 to +0.10 dB, and all of them together give 59.53 dB at the budget's three levels. The loop therefore misses 60 dB before any circuit loss. The architecture puts the ideal ceiling at 60.1 to 60.3 dB from a study with another sweep, so the row sits on the ceiling, as that document warns.
+The budget of the model's driver on the tt parameters (`model/model_run.py PARAMS --budget`, same revision) puts the ideal loop at 59.82 dB, with its design f0, fx and fz, an ideal op-amp, a delay of exactly T/2 and the bypass weight and quantizer gain taken from tt. Each impairment alone moves that by -0.01 to +0.10 dB, and all of them together give 59.53 dB at the budget's three levels. The loop therefore misses 60 dB before any circuit loss. The architecture puts the ideal ceiling at 60.1 to 60.3 dB from a study with another sweep, so the row sits on the ceiling, as that document warns.
 
 The quantizer pole alone (59.90 dB) and the DAC delay beyond T/2 alone (59.92 dB) raise the ideal figure, which points at a bypass weight somewhat off its best for the delay that the loop really has. This was seen in the budget only and was not followed up.
 

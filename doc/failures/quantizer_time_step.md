@@ -6,7 +6,7 @@ The modulator bench gave 53.8 dB at ff_hot against 60.5 dB at tt and 59.6 dB at 
 
 ## Cause
 
-The simulation, not the circuit. The modulator bench now reads the quantizer's differential input (qp - qn) 20 ps before each rising clock edge and the bit that the DAC retimes from that decision (tools/decisions.py). At ff_hot with `set xtrtol=7` the 4198 decisions after calibration behaved as a threshold of -10.5 mV: 296 were inconsistent with any threshold, and 397 went against the sign of an input beyond 2 mV, the largest at 11.4 mV. Inputs from 1 to 10 mV were mostly decided with the wrong sign.
+The simulation, not the circuit. The modulator bench now reads the quantizer's differential input (qp - qn) 20 ps before each rising clock edge and the bit that the DAC retimes from that decision (benches/decisions.py). At ff_hot with `set xtrtol=7` the 4198 decisions after calibration behaved as a threshold of -10.5 mV: 296 were inconsistent with any threshold, and 397 went against the sign of an input beyond 2 mV, the largest at 11.4 mV. Inputs from 1 to 10 mV were mostly decided with the wrong sign.
 
 With `set xtrtol=7` ngspice keeps its truncation-error tolerance trtol at 7 although the logic's XSPICE devices are present. The StrongARM regenerates fastest at ff_hot, and there the truncation-error estimate let the step grow through the regeneration: 15 time points on average in the first nanosecond after each rising edge. A regeneration integrated that coarsely can settle on the wrong side for inputs of a few mV. The comparator benches do not show it: their decks limit the step to 5 ps and 20 ps.
 
@@ -44,7 +44,7 @@ A whole run at xtrtol 2 at ff_hot with the schematic op-amp (a copy of the bench
 
 CI took 70 minutes, most of it the three modulator runs at xtrtol 2. Over 600 clocks at tt (copies of the bench deck, two runs side by side on an otherwise idle machine) the default solver took 197 s and `.options klu bypass=1` 144 s, with 54057 and 54397 accepted time points: KLU factors the 1773 equations faster, and bypass skips a device whose terminal voltages and currents moved less than reltol since its last evaluation (the static trim switches, buffers and calibration path). The modulator bench now sets both; the noise bench keeps the default solver, under which .noise works.
 
-Whole runs at ff_hot on revision 106db21 compare the kept setting with finer ones and with the same setting at other input phases (the phase moves the tone's start, not its frequency or level). Each is a copy of the bench deck run by hand, except the first, which is `signoff sim signoff/sdm.toml modulator --corner ff_hot`; tools/spectrum.py and tools/decisions.py read them all. The floors are the mean noise power a bin below a full-scale sine, in the band (54 bins) and from 0.5 to 2 MHz (192 bins). CPU times were taken with four to nine runs sharing 8 cores.
+Whole runs at ff_hot on revision 106db21 compare the kept setting with finer ones and with the same setting at other input phases (the phase moves the tone's start, not its frequency or level). Each is a copy of the bench deck run by hand, except the first, which is `signoff sim signoff/sdm.toml modulator --corner ff_hot`; benches/spectrum.py and benches/decisions.py read them all. The floors are the mean noise power a bin below a full-scale sine, in the band (54 bins) and from 0.5 to 2 MHz (192 bins). CPU times were taken with four to nine runs sharing 8 cores.
 
 | run | xtrtol | reltol | bypass | input phase (deg) | SNDR (dB) | in-band floor (dB) | 0.5 to 2 MHz floor (dB) | threshold (mV) | inconsistent | wrong beyond 2 mV | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
