@@ -201,3 +201,53 @@ def test_every_row_of_the_project_has_a_source():
     assert name == "sdm"
     assert corners == ["tt", "ss_cold", "ff_hot"]
     assert all(row["source"] in set(datasheet.SOURCES.values()) for row in rows)
+
+
+# RESULTS TABLE OF THE README
+
+ENTRIES = [("opamp_pm", "phase margin"), ("sndr_peak", "peak SNDR"), ("f0_error_mismatch", "f0 over mismatch")]
+
+
+def readme_lines(entries=ENTRIES):
+    text = datasheet.readme_text(CASE / "values.csv", RUN, str(CASE / "config.toml"), CASE / "pending", entries)
+    return {line.split(" | ")[0].lstrip("| "): [cell.strip() for cell in line.strip("|").split(" | ")]
+            for line in text.splitlines() if line.startswith("| ") and not line.startswith("| figure")}
+
+
+def test_results_give_each_corner_its_value():
+    lines = readme_lines()
+    assert lines["phase margin"] == ["phase margin", ">= 55", "deg", "71.52", "76.85", "67.14", "extracted op-amp", RUN]
+
+
+def test_results_mark_a_pending_row_and_show_a_spread():
+    lines = readme_lines()
+    assert "peak SNDR (unmet, pending)" in lines
+    assert lines["f0 over mismatch"][3].startswith("tt, 10 samples: ")
+
+
+def test_results_keep_the_order_given():
+    forward = list(readme_lines())
+    backward = list(readme_lines(list(reversed(ENTRIES))))
+    assert forward == list(reversed(backward))
+
+
+def test_results_fail_on_an_unknown_row():
+    with pytest.raises(datasheet.DatasheetError, match="no row"):
+        readme_lines([("ringing", "overshoot")])
+
+
+def test_readme_is_written_between_its_markers(tmp_path, monkeypatch):
+    page, readme = tmp_path / "page.md", tmp_path / "readme.md"
+    shutil.copy(CASE / "page.md", page)
+    shutil.copy(CASE / "page.md", readme)
+    monkeypatch.setattr(datasheet, "README_ROWS", ENTRIES)
+    assert datasheet.main(["--values", str(CASE / "values.csv"), "--run", RUN, "--config", str(CASE / "config.toml"),
+                           "--pending", str(CASE / "pending"), "--page", str(page), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "| phase margin | >= 55 |" in text and "| `opamp_pm` |" not in text
+    assert text.endswith(datasheet.END + "\n\nText below.\n")
+
+
+def test_every_results_row_is_in_the_configuration():
+    name, corners, rows = datasheet.read_specification("signoff/sdm.toml")
+    assert {entry for entry, _ in datasheet.README_ROWS} <= {row["name"] for row in rows}
