@@ -69,15 +69,16 @@ xw_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xclk_load clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__buf_1
 
 * QUANTIZER INPUT
-* The differential source stands for the op-amp outputs behind Rq; Rb, as in the loop filter, ends at vcm, so the DAC's bit
-* does not reach the comparator and the input is set by the source alone.
+* The differential source stands for the op-amp outputs behind Rq; Rb ends at vcm, so the DAC's bit
+* does not reach the comparator and the input is set by the source alone. Rq and Rb take their sizes
+* from levels/loopfilter.spice.
 vin_cm in_cm 0 {{vcm}}
 vin_p in_ps in_cm pwl({positive})
 vin_n in_ns in_cm pwl({negative})
-xrq_p in_ps qp 0 sky130_fd_pr__res_high_po w=1 l=29.6
-xrq_n in_ns qn 0 sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_p vcm qp 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
-xrb_n vcm qn 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
+xrq_p in_ps qp 0 sky130_fd_pr__res_high_po {xrq_p}
+xrq_n in_ns qn 0 sky130_fd_pr__res_high_po {xrq_n}
+xrb_p vcm qp 0 sky130_fd_pr__res_high_po {xrb_p}
+xrb_n vcm qn 0 sky130_fd_pr__res_high_po {xrb_n}
 xw_qp qp 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_qn qn 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
@@ -129,6 +130,38 @@ class BenchError(Exception):
     pass
 
 
+LOOP_FILTER = ROOT / "levels" / "loopfilter.spice"
+QUANTIZER_RESISTORS = ["xrq_p", "xrq_n", "xrb_p", "xrb_n"]
+
+
+def quantizer_resistors(path=LOOP_FILTER):
+    """{instance: 'w=W l=L'} of the loop filter's Rq and Rb, each a res_high_po given once with a
+    positive w and l, for the comparator decks' quantizer input."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"quantizer resistors: {error}") from None
+    found = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].lower() not in QUANTIZER_RESISTORS:
+            continue
+        name = words[0].lower()
+        sizes = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            width = length = math.nan
+        if (name in found or len(words) != 7 or words[4] != "sky130_fd_pr__res_high_po"
+                or not (width > 0 and length > 0 and math.isfinite(width * length))):
+            raise BenchError(f"{path}: not one res_high_po with a positive w and l: {line.strip()}")
+        found[name] = f"w={width:.6g} l={length:.6g}"
+    missing = [name for name in QUANTIZER_RESISTORS if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {' '.join(missing)}")
+    return found
+
+
 def trim_sources(code, supply):
     lines = []
     for bit in range(calibration.CODE_BITS - 1, -1, -1):
@@ -169,7 +202,7 @@ def step_points(steps):
 
 
 def transient_deck(title, header, netlist, points, code, supply, stop, file):
-    front = FRONT.format(delay=f"{CLOCK_DELAY_S:.6g}", trims=trim_sources(code, supply),
+    front = FRONT.format(delay=f"{CLOCK_DELAY_S:.6g}", trims=trim_sources(code, supply), **quantizer_resistors(),
                          positive=pwl((t, v / 2) for t, v in points), negative=pwl((t, -v / 2) for t, v in points))
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', ".include loopfilter.spice",
                       front, TRANSIENT.format(stop=f"{stop:.6g}", file=file), ".end", ""])

@@ -266,3 +266,29 @@ def test_ramp_segments_are_monotonic_and_miss_zero():
     assert inputs[up][0] == pytest.approx(-bench.RAMP_V) and inputs[down][-1] == pytest.approx(-bench.RAMP_V)
     step = 2 * bench.RAMP_V / bench.RAMP_EDGES
     assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(step / 2)
+
+
+# QUANTIZER RESISTORS OF THE COMPARATOR DECKS
+
+def test_quantizer_resistors_of_the_project_reach_the_ramp_deck():
+    found = bench.quantizer_resistors()
+    deck = bench.transient_deck("t", "h", "n", bench.ramp_points(), 12, SUPPLY, 1e-6, "ramp.txt")
+    for name, sizes in found.items():
+        assert sizes in (bench.ROOT / "levels" / "loopfilter.spice").read_text().replace(" $", "\n")
+        assert any(line.startswith(name + " ") and line.endswith(sizes) for line in deck.splitlines())
+
+
+def test_quantizer_resistors_known_sizes():
+    found = bench.quantizer_resistors(CASES / "loopfilter_rb_sizes.spice")
+    assert found == {"xrq_p": "w=1 l=14.8", "xrb_p": "w=0.35 l=129.6",
+                     "xrq_n": "w=1 l=14.9", "xrb_n": "w=0.35 l=130.1"}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("loopfilter_rb_garbled.spice", "positive w and l: xrb_p"),
+    ("loopfilter_rb_missing.spice", "no xrb_n"),
+    ("no_such_loopfilter.spice", "No such file"),
+])
+def test_bad_quantizer_resistors_fail(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.quantizer_resistors(CASES / name)

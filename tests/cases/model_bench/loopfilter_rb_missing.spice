@@ -1,0 +1,4 @@
+* Quantizer resistors of the loop filter without xrb_n.
+xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=259.2
+xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
