@@ -41,15 +41,14 @@ xc3_b mb outp t4 t3 t2 t1 t0 vss trim_bank
 * The DAC output, weighted against the op-amp output by about Rq/Rb, subtracts the bit in force,
 * which compensates the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6). The
 * weight is the resonator's high-frequency gain times T/2, 2.3e6/s * 15.6 ns = 0.036. The model
-* bench fits 0.037 to 0.039 over the corners (0.032 with the first cut's Rb of 311 um); the
-* real-number model's peak SNDR is best there (doc/model.md, Attempts). Rq || Rb with the quantizer
-* node's 15 fF of wire, the comparator's input and the resistors' own plates makes the node's pole;
-* both resistors at 0.79 of their earlier 29.6 and 259.2 um put it at about 0.7 of its earlier
-* 0.33 to 0.47 ns, the model's best at the worst corner among the poles tried (attempt 3).
-xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=23.4       $ Rq 7.80k at tt, 0.8 of the 9.77k before
-xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=206.8   $ Rb 202k at tt: Rq/Rb 0.0386 as before, heads included
-xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=23.4       $ as xrq_p
-xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=206.8   $ as xrb_p
+* bench fits 0.037 to 0.039 over the corners with Rb of 259 um (0.032 with 311 um, the first cut);
+* the real-number model's peak SNDR is best there (doc/model.md, Attempts). Rq and Rb both at 0.79
+* of these lengths, which shortened the quantizer node's time constant to 0.8 of its 0.33 to 0.47 ns,
+* lowered that peak at every corner (attempt 3), so the sizes stay.
+xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=259.2
+xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=259.2
 
 * WIRE LOADS
 * Estimated routing to the op-amp, the DAC and the quantizer, 15 fF a net.
