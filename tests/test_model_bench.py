@@ -164,16 +164,20 @@ def test_modulator_deck_known_values():
     assert timing["reset_end_s"] == pytest.approx(151e-9)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("modulator_no_fin.sp", "no .param fin"),
-    ("modulator_garbled_param.sp", "not an expression"),
-    ("modulator_phase.sp", "sin arguments"),
-    ("modulator_same_sign.sp", "vin is not"),
-    ("no_such_deck.sp", "no such file"),
+@pytest.mark.parametrize("read, error, name, message", [
+    (measure.read_modulator_input, measure.MeasurementError, "modulator_no_fin.sp", "no .param fin"),
+    (measure.read_modulator_input, measure.MeasurementError, "modulator_garbled_param.sp", "not an expression"),
+    (measure.read_modulator_input, measure.MeasurementError, "modulator_phase.sp", "sin arguments"),
+    (measure.read_modulator_input, measure.MeasurementError, "modulator_same_sign.sp", "vin is not"),
+    (measure.read_modulator_input, measure.MeasurementError, "no_such_deck.sp", "no such file"),
+    (bench.quantizer_resistors, bench.BenchError, "loopfilter_rb_garbled.spice", "positive w and l: xrb_p"),
+    (bench.quantizer_resistors, bench.BenchError, "loopfilter_rb_missing.spice", "no xrb_n"),
+    (bench.quantizer_resistors, bench.BenchError, "no_such_loopfilter.spice", "No such file"),
 ])
-def test_bad_modulator_deck_fails(name, message):
-    with pytest.raises(measure.MeasurementError, match=message):
-        measure.read_modulator_input(CASES / name)
+def test_bad_input_file_fails(read, error, name, message):
+    """The modulator deck that the bench reads its input from, and the loop filter's Rq and Rb."""
+    with pytest.raises(error, match=message):
+        read(CASES / name)
 
 
 @pytest.mark.parametrize("text, value", [("31.25n", 31.25e-9), ("{2meg/4}", 0.5e6), ("{-ain*2}", -1.0), ("1.5e-3", 1.5e-3),
@@ -282,13 +286,3 @@ def test_quantizer_resistors_known_sizes():
     found = bench.quantizer_resistors(CASES / "loopfilter_rb_sizes.spice")
     assert found == {"xrq_p": "w=1 l=14.8", "xrb_p": "w=0.35 l=129.6",
                      "xrq_n": "w=1 l=14.9", "xrb_n": "w=0.35 l=130.1"}
-
-
-@pytest.mark.parametrize("name, message", [
-    ("loopfilter_rb_garbled.spice", "positive w and l: xrb_p"),
-    ("loopfilter_rb_missing.spice", "no xrb_n"),
-    ("no_such_loopfilter.spice", "No such file"),
-])
-def test_bad_quantizer_resistors_fail(name, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.quantizer_resistors(CASES / name)
