@@ -155,7 +155,7 @@ The first revision that converted at three corners was read again against the sp
      - serious
      - The bypass weight raised from 0.032 to 0.038 (Rb 259.2 um), the best of the weights tried on the model and on transistors; the row stays pending with its best figure, and the third-order mode of the plan is the way past it.
      - model bench (sndr_peak_db and the budget of doc/model.md); modulator bench at ss_cold for the new weight.
-     - Unmet by 0.001 dB at ff_hot (60.03, 60.02, 59.999 dB), pending; the transistor modulator at ss_cold gave 62.18 dB with the new weight.
+     - Unmet by 0.001 dB at ff_hot (60.03, 60.02, 59.999 dB), pending; the transistor modulator at ss_cold gave 62.18 dB with the new weight. A third attempt, Rq and Rb at 0.79 of their lengths for a shorter quantizer-node pole, lowered the peak at every corner (59.91, 59.90, 59.94 dB) and was returned (doc/model.md, Attempts).
    * - The replica divider tapped one unit off (38/68) moves f0 after calibration by +3.8 to +4.1%, inside the +-5% of the f0 rows at every corner and every mismatch sample, so no row of the specification catches the slip.
      - moderate
      - The project's row model_f0_error holds the model's resonance at the calibrated code within +-2.4% of 288.7 kHz, the calibration budget's lines without mismatch; the planted fault fault_divider_tap is aimed at it.

@@ -13,3 +13,7 @@ The quantizer pole alone (59.90 dB) and the DAC delay beyond T/2 alone (59.92 dB
 ## Fix
 
 The bypass weight was raised from 0.032 to 0.038 (Rb 259.2 um in place of 311 um), the best of the weights tried in the model and on transistors. With the bench's and the model's final cut (revision 35831a1) the peak is 60.03, 60.02 and 59.999 dB at tt, ss_cold and ff_hot, and the transistor modulator at ss_cold gave 62.18 dB with the new weight (doc/model.md, Attempts). The ideal loop gives 59.8 to 60.0 dB on those files, so ff_hot's 0.001 dB shortfall is within the measure's scatter and the row stays on the pending list with that figure; the third-order mode of the plan is the way past it.
+
+## Third attempt
+
+The budget (doc/model.md, Budget) left the quantizer node's pole, the DAC delay beyond T/2 and the bypass weight as the last impairments. Scaled one at a time in the model on the parameter files of this revision, none showed a trend: each step moved the worst corner by about 0.1 dB either way, and the best buildable point, a pole at 0.7 to 0.8 of its value, gave 60.03 to 60.04 dB at the worst corner. Rq and Rb were both shortened to 0.79 of their lengths (same weight), which the model bench fitted as a pole 0.8 times as long. On transistors the peak fell at every corner, to 59.91, 59.90 and 59.94 dB at tt, ss_cold and ff_hot, because the heavier load on the op-amp outputs lowered the fitted op-amp gain and moved f0 slightly; with the old pole put back the model still gave 59.85 to 59.96 dB. The change was returned, and the row stays on the pending list with the kept design's 60.03, 60.02 and 59.999 dB (doc/model.md, Attempts, attempt 3, for the runs). Three attempts have now been built and run on transistors; the scatter of the measure, not any impairment that the circuit can still trim, sets the figure, and the third-order mode of the plan is the way past it.
