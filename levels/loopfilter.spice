@@ -42,7 +42,9 @@ xc3_b mb outp t4 t3 t2 t1 t0 vss trim_bank
 * which compensates the half-period DAC delay (loop-delay bypass of the thesis, Section 3.6). The
 * weight is the resonator's high-frequency gain times T/2, 2.3e6/s * 15.6 ns = 0.036. The model
 * bench fits 0.037 to 0.039 over the corners with Rb of 259 um (0.032 with 311 um, the first cut);
-* the real-number model's peak SNDR is best there (doc/model.md, Attempts).
+* the real-number model's peak SNDR is best there (doc/model.md, Attempts). Rq and Rb both at 0.79
+* of these lengths, which shortened the quantizer node's time constant to 0.8 of its 0.33 to 0.47 ns,
+* lowered that peak at every corner (attempt 3), so the sizes stay.
 xrq_p outn qp vss sky130_fd_pr__res_high_po w=1 l=29.6
 xrb_p dacn qp vss sky130_fd_pr__res_high_po w=0.35 l=259.2
 xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
