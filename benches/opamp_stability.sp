@@ -55,9 +55,9 @@ xc1_b outn vgb bank12
 xc2_b mb vga bank12
 xc3_b mb outp bank12
 xrq_p outn qp 0 sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_p dacn qp 0 sky130_fd_pr__res_high_po w=0.35 l=311
+xrb_p dacn qp 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
 xrq_n outp qn 0 sky130_fd_pr__res_high_po w=1 l=29.6
-xrb_n dacp qn 0 sky130_fd_pr__res_high_po w=0.35 l=311
+xrb_n dacp qn 0 sky130_fd_pr__res_high_po w=0.35 l=259.2
 * estimated routing, 15 fF a net
 xw_vga vga 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_vgb vgb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
