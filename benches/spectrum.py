@@ -143,6 +143,14 @@ def band_floor(bits, rate, low, high):
     return 10 * math.log10(mean / (count * np.sum(window ** 2) / 4))
 
 
+def floors(bits, rate, band):
+    """Noise per bin (band_floor) in the band, in the next two octaves and in the two above them:
+    {floor_band_db, floor_above_db, floor_2_8mhz_db} for a band of 500 kHz."""
+    return {"floor_band_db": band_floor(bits, rate, 0, band),
+            "floor_above_db": band_floor(bits, rate, band, 4 * band),
+            "floor_2_8mhz_db": band_floor(bits, rate, 4 * band, 16 * band)}
+
+
 def bits_of_run(path, vdd, clocks=4096, settle=64):
     """The bits of `clocks` clocks from `settle` clocks after done rose, read from the deck's wrdata file
     of the columns time v(clk) v(out) v(done) (wr_singlescale). Each bit is read 0.9 T after its rising edge."""
@@ -172,8 +180,7 @@ def main(argv):
             raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
         bits, rate = bits_of_run(args.file, args.vdd, args.clocks, args.settle)
         value, tone, amplitude = sndr(bits, rate, args.band)
-        floor_band = band_floor(bits, rate, 0, args.band)
-        floor_above = band_floor(bits, rate, args.band, 4 * args.band)
+        noise = floors(bits, rate, args.band)
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -181,10 +188,10 @@ def main(argv):
     print(f"tone_khz = {tone / 1e3:.3f}")
     print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
     print(f"ones_share = {np.mean(bits > 0):.4f}")
-    # Noise per bin in the band and in the next two octaves, so that two runs that differ only in a
-    # simulator setting can be compared on the noise inside and above the band separately.
-    print(f"floor_band_db = {floor_band:.2f}")
-    print(f"floor_above_db = {floor_above:.2f}")
+    # Noise per bin in three bands, so that two runs, or the transistors and the model, can be
+    # compared on the noise inside and above the band separately.
+    for name, value in noise.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

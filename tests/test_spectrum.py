@@ -58,6 +58,42 @@ def test_band_floor_of_white_noise(sigma):
     expected = 10 * math.log10(4 * sigma ** 2 / count)
     assert spectrum.band_floor(bits, RATE, 0, 500e3) == pytest.approx(expected, abs=0.6)
     assert spectrum.band_floor(bits, RATE, 500e3, 2e6) == pytest.approx(expected, abs=0.6)
+    assert spectrum.floors(bits, RATE, 500e3)["floor_2_8mhz_db"] == pytest.approx(expected, abs=0.3)
+
+
+def test_floors_cover_their_three_bands():
+    # Noise in one band alone lifts that band's floor and no other.
+    count = 65536
+    rng = np.random.default_rng(5)
+    base = rng.normal(0, 1e-3, count)
+    quiet = spectrum.floors(base, RATE, 500e3)
+    assert list(quiet) == ["floor_band_db", "floor_above_db", "floor_2_8mhz_db"]
+    for name, (low, high) in [("floor_band_db", (0.05e6, 0.45e6)), ("floor_above_db", (0.6e6, 1.9e6)),
+                              ("floor_2_8mhz_db", (2.2e6, 7.8e6))]:
+        spectrum_bins = np.fft.rfft(rng.normal(0, 0.01, count))
+        frequency = np.fft.rfftfreq(count, 1 / RATE)
+        spectrum_bins[(frequency < low) | (frequency > high)] = 0
+        loud = spectrum.floors(base + np.fft.irfft(spectrum_bins, count), RATE, 500e3)
+        for other in quiet:
+            if other == name:
+                assert loud[other] - quiet[other] > 15  # 20 dB more noise in the band
+            else:
+                assert loud[other] == pytest.approx(quiet[other], abs=0.5)
+
+
+def test_floor_2_8mhz_sees_noise_doubled():
+    # Twice the noise power from 2 to 8 MHz reads 3 dB higher there, within 0.3 dB.
+    count = 65536
+    rng = np.random.default_rng(9)
+    white = rng.normal(0, 0.01, count)
+    frequency = np.fft.rfftfreq(count, 1 / RATE)
+    bins = np.fft.rfft(white)
+    inside = (frequency >= 2e6) & (frequency <= 8e6)
+    doubled = np.fft.irfft(np.where(inside, math.sqrt(2) * bins, bins), count)
+    once = spectrum.floors(white, RATE, 500e3)
+    twice = spectrum.floors(doubled, RATE, 500e3)
+    assert twice["floor_2_8mhz_db"] - once["floor_2_8mhz_db"] == pytest.approx(3.01, abs=0.3)
+    assert twice["floor_band_db"] == pytest.approx(once["floor_band_db"], abs=0.05)
 
 
 def test_band_floor_sees_the_noise_of_its_own_band_only():
@@ -84,6 +120,10 @@ def test_band_floor_rejects_a_band_outside_the_spectrum():
         spectrum.band_floor(tone_with_noise(0.7, 0.01), RATE, 0, 20e6)
     with pytest.raises(spectrum.MeasurementError):
         spectrum.band_floor(tone_with_noise(0.7, 0.01), RATE, 2e6, 1e6)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.floors(tone_with_noise(0.7, 0.01), 8e6, 500e3)  # 2 to 8 MHz beyond a 4 MHz Nyquist
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.floors(tone_with_noise(0.7, 0.01)[:128], RATE, 500e3)  # too few samples
 
 
 def clocked_waveform(bits, period=31.25e-9, steps=50, vdd=1.8, out_delay=0.3):
@@ -157,7 +197,9 @@ def test_post_reads_a_whole_run(tmp_path, capsys):
     assert level == pytest.approx(-6.0, abs=0.3)
     floor_band = float(printed.split("floor_band_db = ")[1].split()[0])
     floor_above = float(printed.split("floor_above_db = ")[1].split()[0])
+    floor_2_8 = float(printed.split("floor_2_8mhz_db = ")[1].split()[0])
     assert floor_above > floor_band + 10  # first-order shaping rises 20 dB a decade
+    assert floor_2_8 > floor_above + 6
 
 
 def test_done_must_rise(tmp_path):
