@@ -272,3 +272,22 @@ def dac_delay(edges, period):
         if not 0 < delay < period / 2:
             raise MeasurementError(f"DAC edge {delay * 1e9:.3f} ns after the falling clock edge")
     return period / 2 + (np.mean(rising) + np.mean(falling)) / 2, float(np.mean(rising)), float(np.mean(falling))
+
+
+# SPREAD OVER RUNS
+
+def mean_sigma(values, name):
+    """(mean, sample standard deviation) of the figures of two or more runs. Fails on fewer runs, on
+    anything but finite numbers, and on a sigma of zero, which no set of chaotic runs gives."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name}: not a row of numbers") from None
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasurementError(f"{name}: {values.size} values; a spread needs two or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name}: not all values are finite")
+    sigma = float(np.std(values, ddof=1))
+    if not sigma > 0:
+        raise MeasurementError(f"{name}: a sigma of zero over {len(values)} runs")
+    return float(np.mean(values)), sigma

@@ -316,6 +316,40 @@ def figures(params_path, folder, bench=None, model=MODEL):
     return {name: float(value) for name, value in result.items()}
 
 
+# SPREAD OF THE BENCH'S INPUT
+
+BENCH_PHASES = 32
+
+
+def bench_phases(phase, count=BENCH_PHASES):
+    """The bench's own input phase and count - 1 more, evenly spaced over a turn from it."""
+    if count < 2:
+        raise ModelError(f"{count} phases give no spread")
+    return [phase + 2 * math.pi * k / count for k in range(count)]
+
+
+def bench_spread(params_path, folder, bench, count=BENCH_PHASES, model=MODEL):
+    """The bench's tone and level, its first analysed edge and clock count, at `count` input phases
+    (bench_phases), each measured as the modulator bench's post measures the transistors:
+    {"sndr_db": [...], "floor_band_db": [...], "floor_above_db": [...], "floor_2_8mhz_db": [...]},
+    one value a phase, the bench's own phase first. The bits go to folder/phases/model_out.txt."""
+    frequency, level, phase, skip, clocks = bench
+    params = read_parameters(params_path)
+    rate = params["clock_hz"]
+    jobs = [("loop", f"phase{k}", level, frequency, at, skip, clocks)
+            for k, at in enumerate(bench_phases(phase, count))]
+    bits = run_jobs(params_path, jobs, Path(folder) / "phases", model)
+    spread = {"sndr_db": []}
+    for job in jobs:
+        try:
+            spread["sndr_db"].append(spectrum.sndr(bits[job[1]], rate, BAND_HZ)[0])
+            for name, value in spectrum.floors(bits[job[1]], rate, BAND_HZ).items():
+                spread.setdefault(name, []).append(value)
+        except spectrum.MeasurementError as error:
+            raise ModelError(f"{job[1]} of the bench's input: {error}") from None
+    return spread
+
+
 # BUDGET
 
 def budget(params_path, folder, model=MODEL, bypass_weight=DESIGN_BYPASS_WEIGHT,
