@@ -1,9 +1,12 @@
 """Datasheet plots of the real-number model, from the model bench's run folders and the modulator bench's.
 
 Usage: plot_model.py --run "CI, revision 1234abc" [--spec build/signoff/sdm/spec] [--out doc/plots]
-       [--corners tt,ss_cold,ff_hot] [--ntf-corner tt] [--config signoff/sdm.toml] [level] [frequency] [ntf]
+       [--corners tt,ss_cold,ff_hot] [--ntf-corner tt] [--modulator-spec SPEC] [--config signoff/sdm.toml]
+       [level] [frequency] [ntf]
 Reads SPEC/model/CORNER/model_sweep.csv for the SNDR plots, and SPEC/model/CORNER/params.txt,
-SPEC/model/CORNER/model_out.txt and SPEC/modulator/CORNER/out.txt for the noise transfer.
+SPEC/model/CORNER/phases/model_out.txt (the model bench's runs of the modulator bench's input at 32
+phases) and MODULATOR_SPEC/modulator/CORNER/out.txt (MODULATOR_SPEC is SPEC unless --modulator-spec
+names another run's folder) for the noise transfer.
 Fails (exit 1) on a missing or garbled input, and then writes no plot.
 """
 
@@ -89,8 +92,8 @@ def peak_tones(rows):
     return best, tones
 
 
-def read_model_bits(path):
-    """The +1/-1 bits of the one loop run in model_out.txt (lines 'NAME 0110...')."""
+def read_model_runs(path):
+    """The +1/-1 bits of each loop run in model_out.txt (lines 'NAME 0110...'), all of one length."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
@@ -100,6 +103,16 @@ def read_model_bits(path):
         if len(words) != 2 or not words[1] or set(words[1]) - {"0", "1"}:
             raise PlotError(f"{path}:{number}: not a line 'NAME bits': {line[:60]!r}")
         runs.append(np.frombuffer(words[1].encode(), dtype=np.uint8).astype(float) * 2 - 97)
+    if not runs:
+        raise PlotError(f"{path}: no runs")
+    if len({len(run) for run in runs}) != 1:
+        raise PlotError(f"{path}: runs of unequal length")
+    return runs
+
+
+def read_model_bits(path):
+    """The +1/-1 bits of the one loop run in model_out.txt."""
+    runs = read_model_runs(path)
     if len(runs) != 1:
         raise PlotError(f"{path}: {len(runs)} runs, expected the bench's one")
     return runs[0]
@@ -127,10 +140,75 @@ def corner_supply(config, corner):
     return float(supplies[0])
 
 
-def noise_transfer(params, frequency):
+def noise_transfer(params, frequency, quantizer_gain=1.0):
     if not hasattr(loop_model, "noise_transfer"):
         raise PlotError("model/loop_model.py has no noise_transfer(params, frequency) yet")
-    return np.abs(loop_model.noise_transfer(params, frequency))
+    return np.abs(loop_model.noise_transfer(params, frequency, quantizer_gain=quantizer_gain))
+
+
+# EFFECTIVE QUANTIZER GAIN
+# A single-bit quantizer has no gain of its own: the loop sets the ratio of its output to its input.
+# The effective gain k is the one with which |NTF|^2 = 1/|1 + k L|^2 of the sampled loop takes the
+# shape of the bits' noise: fitted, with one constant (the quantization error's power), to the
+# mean spectrum of the runs in bands of FIT_BAND_BINS bins from DC to FIT_TOP_HZ, the DC bins and
+# the tone's lobe and harmonics left out, least squares in dB.
+FIT_TOP_HZ = 4e6
+FIT_BAND_BINS = 8
+FIT_GAINS = (1.0, 100.0, 81)  # log grid, then refined around its best
+
+
+def fit_quantizer_gain(params, runs, rate):
+    """(effective gain k, constant in dB, rms deviation in dB) of |NTF|^2 fitted to the runs' mean
+    Hann power spectrum; 10 log10 of the mean power a bin = 20 log10 |NTF_k| + constant."""
+    spectra = []
+    for run in runs:
+        try:
+            count, _, power = spectrum.hann_power(run)
+        except spectrum.MeasurementError as error:
+            raise PlotError(str(error)) from None
+        spectra.append(power)
+    if len({len(power) for power in spectra}) != 1:
+        raise PlotError("runs of unequal length")
+    power = np.mean(spectra, axis=0)
+    search = power.copy()
+    search[: spectrum.DC_BINS] = 0
+    tone = int(np.argmax(search))
+    counted = np.ones(len(power), dtype=bool)
+    counted[: spectrum.DC_BINS] = False
+    top = int(FIT_TOP_HZ / rate * count)
+    for harmonic in range(1, top // max(tone, 1) + 2):
+        centre = harmonic * tone
+        counted[max(centre - spectrum.SIGNAL_HALF_WIDTH - 1, 0) : centre + spectrum.SIGNAL_HALF_WIDTH + 2] = False
+    starts = [start for start in range(0, top, FIT_BAND_BINS) if counted[start : start + FIT_BAND_BINS].any()]
+    if len(starts) < 8:
+        raise PlotError(f"{len(starts)} bands to fit the effective gain in; 8 or more needed")
+    frequency = np.arange(len(power)) * rate / count
+    picks = [np.nonzero(counted[start : start + FIT_BAND_BINS])[0] + start for start in starts]
+    measured = np.array([10 * math.log10(power[pick].mean()) for pick in picks])
+    if not np.all(np.isfinite(measured)):
+        raise PlotError("a band of the spectrum holds no power")
+    everywhere = np.concatenate(picks)
+
+    def residual(gain):
+        ntf = noise_transfer(params, frequency[everywhere], gain) ** 2
+        means, at = [], 0
+        for pick in picks:
+            means.append(10 * math.log10(ntf[at : at + len(pick)].mean()))
+            at += len(pick)
+        difference = measured - np.array(means)
+        return difference - difference.mean(), difference.mean()
+
+    def misfit(gain):
+        return float(np.sqrt(np.mean(residual(gain)[0] ** 2)))
+
+    low, high, points = FIT_GAINS
+    grid = np.exp(np.linspace(math.log(low), math.log(high), points))
+    best = min(grid, key=misfit)
+    if best in (grid[0], grid[-1]):
+        raise PlotError(f"the effective gain fits at the end of {low:g} to {high:g}")
+    step = math.log(high / low) / (points - 1)
+    best = min(best * np.exp(np.linspace(-step, step, 41)), key=misfit)
+    return float(best), float(residual(best)[1]), misfit(best)
 
 
 def save(figure, run, source, png):
@@ -175,29 +253,36 @@ def plot_frequency(sweeps, run, png):
     finish_sndr(figure, axes, "input frequency (kHz)", "Model: SNDR of the 8 tones at the peak level", run, png)
 
 
-def plot_ntf(params, transistor_bits, transistor_rate, model_bits, corner, run, png):
+def plot_ntf(params, transistor_bits, transistor_rate, model_runs, fit, corner, run, png):
+    """The transistor bitstream's spectrum, the mean spectrum of the model's runs on the same input,
+    and |NTF|^2 of the loop at the effective gain fitted to the model's runs, shifted by the fitted
+    constant (as dBFS a bin, so that it lies on the spectra); fit is fit_quantizer_gain's."""
     import matplotlib.pyplot as plt
+    rate = params["clock_hz"]
+    gain, constant, deviation = fit
     frequency, transistor = spectrum_dbfs(transistor_bits, transistor_rate)
-    model_frequency, model = spectrum_dbfs(model_bits, params["clock_hz"])
-    grid = np.logspace(4, math.log10(params["clock_hz"] / 2), 400)
-    ntf_db = 20 * np.log10(noise_transfer(params, grid))
+    model_frequency, _ = spectrum_dbfs(model_runs[0], rate)
+    model = 10 * np.log10(np.mean([10 ** (spectrum_dbfs(bits, rate)[1] / 10) for bits in model_runs], axis=0))
+    # spectrum_dbfs divides the Hann power by (sum(w)/2)^2; the fit's constant is in Hann power.
+    window = np.hanning(len(model_runs[0]))
+    shift = constant - 20 * math.log10(np.sum(window) / 2)
+    grid = np.logspace(4, math.log10(rate / 2), 400)
+    ntf_db = 20 * np.log10(noise_transfer(params, grid, gain)) + shift
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogx(frequency[1:], transistor[1:], linewidth=0.5, color="C0", label="transistors (modulator bench)")
-    axes.semilogx(model_frequency[1:], model[1:], linewidth=0.5, color="C1", alpha=0.5, label="model, same input")
+    axes.semilogx(frequency[1:], transistor[1:], linewidth=0.5, color="C0", label=f"transistors, {corner} (modulator bench)")
+    axes.semilogx(model_frequency[1:], model[1:], linewidth=0.6, color="C1", alpha=0.8,
+                  label=f"model, same input, mean of {len(model_runs)} phases")
+    axes.semilogx(grid, ntf_db, color="k", linewidth=1.0,
+                  label=f"|NTF|$^2$ at fitted k = {gain:.1f} ({deviation:.2f} dB rms to 4 MHz)")
     axes.axvline(BAND_HZ, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("dBFS (Hann, 4096 clocks)")
+    axes.set_ylabel("dBFS a bin (Hann, 4096 clocks)")
     axes.set_ylim(-140, 5)
-    ntf_axes = axes.twinx()
-    ntf_axes.semilogx(grid, ntf_db, color="k", linewidth=1.0, label="|NTF| of the model (right)")
-    ntf_axes.set_ylabel("|NTF| (dB)")
-    ntf_axes.set_ylim(-100, 20)
-    lines = axes.get_legend_handles_labels()
-    ntf_lines = ntf_axes.get_legend_handles_labels()
-    axes.legend(lines[0] + ntf_lines[0], lines[1] + ntf_lines[1], fontsize=7, loc="lower right")
-    axes.set_title(f"Noise transfer of the model and the bitstream spectra, {corner}", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.set_title(f"Bitstream spectra and the loop's noise transfer, {corner}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    save(figure, run, "transistors: extracted op-amp in the loop; model: parameters from the same corner's block runs", png)
+    save(figure, run, "transistors: extracted op-amp in the loop; model and |NTF|: parameters from the same corner's "
+         "block runs, k and the level fitted to the model's bits", png)
 
 
 def main(argv):
@@ -208,6 +293,7 @@ def main(argv):
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     parser.add_argument("--ntf-corner", default="tt")
+    parser.add_argument("--modulator-spec", help="spec folder of the modulator bench's run; default: --spec")
     parser.add_argument("--config", default="signoff/sdm.toml", help="gives the noise transfer corner's supply")
     args = parser.parse_args(argv)
     chosen = args.plots or sorted(PLOTS)
@@ -233,10 +319,14 @@ def main(argv):
             except loop_model.ParameterError as error:
                 raise PlotError(str(error)) from None
             noise_transfer(params, [1e5])
-            model_bits = read_model_bits(folder / "model_out.txt")
+            model_runs = read_model_runs(folder / "phases" / "model_out.txt")
+            if len(model_runs) < 2:
+                raise PlotError(f"{folder / 'phases' / 'model_out.txt'}: one run; the fit takes the bench's phases")
+            fit = fit_quantizer_gain(params, model_runs, params["clock_hz"])
+            modulator = Path(args.modulator_spec) if args.modulator_spec else spec
             try:
                 supply = corner_supply(args.config, args.ntf_corner)
-                transistor_bits, rate = spectrum.bits_of_run(spec / "modulator" / args.ntf_corner / "out.txt", supply)
+                transistor_bits, rate = spectrum.bits_of_run(modulator / "modulator" / args.ntf_corner / "out.txt", supply)
             except spectrum.MeasurementError as error:
                 raise PlotError(str(error)) from None
 
@@ -250,7 +340,8 @@ def main(argv):
         if "frequency" in chosen:
             plot_frequency(sweeps, args.run, out / PLOTS["frequency"])
         if "ntf" in chosen:
-            plot_ntf(params, transistor_bits, rate, model_bits, args.ntf_corner, args.run, out / PLOTS["ntf"])
+            plot_ntf(params, transistor_bits, rate, model_runs, fit, args.ntf_corner, args.run, out / PLOTS["ntf"])
+            print(f"effective quantizer gain {fit[0]:.2f}, |NTF|^2 within {fit[2]:.2f} dB rms of the model's bits to 4 MHz")
     except PlotError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import model_run  # noqa: E402
 import plot_model  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "plot_model"
@@ -186,22 +187,77 @@ def write_transistor_run(path, bits, vdd=1.8, period=31.25e-9, done_clock=10):
     path.write_text("".join(lines))
 
 
-def test_main_draws_the_noise_transfer_with_a_stand_in(tmp_path, monkeypatch):
+def test_main_draws_the_noise_transfer_of_the_fitted_gain(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     spec, out = corner_runs(tmp_path), tmp_path / "plots"
     shutil.copy(CASES / "params.txt", spec / "model" / "tt" / "params.txt")
-    bits = first_order_bits(4096 + 200)
-    (spec / "model" / "tt" / "model_out.txt").write_text("run40 " + "".join("1" if bit > 0 else "0" for bit in bits[:4096]) + "\n")
+    # The model's runs of the bench's input at 8 phases, from the model itself
+    model_run.bench_spread(CASES / "params.txt", spec / "model" / "tt", (13 * 32e6 / 4096, -3.0, 0.01, 165, 4096), count=8)
     (spec / "modulator" / "tt").mkdir(parents=True)
-    write_transistor_run(spec / "modulator" / "tt" / "out.txt", bits)
-    # the loop model's own noise transfer is not on this revision; a first-order one stands in
-    calls = []
-
-    def stand_in(params, frequency):
-        calls.append(params["clock_hz"])
-        return 2 * np.sin(np.pi * np.asarray(frequency) / params["clock_hz"])
-
-    monkeypatch.setattr(plot_model.loop_model, "noise_transfer", stand_in, raising=False)
+    write_transistor_run(spec / "modulator" / "tt" / "out.txt", first_order_bits(4096 + 200))
     assert plot_model.main(["ntf", "--run", "test run", "--spec", str(spec), "--out", str(out)]) == 0
     assert (out / "model_ntf.png").stat().st_size > 1000
-    assert calls and all(rate == 32e6 for rate in calls)
+    gain = float(capsys.readouterr().out.split("effective quantizer gain ")[1].split(",")[0])
+    assert 3 < gain < 30
+
+
+def test_main_reads_the_modulator_run_from_its_own_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spec, out, other = corner_runs(tmp_path), tmp_path / "plots", tmp_path / "other"
+    shutil.copy(CASES / "params.txt", spec / "model" / "tt" / "params.txt")
+    model_run.bench_spread(CASES / "params.txt", spec / "model" / "tt", (13 * 32e6 / 4096, -3.0, 0.01, 165, 4096), count=4)
+    (other / "modulator" / "tt").mkdir(parents=True)
+    write_transistor_run(other / "modulator" / "tt" / "out.txt", first_order_bits(4096 + 200))
+    assert plot_model.main(["ntf", "--run", "test run", "--spec", str(spec), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert plot_model.main(["ntf", "--run", "test run", "--spec", str(spec), "--modulator-spec", str(other),
+                            "--out", str(out)]) == 0
+
+
+# EFFECTIVE GAIN
+
+def shaped_runs(gain, runs=32, count=4096, sigma=0.5, seed=3, tone=True):
+    """Runs of white noise of variance sigma^2 shaped by |NTF| at `gain` of the plot's parameters,
+    plus a -3 dBFS tone at bin 13."""
+    params = plot_model.loop_model.read_parameters(CASES / "params.txt")
+    frequency = np.fft.rfftfreq(count, 1 / params["clock_hz"])
+    shape = plot_model.loop_model.noise_transfer(params, frequency, quantizer_gain=gain)
+    draw = np.random.default_rng(seed)
+    found = []
+    for _ in range(runs):
+        noise = np.fft.irfft(np.fft.rfft(draw.normal(0, sigma, count)) * shape, count)
+        found.append(noise + (0.708 * np.sin(2 * np.pi * 13 * np.arange(count) / count) if tone else 0))
+    return params, found
+
+
+@pytest.mark.parametrize("gain", [4.0, 12.0, 40.0])
+def test_fit_finds_the_effective_gain_of_shaped_noise(gain):
+    params, runs = shaped_runs(gain)
+    found, constant, deviation = plot_model.fit_quantizer_gain(params, runs, params["clock_hz"])
+    assert found == pytest.approx(gain, rel=0.1)  # a factor of 2 is far outside
+    # White noise of variance s^2 gives a Hann power of s^2 sum(w^2) a bin.
+    assert constant == pytest.approx(10 * math.log10(0.25 * np.sum(np.hanning(4096) ** 2)), abs=1.0)  # 2x is 3 dB
+    # 32 runs of 8 Hann bins a band scatter by about 0.4 dB rms
+    assert deviation < 0.8
+
+
+def test_fit_fails_on_white_noise_and_on_too_little():
+    params, runs = shaped_runs(12.0)
+    white = [np.random.default_rng(k).normal(0, 0.5, 4096) for k in range(8)]
+    with pytest.raises(plot_model.PlotError, match="end of"):
+        plot_model.fit_quantizer_gain(params, white, params["clock_hz"])
+    with pytest.raises(plot_model.PlotError, match="too few"):
+        plot_model.fit_quantizer_gain(params, [run[:128] for run in runs], params["clock_hz"])
+    with pytest.raises(plot_model.PlotError, match="unequal"):
+        plot_model.fit_quantizer_gain(params, [runs[0], runs[1][:2048]], params["clock_hz"])
+
+
+def test_model_runs(tmp_path):
+    path = tmp_path / "model_out.txt"
+    path.write_text("phase0 0110\nphase1 1001\n")
+    runs = plot_model.read_model_runs(path)
+    assert [list(run) for run in runs] == [[-1.0, 1.0, 1.0, -1.0], [1.0, -1.0, -1.0, 1.0]]
+    for text in ["phase0 0110\nphase1 100\n", "", "phase0 0110\nphase1 10a1\n"]:
+        path.write_text(text)
+        with pytest.raises(plot_model.PlotError):
+            plot_model.read_model_runs(path)
