@@ -28,7 +28,7 @@ The ramp and the DAC decks show their decisions resolved: the decision half a pe
 
 The fit fails when the solver does not converge or when its rms misfit exceeds 2%. At tt, 2% is what the fitted loop gives with its resonance alone moved by 0.3%, a tenth of the model's f0 row, or its gain alone moved by 2%. The ramp's resolution is half a step, 0.04 mV, on each threshold.
 
-The bench prints the code, the first analysed edge, the fitted and measured parameters (f0_fit_khz, fx_khz, fz_mhz, gain, a0_db, gbw_mhz, fit_error_pct, input_gain, bypass_weight, quantizer_gain, quantizer_tau_ns, offset_mv, hysteresis_mv, dac_delay_ns and the two DAC delays), the transistor loop's resonance (f0_transistor_khz, the peak of the input-driven fine sweep as the calibration bench finds it), and the model's figures: sndr_peak_db, peak_level_dbfs, sndr_tone_db, sfdr_db, sndr_450k_db, sndr_bench_db (the modulator bench's tone, level and phase over the 4096 clocks that bench analyses), f0_model_khz, f0_match_pct (model resonance against the transistor loop's) and f0_error_pct (model resonance against 288.7 kHz).
+The bench prints the code, the first analysed edge, the fitted and measured parameters (f0_fit_khz, fx_khz, fz_mhz, gain, a0_db, gbw_mhz, fit_error_pct, input_gain, bypass_weight, quantizer_gain, quantizer_tau_ns, offset_mv, hysteresis_mv, dac_delay_ns and the two DAC delays), the transistor loop's resonance (f0_transistor_khz, the peak of the input-driven fine sweep as the calibration bench finds it), and the model's figures: sndr_peak_db, peak_level_dbfs, sndr_tone_db, sfdr_db, sndr_450k_db, sndr_bench_db (the modulator bench's tone, level and phase over the 4096 clocks that bench analyses), f0_model_khz, f0_match_pct (model resonance against the transistor loop's) and f0_error_pct (model resonance against 288.7 kHz). Then the model's spread on the modulator bench's input over 32 phases (doc/model.md, Sweep and figures): bench_phases, and the mean and sigma of the SNDR (bench_sndr_mean_db, bench_sndr_sigma_db) and of the noise per bin in the band, from 0.5 to 2 MHz and from 2 to 8 MHz (bench_floor_band_*, bench_floor_above_*, bench_floor_2_8mhz_*).
 
 ### Figures
 
