@@ -73,6 +73,8 @@ The ac correlation is weighted by a periodic Hann window. At a coherent frequenc
 | f0_khz | peak of \|y/u\|: coherent frequencies of 2^14 clocks within ±25% of the passive f0, then those of 2^17 clocks within one coarse step of the coarse peak, fitted by a parabola in dB over log frequency through the peak and its neighbours (the calibration bench's `resonance`) |
 | sndr_bench_db | SNDR of one given run, for the comparison with the transistor bench |
 
+`bench_spread(params, folder, bench)` runs the given run's tone, level, first edge and clock count at 32 input phases, the given phase and 31 more spaced 2π/32 apart from it, and measures each with benches/spectrum.py as the modulator bench's post measures the transistor bitstream: `sndr`, and `floors`, the noise per bin (`band_floor`) from 0 to 500 kHz, 0.5 to 2 MHz and 2 to 8 MHz, in dB below the power of a full-scale sine. The model bench prints the mean and the sample sigma (n − 1) of each over the 32 phases (`model_measure.mean_sigma`, which fails on a sigma of zero, on fewer than two runs and on a value that is not finite), and writes each phase's figures to bench_phases.csv.
+
 Every SNDR is benches/spectrum.py `sndr` (Hann window, 500 kHz band) of 2^16 clocks after 1024 clocks of settling. The SFDR is `spectrum.sfdr`, the tone's lobe over the strongest other in-band component, DC bins and the tone's lobe left out. A spur's power is summed over its bin and the two beside it, which hold all of a bin-centred tone under the Hann window, so a spur and the tone are weighed alike. The ac jobs settle for 12 time constants of the slowest open-loop mode (1024 to 2^17 clocks).
 
 `budget(params, folder)` runs the ideal loop (A0 1e7, GBW 10 THz, no offset, hysteresis or quantizer pole, DAC delay T/2, f0 = 288.7 kHz, fx = √3·f0, fz = 2.25 MHz, gain 10, bypass weight 0.038 (Rq/Rb as the model bench fits it at tt) and quantizer gain 1), then the ideal loop with each impairment of the file alone, then the file's loop. Each row is the 8-tone power mean at the ideal loop's peak level and 0.25 dB either side, the best of the three. The clock, input gain and DAC level are taken from the file in every row. `make model-budget PARAMS=FILE` writes model_budget.csv under build/model/budget.
@@ -104,6 +106,8 @@ tests/test_model.py and tests/test_loop_model.py hold the model to closed forms:
 - The ac jobs match `loop_model.frequency_response` within 0.1% from 10 kHz to 10 MHz, for the ideal loop and the nominal op-amp.
 - `noise_transfer` matches a closed form of the ideal resonator's sampled pulse response, also with a moved DAC edge and a changed bypass.
 - Garbled, missing, repeated and out-of-bounds parameters and garbled jobs fail with a non-zero exit.
+
+tests/test_model_spread.py holds the spread on the bench's input: a stand-in for the model binary (tests/cases/model_standin.py) writes the sign of the job's sine plus a uniform dither, whose mean is the sine and whose error is white of variance 1 − a²/2, so the 32 phases must give an SNDR of 10.95 dB and floors of −31.36 dB in every band (found 10.96 and −31.32 to −31.43 dB); the phases are the bench's own and 31 more 2π/32 apart; the same bits at every phase fail as a sigma of zero, and garbled, short, missing and failed model output fails. With the real model, the first phase's SNDR equals sndr_bench_db. tests/test_plot_model.py fits the effective quantizer gain to noise shaped by |NTF|² at gains of 4, 12 and 40, and finds each within 10% and its level within 1 dB; white noise fails the fit.
 
 ## Not modelled
 
@@ -169,12 +173,27 @@ Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/s
 
 ## Agreement with the transistors
 
-The goal model_agreement_CORNER_db bounds the transistor modulator's SNDR less the model's on the same input (101.6 kHz, -3 dBFS, the 4096 decisions from edge 165, the modulator bench's phase) within 1.5 dB. Runs at revision 35831a1 (`signoff sim signoff/sdm.toml modulator --corner C` and `... model --corner C`; ss_cold's modulator run is the attempt-1 run of the same circuit):
+One tone of 4096 clocks is chaotic: a 0.5% change of the bypass weight, a 0.05% change of the DAC delay, or another input phase moves its SNDR by a dB or two, so one transistor run against one model run decides nothing under about 2 dB. The model is therefore run on the modulator bench's own input (101.6 kHz, −3 dBFS, the 4096 decisions from edge 165) at 32 input phases, the bench's own and 31 more spaced 2π/32 apart (Sweep and figures), and the transistor figure is placed in that spread: z = (transistor − model mean) / model sigma, for the SNDR and for the noise per bin from 0 to 500 kHz, from 0.5 to 2 MHz and from 2 to 8 MHz, all measured by the same functions of benches/spectrum.py. The goals model_agreement_sndr_z_CORNER, model_agreement_floor_band_z_CORNER, model_agreement_floor_above_z_CORNER and model_agreement_floor_2_8mhz_z_CORNER bound z within ±3 at each corner; the bound is three of the model's own sigmas, which the model bench computes at every run.
 
-| corner | transistors (dB) | model (dB) | difference (dB) |
-|---|---|---|---|
-| tt | 60.62 | 62.89 | -2.27, unmet |
-| ss_cold | 62.18 | 61.01 | +1.17 |
-| ff_hot | 63.54 | 61.47 | +2.06, unmet |
+Runs: `signoff sim signoff/sdm.toml model --corner C` for the model, at each corner on revision dc61d39 with the configuration rows committed in d1b7887 (rows only); `signoff sim signoff/sdm.toml modulator --corner C` for the transistors (extracted op-amp in the loop), ss_cold on the same tree and tt and ff_hot on revision 733e2f5, whose modulator deck and post are the same. Each ran on one core, at most two side by side on a machine shared with other work: the model bench in 5 minutes a corner, the modulator bench in 20 (tt, ff_hot) and 23 minutes (ss_cold).
 
-The differences take both signs, and one tone of 4096 clocks is chaotic: on the first-cut parameter files, a 0.5% change of the bypass weight, or a 0.05% change of the DAC delay, moved the model's figure on this input by about 2 dB (59.2 to 61.4 dB at ss_cold), while its phase-averaged 100 kHz tone (sndr_tone_db) moves by a few tenths. The transistor figures of the three corners lie between 0.5 dB below and 2.4 dB above the model's phase-averaged tone at 100.1 kHz (61.0 to 61.2 dB). The two unmet goals stay in signoff/pending with these figures; comparing the noise per bin over hundreds of bins, or more tones on transistors, would tell a real difference from this scatter, and neither was run.
+| corner | figure | transistors (dB) | model mean (dB) | model sigma (dB) | z |
+|---|---|---|---|---|---|
+| tt | SNDR | 60.622 | 61.38 | 1.07 | −0.71 |
+| tt | noise per bin, 0 to 0.5 MHz | −81.14 | −81.84 | 1.07 | +0.65 |
+| tt | noise per bin, 0.5 to 2 MHz | −50.91 | −51.74 | 0.59 | +1.41 |
+| tt | noise per bin, 2 to 8 MHz | −32.78 | −32.68 | 0.16 | −0.61 |
+| ss_cold | SNDR | 62.184 | 61.29 | 0.95 | +0.94 |
+| ss_cold | noise per bin, 0 to 0.5 MHz | −82.61 | −81.76 | 0.95 | −0.90 |
+| ss_cold | noise per bin, 0.5 to 2 MHz | −52.63 | −51.94 | 0.68 | −1.01 |
+| ss_cold | noise per bin, 2 to 8 MHz | −32.22 | −32.64 | 0.17 | +2.45 |
+| ff_hot | SNDR | 63.535 | 61.61 | 1.14 | +1.69 |
+| ff_hot | noise per bin, 0 to 0.5 MHz | −83.98 | −82.07 | 1.14 | −1.68 |
+| ff_hot | noise per bin, 0.5 to 2 MHz | −50.88 | −51.76 | 0.72 | +1.23 |
+| ff_hot | noise per bin, 2 to 8 MHz | −32.44 | −32.64 | 0.22 | +0.95 |
+
+The noise per bin is in dB below the power of a full-scale sine (spectrum.band_floor). Every z lies within ±3 at every corner. The largest, +2.45, is the floor from 2 to 8 MHz at ss_cold, where the transistors' is 0.42 dB above the model's mean; it is the first figure to watch. The SNDR and the in-band floor carry the same information, since the tone's power barely moves from phase to phase (their sigmas agree to 0.001 dB); the bands above it are independent checks of the loop's shaping, and the narrowest spread, 2 to 8 MHz (σ 0.16 to 0.22 dB), would see a shift of the noise there of 0.5 to 0.7 dB. Run at 128 phases on the same parameter files (`model_run.bench_spread` with count 128 on each run's params.txt), the means move by at most 0.16 dB and the sigmas by at most 0.19 dB (the SNDR's sigma at tt from 1.07 to 1.26 dB): a sample sigma of 32 runs is uncertain by about 12%, and where it is low it makes z larger, not smaller.
+
+The single-tone goals model_agreement_CORNER_db (the transistor SNDR less the model's at the bench's own phase, within 1.5 dB) are kept. On these runs they read −2.27 dB at tt (60.62 against 62.89 dB), +1.17 dB at ss_cold (62.18 against 61.01 dB) and +2.06 dB at ff_hot (63.54 against 61.47 dB); tt and ff_hot stay in signoff/pending. The model's run at the bench's own phase lies +1.42 sigma above its mean at tt, and the transistor run −0.71 sigma below it: the miss is the two runs' scatter in opposite directions, as the z-scores of the same runs show.
+
+Not run: more than one transistor run a corner (each takes 20 minutes or more), so the transistor figure is one draw, which the bound treats as one draw from the model's spread; mismatch samples; and `signoff run`, which evaluates the goals themselves: the z-scores above are computed from the printed figures by the goals' own formula, and `signoff sim` runs benches and rows but evaluates no goal.
