@@ -10,12 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-import bench  # noqa: E402
-import model_measure as measure  # noqa: E402
-import model_run  # noqa: E402
+import bench  # noqa: E402  (puts benches/ on the path too)
+from bench import measure, model_run  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "model_standin.py"
 PARAMS = CASES / "model_params_nominal.txt"
 RATE = 32e6
