@@ -277,39 +277,88 @@ def write_parameters(path, values, notes):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+ERRORS = (BenchError, measure.MeasurementError, model_fit.FitError, calibration.BenchError,
+          calibration_measure.MeasurementError, spectrum.MeasurementError, loop_model.ParameterError,
+          model_run.ModelError, OSError, subprocess.SubprocessError)
+
+
+def setup():
+    """Run folder, header, netlist, supply, DAC reference and the modulator bench's input and timing."""
+    folder, header, netlist, supply = calibration.environment()
+    reference = os.environ.get("SIGNOFF_VREF")
+    if not reference:
+        raise BenchError("not set: SIGNOFF_VREF")
+    calibration.levels(ROOT, folder)
+    timing = measure.read_modulator_input(ROOT / "benches" / "modulator.sp")
+    if not math.isclose(timing["period_s"], PERIOD_S, rel_tol=1e-9):
+        raise BenchError(f"modulator.sp's period {timing['period_s']} s is not that of {CLOCK_HZ:g} Hz")
+    return folder, header, netlist, supply, float(reference), timing
+
+
+def loop_filter(folder, header, netlist, supply, timing):
+    """The search, then the loop filter's AC at the code found: (figures, the loop filter's and the
+    quantizer's parameters, the transistor loop's resonance in Hz)."""
+    code, n0, decided = search(folder, header, netlist, supply, timing)
+    calibration.run(folder, "loop_ac", calibration.deck(
+        "model: loop filter AC at the code found, from the input and from the DAC", header, netlist,
+        calibration.HELD, ac_control(code, supply), calibration.LOOP.format()))
+    sweep = responses(folder)
+    f0_transistor = calibration_measure.resonance(folder / "input_fine_y.txt")
+    fitted, misfit = model_fit.fit_loop(
+        [(sweep["dac", part, "y"][0], -sweep["dac", part, "y"][1]) for part in ["wide", "fine"]],
+        model_fit.start_values(code), CLOCK_HZ)
+    frequency = sweep["input", "wide", "y"][0]
+    y_u, q_u = sweep["input", "wide", "y"][1], sweep["input", "wide", "q"][1]
+    y_d, q_d = sweep["dac", "wide", "y"][1], sweep["dac", "wide", "q"][1]
+    gain_in = model_fit.input_gain(frequency, y_u, y_d)
+    quantizer_gain, weight = model_fit.quantizer(frequency, y_u, q_u, y_d, q_d)
+    tau = model_fit.quantizer_tau(frequency, y_d, q_d, quantizer_gain, weight)
+    values = dict(fitted, clock_hz=CLOCK_HZ, input_gain=gain_in, quantizer_gain=quantizer_gain,
+                  bypass_weight=weight, quantizer_tau_s=tau)
+    figures = {
+        "code": code,
+        "first_edge": n0,
+        "search_decisions_wrong": decided["decisions_wrong"],
+        "f0_transistor_khz": f0_transistor / 1e3,
+        "f0_fit_khz": fitted["f0_hz"] / 1e3,
+        "fx_khz": fitted["fx_hz"] / 1e3,
+        "fz_mhz": fitted["fz_hz"] / 1e6,
+        "gain": fitted["gain"],
+        "a0_db": 20 * math.log10(fitted["opamp_a0"]),
+        "gbw_mhz": fitted["opamp_gbw_hz"] / 1e6,
+        "fit_error_pct": misfit,
+        "input_gain": gain_in,
+        "bypass_weight": weight,
+        "quantizer_gain": quantizer_gain,
+        "quantizer_tau_ns": tau * 1e9,
+    }
+    return figures, values, f0_transistor
+
+
+def resonance_figures(f0_model_hz, f0_transistor_hz):
+    """The model's resonance in kHz, against the transistor loop's and against 288.7 kHz in %."""
+    if not (f0_model_hz > 0 and f0_transistor_hz > 0):
+        raise BenchError(f"resonance of {f0_model_hz} Hz in the model and {f0_transistor_hz} Hz on transistors")
+    return {
+        "f0_model_khz": f0_model_hz / 1e3,
+        "f0_match_pct": 100 * (f0_model_hz / f0_transistor_hz - 1),
+        "f0_error_pct": 100 * (f0_model_hz / calibration_measure.F0_TARGET_HZ - 1),
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
 def main():
     try:
-        folder, header, netlist, supply = calibration.environment()
-        reference = os.environ.get("SIGNOFF_VREF")
-        if not reference:
-            raise BenchError("not set: SIGNOFF_VREF")
-        calibration.levels(ROOT, folder)
-        timing = measure.read_modulator_input(ROOT / "benches" / "modulator.sp")
-        if not math.isclose(timing["period_s"], PERIOD_S, rel_tol=1e-9):
-            raise BenchError(f"modulator.sp's period {timing['period_s']} s is not that of {CLOCK_HZ:g} Hz")
-        figures = {}
+        folder, header, netlist, supply, reference, timing = setup()
 
-        # Code and first analysed edge
-        code, n0, decided = search(folder, header, netlist, supply, timing)
-        figures["code"] = code
-        figures["first_edge"] = n0
-        figures["search_decisions_wrong"] = decided["decisions_wrong"]
-
-        # Loop filter AC
-        calibration.run(folder, "loop_ac", calibration.deck(
-            "model: loop filter AC at the code found, from the input and from the DAC", header, netlist,
-            calibration.HELD, ac_control(code, supply), calibration.LOOP.format()))
-        sweep = responses(folder)
-        f0_transistor = calibration_measure.resonance(folder / "input_fine_y.txt")
-        fitted, misfit = model_fit.fit_loop(
-            [(sweep["dac", part, "y"][0], -sweep["dac", part, "y"][1]) for part in ["wide", "fine"]],
-            model_fit.start_values(code), CLOCK_HZ)
-        frequency = sweep["input", "wide", "y"][0]
-        y_u, q_u = sweep["input", "wide", "y"][1], sweep["input", "wide", "q"][1]
-        y_d, q_d = sweep["dac", "wide", "y"][1], sweep["dac", "wide", "q"][1]
-        gain_in = model_fit.input_gain(frequency, y_u, y_d)
-        quantizer_gain, weight = model_fit.quantizer(frequency, y_u, q_u, y_d, q_d)
-        tau = model_fit.quantizer_tau(frequency, y_d, q_d, quantizer_gain, weight)
+        # Code, first analysed edge and loop filter AC
+        figures, values, f0_transistor = loop_filter(folder, header, netlist, supply, timing)
+        code, n0 = figures["code"], figures["first_edge"]
 
         # Comparator and DAC transients
         ramp_stop = edge_time(ramp_segments()[1].stop)
@@ -336,35 +385,20 @@ def main():
             where = (f"inside the ramp's half step of {half_step * 1e3:g} mV" if -hysteresis <= half_step
                      else "toward the other decision")
             notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV, {where}; the model takes none below zero"
-        values = dict(fitted, clock_hz=CLOCK_HZ, input_gain=gain_in, quantizer_gain=quantizer_gain,
-                      bypass_weight=weight, quantizer_tau_s=tau, comparator_offset_v=offset,
-                      comparator_hysteresis_v=model_hysteresis, dac_delay_s=delay, dac_level_v=2 * float(reference))
+        values.update(comparator_offset_v=offset, comparator_hysteresis_v=model_hysteresis,
+                      dac_delay_s=delay, dac_level_v=2 * reference)
         params_path = folder / "params.txt"
         write_parameters(params_path, values, notes)
         loop_model.read_parameters(params_path)
 
         figures.update({
-            "f0_transistor_khz": f0_transistor / 1e3,
-            "f0_fit_khz": fitted["f0_hz"] / 1e3,
-            "fx_khz": fitted["fx_hz"] / 1e3,
-            "fz_mhz": fitted["fz_hz"] / 1e6,
-            "gain": fitted["gain"],
-            "a0_db": 20 * math.log10(fitted["opamp_a0"]),
-            "gbw_mhz": fitted["opamp_gbw_hz"] / 1e6,
-            "fit_error_pct": misfit,
-            "input_gain": gain_in,
-            "bypass_weight": weight,
-            "quantizer_gain": quantizer_gain,
-            "quantizer_tau_ns": tau * 1e9,
             "offset_mv": offset * 1e3,
             "hysteresis_mv": hysteresis * 1e3,
             "dac_delay_ns": delay * 1e9,
             "dac_edge_rise_ns": delay_rise * 1e9,
             "dac_edge_fall_ns": delay_fall * 1e9,
         })
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        sys.stdout.flush()
+        print_figures(figures)
 
         # Model
         bench = (timing["frequency_hz"], timing["level_dbfs"], timing["phase_rad"], n0, BITS)
@@ -378,13 +412,8 @@ def main():
             raise BenchError(f"the model gave no {' '.join(missing)}")
         for name in wanted[:-1]:
             print(f"{name} = {result[name]:.6g}")
-        f0_model = result["f0_khz"] * 1e3
-        print(f"f0_model_khz = {f0_model / 1e3:.6g}")
-        print(f"f0_match_pct = {100 * (f0_model / f0_transistor - 1):.6g}")
-        print(f"f0_error_pct = {100 * (f0_model / calibration_measure.F0_TARGET_HZ - 1):.6g}")
-    except (BenchError, measure.MeasurementError, model_fit.FitError, calibration.BenchError,
-            calibration_measure.MeasurementError, spectrum.MeasurementError, loop_model.ParameterError,
-            OSError, subprocess.SubprocessError) as error:
+        print_figures(resonance_figures(result["f0_khz"] * 1e3, f0_transistor))
+    except ERRORS as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

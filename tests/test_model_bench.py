@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import model_measure as measure  # noqa: E402
+import resonance_bench  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model_bench"
 SUPPLY = 1.8
@@ -242,19 +243,25 @@ def test_trim_sources_hold_the_code():
     assert "vlt3 lt3s 0 0" in text and "vlt2 lt2s 0 0" in text
 
 
-def test_missing_environment_fails(monkeypatch, capsys):
-    for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]:
-        monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
-    assert "not set" in capsys.readouterr().err
+# The model bench and its short resonance bench start alike.
+MAINS = [(bench.main, "model"), (resonance_bench.main, "model_f0")]
 
 
-def test_missing_reference_fails(tmp_path, monkeypatch, capsys):
-    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8")]:
-        monkeypatch.setenv(name, value)
+@pytest.mark.parametrize("main, name", MAINS)
+def test_missing_environment_fails(main, name, monkeypatch, capsys):
+    for variable in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]:
+        monkeypatch.delenv(variable, raising=False)
+    assert main() == 1
+    assert f"{name}: not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("main, name", MAINS)
+def test_missing_reference_fails(main, name, tmp_path, monkeypatch, capsys):
+    for variable, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8")]:
+        monkeypatch.setenv(variable, value)
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
-    assert bench.main() == 1
-    assert "SIGNOFF_VREF" in capsys.readouterr().err
+    assert main() == 1
+    assert f"{name}: not set: SIGNOFF_VREF" in capsys.readouterr().err
 
 
 def test_ramp_segments_are_monotonic_and_miss_zero():

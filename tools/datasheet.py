@@ -35,6 +35,7 @@ SOURCES = {
     "bias": "schematic",
     # real-number model whose parameters come from block runs of the extracted op-amp at that corner
     "model": "model",
+    "model_f0": "model",
     # self-checking bench and reset test in Icarus
     "logic": "RTL",
     # stock flow's routed database and its timing

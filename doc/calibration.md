@@ -125,7 +125,7 @@ tests/faults/divider_tap.patch moves one unit of the threshold divider from abov
 | ss_cold | 2 | 1 | +1.01 | +3.88 | +3.74 to +4.12 | 2.89, 1.44 | -1 |
 | ff_hot | 23 | 21 | +0.27 | +3.83 | +3.73 to +3.91 | 23.66, 21.36 | -1 |
 
-The clean runs repeat CI's figures exactly. The fault moves the replica's crossing by 1.8, 1.4 and 2.3 steps (the step is a fixed share of the nominal capacitance, so the 4% is more steps where the code is high) and f0 by +4.6, +2.9 and +3.6%. It stays inside the +-5% of the f0_error rows at every corner and in every sample, so those rows cannot catch it. The project's f0_nearest_code row misses at all three corners. The fault's entry in signoff/sdm.toml is aimed at the project's row model_f0_error, the model's resonance at the calibrated code within +-2.4% of 288.7 kHz, the calibration budget's lines without mismatch (architecture, Calibration). Without the fault the model bench puts that resonance at -0.51, +0.94 and +0.20% (revision 35831a1, doc/model.md).
+The clean runs repeat CI's figures exactly. The fault moves the replica's crossing by 1.8, 1.4 and 2.3 steps (the step is a fixed share of the nominal capacitance, so the 4% is more steps where the code is high) and f0 by +4.6, +2.9 and +3.6%. It stays inside the +-5% of the f0_error rows at every corner and in every sample, so those rows cannot catch it. The project's f0_nearest_code row misses at all three corners. The fault's entry in signoff/sdm.toml is aimed at the project's row model_f0_error, the model's resonance at the calibrated code within +-2.4% of 288.7 kHz, the calibration budget's lines without mismatch (architecture, Calibration). Without the fault the model bench puts that resonance at -0.51, +0.94 and +0.20% (revision 35831a1, doc/model.md). That row is now measured by a short bench of its own (model_f0: the search, the loop filter's AC, its fit and the model's resonance, without the model bench's transients and level sweeps; Model bench, Resonance bench), which gives the same figures, and with the patch +4.07, +3.81 and +3.75% at tt, ss_cold and ff_hot in about 25 s a corner.
 
 ## Limits
 

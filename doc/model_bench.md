@@ -55,6 +55,22 @@ From `signoff sim signoff/sdm.toml model --corner C` at revision 35831a1 (the op
 
 The GBW that the fit finds is that of a one-pole op-amp that gives the loop filter's response up to 30 MHz; it is lower than the loaded unity-gain frequency of the stability bench (216 to 241 MHz), which the second pole and the network's load shape. The model's resonance agrees with the transistor loop's within 0.002% at every corner.
 
+### Resonance bench
+
+The project's row model_f0_error (the model's resonance at the calibrated code within +-2.4% of 288.7 kHz) has a short bench of its own, model/resonance_bench.py (bench model_f0 in signoff/sdm.toml), so that the planted divider fault, which reruns the row's bench at every corner, does not rerun the whole model bench. It runs decks 1 and 2 above with the same functions, the same fit and the same checks, writes params.txt and finds the model's resonance as the model bench does (model_run.resonance_khz: the peak of the model's open-loop |y/u| from its AC jobs). It runs no comparator or DAC transient and no level sweep. The open-loop AC holds the DAC at zero and reads the op-amp output, so the comparator's offset and hysteresis and the DAC's delay take no part in it; the parameter file gives them the ideal loop's values (0, 0 and half a period) and says so in their comments. A test (tests/test_resonance_bench.py) runs the model's resonance with those entries at two sets of values and finds the same frequency. The model bench keeps its own f0_model_khz, f0_match_pct and f0_error_pct, since the locked row model_f0_match reads f0_match_pct from it.
+
+From `signoff sim signoff/sdm.toml model_f0 --corner C` on the schematic-and-extraction netlists of revision 632b920 with this bench added (op-amp extracted, the other cells schematics), two or three runs at once beside other simulations on the machine:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code found | 11 | 2 | 23 |
+| f0_transistor_khz | 287.21 | 291.42 | 289.26 |
+| f0_model_khz | 287.21 | 291.42 | 289.27 |
+| f0_error_pct (row model_f0_error, +-2.4) | -0.515 | +0.943 | +0.197 |
+| wall time (s) | 18 | 24 | 22 |
+
+The figures are those that the model bench gave at these corners in CI on revision cf0eabb (-0.5147, +0.9431, +0.1969%). With tests/faults/divider_tap.patch applied to a copy of the same tree, the same command gave codes 9, 1 and 21 and f0_error_pct +4.07, +3.81 and +3.75% at tt, ss_cold and ff_hot, each outside +-2.4%, in 21, 28 and 22 s.
+
 ### Not done
 
 - The comparator's offset and hysteresis are those of the schematic without mismatch; the mismatch offset (sigma under 3 mV, row comparator_offset_sigma) is not carried into the model.
