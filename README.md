@@ -68,7 +68,7 @@ make modulator        # main job: the whole circuit at tt on transistors, calibr
 make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run), which prints its wall time. On revision cf0eabb it took 40 minutes (2406 s) on 8 cores in a clone in /tmp with an empty HOME, where nothing stands beside the clone and signoff compares no lock, against the 30 minutes that CI aims at; the modulator's spec check took 29 minutes (1740 s) and the three planted faults of the modulator configuration 9 minutes (546 s), the divider fault rerunning the model bench at every corner; most of it the modulator bench, whose three corners run side by side at xtrtol 2 with the KLU solver and device bypass (about 16 minutes each on an earlier, less loaded run); the two sign-off configurations run side by side. Of the drop from the 70 minutes of the revision before, KLU and bypass give a factor of 1.37; the rest points to load on the machine during that earlier run (the old setting's 600-clock profile scales to about 24 minutes a corner on a quiet machine), which was not recorded. The setting was compared with the finest one (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot: the mean SNDR moved by 0.3 dB, under the 1.4 dB by which one tone scatters from phase to phase (doc/failures/quantizer_time_step.md). Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
+`make test` is what CI runs (.ci/run), which prints its wall time. On revision cf0eabb it took 40 minutes (2406 s) on 8 cores in a clone in /tmp with an empty HOME, where nothing stands beside the clone and signoff compares no lock, against the 30 minutes that CI aims at; the modulator's spec check took 29 minutes (1740 s) and the three planted faults of the modulator configuration 9 minutes (546 s), the divider fault rerunning the model bench at every corner; most of it the modulator bench, whose three corners run side by side at xtrtol 2 with the KLU solver and device bypass (about 16 minutes each on an earlier, less loaded run); the two sign-off configurations run side by side. Of the drop from the 70 minutes of the revision before, KLU and bypass give a factor of 1.37; the rest points to load on the machine during that earlier run (the old setting's 600-clock profile scales to about 24 minutes a corner on a quiet machine), which was not recorded. The setting was compared with the finest one (xtrtol 1, reltol 1e-4, no bypass) over three input phases at ff_hot: the mean SNDR moved by 0.3 dB, under the 1.4 dB by which one tone scatters from phase to phase (doc/failures/quantizer_time_step.md). Since then the divider fault's row, the model's resonance at the calibrated code, has a short bench of its own (model_f0, about 25 s a corner in place of the model bench's 4 to 6 minutes), and CI is expected near 43 minutes, nearly all of it the modulator's three corners; the document CI time gives the measured breakdown and the settings of the modulator's transient that were tried. Other targets: `make crossings` and `make modulator-mismatch` (runs outside CI, recorded in the datasheets), `make opamp-plot` and `make doc-plots` (committed figures).
 
 ## Ports
 
@@ -94,13 +94,13 @@ make test             # tests: the Python tests, then signoff run on each config
 | layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds`, and the finger merge of its extraction |
 | rtl/ | cal_sar.sv, the calibration search, and its d_cosim wrapper |
 | benches/ | ngspice decks, the calibration bench's command, and the measurements that the benches use: spectrum, decisions, calibration_measure, and the modulator bench's post |
-| model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the model's plots, and the early loop study |
+| model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the short bench of the model's resonance (resonance_bench.py), the model's plots, and the early loop study |
 | flow/ | the calibration logic's OpenROAD script, its figures and its layout picture |
 | signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, pending |
 | tools/ | the datasheet generator and the datasheets' plots, the crossings and mismatch tables, set-up |
 | mk/ | the Makefile's parts, one a job |
 | tests/ | pytest tests of the measurement code and the model, the logic's self-checking bench, test cases, planted faults |
-| doc/ | datasheets of the blocks, the design review, notes of design failures |
+| doc/ | datasheets of the blocks, the design review, notes of design failures, the CI time |
 
 The block datasheets are doc/opamp_bias.md (with the layout), doc/comparator_dac.md, doc/calibration.md and doc/modulator.md; doc/design_review.rst keeps the review's findings with the runs that show them, and doc/failures/ one note for each design failure met while building.
 

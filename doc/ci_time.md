@@ -1,0 +1,92 @@
+# CI time
+
+CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml and signoff/sdm.toml side by side. It aims at 30 minutes on 8 cores, planted faults included. This note gives where the time goes, what was changed, and the time to expect.
+
+## Where the time goes
+
+### The CI run
+
+CI in a clean clone on revision d2278ac took 3347 s. Of it, the spec check of signoff/sdm.toml took 2339 s, in which the modulator bench's three corners ran side by side for 37 to 38 minutes each (4300 clocks, about 0.52 s a clock with the other benches on the same 8 cores), and the three planted faults of signoff/sdm.toml took 891 s, most of it fault_divider_tap, which reran the whole model bench (model/bench.py, 4 to 6 minutes a corner) at every corner. The run's logs were not kept, so the CPU time of each bench in it is not known.
+
+### Benches timed one at a time
+
+Runs of `signoff sim signoff/sdm.toml BENCH --corner C --out DIR` under /usr/bin/time on revision 632b920 and on the change below, on the shared 8-core machine with 4 to 10 other simulations running (load 4 to 10), one ngspice thread a run:
+
+| bench, corner | what | wall | CPU |
+|---|---|---|---|
+| modulator, ff_hot | whole bench, 4300 clocks | 19 min 41 s | 1162 s (0.27 s a clock) |
+| modulator, tt and ff_hot | copy of the deck cut to 500 clocks, two at once | 2 min 29 s, 2 min 22 s | 146 s, 139 s |
+| model_f0 (new), tt, ss_cold, ff_hot | search, loop filter AC and fit, the model's resonance | 18 s, 24 s, 22 s | 17 s, 23 s, 21 s |
+| model_f0 with tests/faults/divider_tap.patch, tt, ss_cold, ff_hot | the same in a patched copy | 21 s, 28 s, 22 s | 20 s, 28 s, 21 s |
+| fault_divider_tap's own run in the patched copy | `signoff run signoff/sdm.toml --only =spec --items=model_f0_error -j 1`, the command that the fault check runs, three corners one after another | 73 s | 68 s |
+
+The whole modulator bench at ff_hot gave the CI run's figures exactly (SNDR 63.535 dB, quantizer threshold -0.12 mV, no wrong decision, 2.18 mW), so the bench is deterministic and a run of it here stands for CI's.
+
+The same ngspice work takes more CPU time when the machine is loaded: four runs of the same 300-clock deck with the same time points and iterations took 76 to 102 s of CPU at loads of 5 to 8. Time points and Newton iterations are therefore the measure of cost below, not seconds.
+
+### The modulator transient
+
+ngspice's own counts (`rusage all`) of the bench's deck cut to 300 clocks at tt (a copy outside the project, revision 632b920): 27590 accepted and 6185 rejected time points, 136314 Newton iterations (4.0 a point), and of the 76.5 s of analysis 48.3 s loading the devices, 13.3 s factoring, 4.3 s solving and 2.9 s estimating truncation error. The rejections are the truncation error's: raising the iteration limit (itl4 = 30) left every count the same.
+
+Time points a clock after calibration (whole run at ff_hot; tt gives the same within 1%):
+
+| part of the clock, from the rising edge | points |
+|---|---|
+| 0 to 2 ns: the clock's rising ramp, the StrongARM's regeneration | 32.0 |
+| 2 to 15.6 ns | 10.2 |
+| 15.6 to 17.6 ns: the falling ramp, the DAC's retiming flip-flops and its output edge, the comparator's reset | 38.0 |
+| 17.6 to 31.25 ns | 10.5 |
+| whole clock | 90.6 (93.4 during the search), of which 4.1 steps at the 3 ns limit, all between the edges |
+
+Three quarters of the points lie within 2 ns of the two clock edges. There each 100 ps ramp of the bench's clock source puts two breakpoints, after each of which ngspice restarts at first order with a step of at most a tenth of the last one, and the regeneration and the DAC edges are integrated at trtol 2 (`set xtrtol=2`), the setting at which the quantizer's decisions resolve at every corner (Quantizer decisions lost to the transient's time step at ff_hot). The step limit binds only between the edges.
+
+## What was changed
+
+### The divider fault's bench
+
+The row model_f0_error (the model's resonance at the calibrated code within +-2.4% of 288.7 kHz) moved from the model bench to a short bench, model_f0 (model/resonance_bench.py): the model bench's calibration search, its loop filter AC and fit through the same functions, and the model's resonance, without the comparator and DAC transients and the level sweeps (Model bench, Resonance bench). Its figures equal the model bench's in CI on revision cf0eabb at every corner (-0.515, +0.943, +0.197%). fault_divider_tap, which reruns the row's bench at every corner, now runs it in about 25 s a corner where it ran the model bench for 4 to 6 minutes; the patched copy still misses the row at every corner (+4.07, +3.81, +3.75%). The model bench keeps its own resonance figures, since the locked row model_f0_match reads f0_match_pct from it. The spec check runs the new bench too, at about 20 s of CPU a corner beside the modulator's 19 minutes.
+
+### The modulator transient: nothing kept
+
+Each lever was tried on a copy of the bench's deck cut to 300 clocks at tt (run two at a time), against the bench's setting (`tran 1n tstop 0 3n`, trapezoidal, KLU, bypass, xtrtol 2):
+
+| setting | accepted points | rejected | iterations | against the bench's |
+|---|---|---|---|---|
+| the bench's | 27590 | 6185 | 136314 | |
+| step limit 6 ns | 26955 | 6139 | 134444 | -2.3% points, -1.4% iterations |
+| step limit 10 ns | 26955 | 6123 | 134530 | as 6 ns: beyond it the truncation error sets the step |
+| method=gear | 36671 | 10256 | 176101 | +33% points |
+| xmu=0.4 (damped trapezoidal) | 27160 | 6569 | 136556 | no gain |
+| itl4=30 | 27590 | 6185 | 136314 | the same: no step is cut for Newton's sake |
+| option newtrunc | 27590 | 6185 | 136314 | the same: the option changes nothing in this ngspice |
+| calibration logic's clock stopped after done (diagnosis deck only) | 27726 | 6369 | 135070 | the idle calibration path adds no time points |
+
+After done the search logic gates the calibration comparator's clock, holds the replica in reset and leaves its outputs still, so the idle calibration path gives no analog edges; its transistors sit still, which lets bypass skip them. What the bench saves (.save of the clock, out, done, the quantizer's two inputs and three supply currents) is already the least its posts read.
+
+The one lever with a gain, the 6 ns step limit, was run as the whole bench at ff_hot beside the bench's own setting (`signoff sim signoff/sdm.toml modulator --corner ff_hot`, copies of revision 632b920 that differ only in the step limit, run at the same time):
+
+| figure | step limit 3 ns (bench) | 6 ns |
+|---|---|---|
+| time points | 389949 | 381998 (-2.0%) |
+| CPU, wall | 1162 s, 19 min 41 s | 1158 s, 19 min 38 s |
+| SNDR (dB) | 63.54 | 61.20 |
+| noise a bin, 1 kHz to 0.5 MHz (dB) | -83.98 | -81.65 |
+| 0.5 to 1 MHz | -64.47 | -65.50 |
+| 1 to 2 MHz | -49.18 | -49.55 |
+| 2 to 4 MHz | -38.55 | -37.60 |
+| 4 to 8 MHz | -31.04 | -31.88 |
+| 8 to 16 MHz | -29.80 | -29.56 |
+| quantizer threshold (mV), inconsistent, wrong beyond 2 mV | -0.120, 11, 0 | -0.069, 16, 0 |
+
+The decisions stay resolved, but the bitstreams part at the 84th rising edge, during the search, where the quantizer inputs 20 ps before each edge already differ by up to 0.66 mV over the first 20 edges and 1.44 mV by the 80th (inputs of 53 to 90 mV rms), and the noise per bin moves by 0.95 dB from 2 to 4 MHz and 0.84 dB from 4 to 8 MHz, where the model's noise per bin spreads with a sigma of about 0.2 dB over 32 input phases and start edges (Toolchain notes, Diagnosis). The in-band floor moves by 2.3 dB, about twice the sigma of one tone's SNDR. The step limit moves figures, and saves 2% of the points and no measurable CPU, so it stays at 3 ns.
+
+## Expected CI time
+
+The other two faults took 12 and 14 s here, build included, so nearly all of CI's 891 s of faults was the divider fault, about what three model-bench corners take one after another. With that replaced by the new bench's 73 s at three corners one after another (25 s side by side), the CI run on d2278ac would have taken about 3347 - 891 + 26 + 73 = 2555 s, 43 minutes. That is still 13 minutes over the 30-minute aim, and all of it is the modulator's spec check (2339 s): its three corners of 4300 clocks took 37 to 38 minutes in CI against 19 minutes 41 s for one corner here beside 4 to 10 other simulations. A corner costs about 1160 s of CPU, 91 time points a clock set by the clock edges and by the trtol that the quantizer rows need, and it cannot get shorter than its clocks: calibration (about 100 clocks), 64 settling clocks and the 4096 analysed ones. CI's 0.52 s a clock means that each corner got about half of a core's speed while the other benches and signoff/opamp.toml ran beside it; how much of that is sharing and how much the slowdown of a loaded machine is not known, since the run's logs and CPU times were not kept.
+
+## Not done
+
+- No whole sign-off and no .ci/run were run, so the expected CI time above is an estimate from the CI run on d2278ac and the benches timed here.
+- The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured here.
+- `signoff run signoff/sdm.toml --only faults` was started once to time the faults and stopped: it first runs the whole spec check as the clean reference.
+- The comparison of the step limit was made at ff_hot alone, with one input phase.
