@@ -16,6 +16,7 @@ Runs of `signoff sim signoff/sdm.toml BENCH --corner C --out DIR` under /usr/bin
 |---|---|---|---|
 | modulator, ff_hot | whole bench, 4300 clocks | 19 min 41 s | 1162 s (0.27 s a clock) |
 | modulator, tt and ff_hot | copy of the deck cut to 500 clocks, two at once | 2 min 29 s, 2 min 22 s | 146 s, 139 s |
+| model, tt | the whole model bench, after the change (its figures as before: sndr_peak_db 60.03, sndr_bench_db 62.89, f0_match_pct 0.0008, f0_error_pct -0.515) | 5 min 9 s | 308 s |
 | model_f0 (new), tt, ss_cold, ff_hot | search, loop filter AC and fit, the model's resonance | 18 s, 24 s, 22 s | 17 s, 23 s, 21 s |
 | model_f0 with tests/faults/divider_tap.patch, tt, ss_cold, ff_hot | the same in a patched copy | 21 s, 28 s, 22 s | 20 s, 28 s, 21 s |
 | fault_divider_tap's own run in the patched copy | `signoff run signoff/sdm.toml --only =spec --items=model_f0_error -j 1`, the command that the fault check runs, three corners one after another | 73 s | 68 s |
@@ -44,7 +45,7 @@ Three quarters of the points lie within 2 ns of the two clock edges. There each 
 
 ### The divider fault's bench
 
-The row model_f0_error (the model's resonance at the calibrated code within +-2.4% of 288.7 kHz) moved from the model bench to a short bench, model_f0 (model/resonance_bench.py): the model bench's calibration search, its loop filter AC and fit through the same functions, and the model's resonance, without the comparator and DAC transients and the level sweeps (Model bench, Resonance bench). Its figures equal the model bench's in CI on revision cf0eabb at every corner (-0.515, +0.943, +0.197%). fault_divider_tap, which reruns the row's bench at every corner, now runs it in about 25 s a corner where it ran the model bench for 4 to 6 minutes; the patched copy still misses the row at every corner (+4.07, +3.81, +3.75%). The model bench keeps its own resonance figures, since the locked row model_f0_match reads f0_match_pct from it. The spec check runs the new bench too, at about 20 s of CPU a corner beside the modulator's 19 minutes.
+The row model_f0_error (the model's resonance at the calibrated code within +-2.4% of 288.7 kHz) moved from the model bench to a short bench, model_f0 (model/resonance_bench.py): the model bench's calibration search, its loop filter AC and fit through the same functions, and the model's resonance, without the comparator and DAC transients and the level sweeps (Model bench, Resonance bench). Its figures equal the model bench's in CI on revision cf0eabb at every corner (-0.515, +0.943, +0.197%). fault_divider_tap, which reruns the row's bench at every corner, now runs it in about 25 s a corner where it ran the model bench (5 min 9 s at tt here); the patched copy still misses the row at every corner (+4.07, +3.81, +3.75%). The model bench keeps its own resonance figures, since the locked row model_f0_match reads f0_match_pct from it. The spec check runs the new bench too, at about 20 s of CPU a corner beside the modulator's 19 minutes.
 
 ### The modulator transient: nothing kept
 
@@ -63,30 +64,32 @@ Each lever was tried on a copy of the bench's deck cut to 300 clocks at tt (run 
 
 After done the search logic gates the calibration comparator's clock, holds the replica in reset and leaves its outputs still, so the idle calibration path gives no analog edges; its transistors sit still, which lets bypass skip them. What the bench saves (.save of the clock, out, done, the quantizer's two inputs and three supply currents) is already the least its posts read.
 
-The one lever with a gain, the 6 ns step limit, was run as the whole bench at ff_hot beside the bench's own setting (`signoff sim signoff/sdm.toml modulator --corner ff_hot`, copies of revision 632b920 that differ only in the step limit, run at the same time):
+The one lever with a gain, the 6 ns step limit, was run as the whole bench at ff_hot beside the bench's own setting, and then a finer one, 1.5 ns, to see how far a step limit that should change nothing moves the figures (`signoff sim signoff/sdm.toml modulator --corner ff_hot`, copies of revision 632b920 that differ only in the step limit; 3 and 6 ns at the same time, 1.5 ns after them, on a more loaded machine):
 
-| figure | step limit 3 ns (bench) | 6 ns |
-|---|---|---|
-| time points | 389949 | 381998 (-2.0%) |
-| CPU, wall | 1162 s, 19 min 41 s | 1158 s, 19 min 38 s |
-| SNDR (dB) | 63.54 | 61.20 |
-| noise a bin, 1 kHz to 0.5 MHz (dB) | -83.98 | -81.65 |
-| 0.5 to 1 MHz | -64.47 | -65.50 |
-| 1 to 2 MHz | -49.18 | -49.55 |
-| 2 to 4 MHz | -38.55 | -37.60 |
-| 4 to 8 MHz | -31.04 | -31.88 |
-| 8 to 16 MHz | -29.80 | -29.56 |
-| quantizer threshold (mV), inconsistent, wrong beyond 2 mV | -0.120, 11, 0 | -0.069, 16, 0 |
+| figure | step limit 3 ns (bench) | 6 ns | 1.5 ns |
+|---|---|---|---|
+| time points | 389949 | 381998 (-2.0%) | 416980 (+6.9%) |
+| CPU, wall | 1162 s, 19 min 41 s | 1158 s, 19 min 38 s | 1442 s, 25 min 3 s |
+| SNDR (dB) | 63.54 | 61.20 | 61.93 |
+| noise a bin, 1 kHz to 0.5 MHz (dB) | -83.98 | -81.65 | -82.37 |
+| 0.5 to 1 MHz | -64.47 | -65.50 | -65.84 |
+| 1 to 2 MHz | -49.18 | -49.55 | -51.62 |
+| 2 to 4 MHz | -38.55 | -37.60 | -37.46 |
+| 4 to 8 MHz | -31.04 | -31.88 | -31.41 |
+| 8 to 16 MHz | -29.80 | -29.56 | -29.71 |
+| quantizer threshold (mV), inconsistent, wrong beyond 2 mV | -0.120, 11, 0 | -0.069, 16, 0 | -0.105, 14, 0 |
 
-The decisions stay resolved, but the bitstreams part at the 84th rising edge, during the search, where the quantizer inputs 20 ps before each edge already differ by up to 0.66 mV over the first 20 edges and 1.44 mV by the 80th (inputs of 53 to 90 mV rms), and the noise per bin moves by 0.95 dB from 2 to 4 MHz and 0.84 dB from 4 to 8 MHz, where the model's noise per bin spreads with a sigma of about 0.2 dB over 32 input phases and start edges (Toolchain notes, Diagnosis). The in-band floor moves by 2.3 dB, about twice the sigma of one tone's SNDR. The step limit moves figures, and saves 2% of the points and no measurable CPU, so it stays at 3 ns.
+The decisions stay resolved at every step limit. The 3 and 6 ns runs take the same decisions up to the 84th rising edge, during the search; over the first 12 edges their quantizer inputs 20 ps before each edge differ by 0.06 to 0.66 mV (inputs of up to 240 mV) and by up to 1.44 mV by the 80th. The 1.5 ns run parts from both at the first edge, whose input is 0.1 mV, inside any comparator's resolution, so its inputs can't be compared edge by edge.
+
+Each pair of runs differs by 0.7 to 2.3 dB in SNDR and up to 2.4 dB in the noise a bin of a band, and the finer step moves them as far from the bench's figures as the coarser one: with one tone at one phase, a run's bands spread well beyond the 0.2 dB sigma that the model's noise a bin from 4 to 8 MHz has over 32 phases and start edges (Toolchain notes, Diagnosis), so this comparison can't tell a moved figure from the chaos of one run; four input phases at the bench's setting spread over 1.4 dB in SNDR and in-band floor (Quantizer decisions lost to the transient's time step at ff_hot, Solver, bypass and finer settings). The 6 ns limit saves 2% of the points and no measurable CPU, and changing it would move every modulator figure that the datasheet and the model's agreement rows quote, so the bench keeps 3 ns. That the 1.5 ns run gives 61.9 dB at ff_hot against CI's 63.5 dB shows how far one run of the bench's tone lies from another.
 
 ## Expected CI time
 
-The other two faults took 12 and 14 s here, build included, so nearly all of CI's 891 s of faults was the divider fault, about what three model-bench corners take one after another. With that replaced by the new bench's 73 s at three corners one after another (25 s side by side), the CI run on d2278ac would have taken about 3347 - 891 + 26 + 73 = 2555 s, 43 minutes. That is still 13 minutes over the 30-minute aim, and all of it is the modulator's spec check (2339 s): its three corners of 4300 clocks took 37 to 38 minutes in CI against 19 minutes 41 s for one corner here beside 4 to 10 other simulations. A corner costs about 1160 s of CPU, 91 time points a clock set by the clock edges and by the trtol that the quantizer rows need, and it cannot get shorter than its clocks: calibration (about 100 clocks), 64 settling clocks and the 4096 analysed ones. CI's 0.52 s a clock means that each corner got about half of a core's speed while the other benches and signoff/opamp.toml ran beside it; how much of that is sharing and how much the slowdown of a loaded machine is not known, since the run's logs and CPU times were not kept.
+The other two faults took 12 and 14 s here, build included, so nearly all of CI's 891 s of faults was the divider fault, about what three model-bench corners take one after another. With that replaced by the new bench's 73 s at three corners one after another (25 s side by side), the CI run on d2278ac would have taken about 3347 - 891 + 26 + 73 = 2555 s, 43 minutes. That is still 13 minutes over the 30-minute aim, and the modulator's spec check alone (2339 s) exceeds it: its three corners of 4300 clocks took 37 to 38 minutes in CI against 19 minutes 41 s for one corner here beside 4 to 10 other simulations. A corner costs about 1160 s of CPU, 91 time points a clock set by the clock edges and by the trtol that the quantizer rows need, and it cannot get shorter than its clocks: calibration (about 100 clocks), 64 settling clocks and the 4096 analysed ones. CI's 0.52 s a clock means that each corner got about half of a core's speed while the other benches and signoff/opamp.toml ran beside it; how much of that is sharing and how much the slowdown of a loaded machine is not known, since the run's logs and CPU times were not kept.
 
 ## Not done
 
 - No whole sign-off and no .ci/run were run, so the expected CI time above is an estimate from the CI run on d2278ac and the benches timed here.
 - The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured here.
 - `signoff run signoff/sdm.toml --only faults` was started once to time the faults and stopped: it first runs the whole spec check as the clean reference.
-- The comparison of the step limit was made at ff_hot alone, with one input phase.
+- The step limits were compared at ff_hot alone, with one input phase; a comparison that could see a moved figure needs several phases or start edges at each setting, about 20 minutes of CPU each, which did not fit in this work.
