@@ -23,7 +23,7 @@ Runs of `signoff sim signoff/sdm.toml BENCH --corner C --out DIR` under /usr/bin
 
 The whole modulator bench at ff_hot gave the CI run's figures exactly (SNDR 63.535 dB, quantizer threshold -0.12 mV, no wrong decision, 2.18 mW), so the bench is deterministic and a run of it here stands for CI's.
 
-The same ngspice work takes more CPU time when the machine is loaded: four runs of the same 300-clock deck with the same time points and iterations took 76 to 102 s of CPU at loads of 5 to 8. Time points and Newton iterations are therefore the measure of cost below, not seconds.
+The same ngspice work takes more CPU time when the machine is loaded: three runs of the same 300-clock deck with the same time points and iterations took 76, 81 and 97 s of CPU at loads of 5 to 8. Time points and Newton iterations are therefore the measure of cost below, not seconds.
 
 ### The modulator transient
 
