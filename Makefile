@@ -17,16 +17,21 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration's sign-off runs side by side (the modulator bench is the long pole), and
-# each one's output is printed whole when it ends (-O).
+# each one's output is printed whole when it ends (-O). The cores are split so that the two runs
+# together start no more simulations than the machine has cores: with 8 each, the modulator's three
+# corners ran at half speed (doc/ci_time.md).
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+SIGNOFF_CORES_sdm := 7
+SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
 
 signoff: build
 	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
-	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml
+	@test -n "$(SIGNOFF_CORES_$*)" || { echo "signoff-$*: give SIGNOFF_CORES_$* in the Makefile"; exit 1; }
+	@echo "signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)"
+	@signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)
 
 test: pytest signoff
 
