@@ -114,7 +114,8 @@ let ti = -id/(id + 1)
 * Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = mag(t)
-let phase_margin = 180 + 180/pi*cph(t)
+* angle of -T, wrapped: the continuous phase can carry 360 degrees through the notch at f0
+let phase_margin = 180/pi*ph(-t)
 let beta = (v(vgb) - v(vga))/(v(outp) - v(outn))
 let gain_mag = mag(t/beta)
 let fmhz = frequency/1e6
@@ -134,7 +135,7 @@ ac dec 40 1k 2g
 let rb = ((v(oap) + v(oan))/2)/v(xop.cmfb)
 let tcm = -ac3.ra*rb
 let cm_loop_mag = mag(tcm)
-let cm_phase_margin = 180 + 180/pi*cph(tcm)
+let cm_phase_margin = 180/pi*ph(-tcm)
 let fmhz = frequency/1e6
 meas ac cm_ugf_mhz find fmhz when cm_loop_mag=1 fall=last
 meas ac cm_pm_deg find cm_phase_margin when cm_loop_mag=1 fall=last
