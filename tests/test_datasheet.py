@@ -251,3 +251,26 @@ def test_readme_is_written_between_its_markers(tmp_path, monkeypatch):
 def test_every_results_row_is_in_the_configuration():
     name, corners, rows = datasheet.read_specification("signoff/sdm.toml")
     assert {entry for entry, _ in datasheet.README_ROWS} <= {row["name"] for row in rows}
+
+
+# NUMBERS BESIDE THEIR BOUNDS
+
+def test_number_keeps_a_value_on_its_side_of_a_bound():
+    assert datasheet.number(59.999, [60]) == "59.999"
+    assert datasheet.number(60.001, [60]) == "60.001"
+    assert datasheet.number(59.99996, [50, 60]) == "59.99996"
+    assert datasheet.number(-2.00004, [-2, 2]) == "-2.00004"
+
+
+def test_number_keeps_four_digits_away_from_bounds():
+    assert datasheet.number(59.999) == "60"
+    assert datasheet.number(59.96, [60]) == "59.96"
+    assert datasheet.number(60.0, [60]) == "60"
+    assert datasheet.number(-0.00004, [0]) == "-4e-05"
+
+
+def test_results_table_shows_an_unmet_value_under_its_bound(tmp_path):
+    rows = [{"name": "sndr_peak", "min": 60, "unit": "dB", "source": "model", "table": "specification"}]
+    values = {"sndr_peak": {"corners": {"tt": 60.03, "ff_hot": 59.999}, "statistics": {}}}
+    line = datasheet.results([("sndr_peak", "peak SNDR")], rows, values, ["tt", "ff_hot"], "run A", {}).splitlines()[2]
+    assert "| 60.03 | 59.999 |" in line

@@ -210,9 +210,17 @@ def pending_reason(row, pending):
     return None
 
 
-def number(value):
-    text = f"{value:.4g}"
+def number(value, bounds=()):
+    """Four significant digits, or more where fewer would carry the value across one of its bounds."""
+    for digits in range(4, 16):
+        text = f"{value:.{digits}g}"
+        if all((float(text) < bound) == (value < bound) and (float(text) > bound) == (value > bound) for bound in bounds):
+            break
     return "0" if text == "-0" else text
+
+
+def bounds(row):
+    return [row[key] for key in ("min", "max") if row.get(key) is not None]
 
 
 def limit(row):
@@ -234,10 +242,10 @@ def mismatch(row, entry):
         return ""
     parts = []
     for where, found in entry["statistics"].items():
-        parts.append(f"{where}: {' to '.join(number(value) for value in sorted(found))}")
+        parts.append(f"{where}: {' to '.join(number(value, bounds(row)) for value in sorted(found))}")
     for corner, found in entry["samples"].items():
         count = f"{len(found)}" if len(found) == row["samples"] else f"{len(found)} of {row['samples']}"
-        parts.append(f"{corner}, {count} samples: {number(min(found))} to {number(max(found))}")
+        parts.append(f"{corner}, {count} samples: {number(min(found), bounds(row))} to {number(max(found), bounds(row))}")
     return "; ".join(parts) if parts else "not run"
 
 
@@ -246,7 +254,7 @@ def cells(row, entry, corners, run, pending):
     columns = []
     for corner in corners:
         if corner in entry["corners"]:
-            columns.append(number(entry["corners"][corner]))
+            columns.append(number(entry["corners"][corner], bounds(row)))
         elif corner in judged and not row.get("samples"):
             columns.append("not run")
         else:

@@ -83,13 +83,27 @@ The decisions stay resolved at every step limit. The 3 and 6 ns runs take the sa
 
 Each pair of runs differs by 0.7 to 2.3 dB in SNDR and up to 2.4 dB in the noise a bin of a band, and the finer step moves them as far from the bench's figures as the coarser one: with one tone at one phase, a run's bands spread well beyond the 0.2 dB sigma that the model's noise a bin from 4 to 8 MHz has over 32 phases and start edges (Toolchain notes, Diagnosis), so this comparison can't tell a moved figure from the chaos of one run; four input phases at the bench's setting spread over 1.4 dB in SNDR and in-band floor (Quantizer decisions lost to the transient's time step at ff_hot, Solver, bypass and finer settings). The 6 ns limit saves 2% of the points and no measurable CPU, and changing it would move every modulator figure that the datasheet and the model's agreement rows quote, so the bench keeps 3 ns. That the 1.5 ns run gives 61.9 dB at ff_hot against CI's 63.5 dB shows how far one run of the bench's tone lies from another.
 
-## Expected CI time
+### The cores of the two sign-off runs
 
-The other two faults took 12 and 14 s here, build included, so nearly all of CI's 891 s of faults was the divider fault, about what three model-bench corners take one after another. With that replaced by the new bench's 73 s at three corners one after another (25 s side by side), the CI run on d2278ac would have taken about 3347 - 891 + 26 + 73 = 2555 s, 43 minutes. That is still 13 minutes over the 30-minute aim, and the modulator's spec check alone (2339 s) exceeds it: its three corners of 4300 clocks took 37 to 38 minutes in CI against 19 minutes 41 s for one corner here beside 4 to 10 other simulations. A corner costs about 1160 s of CPU, 91 time points a clock set by the clock edges and by the trtol that the quantizer rows need, and it cannot get shorter than its clocks: calibration (about 100 clocks), 64 settling clocks and the 4096 analysed ones. CI's 0.52 s a clock means that each corner got about half of a core's speed while the other benches and signoff/opamp.toml ran beside it; how much of that is sharing and how much the slowdown of a loaded machine is not known, since the run's logs and CPU times were not kept.
+`signoff run` takes as many cores as the machine has unless told otherwise, and CI runs signoff/sdm.toml and signoff/opamp.toml side by side, so the two together started up to 16 simulations on 8 cores. That is the half-speed modulator of the d2278ac run: 0.52 s a clock there against 0.27 s for one corner here. The Makefile now gives signoff/sdm.toml 7 cores and signoff/opamp.toml 1 (`SIGNOFF_CORES_sdm`, `SIGNOFF_CORES_opamp`). The op-amp's configuration runs its DRC, LVS, extraction, stability bench and its fault in under a minute on its one core, and the modulator's three corners start about 1.5 minutes into the spec check, behind the locked rows' stability and calibration runs, which come first in the configuration.
+
+## Measured CI time
+
+`.ci/run` in a clean clone of revision 1012438 in /tmp, with an empty HOME and a bare environment, on the 8-core machine with nothing else running: 1413 s (23.6 minutes), SIGNOFF PASS for signoff/opamp.toml and SIGNOFF OPEN for signoff/sdm.toml (only the pending rows fail).
+
+| stage | wall time |
+|---|---|
+| set-up, build, lock and goal checks (the rest of the run) | 34 s |
+| Python tests, 316 | 60 s |
+| signoff/opamp.toml, beside the spec check below | 47 s, the sum of its checks' times (DRC 17 s, LVS 2 s, extraction 2 s, spec 19 s, fault 7 s) |
+| signoff/sdm.toml spec check | 1286 s |
+| modulator bench within it, three corners side by side, started 1.5 minutes in | 19.8, 20.6 and 19.9 minutes at tt, ss_cold and ff_hot (0.28 s a clock) |
+| signoff/sdm.toml planted faults, three | 33 s |
+
+The spec check is the modulator's 20 minutes plus the 1.5 minutes before it starts; every other bench, mismatch samples included, runs beside it on the remaining four cores. Against d2278ac's 3347 s, the core split took about 18 minutes off the spec check and the divider fault's short bench about 14 minutes off the faults. The estimate that this note gave before the core split, 43 minutes, assumed the modulator's half speed would stay.
 
 ## Not done
 
-- No whole sign-off and no .ci/run were run, so the expected CI time above is an estimate from the CI run on d2278ac and the benches timed here.
-- The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured here.
+- The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured; in the CI run above they all ended before the modulator's corners.
 - `signoff run signoff/sdm.toml --only faults` was started once to time the faults and stopped: it first runs the whole spec check as the clean reference.
 - The step limits were compared at ff_hot alone, with one input phase; a comparison that could see a moved figure needs several phases or start edges at each setting, about 20 minutes of CPU each, which did not fit in this work.

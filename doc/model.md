@@ -232,4 +232,8 @@ The noise per bin is in dB below the power of a full-scale sine (spectrum.band_f
 
 The single-tone goals model_agreement_CORNER_db (the transistor SNDR less the model's at the bench's own phase, within 1.5 dB) are kept. On these runs they read −2.27 dB at tt (60.62 against 62.89 dB), +1.17 dB at ss_cold (62.18 against 61.01 dB) and +2.06 dB at ff_hot (63.54 against 61.47 dB); tt and ff_hot stay in signoff/pending. The model's run at the bench's own phase lies +1.42 sigma above its mean at tt, and the transistor run −0.71 sigma below it: the miss is the two runs' scatter in opposite directions, as the z-scores of the same runs show.
 
-Not run: more than one transistor run a corner (each takes 20 minutes or more), so the transistor figure is one draw, which the bound treats as one draw from the model's spread; mismatch samples; and `signoff run`, which evaluates the goals themselves: the z-scores above are computed from the printed figures by the goals' own formula, and `signoff sim` runs benches and rows but evaluates no goal.
+The same comparison at the slow_hot crossing (ss, 1.7 V, 85 C, passives high), with the model bench run at that crossing and the transistor run of `make crossings` at trtol 1, gives z of −1.16 for the SNDR (59.80 against 61.56 dB, σ 1.52), +1.13, +0.76 and +0.31 for the three bands (doc/modulator.md, Crossings): its low SNDR is the scatter of one tone.
+
+The CI run of revision 1012438 (`signoff run signoff/sdm.toml` in .ci/run) gave the same figures to the printed digits and evaluated the goals: the twelve z-scores hold, from -1.68 to +2.45 (model_agreement_floor_2_8mhz_z_ss_cold), and the two single-tone goals fail as listed (-2.27 and +2.06 dB).
+
+Not run: more than one transistor run a corner (each takes 20 minutes or more), so the transistor figure is one draw, which the bound treats as one draw from the model's spread; and mismatch samples of the comparison.
