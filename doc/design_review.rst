@@ -160,4 +160,79 @@ The first revision that converted at three corners was read again against the sp
      - moderate
      - The project's row model_f0_error holds the model's resonance at the calibrated code within +-2.4% of 288.7 kHz, the calibration budget's lines without mismatch; the planted fault fault_divider_tap is aimed at it.
      - signoff run (faults); doc/calibration.md, planted fault.
-     - The model's resonance lies at -0.51, +0.94 and +0.20% without the fault (revision 35831a1).
+     - The model's resonance lies at -0.51, +0.94 and +0.20% without the fault (revision 35831a1). The row now has the short bench model_f0 (model/resonance_bench.py): -0.515, +0.943 and +0.197% without the fault, +4.07, +3.81 and +3.75% with it (doc/ci_time.md); caught in CI on revision 1012438.
+
+Review of the model's landing
+-----------------------------
+
+The revision that landed the real-number model (d2278ac) was read again against its CI run and the model's own spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - The goals on the model's agreement compared one transistor tone of 4096 clocks with one model run of the same tone, which scatter by about 1 dB sigma from phase to phase, so a 1.5 dB bound decided nothing.
+     - moderate
+     - The model bench runs the modulator bench's input at 32 phases and gives the mean and sigma of the SNDR and of the noise per bin in three bands; goals bound (transistor - mean) / sigma within +-3 at each corner. The single-tone goals stay as listed misses.
+     - model and modulator benches; goals model_agreement_*_z_CORNER.
+     - Met in CI on revision 1012438: z from -1.68 to +2.45 over the twelve goals (doc/model.md, Agreement with the transistors).
+   * - CI took 56 minutes: both sign-off configurations took all 8 cores, so the modulator's corners ran at half speed, and the divider fault reran the whole model bench at every corner.
+     - moderate
+     - The Makefile gives signoff/sdm.toml 7 cores and signoff/opamp.toml 1; the divider fault is aimed at the short bench model_f0.
+     - .ci/run's printed wall time; doc/ci_time.md.
+     - 1413 s on a fresh clone of revision 1012438, faults 33 s, each modulator corner about 20 minutes.
+   * - The crossings and the modulator's mismatch samples were of the first bypass weight (Rb 311 um), and slow_hot's 57.4 dB was not explained.
+     - moderate
+     - Both run again on the design as it stands; the model bench run at slow_hot places the transistor figures in the model's spread there.
+     - ``make -j3 crossings``, ``make modulator-mismatch``, ``signoff sim build/crossings/crossings.toml model --corner slow_hot``.
+     - 59.8 to 61.5 dB at the crossings, 59.8 to 63.0 dB over the samples; at slow_hot every figure lies within 1.2 of the model's sigmas of its mean (doc/modulator.md, Crossings).
+   * - The op-amp-alone bench kept its own copy of the network with the first Rb (311 um); with 259.2 um its margin, taken through the continuous phase, read -290.3 degrees at tt.
+     - moderate
+     - The bench takes the design's Rb and the margins as the angle of -T, as the modulator's stability bench does.
+     - ``signoff run signoff/opamp.toml``; doc/failures/phase_margin_unwrap.md.
+     - 69.67, 63.12 and 69.66 degrees at tt, ss_cold and ff_hot in CI on revision 1012438.
+   * - The README's results table and the generated datasheet gave different figures for the same rows.
+     - minor
+     - tools/datasheet.py writes both tables from one run's values (``make datasheet RUN=...``), and shows a figure with the digits that keep it on its side of its bound.
+     - tests/test_datasheet.py.
+     - Both from the CI run of revision 1012438.
+
+Review of the third-order variant
+---------------------------------
+
+The plan's third-order variant sdm3 was reviewed before any of it was built (architecture, Third-order variant). None of it is built yet, so none of these fixes has a run; each stands in signoff/pending under a key of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 9. The integrator's path into the resonator kept the intrinsic zero at 670 kHz, so the signal transfer rose by 1.9 dB at 500 kHz and 5 to 7 dB at 1 to 1.5 MHz.
+     - serious
+     - A cross-coupled Rc'-Cc' from the integrator output to the opposite virtual ground moves the zero to about 1.5 MHz; the DAC paths are refitted.
+     - not built yet; the model's signal transfer from DC to 2 MHz and a model row on a 480 kHz tone at the peak level.
+     - Pending (sdm3_fault_integrator_zero).
+   * - 10. The real loop spent the out-of-band gain margin: with the DAC delay, the loaded op-amp pole and an RC error of -1.4%, the loop ran away in long records.
+     - serious
+     - Fit with the real delay and the loaded pole to an out-of-band gain of 1.40; quote the stable range from 2^18-clock runs with RC -5%, duty 45/55% and the slow op-amp.
+     - not built yet; a model row on the stable range with those terms at their limits, and the model's out-of-band gain at each corner.
+     - Pending (sdm3_fault_out_of_band_gain).
+   * - 11. The +-5% calibration budget did not close at 387 kHz.
+     - serious
+     - R2 and R3 at 0.740 of sdm's length take the fixed terms out; the random terms add to 3.7% as a root sum of squares, so the 10-sample mismatch run decides; a sixth SAR bit is the fallback.
+     - not built yet; sdm3's f0 after calibration at every corner and over 10 mismatch samples.
+     - Pending (sdm3_fault_calibration_387k).
+   * - 12. The sdm3 transistor runs did not fit CI.
+     - serious
+     - One sdm3 transient a corner (calibration, a 0 dBFS burst, recovery, 2048 clocks of a -6 dBFS tone), with a 64-clock pilot at ss_cold to set the clock count.
+     - not built yet; .ci/run's wall time.
+     - Pending (sdm3_fault_ci_time).

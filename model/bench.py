@@ -464,8 +464,7 @@ def main():
         missing = [name for name in wanted if name not in result or not math.isfinite(result[name])]
         if missing:
             raise BenchError(f"the model gave no {' '.join(missing)}")
-        for name in wanted[:-1]:
-            print(f"{name} = {result[name]:.6g}")
+        print_figures({name: result[name] for name in wanted[:-1]})
         print_figures(resonance_figures(result["f0_khz"] * 1e3, f0_transistor))
 
         # Spread of the bench's input over its phases

@@ -110,14 +110,6 @@ def read_model_runs(path):
     return runs
 
 
-def read_model_bits(path):
-    """The +1/-1 bits of the one loop run in model_out.txt."""
-    runs = read_model_runs(path)
-    if len(runs) != 1:
-        raise PlotError(f"{path}: {len(runs)} runs, expected the bench's one")
-    return runs[0]
-
-
 def spectrum_dbfs(bits, rate):
     """(frequency, power in dBFS) of a +/-1 stream, Hann window; 0 dBFS is a full-scale sine's peak bin."""
     try:

@@ -27,9 +27,8 @@ UNUSED_NOTE = "not measured by the resonance bench: the open-loop AC (DAC at zer
 
 def parameters(values, reference):
     """The fitted values with the DAC level and the unused entries, and the notes of those entries."""
-    missing = [name for name in ["clock_hz", "f0_hz", "fx_hz", "fz_hz", "gain", "opamp_a0", "opamp_gbw_hz",
-                                 "input_gain", "quantizer_gain", "bypass_weight", "quantizer_tau_s"]
-               if name not in values]
+    missing = [name for name in bench.loop_model.PARAMETERS
+               if name not in values and name not in UNUSED and name != "dac_level_v"]
     if missing:
         raise bench.BenchError(f"the fit gave no {' '.join(missing)}")
     return dict(values, dac_level_v=2 * reference, **UNUSED), {name: UNUSED_NOTE for name in UNUSED}

@@ -96,13 +96,13 @@ def test_missing_sweep_fails(tmp_path):
 def test_model_bits(tmp_path):
     path = tmp_path / "model_out.txt"
     path.write_text("run40 0110\n")
-    assert list(plot_model.read_model_bits(path)) == [-1.0, 1.0, 1.0, -1.0]
-    for text in ["run40 0120\n", "run40\n", "run40 01\nrun41 10\n", "coarse3 1.0 2.0\n"]:
+    assert [list(run) for run in plot_model.read_model_runs(path)] == [[-1.0, 1.0, 1.0, -1.0]]
+    for text in ["run40 0120\n", "run40\n", "coarse3 1.0 2.0\n"]:
         path.write_text(text)
         with pytest.raises(plot_model.PlotError):
-            plot_model.read_model_bits(path)
+            plot_model.read_model_runs(path)
     with pytest.raises(plot_model.PlotError, match="no such file"):
-        plot_model.read_model_bits(tmp_path / "absent.txt")
+        plot_model.read_model_runs(tmp_path / "absent.txt")
 
 
 def test_spectrum_of_a_full_scale_sine_peaks_at_zero_dbfs():
