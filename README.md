@@ -86,7 +86,7 @@ make modulator        # main job: the whole circuit at tt on transistors, calibr
 make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run), which prints its wall time. On revision 1012438 it took 1413 s (23.6 minutes) on 8 cores, in a clone in /tmp with an empty HOME and a bare environment, where nothing stands beside the clone and signoff compares no lock; the 30 minutes that CI aims at hold. The two sign-off configurations run side by side, signoff/sdm.toml on 7 cores and signoff/opamp.toml on 1, so that together they start no more simulations than the machine has cores:
+`make test` is what CI runs (.ci/run), which prints its wall time. On revision 1012438 it took 1413 s (23.6 minutes) on 8 cores, in a clone in /tmp with an empty HOME and a bare environment, where nothing stands beside the clone and signoff compares no lock; the 30 minutes that CI aims at hold. On revision 138400f, which changed no circuit, bench or row, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of main took 1270 s with the same figures and the same open items. The two sign-off configurations run side by side, signoff/sdm.toml on 7 cores and signoff/opamp.toml on 1, so that together they start no more simulations than the machine has cores:
 
 | stage of that run | wall time |
 |---|---|

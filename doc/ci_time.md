@@ -100,6 +100,8 @@ Each pair of runs differs by 0.7 to 2.3 dB in SNDR and up to 2.4 dB in the noise
 | modulator bench within it, three corners side by side, started 1.5 minutes in | 19.8, 20.6 and 19.9 minutes at tt, ss_cold and ff_hot (0.28 s a clock) |
 | signoff/sdm.toml planted faults, three | 33 s |
 
+A second run, on a fresh clone of revision 138400f with `HOME=$(mktemp -d) bash .ci/run`, took 1270 s (spec check 1159 s, faults 37 s) with the same figures.
+
 The spec check is the modulator's 20 minutes plus the 1.5 minutes before it starts; every other bench, mismatch samples included, runs beside it on the remaining four cores. Against d2278ac's 3347 s, the core split took about 18 minutes off the spec check and the divider fault's short bench about 14 minutes off the faults. The estimate that this note gave before the core split, 43 minutes, assumed the modulator's half speed would stay.
 
 ## Not done
