@@ -21,7 +21,8 @@ pytest: build
 # together start no more simulations than the machine has cores: with 8 each, the modulator's three
 # corners ran at half speed (doc/ci_time.md).
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
-SIGNOFF_CORES_sdm := 7
+SIGNOFF_CORES_sdm := 4
+SIGNOFF_CORES_sdm3 := 3
 SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
 
