@@ -34,7 +34,13 @@ set_timing_derate -late -net_delay 1.05
 # GATE OF THE COMPARATOR CLOCK
 # OpenSTA infers no gating check on this AND, whose output feeds a port, not a register.
 # The enable must be steady while clk is high: set up before the rising edge, held past the falling one.
-set enable_loads [get_pins -of_objects [get_nets clock_enable] -filter "direction == input"]
+# The search's enable net is clock_enable at its own top and search.clock_enable inside sdm3_logic.
+set enable_nets [get_nets -quiet {clock_enable *.clock_enable}]
+if { [llength $enable_nets] != 1 } {
+  puts stderr "time.tcl: [llength $enable_nets] nets named clock_enable, not one"
+  exit 1
+}
+set enable_loads [get_pins -of_objects $enable_nets -filter "direction == input"]
 if { [llength $enable_loads] != 1 } {
   puts stderr "time.tcl: clock_enable drives [llength $enable_loads] pins, not the gate alone"
   exit 1

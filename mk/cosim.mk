@@ -7,9 +7,9 @@ COSIM_DIR := build/cosim
 COSIM_SOURCES := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 OVL_SOURCES := rtl/ovl_reset.sv rtl/ovl_reset_cosim.sv
 
-.PHONY: cosim cal-sar-test
+.PHONY: cosim cal-sar-test ovl-reset-test
 
-BUILD_TARGETS += cosim $(COSIM_DIR)/cal_sar_tb.vvp
+BUILD_TARGETS += cosim $(COSIM_DIR)/cal_sar_tb.vvp $(COSIM_DIR)/ovl_reset_tb.vvp
 
 cosim: $(COSIM_DIR)/cal_sar.vvp $(COSIM_DIR)/ovl_reset.vvp
 
@@ -30,3 +30,13 @@ cal-sar-test: $(COSIM_DIR)/cal_sar_tb.vvp
 $(COSIM_DIR)/cal_sar_tb.vvp: rtl/cal_sar.sv tests/rtl/cal_sar_tb.sv
 	@mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s cal_sar_tb -o $@ $^
+
+# Self-checking overload reset against the bench's own reference; fails on any miss or unknown output
+ovl-reset-test: $(COSIM_DIR)/ovl_reset_tb.vvp
+	$(VVP) -n $< | tee $(COSIM_DIR)/ovl_reset_tb.log
+	@grep -q '^failures = 0$$' $(COSIM_DIR)/ovl_reset_tb.log
+	@grep -q '^unknown_outputs = 0$$' $(COSIM_DIR)/ovl_reset_tb.log
+
+$(COSIM_DIR)/ovl_reset_tb.vvp: rtl/ovl_reset.sv tests/rtl/ovl_reset_tb.sv
+	@mkdir -p $(COSIM_DIR)
+	$(IVERILOG) -g2012 -Wall -s ovl_reset_tb -o $@ $^

@@ -10,7 +10,7 @@
 module ovl_reset (
     input  logic clk,
     input  logic rst_n,      // asynchronous assert, released in step with clk by its driver
-    input  logic bitstream,  // the comparator's decision, 1 for a positive output
+    input  logic bitstream,  // the modulator's output bit
     output logic ovl         // 1 closes the reset switches
 );
 
