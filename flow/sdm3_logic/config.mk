@@ -21,7 +21,7 @@ export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# cal_sar's 70 um die filled 53% of its core; the overload reset adds about 10 registers, so the
+# cal_sar's 70 um die filled 53% of its core; the overload reset adds seven registers, so the
 # die grows to 80 um, which keeps two straps of each of the platform's met4 and met5 (27 um pitch).
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5.52 5.44 74.52 73.44

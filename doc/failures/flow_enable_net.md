@@ -1,0 +1,13 @@
+# The timing script lost the comparator clock's gate inside sdm3_logic
+
+## What failed
+
+The first run of sdm3_logic through the flow (`bash flow/run.sh sdm3_logic`, revision 73be461 with the flow's design argument) routed the block with no violation, but its timing at the slow corner stopped with "net 'clock_enable' not found" and "clock_enable drives 0 pins, not the gate alone", so the script gave no slack.
+
+## Cause
+
+flow/time.tcl times the AND that gates cal_clk by finding the enable net by name, clock_enable. In cal_sar alone that is a net of the top. In sdm3_logic the search is the instance search, and Yosys flattens it to a net named search.clock_enable, which the exact name does not match.
+
+## Fix
+
+time.tcl looks for the net as clock_enable or *.clock_enable and stops unless exactly one net matches, so the gate's setup and hold checks are made in both designs and neither can match a second net unnoticed. sdm3_logic then timed with its gate checks in place (hold 0.090 ns at fast, setup 15.03 ns), and cal_sar's flow bench gave the same figures as before (setup 8.6305 ns, hold 0.0809 ns, 0 violations).
