@@ -1,42 +1,32 @@
-# Calibration search and overload reset compiled for ngspice's d_cosim (Icarus, simulation = "ivlng")
+# Calibration search and overload reset compiled for ngspice's d_cosim (Icarus, simulation = "ivlng"),
+# and their self-checking RTL benches
 
 IVERILOG ?= iverilog
 VVP ?= vvp
 
 COSIM_DIR := build/cosim
-COSIM_SOURCES := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
-OVL_SOURCES := rtl/ovl_reset.sv rtl/ovl_reset_cosim.sv
+RTL_BLOCKS := cal_sar ovl_reset
 
 .PHONY: cosim cal-sar-test ovl-reset-test
 
-BUILD_TARGETS += cosim $(COSIM_DIR)/cal_sar_tb.vvp $(COSIM_DIR)/ovl_reset_tb.vvp
+BUILD_TARGETS += cosim $(RTL_BLOCKS:%=$(COSIM_DIR)/%_tb.vvp)
 
-cosim: $(COSIM_DIR)/cal_sar.vvp $(COSIM_DIR)/ovl_reset.vvp
+cosim: $(RTL_BLOCKS:%=$(COSIM_DIR)/%.vvp)
 
-$(COSIM_DIR)/cal_sar.vvp: $(COSIM_SOURCES)
+# The block with its ports packed into one input and one output vector (rtl/BLOCK_cosim.sv)
+$(COSIM_DIR)/%.vvp: rtl/%.sv rtl/%_cosim.sv
 	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s cal_sar_cosim -o $@ $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s $*_cosim -o $@ $^
 
-$(COSIM_DIR)/ovl_reset.vvp: $(OVL_SOURCES)
+$(COSIM_DIR)/%_tb.vvp: rtl/%.sv tests/rtl/%_tb.sv
 	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s ovl_reset_cosim -o $@ $(OVL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s $*_tb -o $@ $^
 
-# Self-checking search against an ideal replica; fails on any miss or unknown output
+# Each bench fails on any miss or unknown output: the search against an ideal replica, the
+# overload reset against the bench's own reference
 cal-sar-test: $(COSIM_DIR)/cal_sar_tb.vvp
-	$(VVP) -n $< | tee $(COSIM_DIR)/cal_sar_tb.log
-	@grep -q '^failures = 0$$' $(COSIM_DIR)/cal_sar_tb.log
-	@grep -q '^unknown_outputs = 0$$' $(COSIM_DIR)/cal_sar_tb.log
-
-$(COSIM_DIR)/cal_sar_tb.vvp: rtl/cal_sar.sv tests/rtl/cal_sar_tb.sv
-	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s cal_sar_tb -o $@ $^
-
-# Self-checking overload reset against the bench's own reference; fails on any miss or unknown output
 ovl-reset-test: $(COSIM_DIR)/ovl_reset_tb.vvp
-	$(VVP) -n $< | tee $(COSIM_DIR)/ovl_reset_tb.log
-	@grep -q '^failures = 0$$' $(COSIM_DIR)/ovl_reset_tb.log
-	@grep -q '^unknown_outputs = 0$$' $(COSIM_DIR)/ovl_reset_tb.log
-
-$(COSIM_DIR)/ovl_reset_tb.vvp: rtl/ovl_reset.sv tests/rtl/ovl_reset_tb.sv
-	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s ovl_reset_tb -o $@ $^
+cal-sar-test ovl-reset-test:
+	$(VVP) -n $< | tee $(<:.vvp=.log)
+	@grep -q '^failures = 0$$' $(<:.vvp=.log)
+	@grep -q '^unknown_outputs = 0$$' $(<:.vvp=.log)

@@ -27,12 +27,16 @@ module ovl_reset_tb;
     logic expected[MAX_CLOCKS];
     int   clocks = 0;
 
-    task automatic add_bits(input logic value, input int count);
+    task automatic add_clocks(input logic value, input logic in_reset, input int count);
         for (int i = 0; i < count; i++) begin
             bits[clocks] = value;
-            reset_at[clocks] = 1'b0;
+            reset_at[clocks] = in_reset;
             clocks++;
         end
+    endtask
+
+    task automatic add_bits(input logic value, input int count);
+        add_clocks(value, 1'b0, count);
     endtask
 
     // Alternating bits that begin opposite the last one, so no run goes on through them
@@ -46,11 +50,7 @@ module ovl_reset_tb;
     endtask
 
     task automatic add_reset(input int count);
-        for (int i = 0; i < count; i++) begin
-            bits[clocks] = 1'b1;
-            reset_at[clocks] = 1'b1;
-            clocks++;
-        end
+        add_clocks(1'b1, 1'b1, count);
     endtask
 
     // REFERENCE
@@ -189,17 +189,22 @@ module ovl_reset_tb;
             $display("FAIL %0d pulses of ovl, expected %0d", pulses_seen, total_pulses);
             failures++;
         end
-        $display("clocks = %0d", clocks);
-        $display("pulses = %0d", total_pulses);
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        report(0);
     end
 
-    initial begin
-        #1ms $display("FAIL timeout");
-        $display("failures = %0d", failures + 1);
+    task automatic report(input int stalled);
+        $display("clocks = %0d", clocks);
+        $display("pulses = %0d", total_pulses);
+        $display("failures = %0d", failures + stalled);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
+    endtask
+
+    // WATCHDOG: the stimulus ends within MAX_CLOCKS clocks after reset; a stall is a failure
+    initial begin
+        repeat (MAX_CLOCKS + 10) @(posedge clk);
+        $display("FAIL stalled after %0d clocks", MAX_CLOCKS + 10);
+        report(1);
     end
 
 endmodule
