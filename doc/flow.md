@@ -4,7 +4,7 @@ The logic goes through the stock OpenROAD flow scripts on sky130hd, and is then 
 
 ## What the script does
 
-1. Runs the flow from scratch into build/flow/DESIGN (WORK_HOME), with flow/DESIGN/config.mk and flow/DESIGN/constraint.sdc, so that the two designs can run side by side. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs both corners (CORNERS = slow fast) with a 0.1 ns hold margin, on at most four cores.
+1. Runs the flow from scratch into build/flow/DESIGN (WORK_HOME), with flow/DESIGN/config.mk (which includes the settings that both designs share, flow/sky130hd.mk) and flow/DESIGN/constraint.sdc, so that the two designs can run side by side. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang). The flow repairs both corners (CORNERS = slow fast) with a 0.1 ns hold margin, on at most four cores.
 2. Times 6_final.odb in one OpenROAD session per corner (flow/time.tcl), so that no latency mixes the two views:
 
    | corner | Liberty | parasitics |
@@ -35,7 +35,7 @@ Run: `signoff sim signoff/sdm.toml flow` in this branch, routed layout, parasiti
 - Worst setup at slow: rst_n's recovery at the falling-edge enable register (half a period after the 6.25 ns input budget). Worst hold: at slow, cal into its synchroniser; at fast, the enable at the clock gate (0.08 ns, after the 0.2 ns uncertainty).
 - 186 cells (29 registers, 80 logic cells, 12 clock buffers, 19 repair buffers, 46 taps), 1775 um² of cells; die 70 × 70 um (4900 um²), core 3363 um², 53% used. The die carries two straps of the platform's met4 and met5 grid.
 - The router needed four passes (66, 10, 26, 0 violations).
-- The same bench on revision bffa794, after flow/run.sh took its design argument and time.tcl its net search, gave the same three figures (setup 8.6305 ns, hold 0.0809 ns, 0 violations).
+- The same bench on revision 1baaa69, after flow/run.sh took its design argument, time.tcl its net search and the two designs' shared settings moved to flow/sky130hd.mk, gave the same three figures (setup 8.6305 ns, hold 0.0809 ns, 0 violations) in 1 min 55 s.
 
 ![routed block](plots/cal_sar_layout.png)
 
@@ -55,9 +55,9 @@ For the transistor benches, rtl/ovl_reset_cosim.sv packs the ports for ngspice's
 
 tests/rtl/ovl_reset_tb.sv (sdm3's bench `ovl_logic`, Icarus, `make ovl-reset-test`) drives 8157 clocks and computes the expected ovl after every rising edge from the whole stimulus with a reference of its own: the 16th bit of a run that begins no earlier than the first bit after a reset or the third after an overload edge. Directed runs: 40 alternating bits; runs of 15, 16, 17 and 40 equal bits of each value; back-to-back runs (16 ones then 16 zeros, 16 then 18, 15 then 16, 18 then 16); a reset in the middle of a run; a reset in the first and in the second clock of a pulse. The reference's 18 pulses over the directed runs are checked against a count made by hand, so a reference that drifts with the design is caught. Then about 8000 clocks of random runs of 1 to 24 bits from a fixed-seed LFSR, with a reset about every 60 runs. ovl is compared with the reference half a period after each rising edge, checked low 1 ns after rst_n falls (asynchronous), and counted as an unknown output whenever it is neither 0 nor 1, in reset and at every clock.
 
-Run: `signoff sim signoff/sdm3.toml ovl_logic --corner tt` on revision bffa794, RTL in Icarus: 8157 clocks, 240 pulses, failures = 0, unknown_outputs = 0, in about 1 s.
+Run: `signoff sim signoff/sdm3.toml ovl_logic --corner tt` on revision 1baaa69, RTL in Icarus: 8157 clocks, 240 pulses, failures = 0, unknown_outputs = 0, in about 1 s.
 
-The planted fault tests/faults/ovl_run_length.patch makes ovl rise on the 15th equal bit. Applied by hand to a copy of revision bffa794 and built with `make build/cosim/ovl_reset.vvp build/cosim/ovl_reset_tb.vvp`, the bench gave failures = 577 and unknown_outputs = 0, and `signoff sim signoff/sdm3.toml ovl_logic --corner tt` in that copy missed the row ovl_reset_bench.
+The planted fault tests/faults/ovl_run_length.patch makes ovl rise on the 15th equal bit. Applied by hand to a copy of revision 1baaa69 and built with `make build/cosim/ovl_reset.vvp build/cosim/ovl_reset_tb.vvp`, the bench gave failures = 577 and unknown_outputs = 0, and `signoff sim signoff/sdm3.toml ovl_logic --corner tt` in that copy missed the row ovl_reset_bench.
 
 ### Constraints of sdm3_logic
 
@@ -69,17 +69,17 @@ cal_sar's, with one input and one output more:
 
 ### Figures of sdm3_logic
 
-Run: `signoff sim signoff/sdm3.toml logic_flow --corner tt` on revision bffa794, routed layout, parasitics extracted by OpenRCX from the routed database. Wall time of the bench 2 min 11 s on four cores.
+Run: `signoff sim signoff/sdm3.toml logic_flow --corner tt` on revision 1baaa69, routed layout, parasitics extracted by OpenRCX from the routed database. Wall time of the bench 2 min 4 s on four cores.
 
 | figure | slow | fast | reported (worst) | limit |
 |---|---|---|---|---|
-| setup slack | 9.08 ns | 9.09 ns | 9.0818 ns | ≥ 0 |
-| hold slack | 0.210 ns | 0.088 ns | 0.0878 ns | ≥ 0 |
+| setup slack | 9.01 ns | 9.07 ns | 9.0079 ns | ≥ 0 |
+| hold slack | 0.191 ns | 0.082 ns | 0.0820 ns | ≥ 0 |
 | detailed-route violations | | | 0 | 0 |
 
-- Worst setup at both corners: rst_n's recovery at the search's falling-edge enable register, as in cal_sar. The overload reset's worst setup path starts at bitstream and ends at its run count, 11.23 ns at slow. Worst hold at fast: register to register, 0.088 ns after the 0.2 ns uncertainty (the search's result[2] loop, and ovl_reset's pulse_left into ovl); the gate of cal_clk holds by 0.090 ns.
-- 243 cells (36 registers, 112 logic cells, 8 inverters, 10 clock buffers, 23 repair buffers, 54 taps), 2127 um² of cells, 45% of the core.
-- The router needed four passes (58, 23, 13, 0 violations).
+- Worst setup at both corners: rst_n's recovery at the search's falling-edge enable register, as in cal_sar. The overload reset's worst setup path runs from bitstream, which arrives half a period late, to pulse_left: 11.69 ns at slow. Worst hold at fast: the gate of cal_clk, 0.082 ns after the 0.2 ns uncertainty, then the search's register-to-register loops (trim[1], 0.087 ns).
+- 222 cells (36 registers, 91 logic cells, 9 inverters, 11 clock buffers, 21 repair buffers, 54 taps), 2042 um² of cells, 44% of the core.
+- The router needed four passes (65, 7, 12, 0 violations).
 
 ![routed sdm3_logic](plots/sdm3_logic_layout.png)
 

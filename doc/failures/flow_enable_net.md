@@ -10,4 +10,4 @@ flow/time.tcl times the AND that gates cal_clk by finding the enable net by name
 
 ## Fix
 
-time.tcl looks for the net as clock_enable or *.clock_enable and stops unless exactly one net matches, so the gate's setup and hold checks are made in both designs and neither can match a second net unnoticed. sdm3_logic then timed with its gate checks in place (hold 0.090 ns at fast, setup 15.03 ns), and cal_sar's flow bench gave the same figures as before (setup 8.6305 ns, hold 0.0809 ns, 0 violations).
+time.tcl looks for the net as clock_enable or *.clock_enable and stops unless exactly one net matches, so the gate's setup and hold checks are made in both designs and neither can match a second net unnoticed. On revision 1baaa69, `signoff sim signoff/sdm3.toml logic_flow --corner tt` timed sdm3_logic with its gate checks in place (at fast: hold 0.082 ns, setup 15.04 ns), and `signoff sim signoff/sdm.toml flow --corner tt` gave cal_sar's figures as before (setup 8.6305 ns, hold 0.0809 ns, 0 violations).
