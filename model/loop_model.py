@@ -50,11 +50,14 @@ class ParameterError(Exception):
     pass
 
 
-def read_parameters(path):
+def read_parameters(path, names=None, checker=None):
     """The parameters from a file of 'name = value' lines ('#' starts a comment).
 
-    Every name of PARAMETERS must appear once with a finite number; anything else fails.
+    Every name of `names` (PARAMETERS unless given) must appear once with a finite number, and
+    `checker` (check unless given) must accept them; anything else fails.
     """
+    names = PARAMETERS if names is None else names
+    checker = check if checker is None else checker
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no such file")
@@ -64,7 +67,7 @@ def read_parameters(path):
         if not text:
             continue
         name, sign, value = (part.strip() for part in text.partition("="))
-        if not sign or name not in PARAMETERS:
+        if not sign or name not in names:
             raise ParameterError(f"{path}:{number}: not a parameter line: {line.strip()!r}")
         if name in values:
             raise ParameterError(f"{path}:{number}: {name} given twice")
@@ -74,10 +77,10 @@ def read_parameters(path):
             raise ParameterError(f"{path}:{number}: {name} is not a number: {value!r}") from None
         if not math.isfinite(values[name]):
             raise ParameterError(f"{path}:{number}: {name} is not finite")
-    missing = [name for name in PARAMETERS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing {' '.join(missing)}")
-    check(values)
+    checker(values)
     return values
 
 
@@ -159,6 +162,62 @@ def transitions(matrix, column, step):
     return exponential[:size, :size], exponential[:size, size]
 
 
+def quantizer_system(a, dac_column, output_row, p):
+    """(matrix, column, output, through) of a loop filter v' = A v + dac_column d, y = output_row v,
+    seen at the quantizer: its input is -(y + w d), through one pole of quantizer_tau_s when that is
+    above zero (an added state q), and directly otherwise."""
+    weight = p["bypass_weight"]
+    tau = p["quantizer_tau_s"]
+    size = len(a)
+    if tau > 0:
+        matrix = np.zeros((size + 1, size + 1))
+        matrix[:size, :size] = a
+        matrix[size, :size] = -np.asarray(output_row) / tau
+        matrix[size, size] = -1 / tau
+        column = np.concatenate([dac_column, [-weight / tau]])
+        output = np.zeros(size + 1)
+        output[size] = 1.0
+        return matrix, column, output, 0.0
+    return np.asarray(a), np.asarray(dac_column), -np.asarray(output_row, dtype=float), -weight
+
+
+def pulse_states(matrix, column, period, delay):
+    """(state at edge 1, state at edge 2) for one NRZ pulse of 1 from delay to period + delay,
+    from a zero state at edge 0, and the transition over one period."""
+    phi_on, gamma_on = transitions(matrix, column, period - delay)
+    phi_delay, gamma_delay = transitions(matrix, column, delay)
+    phi_off, _ = transitions(matrix, column, period - delay)
+    phi_period, _ = transitions(matrix, column, period)
+    state_1 = gamma_on
+    state_2 = phi_off @ (phi_delay @ state_1 + gamma_delay)
+    return state_1, state_2, phi_period
+
+
+def sampled_response(matrix, column, output, through, period, delay, frequency):
+    """R(z) at each frequency, the z-transform of output . state + through . d at the sampling
+    edges for one NRZ pulse of 1 from delay to period + delay (pulse-invariant, exact)."""
+    state_1, state_2, phi_period = pulse_states(matrix, column, period, delay)
+    sample_1 = output @ state_1 + through
+
+    # R(z) = r1 z^-1 + sum over k >= 2 of output Phi^(k-2) state_2 z^-k
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    z = np.exp(2j * math.pi * frequency * period)
+    resolvent = z[:, None, None] * np.eye(len(matrix)) - phi_period
+    free = np.linalg.solve(resolvent, np.broadcast_to(state_2, (len(z), len(state_2)))[..., None])[..., 0]
+    return (sample_1 + free @ output) / z
+
+
+def sampled_pulse(matrix, column, output, through, period, delay, count):
+    """r1 ... r_count, the samples whose z-transform sampled_response gives."""
+    state_1, state_2, phi_period = pulse_states(matrix, column, period, delay)
+    samples = [output @ state_1 + through]
+    state = state_2
+    for _ in range(count - 1):
+        samples.append(output @ state)
+        state = phi_period @ state
+    return np.array(samples)
+
+
 def noise_transfer(p, frequency, quantizer_gain=1.0):
     """|NTF| = 1/|1 + k L(z)| of the sampled loop at each frequency (Hz), z = exp(j 2 pi f / clock_hz),
     for a quantizer of effective gain k (1 unless given).
@@ -170,39 +229,7 @@ def noise_transfer(p, frequency, quantizer_gain=1.0):
     node, as in the model.
     """
     a, b = state_equations(p)
-    period = 1 / p["clock_hz"]
-    delay = p["dac_delay_s"]
-    weight = p["bypass_weight"]
-    tau = p["quantizer_tau_s"]
-
-    # States [g m x o] or [g m x o q], input d (e = -d); the quantizer input is output @ state + through d
-    if tau > 0:
-        matrix = np.zeros((5, 5))
-        matrix[:4, :4] = a
-        matrix[4, 3] = -1 / tau
-        matrix[4, 4] = -1 / tau
-        column = np.concatenate([-b, [-weight / tau]])
-        output = np.array([0.0, 0.0, 0.0, 0.0, 1.0])
-        through = 0.0
-    else:
-        matrix = a
-        column = -b
-        output = np.array([0.0, 0.0, 0.0, -1.0])
-        through = -weight
-
-    # Pulse on from delay to T + delay; the state starts at zero on edge 0
-    phi_on, gamma_on = transitions(matrix, column, period - delay)
-    phi_delay, gamma_delay = transitions(matrix, column, delay)
-    phi_off, _ = transitions(matrix, column, period - delay)
-    phi_period, _ = transitions(matrix, column, period)
-    state_1 = gamma_on
-    state_2 = phi_off @ (phi_delay @ state_1 + gamma_delay)
-    sample_1 = output @ state_1 + through
-
-    # R(z) = r1 z^-1 + sum over k >= 2 of output Phi^(k-2) state_2 z^-k
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    z = np.exp(2j * math.pi * frequency * period)
-    resolvent = z[:, None, None] * np.eye(len(matrix)) - phi_period
-    free = np.linalg.solve(resolvent, np.broadcast_to(state_2, (len(z), len(state_2)))[..., None])[..., 0]
-    response = (sample_1 + free @ output) / z
+    # States [g m x o] or [g m x o q], input d (e = -d); y = o
+    system = quantizer_system(a, -b, np.array([0.0, 0.0, 0.0, 1.0]), p)
+    response = sampled_response(*system, 1 / p["clock_hz"], p["dac_delay_s"], frequency)
     return 1 / np.abs(1 - quantizer_gain * response)

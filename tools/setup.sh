@@ -11,6 +11,8 @@ command -v make >/dev/null || missing+=(make)
 command -v rsync >/dev/null || missing+=(rsync)
 command -v stdbuf >/dev/null || missing+=(coreutils)
 python3 -c 'import venv, ensurepip' 2>/dev/null || missing+=(python3-venv)
+# pydsm (tools/requirements.txt) has no wheel and builds from source against cblas.h
+dpkg -s libopenblas-dev >/dev/null 2>&1 || missing+=(libopenblas-dev)
 if [ ${#missing[@]} -gt 0 ]; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
