@@ -79,9 +79,11 @@ INTRINSIC_ZERO = math.sqrt(3)  # fx/f0 of the CXX network with R2 = R3 and equal
 # A single-bit quantizer takes no notice of the loop's scale: the NTF is that of the loop filter
 # times a quantizer gain that the loop itself sets. The design is the normalised loop of its NTF
 # (quantizer gain 1) scaled by LOOP_SCALE at the quantizer input, that is every path into the
-# resonator and the bypass weight: 0.25 keeps the resonator's output near 0.19 V per side, Rc and
-# Rc' at 15 kOhm in parallel on each integrator output, and the DAC's load near sdm's.
-LOOP_SCALE = 0.25
+# resonator and the bypass weight: 0.1075 gives the fitted loop sdm's bypass weight Rq/Rb = 0.0386,
+# so that Rq and Rb are sdm's and the comparator sees sdm's levels (the resonator's output about
+# 0.08 V per side at -3.5 dBFS), and keeps Rc and Rc' at 31 kOhm in parallel on each integrator
+# output and the DAC's load near sdm's.
+LOOP_SCALE = 0.1075
 
 
 def check(p):
@@ -273,7 +275,8 @@ def duty_delay(p, duty, clock_to_output_s):
 def simulate(p, level_dbfs, frequency, phase, clocks, burst=None):
     """Bits (+1/-1) of edges 0 to clocks - 1 and the largest |state| of each of STATES over them,
     from a zero state with the bit in force +1, by the model's exact steps (model/sdm_model.sv,
-    ORDER 3): the input u = input_gain 10^(level/20) sin(2 pi f t + phase) volt, t = 0 at edge 0;
+    ORDER 3): the input u = 10^(level/20) sin(2 pi f t + phase) volt, t = 0 at edge 0, which enters
+    the integrator through Rin1 = Rd1/input_gain;
     burst = (clocks, level_dbfs) sets the input's level for the first clocks. A Python check of the
     compiled model and a quick look at the states' swing while designing, not a bench."""
     a, b = state_equations(p)
@@ -298,7 +301,7 @@ def simulate(p, level_dbfs, frequency, phase, clocks, burst=None):
             loop_model.transitions(m, np.zeros(size + 4), period - delay)[0]
 
     def amplitude(level):
-        return p["input_gain"] * 10 ** (level / 20)
+        return 10 ** (level / 20)  # the input gain is the integrator's Rd1/Rin1
 
     steps = stepper(amplitude(level_dbfs))
     burst_steps = stepper(amplitude(burst[1])) if burst else None

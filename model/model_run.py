@@ -94,14 +94,19 @@ def write_parameters(params, path, comment):
 # MODEL RUNS
 
 def job_line(job):
-    """A job as the model reads it, from ('loop', name, level_dbfs, freq_hz, phase_rad, skip, clocks)
-    or ('ac', name, freq_hz, settle, clocks)."""
+    """A job as the model reads it, from ('loop', name, level_dbfs, freq_hz, phase_rad, skip, clocks),
+    ('burst', name, burst_clocks, burst_dbfs, level_dbfs, freq_hz, phase_rad, skip, clocks) or
+    ('ac', name, freq_hz, settle, clocks)."""
     kind, name = job[0], job[1]
     if not name or any(ch.isspace() for ch in name):
         raise ModelError(f"job name {name!r} is empty or holds a space")
     if kind == "loop" and len(job) == 7:
         level, frequency, phase, skip, clocks = job[2:]
         return f"loop {name} {float(level)!r} {float(frequency)!r} {float(phase)!r} {int(skip)} {int(clocks)}"
+    if kind == "burst" and len(job) == 9:
+        burst_clocks, burst_dbfs, level, frequency, phase, skip, clocks = job[2:]
+        return (f"burst {name} {int(burst_clocks)} {float(burst_dbfs)!r} {float(level)!r} {float(frequency)!r} "
+                f"{float(phase)!r} {int(skip)} {int(clocks)}")
     if kind == "ac" and len(job) == 5:
         frequency, settle, clocks = job[2:]
         return f"ac {name} {float(frequency)!r} {int(settle)} {int(clocks)}"
@@ -109,7 +114,7 @@ def job_line(job):
 
 
 def run_jobs(params_path, jobs, folder, model=MODEL):
-    """NAME -> array of +1/-1 bits (loop jobs) or complex y/u (ac jobs), in the order of `jobs`."""
+    """NAME -> array of +1/-1 bits (loop and burst jobs) or complex y/u (ac jobs), in the order of `jobs`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [job_line(job) for job in jobs]
@@ -140,10 +145,10 @@ def run_jobs(params_path, jobs, folder, model=MODEL):
         words = row.split()
         if not words or words[0] != job[1]:
             raise ModelError(f"{out_path}:{number}: expected the result of {job[1]}")
-        if job[0] == "loop":
+        if job[0] in ("loop", "burst"):
             text = words[1] if len(words) == 2 else ""
-            if len(text) != int(job[6]) or set(text) - {"0", "1"}:
-                raise ModelError(f"{out_path}:{number}: expected {int(job[6])} bits")
+            if len(text) != int(job[-1]) or set(text) - {"0", "1"}:
+                raise ModelError(f"{out_path}:{number}: expected {int(job[-1])} bits")
             results[job[1]] = np.frombuffer(text.encode(), dtype=np.uint8).astype(float) * 2 - 97
         else:
             try:
@@ -186,9 +191,9 @@ def level_grid(low, high):
 class Sweep:
     """Loop runs of one parameter file, with their SNDR and SFDR, kept for the CSV."""
 
-    def __init__(self, params_path, folder, model=MODEL):
+    def __init__(self, params_path, folder, model=MODEL, reader=None):
         self.params_path = Path(params_path)
-        self.params = read_parameters(params_path)
+        self.params = (reader or read_parameters)(params_path)
         self.folder = Path(folder)
         self.model = model
         self.rows = []
@@ -247,20 +252,21 @@ def peak_tones(params):
     return list(zip([bin_frequency(params, tone) for tone in PEAK_BINS], phases(len(PEAK_BINS))))
 
 
-def ac_settle(params):
+def ac_settle(params, equations=None):
     """Clocks for the slowest mode of the open loop to decay by e^-12, within AC_SETTLE_LIMITS."""
-    a, _ = loop_model.state_equations(params)
+    a, _ = (equations or loop_model.state_equations)(params)
     slowest = min(abs(value.real) for value in np.linalg.eigvals(a))
     clocks = AC_SETTLE_TIME_CONSTANTS * params["clock_hz"] / max(slowest, 1e-30)
     return int(min(max(clocks, AC_SETTLE_LIMITS[0]), AC_SETTLE_LIMITS[1]))
 
 
-def resonance_khz(params_path, folder, model=MODEL):
+def resonance_khz(params_path, folder, model=MODEL, reader=None, equations=None):
     """Peak of |y/u| from ac jobs: the coherent grid of AC_COARSE_CLOCKS around the passive f0,
     then that of AC_FINE_CLOCKS within one coarse step of the coarse peak, fitted by a parabola in dB
-    over log frequency through the fine peak and its neighbours."""
-    params = read_parameters(params_path)
-    settle = ac_settle(params)
+    over log frequency through the fine peak and its neighbours. reader and equations are the
+    parameter reader and the state equations of the model's order (sdm's unless given)."""
+    params = (reader or read_parameters)(params_path)
+    settle = ac_settle(params, equations)
     coarse_step = params["clock_hz"] / AC_COARSE_CLOCKS
     first = int(math.floor(params["f0_hz"] * (1 - AC_SPAN) / coarse_step))
     last = int(math.ceil(params["f0_hz"] * (1 + AC_SPAN) / coarse_step))

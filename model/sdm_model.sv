@@ -1,27 +1,40 @@
-// Real-number model of the second-order CT sigma-delta modulator: CXX loop filter, NRZ DAC with bypass, quantizer.
-module sdm_model;
+// Real-number model of the CT sigma-delta modulator: CXX loop filter, NRZ DAC with bypass, quantizer.
+// ORDER 2 is sdm (the resonator alone); ORDER 3 is sdm3 (an integrator ahead of it, and the
+// overload reset). Verilator builds each order as its own binary (-GORDER=3).
+module sdm_model #(parameter int ORDER = 2);
 
   localparam real PI = 3.14159265358979323846;
 
   // STATE VECTOR
-  // Loop filter g, m, x, o (0 to 3), input sine (s, c), DAC output (d), quantizer input node (q)
-  localparam int O = 3, S = 4, C = 5, D = 6, Q = 7;
-  localparam int N = 8;
+  // ORDER 2, loop filter g, m, x, o (0 to 3); ORDER 3, g1, o1, g, m, c, o (0 to 5); then the input
+  // sine (s, c), the DAC output (d) and the quantizer input node (q)
+  localparam int LOOP = ORDER == 3 ? 6 : 4;
+  localparam int O = LOOP - 1, S = LOOP, C = LOOP + 1, D = LOOP + 2, Q = LOOP + 3;
+  localparam int N = LOOP + 4;
 
   localparam int TAYLOR_TERMS = 40;
   localparam int CHUNK = 256;  // characters written at once
 
   // PARAMETERS
-  string names [15] = '{
+  string names2 [15] = '{
     "clock_hz", "f0_hz", "fx_hz", "fz_hz", "gain", "opamp_a0", "opamp_gbw_hz", "input_gain",
     "quantizer_gain", "bypass_weight", "quantizer_tau_s", "comparator_offset_v",
     "comparator_hysteresis_v", "dac_delay_s", "dac_level_v"
   };
+  string names3 [21] = '{
+    "clock_hz", "integrator_hz", "input_gain", "f0_hz", "coupling_gain", "coupling_cross",
+    "coupling_pole_hz", "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0",
+    "resonator_gbw_hz", "quantizer_gain", "bypass_weight", "quantizer_tau_s", "comparator_offset_v",
+    "comparator_hysteresis_v", "dac_delay_s", "dac_level_v", "overload_run", "overload_clocks"
+  };
   real p [string];
 
-  // Loop filter v' = A v + b e, v = [g m x o]
-  real a_loop [4][4];
-  real b_loop [4];
+  // Loop filter: ORDER 2, v' = A v + b e, v = [g m x o], e = u - d;
+  // ORDER 3, v' = A v + bu u + bd d, v = [g1 o1 g m c o]
+  real a_loop [LOOP][LOOP];
+  real b_loop [LOOP];
+  real bu_loop [LOOP];
+  real bd_loop [LOOP];
 
   // Augmented system z' = Mz z and its transitions over the two parts of a clock
   real mz [N][N];
@@ -98,7 +111,11 @@ module sdm_model;
   endfunction
 
   function automatic bit known_name(string name);
-    foreach (names[i]) if (names[i] == name) return 1;
+    if (ORDER == 3) begin
+      foreach (names3[i]) if (names3[i] == name) return 1;
+    end else begin
+      foreach (names2[i]) if (names2[i] == name) return 1;
+    end
     return 0;
   endfunction
 
@@ -134,13 +151,40 @@ module sdm_model;
       p[name] = value;
     end
     $fclose(fd);
-    foreach (names[i]) if (p.exists(names[i]) == 0) $fatal(1, "%s: missing %s", path, names[i]);
+    if (ORDER == 3) begin
+      foreach (names3[i]) if (p.exists(names3[i]) == 0) $fatal(1, "%s: missing %s", path, names3[i]);
+    end else begin
+      foreach (names2[i]) if (p.exists(names2[i]) == 0) $fatal(1, "%s: missing %s", path, names2[i]);
+    end
+  endtask
+
+  // Bounds of the third-order circuit (model/loop3_model.py, check)
+  task automatic check_parameters3();
+    string positive [14] = '{"clock_hz", "integrator_hz", "input_gain", "f0_hz", "coupling_gain",
+                             "coupling_cross", "coupling_pole_hz", "dac_gain", "integrator_a0",
+                             "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz", "quantizer_gain",
+                             "dac_level_v"};
+    foreach (positive[i])
+      if (!(p[positive[i]] > 0)) $fatal(1, "%s = %g must be positive", positive[i], p[positive[i]]);
+    if (p["quantizer_tau_s"] < 0 || p["comparator_hysteresis_v"] < 0)
+      $fatal(1, "quantizer_tau_s and comparator_hysteresis_v must not be negative");
+    if (!(p["dac_delay_s"] > 0 && p["dac_delay_s"] < 1.0 / p["clock_hz"]))
+      $fatal(1, "dac_delay_s must lie within one clock period");
+    if (p["overload_run"] < 0 || p["overload_run"] != $floor(p["overload_run"])
+        || p["overload_clocks"] < 0 || p["overload_clocks"] != $floor(p["overload_clocks"]))
+      $fatal(1, "overload_run and overload_clocks must be whole numbers, not negative");
+    if (p["overload_run"] > 0 && !(p["overload_clocks"] > 0))
+      $fatal(1, "an overload reset (overload_run > 0) needs overload_clocks > 0");
   endtask
 
   // Bounds of a circuit of this kind
   task automatic check_parameters();
     string positive [9] = '{"clock_hz", "f0_hz", "fx_hz", "gain", "opamp_a0", "opamp_gbw_hz",
                             "input_gain", "quantizer_gain", "dac_level_v"};
+    if (ORDER == 3) begin
+      check_parameters3();
+      return;
+    end
     foreach (positive[i])
       if (!(p[positive[i]] > 0)) $fatal(1, "%s = %g must be positive", positive[i], p[positive[i]]);
     if (!(p["fz_hz"] > p["fx_hz"])) $fatal(1, "fz_hz must lie above fx_hz (Ri < Rx)");
@@ -230,6 +274,110 @@ module sdm_model;
     b_loop[O] = 0.0;
   endtask
 
+  // THIRD-ORDER LOOP FILTER
+  // The integrator (Rd1 normalised to 1 ohm, Rin1 = Rd1/input_gain, Cint) ahead of the CXX
+  // resonator (R0 = R2 + R3 normalised to 1 ohm), as model/loop3_model.py. Kirchhoff's law at the
+  // integrator's virtual grounds g1, the resonator's virtual grounds g, its midpoints m and the
+  // Rc'-Cc' midpoints c:
+  //   g1:  (u - g1)/Rin1 + (-d - g1)/Rd1 + Cint (o1' - g1')                               = 0
+  //   g:   (-o1 - g)/Rc + Cc' (c' - g') + (-d - g)/Ri2 + (m - g)/R2 + Cr (o' - 2g' - m') = 0
+  //   m:   (g - m)/R2 + (o - m)/R3 - Cr (g' + m') - Cr (o' + m')                           = 0
+  //   c:   (o1 - c)/Rc' - Cc' (c' - g')                                                    = 0
+  // and the two op-amps of one pole each:
+  //   o1' = -wa1 (o1 + A01 g1),  o' = -wa (o + A0 g)
+  task automatic build_loop_filter3();
+    real kin, cint, c, cr, r2, r3, rc, rcx, ccx, ri2, a01, a0, wa1, wa;
+    real opamp1 [6];
+    real opamp [6];
+    real k [4][4];        // capacitances on [g1' g' m' c']
+    real conductance [4][6];
+    real h [4][2];        // inputs u, d
+    real kc [4][2];       // output slopes o1', o'
+    real rows [4][12];    // [K | G + kc opamp rows | h], solved for [g1' g' m' c']
+    int node_state [4] = '{0, 2, 3, 4};  // g1, g, m, c in v
+
+    kin = p["input_gain"];
+    cint = 1.0 / (2 * PI * p["integrator_hz"]);
+    c = 1.0 / (2 * PI * p["f0_hz"]);
+    cr = 2 * c / $sqrt(3.0);
+    r2 = 0.5;
+    r3 = 0.5;
+    rc = 1.0 / p["coupling_gain"];
+    rcx = rc / p["coupling_cross"];
+    ccx = 1.0 / (2 * PI * p["coupling_pole_hz"] * rcx);
+    ri2 = 1.0 / p["dac_gain"];
+    a01 = p["integrator_a0"];
+    a0 = p["resonator_a0"];
+    wa1 = 2 * PI * p["integrator_gbw_hz"] / a01;
+    wa = 2 * PI * p["resonator_gbw_hz"] / a0;
+
+    // v = [g1 o1 g m c o]
+    opamp1 = '{-wa1 * a01, -wa1, 0.0, 0.0, 0.0, 0.0};
+    opamp = '{0.0, 0.0, -wa * a0, 0.0, 0.0, -wa};
+
+    // K [g1' g' m' c'] = G v + h [u d] + kc [o1' o']
+    k[0] = '{cint, 0.0, 0.0, 0.0};
+    conductance[0] = '{-(kin + 1.0), 0.0, 0.0, 0.0, 0.0, 0.0};
+    h[0] = '{kin, -1.0};
+    kc[0] = '{cint, 0.0};
+
+    k[1] = '{0.0, ccx + 2 * cr, cr, -ccx};
+    conductance[1] = '{0.0, -1 / rc, -1 / rc - 1 / ri2 - 1 / r2, 1 / r2, 0.0, 0.0};
+    h[1] = '{0.0, -1 / ri2};
+    kc[1] = '{0.0, cr};
+
+    k[2] = '{0.0, cr, 2 * cr, 0.0};
+    conductance[2] = '{0.0, 0.0, 1 / r2, -1 / r2 - 1 / r3, 0.0, 1 / r3};
+    h[2] = '{0.0, 0.0};
+    kc[2] = '{0.0, -cr};
+
+    k[3] = '{0.0, -ccx, 0.0, ccx};
+    conductance[3] = '{0.0, 1 / rcx, 0.0, 0.0, -1 / rcx, 0.0};
+    h[3] = '{0.0, 0.0};
+    kc[3] = '{0.0, 0.0};
+
+    for (int i = 0; i < 4; i++) begin
+      for (int j = 0; j < 4; j++) rows[i][j] = k[i][j];
+      for (int j = 0; j < 6; j++) rows[i][4 + j] = conductance[i][j] + kc[i][0] * opamp1[j] + kc[i][1] * opamp[j];
+      rows[i][10] = h[i][0];
+      rows[i][11] = h[i][1];
+    end
+
+    // Gauss-Jordan elimination with partial pivoting
+    for (int col = 0; col < 4; col++) begin
+      /* verilator lint_off UNUSEDSIGNAL */
+      int pivot = col;
+      /* verilator lint_on UNUSEDSIGNAL */
+      for (int i = col + 1; i < 4; i++) if (magnitude(rows[i][col]) > magnitude(rows[pivot][col])) pivot = i;
+      for (int j = 0; j < 12; j++) begin
+        real swap = rows[col][j];
+        rows[col][j] = rows[pivot][j];
+        rows[pivot][j] = swap;
+      end
+      for (int i = 0; i < 4; i++) begin
+        if (i != col) begin
+          real factor = rows[i][col] / rows[col][col];
+          for (int j = 0; j < 12; j++) rows[i][j] -= factor * rows[col][j];
+        end
+      end
+    end
+
+    for (int i = 0; i < LOOP; i++) begin
+      for (int j = 0; j < LOOP; j++) a_loop[i][j] = 0.0;
+      bu_loop[i] = 0.0;
+      bd_loop[i] = 0.0;
+    end
+    for (int i = 0; i < 4; i++) begin
+      for (int j = 0; j < 6; j++) a_loop[node_state[i]][j] = rows[i][4 + j] / rows[i][i];
+      bu_loop[node_state[i]] = rows[i][10] / rows[i][i];
+      bd_loop[node_state[i]] = rows[i][11] / rows[i][i];
+    end
+    for (int j = 0; j < 6; j++) begin
+      a_loop[1][j] = opamp1[j];
+      a_loop[O][j] = opamp[j];
+    end
+  endtask
+
   // AUGMENTED SYSTEM
   //   v' = A v + b e,  e = u - d,  u = U s
   //   s' = w c,  c' = -w s,  d' = 0
@@ -241,10 +389,15 @@ module sdm_model;
     real kq = p["quantizer_gain"];
     real wb = p["bypass_weight"];
     for (int i = 0; i < N; i++) for (int j = 0; j < N; j++) mz[i][j] = 0.0;
-    for (int i = 0; i < 4; i++) begin
-      for (int j = 0; j < 4; j++) mz[i][j] = a_loop[i][j];
-      mz[i][S] = b_loop[i] * amplitude;
-      mz[i][D] = -b_loop[i];
+    for (int i = 0; i < LOOP; i++) begin
+      for (int j = 0; j < LOOP; j++) mz[i][j] = a_loop[i][j];
+      if (ORDER == 3) begin
+        mz[i][S] = bu_loop[i] * amplitude;
+        mz[i][D] = bd_loop[i];
+      end else begin
+        mz[i][S] = b_loop[i] * amplitude;
+        mz[i][D] = -b_loop[i];
+      end
     end
     mz[S][C] = w;
     mz[C][S] = -w;
@@ -308,11 +461,31 @@ module sdm_model;
     for (int i = 0; i < N; i++) z[i] = next[i];
   endfunction
 
+  // The input's amplitude at a level: ORDER 2 takes the input gain ahead of its loop filter,
+  // ORDER 3 has it in the integrator (Rin1 = Rd1/input_gain).
+  function automatic real input_amplitude(real level_dbfs);
+    real gain = ORDER == 3 ? 1.0 : p["input_gain"];
+    return gain * $pow(10.0, level_dbfs / 20) * 1.0;
+  endfunction
+
+  // ORDER 3's overload reset (ovl_reset): the edge that decides the overload_run-th equal bit in a
+  // row starts it; it holds the integrator and the resonator at zero (the switches across Cint and
+  // the resonator capacitors; Cc' keeps its charge) for overload_clocks periods, and the bits
+  // decided meanwhile are not counted.
+  function automatic void hold_at_zero(ref real z [N]);
+    z[0] = 0.0;  // g1
+    z[1] = 0.0;  // o1
+    z[2] = 0.0;  // g
+    z[3] = 0.0;  // m
+    z[O] = 0.0;
+  endfunction
+
   // JOBS
   // Closed loop from a zero state, the bit in force +1. The quantizer decides on each rising edge
-  // from the DAC output in force; the new bit reaches the DAC dac_delay_s later.
+  // from the DAC output in force; the new bit reaches the DAC dac_delay_s later. For the first
+  // burst_clocks edges the input has the level burst_dbfs (a burst job; 0 clocks for none).
   task automatic loop_job(int out, string name, real level_dbfs, real frequency, real phase,
-                          longint skip, longint clocks);
+                          longint skip, longint clocks, longint burst_clocks = 0, real burst_dbfs = 0.0);
     real period = 1.0 / p["clock_hz"];
     real delay = p["dac_delay_s"];
     real level = p["dac_level_v"];
@@ -321,14 +494,25 @@ module sdm_model;
     real offset = p["comparator_offset_v"];
     real hysteresis = p["comparator_hysteresis_v"];
     bit pole = p["quantizer_tau_s"] > 0;
-    real amplitude = p["input_gain"] * $pow(10.0, level_dbfs / 20) * 1.0;
     real z [N];
     real vq;
     int bit_in_force = 1;
     int decision;
     string chunk = "";
+    real burst1 [N][N];
+    real burst2 [N][N];
+    longint run_limit = ORDER == 3 ? longint'(p["overload_run"]) : 0;
+    longint hold_clocks = ORDER == 3 ? longint'(p["overload_clocks"]) : 0;
+    longint run = 0;
+    longint hold = 0;
+    longint ignored = 0;
 
-    build_system(amplitude, frequency);
+    if (burst_clocks > 0) begin
+      build_system(input_amplitude(burst_dbfs), frequency);
+      transition(delay, burst1);
+      transition(period - delay, burst2);
+    end
+    build_system(input_amplitude(level_dbfs), frequency);
     transition(delay, phi1);
     transition(period - delay, phi2);
     foreach (z[i]) z[i] = 0.0;
@@ -340,9 +524,30 @@ module sdm_model;
     for (longint n = 0; n < skip + clocks; n++) begin
       vq = pole ? z[Q] : -kq * (z[O] + wb * z[D]);
       decision = vq > offset - hysteresis * bit_in_force ? 1 : -1;
-      advance(phi1, z);
-      z[D] = decision * level;
-      advance(phi2, z);
+      if (ignored > 0) begin
+        run = 0;
+        ignored--;
+      end else begin
+        run = run > 0 && decision == bit_in_force ? run + 1 : 1;
+      end
+      if (run_limit > 0 && run >= run_limit) begin
+        hold = hold_clocks;
+        ignored = hold_clocks;
+        run = 0;
+      end
+      if (n < burst_clocks) begin
+        advance(burst1, z);
+        z[D] = decision * level;
+        advance(burst2, z);
+      end else begin
+        advance(phi1, z);
+        z[D] = decision * level;
+        advance(phi2, z);
+      end
+      if (hold > 0) begin
+        hold_at_zero(z);
+        hold--;
+      end
       bit_in_force = decision;
       if (n >= skip) begin
         chunk = {chunk, decision > 0 ? "1" : "0"};
@@ -360,7 +565,7 @@ module sdm_model;
   // never loses, out of the ratio.
   task automatic ac_job(int out, string name, real frequency, longint settle, longint clocks);
     real period = 1.0 / p["clock_hz"];
-    real amplitude = p["input_gain"];
+    real amplitude = input_amplitude(0.0);
     real w = 2 * PI * frequency;
     real z [N];
     real y_re = 0.0, y_im = 0.0, u_re = 0.0, u_im = 0.0;
@@ -416,6 +621,17 @@ module sdm_model;
           $fatal(1, "%s:%0d: garbled loop job: '%s'", jobs_path, number, strip(line));
         loop_job(out, words[1], level, frequency, phase, skip, clocks);
         count++;
+      end else if (words[0] == "burst" && words.size() == 9) begin
+        longint burst_clocks;
+        real burst_dbfs;
+        if (!parse_count(words[2], burst_clocks) || !parse_real(words[3], burst_dbfs)
+            || !parse_real(words[4], level) || !parse_real(words[5], frequency)
+            || !parse_real(words[6], phase) || !parse_count(words[7], skip)
+            || !parse_count(words[8], clocks) || clocks < 1 || burst_clocks < 1
+            || frequency < 0 || frequency >= nyquist)
+          $fatal(1, "%s:%0d: garbled burst job: '%s'", jobs_path, number, strip(line));
+        loop_job(out, words[1], level, frequency, phase, skip, clocks, burst_clocks, burst_dbfs);
+        count++;
       end else if (words[0] == "ac" && words.size() == 5) begin
         if (!parse_real(words[2], frequency) || !parse_count(words[3], skip)
             || !parse_count(words[4], clocks) || clocks < 1 || frequency <= 0 || frequency >= nyquist)
@@ -438,7 +654,8 @@ module sdm_model;
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out=PATH");
     read_parameters(params_path);
     check_parameters();
-    build_loop_filter();
+    if (ORDER == 3) build_loop_filter3();
+    else build_loop_filter();
     run_jobs(jobs_path, out_path);
     $finish;
   end

@@ -19,7 +19,7 @@ The half-circuit's state equations are in model/loop3_model.py, beside sdm's. Wi
 
 and the quantizer sees −kq (y + w d), w = Rq/Rb. Every DAC path has the sign of an integrator: the integrator inverts, and its outn feeds side a's virtual ground through Rc, so that the integrator's path reaches y with the sign of the resonator's own DAC path. With wp = wx the branch Rc'–Cc' from the integrator's outp into the same virtual ground cancels the resonator's intrinsic zero at wx and leaves one at wx/(1 − ρ) (finding 9).
 
-A single-bit quantizer takes no notice of the loop's scale, so the design is the normalised loop of the NTF (quantizer gain 1) scaled by 0.25 at the quantizer input (model/loop3_model.py, LOOP_SCALE): the resonator's output then swings about 0.19 V per side at −3.5 dBFS (model, design fit), Rc and Rc' load each integrator output with 14 kΩ, and the DAC's load stays near sdm's. The model's out-of-band gain is taken at the normalised quantizer gain 1/(0.25 kq).
+A single-bit quantizer takes no notice of the loop's scale, so the design is the normalised loop of the NTF (quantizer gain 1) scaled by 0.1075 at the quantizer input (model/loop3_model.py, LOOP_SCALE). That scale gives the fitted loop sdm's bypass weight Rq/Rb = 0.0386, so that Rq and Rb are sdm's and the comparator sees sdm's levels; the resonator's output swings about 0.08 V per side at −3.5 dBFS (model, design fit), Rc and Rc' load each integrator output with 33 kΩ, and the DAC's load stays near sdm's. Referred to the input through the integrator's gain, the thermal noise of Rc and Ri2 adds about 10 µV per side over the band against the 20 µV of Rin1 and Rd1 (hand estimate; the noise bench on transistors is the circuit's row). The model's out-of-band gain is taken at the normalised quantizer gain 1/(0.1075 kq).
 
 ## Fit
 
@@ -27,28 +27,28 @@ model/loop3_fit.py matches the loop's sampled pulse response (minus the quantize
 
 | fit | DAC delay | op-amps | quantizer pole | residual (rms, of the target's rms) | R0/Rc | Rc/Rc' | R0/Ri2 | w |
 |---|---|---|---|---|---|---|---|---|
-| ideal loop | T/2 | 180 dB, 10 THz | none | 7.8e-9 | 8.242 | 0.5327 | 3.773 | 0.07719 |
-| design | T/2 + 0.402 ns | 84.75 dB, 95.09 MHz | 0.47 ns | 1.6e-4 | 8.534 | 0.5509 | 4.022 | 0.08983 |
+| ideal loop | T/2 | 180 dB, 10 THz | none | 4.9e-9 | 3.544 | 0.5327 | 1.622 | 0.03319 |
+| design | T/2 + 0.402 ns | 84.75 dB, 95.09 MHz | 0.47 ns | 6.0e-5 | 3.613 | 0.5380 | 1.705 | 0.03881 |
 
-The ideal fit is exact: its residual goes as one over the op-amps' gain-bandwidth (7.7e-8 at 1 THz). The design fit takes the DAC's clock-to-output delay, the one-pole op-amp and the quantizer node's pole that sdm's model bench fits at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold` at revision 8f33d5a: A0 17283, GBW 95.09 MHz, DAC delay 16.027 ns, quantizer pole 0.471 ns), with the passive f0 set so that the loaded resonance lies at 387.30 kHz (399.03 kHz). That GBW is the one-pole op-amp that gives the transistor loop filter's response to 30 MHz; the loaded unity-gain frequency of the stability bench, 216 MHz at ss_cold, is shown in the next table as the other bound. Rc/Rc' comes out at 0.551, the 0.56 of finding 9: the integrator's path keeps a zero at wx/(1 − ρ) = 1.54 MHz.
+The ideal fit is exact: its residual goes as one over the op-amps' gain-bandwidth (7.7e-8 at 1 THz, from the run at an earlier scale of the loop; the scale does not enter the residual). The design fit takes the DAC's clock-to-output delay, the one-pole op-amp and the quantizer node's pole that sdm's model bench fits at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold` at revision 8f33d5a: A0 17283, GBW 95.09 MHz, DAC delay 16.027 ns, quantizer pole 0.471 ns), with the passive f0 set so that the loaded resonance lies at 387.30 kHz (394.21 kHz). That GBW is the one-pole op-amp that gives the transistor loop filter's response to 30 MHz; the loaded unity-gain frequency of the stability bench, 216 MHz at ss_cold, is shown in the next table as the other bound. Rc/Rc' comes out at 0.538, near the 0.56 of finding 9: the integrator's path keeps a zero at wx/(1 − ρ) = 1.49 MHz.
 
-The DAC's path into the resonator keeps the intrinsic zero. Fitted with a cross-coupled Rx2–Cx2 branch of the DAC as well (pole at wx, Rc/Rc' held at 0.56), the branch came out at Ri2/Rx2 = 0.061 for the ideal loop and 0.016 for the design, that is Rx2 = 2.8 MΩ (8.8 mm of res_high_po) and Cx2 = 83 fF, a bank whose switches would lie under the kit's minimum width; without it and with Rc/Rc' free, the fit is as exact and the design's out-of-band gain is the same (1.4020 against 1.4025). sdm3 has no Rx2–Cx2.
+The DAC's path into the resonator keeps the intrinsic zero. Fitted with a cross-coupled Rx2–Cx2 branch of the DAC as well (pole at wx, Rc/Rc' held at 0.56), the branch came out at Ri2/Rx2 = 0.061 for the ideal loop and 0.016 for the design, that is Rx2 = 2.8 MΩ (8.8 mm of res_high_po) and Cx2 = 83 fF, a bank whose switches would lie under the kit's minimum width; without it and with Rc/Rc' free, the fit is as exact and the design's out-of-band gain is the same (1.4020 against 1.4025, both at the earlier scale). sdm3 has no Rx2–Cx2.
 
 Out-of-band gain (largest |NTF| to 16 MHz at the normalised quantizer gain) of the design fit, from the same run:
 
 | loop | out-of-band gain |
 |---|---|
-| design: DAC T/2 + 0.402 ns, op-amps of ss_cold, quantizer pole 0.47 ns | 1.402 |
+| design: DAC T/2 + 0.402 ns, op-amps of ss_cold, quantizer pole 0.47 ns | 1.400 |
 | the same, RC −5% | 1.451 |
-| the same, RC +5% | 1.405 |
-| clock duty 45% (DAC edge at 0.45 T + 0.402 ns) | 1.466 |
+| the same, RC +5% | 1.408 |
+| clock duty 45% (DAC edge at 0.45 T + 0.402 ns) | 1.467 |
 | clock duty 55% | 1.448 |
-| RC −5% and duty 45% | 1.459 |
-| RC −5% and duty 55% | 1.515 |
-| op-amps at the 216 MHz loaded pole | 1.428 |
-| ideal op-amps, DAC at T/2, no quantizer pole | 1.502 |
+| RC −5% and duty 45% | 1.460 |
+| RC −5% and duty 55% | 1.518 |
+| op-amps at the 216 MHz loaded pole | 1.433 |
+| ideal op-amps, DAC at T/2, no quantizer pole | 1.507 |
 
-The real loop stays at about 1.45 with RC −5% or one duty error alone, and reaches 1.52 with both at their limits; whether it stays stable there is the model bench's stable-range row (quoted from 2^18-clock runs at RC −5%, duty 45/55% and the slow op-amp). A faster op-amp raises the gain (1.43 at 216 MHz, 1.50 with ideal ones), so ff_hot's op-amp, not ss_cold's, is the one to watch.
+The real loop stays at about 1.45 with RC −5% or a 55% duty alone, 1.47 with a 45% duty, and reaches 1.52 with RC −5% and a 55% duty; whether it stays stable there is the model bench's stable-range row (quoted from 2^18-clock runs at RC −5%, duty 45/55% and the slow op-amp). A faster op-amp raises the gain (1.43 at 216 MHz, 1.50 with ideal ones), so ff_hot's op-amp, not ss_cold's, is the one to watch.
 
 Run: `build/venv/bin/python3 model/loop3_fit.py --write model/sdm3_loop.txt` (about 2 s), which writes the fitted loop as a parameter file of the model and these element values; the file says that it is generated.
 
@@ -59,14 +59,14 @@ At code 12 of the trim banks and the kit's nominal res_high_po (sheet 317.39 Ω/
 | element | value | netlist | set by |
 |---|---|---|---|
 | Rin1, Rd1 | 24.46 kΩ per side | res_high_po w=1 l=75.79 | input noise as sdm's Rin; equal, so the in-band gain is 1 |
-| Cint | 8.91 pF per side | trim_bank s=3.5 wb=57.02 lb=57.02 | integrator swing 0.28 V per side at −3.5 dBFS and 480 kHz, 0.25 V at 80 kHz (model, design fit) |
+| Cint | 8.91 pF per side | trim_bank s=3.5 wb=57.02 lb=57.02 | integrator swing 0.28 V per side at −3.5 dBFS and 480 kHz, 0.25 V at 80 kHz (model, design fit, 16384 clocks) |
 | R2, R3 | 90.59 kΩ | res_high_po w=1 l=283.94 (0.740 of sdm's 383.7) | f0 = 387 kHz from sdm's code, the GBW pull and the switches' load taken out (architecture) |
 | C1, C2, C3 | 2.546 pF | trim_bank, as sdm | sdm's banks |
-| Rc | 21.23 kΩ | res_high_po w=1 l=65.63 | R0/Rc = 8.534 (fit) |
-| Rc' | 38.54 kΩ | res_high_po w=1 l=120.12 | Rc/Rc' = 0.5509 (fit) |
-| Cc' | 5.98 pF | trim_bank s=2.35 wb=46.70 lb=46.70 | Rc'Cc' = 1/(2π √3 f0), 1/(2π · 690 kHz) |
-| Ri2 | 45.04 kΩ | res_high_po w=1 l=140.59 | R0/Ri2 = 4.022 (fit) |
+| Rc | 50.14 kΩ | res_high_po w=1 l=156.64 | R0/Rc = 3.613 (fit) |
+| Rc' | 93.21 kΩ | res_high_po w=1 l=292.18 | Rc/Rc' = 0.5380 (fit) |
+| Cc' | 2.474 pF | trim_bank s=0.9719 wb=29.98 lb=29.98 | Rc'Cc' = 1/(2π √3 f0), 1/(2π · 690 kHz) |
+| Ri2 | 106.3 kΩ | res_high_po w=1 l=333.27 | R0/Ri2 = 1.705 (fit) |
 | Rq | 9.78 kΩ | res_high_po w=1 l=29.6 | as sdm |
-| Rb | 108.9 kΩ | res_high_po w=0.35 l=110.91 | w = Rq/Rb = 0.0898 (fit) |
+| Rb | 252.1 kΩ | res_high_po w=0.35 l=258.04 | w = Rq/Rb = 0.0388 (fit; sdm's 259.2 um gives 0.0386) |
 
-R0 = R2 + R3 = 181.2 kΩ and C = √3/2 · 2.546 pF give a passive f0 of 398.4 kHz at code 12; the fit asks for 399.0 kHz at ss_cold's op-amp, which the calibration's code sets. The lengths of Rc, Rc', Ri2 and Rb come from the ohms through the same formula, heads included.
+R0 = R2 + R3 = 181.2 kΩ and C = √3/2 · 2.546 pF give a passive f0 of 398.4 kHz at code 12; the fit asks for 394.2 kHz at ss_cold's op-amp, which the calibration's code sets. The switches of Cc''s bank at s = 0.97 are 0.73 µm a unit, above the kit's 0.42 µm. The lengths of Rc, Rc', Ri2 and Rb come from the ohms through the same formula, heads included.
