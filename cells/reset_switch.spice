@@ -1,9 +1,15 @@
-.subckt reset_switch a b g vss
-* Overload reset switch of sdm3: closes a loop-filter capacitor while g is high, off at g = vss.
-* Native 3.3 V NMOS, the trim banks' device: about 0.8 V of gate drive at ss_cold and 1.7 V with
-* a and b near vcm, where a 1.8 V gate would be weak; off at vgs = -0.9 V.
-* 2.8 kOhm um there at l = 0.5, so 4 um gives about 0.7 kOhm: Ron * Cint (7 pF) near 5 ns, a
-* tenth of the 2-clock reset pulse. Two fingers share their middle diffusion, which sits on b, the
-* virtual ground or midpoint: 0.58 um2 of junction there, the outer two on a, the op-amp side.
-xm b g a vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+.subckt reset_switch a b g gb vdd vss
+* Overload reset switch of sdm3: closes a loop-filter capacitor while g is high (gb low), open at
+* g = vss, gb = vdd. a goes to the op-amp side, b to the virtual ground or the resonator midpoint.
+* A transmission gate of 1.8 V LVT devices. The trim banks' native 3.3 V NMOS conducts about
+* 20 uA at vgs = 0 near ground (tt, 4/0.5 um): with its gate at vss, the loop filter had a
+* stable state with both op-amps' outputs at ground, the switches on and the input pairs starved
+* (doc/failures, reset switch). LVT devices are off at vgs = 0 there and at -0.9 V in operation.
+* With a and b near vcm each device sees 0.8 V of gate drive at ss_cold and 1.7 V; together
+* about 1.6 kOhm there, so Ron * Cint (7 pF) stays under 12.5 ns, a fifth of the 2-clock reset,
+* which leaves under 1% of a state. At 4/8 um it was 2.4 kOhm (16.8 ns) at ss_cold.
+* NMOS 6/0.15, PMOS 12/0.35 (its shortest): their middle diffusions sit on b, the smaller junction
+* (1.7 um2 + 3.5 um2), and a takes the outer ones; a midpoint sees one of each, about 13 fF.
+xmn b g a vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
+xmp b gb a vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
 .ends reset_switch

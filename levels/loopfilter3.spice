@@ -14,7 +14,7 @@
 * fit asks for Cx2 = 157 fF on 1.5 MOhm, below the smallest trim bank whose switches meet the kit's
 * 0.42 um width; at 0.8 the integrator path's zero moves from 670 kHz to 3.4 MHz and Cx2 is 1.54 pF.
 
-.subckt lf3_network inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst t4 t3 t2 t1 t0 vss
+.subckt lf3_network inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst rstb t4 t3 t2 t1 t0 vdd vss
 
 * INTEGRATOR, OP-AMP #2
 * Rin1 = Rd1 = 25k per side, as sdm's Rin and Ri: input noise, and an in-band gain of 1.
@@ -72,17 +72,16 @@ xrq_n outp qn vss sky130_fd_pr__res_high_po w=1 l=29.6
 xrb_n dacp qn vss sky130_fd_pr__res_high_po w=0.35 l=259.2
 
 * OVERLOAD RESET
-* Native switches across Cint and across C1, C2 and C3 on each side (not across Cc' or Cx2, whose
-* states decay through their resistors in a few clocks). With all closed, each op-amp sits in
-* unity-gain negative feedback and every state returns to zero. Off, the gate sits at vss.
-xsw_int_a intp via rst vss reset_switch
-xsw_int_b intn vib rst vss reset_switch
-xsw_c1_a outp vga rst vss reset_switch
-xsw_c2_a ma vgb rst vss reset_switch
-xsw_c3_a outn ma rst vss reset_switch
-xsw_c1_b outn vgb rst vss reset_switch
-xsw_c2_b mb vga rst vss reset_switch
-xsw_c3_b outp mb rst vss reset_switch
+* Switches across Cint, C1 and C3 on each side. Closed, each op-amp sits in unity-gain negative
+* feedback (vga = outp = mb, vgb = outn = ma), which also empties C2 (ma to vgb), so C2 needs no
+* switch and each midpoint carries one switch's side b. Cc' and Cx2 have none: their states decay
+* through their resistors in a few clocks. rst high closes them, rstb is its complement.
+xsw_int_a intp via rst rstb vdd vss reset_switch
+xsw_int_b intn vib rst rstb vdd vss reset_switch
+xsw_c1_a outp vga rst rstb vdd vss reset_switch
+xsw_c3_a outn ma rst rstb vdd vss reset_switch
+xsw_c1_b outn vgb rst rstb vdd vss reset_switch
+xsw_c3_b outp mb rst rstb vdd vss reset_switch
 
 * WIRE LOADS
 * Estimated routing to the op-amps, the DAC and the quantizer, 15 fF a net, as in sdm; the
@@ -99,12 +98,13 @@ xw_dacp dacp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_dacn dacn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xw_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-* the reset line runs past the eight switches, about 30 fF
+* the reset lines run past the six switches, about 30 fF each
 xw_rst rst vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xw_rstb rstb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .ends lf3_network
 
-.subckt loopfilter3 inp inn dacp dacn outp outn qp qn rst t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd vss
-xnet inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst t4 t3 t2 t1 t0 vss lf3_network
+.subckt loopfilter3 inp inn dacp dacn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd vss
+xnet inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst rstb t4 t3 t2 t1 t0 vdd vss lf3_network
 * op-amp #2, the integrator, and op-amp #1, the resonator: the same cell, each with its own bias line
 xop2 vib via intp intn vcm ibias2 vdd vss opamp
 xop1 vgb vga outp outn vcm ibias1 vdd vss opamp

@@ -1,0 +1,106 @@
+"""Post of sdm3's modulator bench: the last 2048 clocks' SNDR and longest run of equal bits, the overload
+reset's pulses before and during them, and the quantizer's decisions over the run."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+import decisions
+import spectrum
+from spectrum import MeasurementError, read_columns, rising_edges
+
+READ_PHASE = 0.9  # bit read at this fraction of the period after its edge, as spectrum and decisions read it
+
+
+def last_bits(time, clk, out, vdd, count):
+    """(bits as +1/-1, rate, time of the first edge) of the last `count` clocks whose bit can be read
+    READ_PHASE T after the rising edge inside the run."""
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not increase")
+    half = vdd / 2
+    edges = rising_edges(time, clk, half)
+    if len(edges) < 3:
+        raise MeasurementError("too few rising clock edges")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[edges + READ_PHASE * period <= time[-1]]
+    if len(edges) < count:
+        raise MeasurementError(f"only {len(edges)} clocks in the run, {count} needed")
+    edges = edges[-count:]
+    levels = np.interp(edges + READ_PHASE * period, time, out)
+    if np.any(np.abs(levels - half) < 0.4 * vdd):
+        raise MeasurementError("a bit on out lies between the rails when read")
+    return np.where(levels > half, 1.0, -1.0), 1.0 / period, float(edges[0])
+
+
+def longest_run(bits):
+    """Longest run of equal values in a stream."""
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        raise MeasurementError("no bits")
+    changes = np.nonzero(bits[1:] != bits[:-1])[0]
+    bounds = np.concatenate([[-1], changes, [len(bits) - 1]])
+    return int(np.max(np.diff(bounds)))
+
+
+def pulses(time, wave, vdd, start, stop):
+    """Rising edges of a logic wave through vdd/2 between start and stop."""
+    edges = rising_edges(time, wave, vdd / 2)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def main(argv):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    parser = argparse.ArgumentParser(description="figures of sdm3's modulator bench")
+    parser.add_argument("--out", default=os.path.join(directory, "out.txt"))
+    parser.add_argument("--ovl", default=os.path.join(directory, "ovl.txt"))
+    parser.add_argument("--quant", default=os.path.join(directory, "quant.txt"))
+    parser.add_argument("--clocks", type=int, default=2048, help="clocks in the spectrum, the run's last")
+    parser.add_argument("--band", type=float, default=500e3)
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    try:
+        if not math.isfinite(args.vdd) or args.vdd <= 0:
+            raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
+        time, clk, out, done = read_columns(args.out, 4).T
+        ovl_time, ovl = read_columns(args.ovl, 2).T
+        if len(ovl_time) != len(time) or not np.allclose(ovl_time, time, rtol=0, atol=1e-15):
+            raise MeasurementError(f"{args.ovl} and {args.out} do not share their time points")
+        risen = np.nonzero(done > args.vdd / 2)[0]
+        if not len(risen):
+            raise MeasurementError("done never rose, so calibration did not end")
+        bits, rate, start = last_bits(time, clk, out, args.vdd, args.clocks)
+        if start <= time[risen[0]]:
+            raise MeasurementError("the measured clocks begin before calibration ended")
+        value, tone, amplitude = spectrum.sndr(bits, rate, args.band)
+        floors = spectrum.floors(bits, rate, args.band)
+        run = longest_run(bits)
+        before = pulses(time, ovl, args.vdd, time[risen[0]], start)
+        during = pulses(time, ovl, args.vdd, start, time[-1] + 1)
+        inputs, decided = decisions.decisions_of_run(args.out, args.quant, args.vdd)
+        level, inconsistent = decisions.threshold(inputs, decided)
+        wrong, worst = decisions.wrong_decisions(inputs, decided)
+    except MeasurementError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"sndr_db = {value:.3f}")
+    print(f"tone_khz = {tone / 1e3:.3f}")
+    print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
+    print(f"ones_share = {np.mean(bits > 0):.4f}")
+    for name, figure in floors.items():
+        print(f"{name} = {figure:.2f}")
+    print(f"longest_run = {run}")
+    print(f"ovl_pulses_before_tone = {before}")
+    print(f"ovl_pulses_in_tone = {during}")
+    print(f"quantizer_decisions = {len(inputs)}")
+    print(f"quantizer_threshold_mv = {1e3 * level:.3f}")
+    print(f"quantizer_inconsistent = {inconsistent}")
+    print(f"quantizer_wrong_decisions = {wrong}")
+    print(f"quantizer_worst_wrong_mv = {1e3 * worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

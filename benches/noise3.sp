@@ -1,0 +1,59 @@
+sdm3: input-referred noise of the loop filter, DAC and bias, 10 Hz to 500 kHz (.noise estimate)
+.include ../levels/loopfilter3.spice
+
+* SUPPLY AND REFERENCES
+* Both reference pins sit at vcm, so the DAC's output is mid-scale, its average over a
+* bitstream, whatever bit its flip-flops hold at the operating point. Its switches still
+* carry their on-resistance noise.
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 0.2
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+rrefp vcm_s vrefp 5
+rrefn vcm_s vrefn 5
+
+* INPUT
+* Differential source of 2 x 200 Ohm around vcm; noise is referred to vin.
+vin in_p vcm dc 0 ac 1
+rsp in_p inp 200
+rsn vcm inn 200
+
+* TRIM AT THE NOMINAL CODE 12, RESET SWITCHES OPEN
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+* DEVICE
+vclk clk 0 0
+vd d 0 {vdd}
+vdn dn 0 0
+xloop inp inn dacp dacn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd 0 loopfilter3
+xdac d dn clk vrefp vrefn dacp dacn bit vdd 0 dac
+xbias1 vdd 0 ibias1 bias
+xbias2 vdd 0 ibias2 bias
+xquant qp qn clk q qb vdd 0 comparator
+* The integrator has no DC path of its own (in the modulator the DAC closes it): 1 GOhm across each
+* Cint, bench only, sets its operating point. Its pole sits at 23 Hz and its current noise, 4 fA/rtHz,
+* is 0.1 nV/rtHz at the input.
+rdc_a xloop.intp xloop.xnet.via 1g
+rdc_b xloop.intn xloop.xnet.vib 1g
+
+.control
+* The resonator's output, as for sdm: every source of the loop filter reaches it.
+noise v(outp,outn) vin dec 20 10 500k
+setplot noise2
+let input_noise_uv = inoise_total*1e6
+print input_noise_uv
+
+* BALANCE CHECK
+* Each op-amp's differential output at the noise run's operating point.
+op
+let output_offset_mv = 1e3*(v(outp) - v(outn))
+let int_offset_mv = 1e3*(v(xloop.intp) - v(xloop.intn))
+print output_offset_mv int_offset_mv
+.endc
+.end

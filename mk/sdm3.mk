@@ -1,0 +1,11 @@
+# sdm3's logic for ngspice's d_cosim: the calibration search and the overload reset in one Icarus
+# simulation. Icarus runs one simulation a process ("This VVP simulation has already run and can not
+# be reused"), and a Verilator library beside it crashed ngspice, so sdm3's transient holds one.
+
+SDM3_COSIM_SOURCES := rtl/cal_sar.sv rtl/ovl_reset.sv rtl/sdm3_cosim.sv
+
+BUILD_TARGETS += $(COSIM_DIR)/sdm3_cosim.vvp
+
+$(COSIM_DIR)/sdm3_cosim.vvp: $(SDM3_COSIM_SOURCES)
+	@mkdir -p $(COSIM_DIR)
+	$(IVERILOG) -g2012 -Wall -s sdm3_cosim -o $@ $(SDM3_COSIM_SOURCES)
