@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Model bench of sdm3: the third-order model's parameters from transistor runs at this corner, then the model.
+
+As sdm's model bench (model/bench.py): the calibration search on transistors gives the code; the
+AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps, the reset switches open) at that
+code, driven from the input and from the DAC, gives the loop filter's, the input's and the
+quantizer's parameters; two short transients give the comparator's thresholds and the DAC's delay,
+with sdm3's network as the DAC's load. The model (model/sdm_model.sv at ORDER 3) then gives the
+figures of model/model3_run.py.
+"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import calibration  # noqa: E402
+import calibration3  # noqa: E402
+import calibration_measure  # noqa: E402
+import loop3_model  # noqa: E402
+import model3_run  # noqa: E402
+import model_fit  # noqa: E402
+
+LOOP_FILTER3 = ROOT / "levels" / "loopfilter3.spice"
+DESIGN = ROOT / "model" / "sdm3_loop.txt"
+WIDE = bench.WIDE
+FINE = (250e3, 650e3, 4000)  # around 387 kHz, as the calibration3 bench
+
+# The fitted parameters of the loop filter, against y/d and y/u of both sweeps
+FITTED = ["integrator_hz", "input_gain", "f0_hz", "coupling_gain", "coupling_cross", "coupling_pole_hz",
+          "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz"]
+# As sdm's fit: rms misfit in percent of |y| (1% of gain or 0.01 rad of phase count as 1%)
+MISFIT_LIMIT_PCT = 2.0
+
+# The network of sdm3 as the DAC's load in the comparator and DAC transients: every node but the
+# DAC's at vcm, the reset switches open (rst at 0, rstb at vdd), the trim gates at the code.
+NETWORK2 = "xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm lt4 lt3 lt2 lt1 lt0 0 lf_network"
+NETWORK3 = "xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 vdd lt4 lt3 lt2 lt1 lt0 vdd 0 lf3_network"
+
+OVERLOAD_RUN = 16  # ovl_reset (rtl/ovl_reset.sv): 16 equal bits, then 2 clocks of reset
+OVERLOAD_CLOCKS = 2
+
+
+def ac_control(code, supply):
+    lines = [".control"]
+    lines += [f"alter vlt{bit} dc = {supply * ((code >> bit) & 1)}" for bit in range(calibration.CODE_BITS)]
+    lines.append(bench.AC_SWEEPS.format(drive="input", wide=WIDE, fine=FINE))
+    lines.append(bench.DAC_DRIVE)
+    lines.append(bench.AC_SWEEPS.format(drive="dac", wide=WIDE, fine=FINE))
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+# The reset line's bench source of calibration3's deck, on a node of its own: as "rsts" it fell
+# onto the calibration body's reset source, two voltage sources in parallel, and the operating point
+# failed (a singular matrix at vreset#branch).
+RESET_SOURCE = ("vrst rsts 0 0\nrrst rsts rst 1k", "vrst rst_loops 0 0\nrrst rst_loops rst 1k")
+
+
+def ac_deck(header, netlist, code, supply):
+    loop = calibration3.LOOP3.format().replace(*RESET_SOURCE)
+    text = calibration.deck("model3: sdm3's loop filter AC at the code found, from the input and from the DAC",
+                            header, netlist, calibration.HELD, ac_control(code, supply), loop)
+    sources = [line.split()[0] for line in text.splitlines() if line[:1] in "vV" and " rsts " in f" {line} "]
+    if sources != ["vreset"]:
+        raise bench.BenchError(f"the deck's node rsts holds the sources {sources}, not the calibration's reset alone")
+    if text.count(".include loopfilter.spice") != 1:
+        raise bench.BenchError("the calibration deck does not include loopfilter.spice once")
+    return text.replace(".include loopfilter.spice", ".include loopfilter3.spice")
+
+
+def responses(folder):
+    """The AC files: each drive's y and q, wide and fine, as (frequency, value), on one grid."""
+    found = {}
+    for drive in ["input", "dac"]:
+        for node in ["y", "q"]:
+            found[drive, "wide", node] = model_fit.read_response(folder / f"{drive}_wide_{node}.txt", WIDE[0], WIDE[1])
+            found[drive, "fine", node] = model_fit.read_response(folder / f"{drive}_fine_{node}.txt", FINE[0], FINE[1])
+    for key, (other, _) in found.items():
+        reference = found["input", key[1], "y"][0]
+        if len(other) != len(reference) or np.any(other != reference):
+            raise bench.BenchError(f"{key[0]}_{key[1]}_{key[2]}.txt: frequencies differ from the input sweep's")
+    return found
+
+
+def start_values(code):
+    """The design loop (model/sdm3_loop.txt) at a trim code: the integrator, f0 and the branch's
+    pole go as 1/C of the banks."""
+    design = loop3_model.read_parameters(DESIGN)
+    scale = model_fit.start_values(code)["f0_hz"] / model_fit.F0_DESIGN_HZ
+    return dict(design, integrator_hz=design["integrator_hz"] * scale, f0_hz=design["f0_hz"] * scale,
+                coupling_pole_hz=design["coupling_pole_hz"] * scale)
+
+
+def fit_loop(sweeps, start):
+    """Fits loop3_model.frequency_response to [(source, frequency, y/source)] sweeps, each weighted
+    to count alike, by least squares on the log of the complex ratio of model to measurement.
+    Returns (parameters, rms misfit in percent); fails beyond MISFIT_LIMIT_PCT or without convergence."""
+    weights = [np.full(len(f), 1 / math.sqrt(len(sweeps) * len(f))) for _, f, _ in sweeps]
+
+    def unpack(x):
+        return dict(start, **{name: start[name] * math.exp(value) for name, value in zip(FITTED, x)})
+
+    def residuals(x):
+        p = unpack(x)
+        parts = []
+        for (source, frequency, measured), weight in zip(sweeps, weights):
+            error = np.log(loop3_model.frequency_response(p, frequency, source) / measured) * weight
+            parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    with np.errstate(all="ignore"):
+        try:
+            result = least_squares(residuals, np.zeros(len(FITTED)), method="trf", max_nfev=400)
+        except (ValueError, np.linalg.LinAlgError) as error:
+            raise model_fit.FitError(f"the fit failed: {error}") from None
+    if not result.success or not np.all(np.isfinite(result.fun)):
+        raise model_fit.FitError(f"the fit did not converge: {result.message}")
+    misfit = 100 * math.sqrt(np.sum(result.fun ** 2))
+    if misfit > MISFIT_LIMIT_PCT:
+        raise model_fit.FitError(f"the fit's rms misfit is {misfit:.3g}%, above {MISFIT_LIMIT_PCT}%")
+    fitted = unpack(result.x)
+    loop3_model.check(fitted)
+    return {name: fitted[name] for name in FITTED}, misfit
+
+
+def loop_filter(folder, header, netlist, supply, timing):
+    """The search, then the loop filter's AC at the code found: (figures, parameters, the transistor
+    loop's resonance in Hz, the peak of its |y/u|)."""
+    code, n0, decided = bench.search(folder, header, netlist, supply, timing)
+    calibration.run(folder, "loop_ac", ac_deck(header, netlist, code, supply))
+    sweep = responses(folder)
+    f0_transistor = calibration_measure.resonance(folder / "input_fine_y.txt")
+    sweeps = [(source, *sweep[drive, part, "y"]) for source, drive in [("d", "dac"), ("u", "input")]
+              for part in ["wide", "fine"]]
+    fitted, misfit = fit_loop(sweeps, start_values(code))
+    frequency = sweep["input", "wide", "y"][0]
+    quantizer_gain, weight = model_fit.quantizer(frequency, sweep["input", "wide", "y"][1], sweep["input", "wide", "q"][1],
+                                                 sweep["dac", "wide", "y"][1], sweep["dac", "wide", "q"][1])
+    tau = model_fit.quantizer_tau(frequency, sweep["dac", "wide", "y"][1], sweep["dac", "wide", "q"][1],
+                                  quantizer_gain, weight)
+    values = dict(fitted, clock_hz=bench.CLOCK_HZ, quantizer_gain=quantizer_gain, bypass_weight=weight,
+                  quantizer_tau_s=tau)
+    figures = {
+        "code": code,
+        "search_decisions_wrong": decided["decisions_wrong"],
+        "f0_transistor_khz": f0_transistor / 1e3,
+        "integrator_khz": fitted["integrator_hz"] / 1e3,
+        "input_gain": fitted["input_gain"],
+        "f0_fit_khz": fitted["f0_hz"] / 1e3,
+        "coupling_gain": fitted["coupling_gain"],
+        "coupling_cross": fitted["coupling_cross"],
+        "coupling_pole_khz": fitted["coupling_pole_hz"] / 1e3,
+        "dac_gain": fitted["dac_gain"],
+        "integrator_a0_db": 20 * math.log10(fitted["integrator_a0"]),
+        "integrator_gbw_mhz": fitted["integrator_gbw_hz"] / 1e6,
+        "resonator_a0_db": 20 * math.log10(fitted["resonator_a0"]),
+        "resonator_gbw_mhz": fitted["resonator_gbw_hz"] / 1e6,
+        "fit_error_pct": misfit,
+        "bypass_weight": weight,
+        "quantizer_gain": quantizer_gain,
+        "quantizer_tau_ns": tau * 1e9,
+    }
+    return figures, values, f0_transistor
+
+
+def transient_deck(title, header, netlist, points, code, supply, stop, file):
+    """sdm's comparator and DAC deck (model/bench.py) with sdm3's network and its Rq and Rb."""
+    front = bench.FRONT.format(delay=f"{bench.CLOCK_DELAY_S:.6g}", trims=bench.trim_sources(code, supply),
+                               **bench.quantizer_resistors(LOOP_FILTER3),
+                               positive=bench.pwl((t, v / 2) for t, v in points),
+                               negative=bench.pwl((t, -v / 2) for t, v in points))
+    if front.count(NETWORK2) != 1:
+        raise bench.BenchError("the comparator deck's network line is not sdm's")
+    front = front.replace(NETWORK2, NETWORK3)
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', ".include loopfilter3.spice",
+                      front, bench.TRANSIENT.format(stop=f"{stop:.6g}", file=file), ".end", ""])
+
+
+PARAMETER_NOTES = dict(
+    {name: "fitted to y/d and y/u of the loop filter's AC at the code found" for name in FITTED},
+    integrator_a0="fitted, as the others; the bench's 1 GOhm across each Cint (calibration3) leaks as a lower gain",
+    clock_hz="bench clock",
+    quantizer_gain="-q/y of the input drive below 10 kHz",
+    bypass_weight="-q/(G d) - y/d of the DAC drive below 10 kHz",
+    quantizer_tau_s="one pole of q against y + w d from 3 to 30 MHz",
+    comparator_offset_v="mean of the upward and downward ramp thresholds",
+    comparator_hysteresis_v="half the upward less the downward ramp threshold",
+    dac_delay_s="half a period plus the mean falling clock edge to DAC crossing, 1 mV decisions",
+    dac_level_v="2 vref",
+    overload_run="ovl_reset: equal bits that start the reset",
+    overload_clocks="ovl_reset: clocks of reset",
+)
+
+
+def write_parameters(path, values, notes):
+    lines = ["# sdm3's real-number model parameters from the model bench's transistor runs (generated by model/bench3.py)"]
+    for name in loop3_model.PARAMETERS:
+        lines.append(f"{name} = {float(values[name]):.9g}  # {notes.get(name, PARAMETER_NOTES[name])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+ERRORS = bench.ERRORS
+
+
+def main():
+    try:
+        folder, header, netlist, supply, reference, timing = bench.setup()
+        calibration3.levels(ROOT, folder)
+
+        figures, values, f0_transistor = loop_filter(folder, header, netlist, supply, timing)
+        code = figures["code"]
+
+        ramp_stop = bench.edge_time(bench.ramp_segments()[1].stop)
+        calibration.run(folder, "ramp", transient_deck(
+            "model3: comparator thresholds on an upward and a downward ramp", header, netlist,
+            bench.ramp_points(), code, supply, ramp_stop, "ramp.txt"))
+        offset, hysteresis, _ = bench.comparator_thresholds(folder, supply)
+        dac_stop = bench.edge_time(len(bench.DAC_STEPS_V)) + bench.PERIOD_S / 2
+        calibration.run(folder, "dac_edges", transient_deck(
+            "model3: DAC clock to output at 1 mV decisions", header, netlist,
+            bench.step_points(bench.DAC_STEPS_V), code, supply, dac_stop, "dac_edges.txt"))
+        delay, delay_rise, delay_fall = bench.dac_timing(folder, supply)
+
+        notes = {}
+        model_hysteresis = hysteresis
+        if hysteresis < 0:
+            if hysteresis < -bench.MEMORY_LIMIT_V:
+                raise bench.BenchError(f"comparator hysteresis {hysteresis * 1e3:.3f} mV favours the opposite decision "
+                                       f"beyond the memory row's {bench.MEMORY_LIMIT_V * 1e3:g} mV")
+            model_hysteresis = 0.0
+            notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV; the model takes none below zero"
+        values.update(comparator_offset_v=offset, comparator_hysteresis_v=model_hysteresis, dac_delay_s=delay,
+                      dac_level_v=2 * reference, overload_run=OVERLOAD_RUN, overload_clocks=OVERLOAD_CLOCKS)
+        params_path = folder / "params.txt"
+        write_parameters(params_path, values, notes)
+        loop3_model.read_parameters(params_path)
+        figures.update({
+            "offset_mv": offset * 1e3,
+            "hysteresis_mv": hysteresis * 1e3,
+            "dac_delay_ns": delay * 1e9,
+            "dac_edge_rise_ns": delay_rise * 1e9,
+            "dac_edge_fall_ns": delay_fall * 1e9,
+        })
+        bench.print_figures(figures)
+
+        try:
+            result = model3_run.figures(params_path, folder)
+        except model3_run.ModelError as error:
+            raise bench.BenchError(f"the model failed: {error}") from None
+        wanted = ["sndr_peak_db", "peak_level_dbfs", "sfdr_db", "sndr_480k_db", "out_of_band_gain",
+                  "out_of_band_gain_stressed", "longest_run", "recovery_db", "recovery_clean_db", "f0_khz"]
+        missing = [name for name in wanted if name not in result or not math.isfinite(result[name])]
+        if missing:
+            raise bench.BenchError(f"the model gave no {' '.join(missing)}")
+        bench.print_figures({name: result[name] for name in wanted[:-1]})
+        f0_model = result["f0_khz"] * 1e3
+        bench.print_figures({"f0_model_khz": f0_model / 1e3, "f0_match_pct": 100 * (f0_model / f0_transistor - 1)})
+    except ERRORS as error:
+        print(f"model3: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
