@@ -18,55 +18,33 @@ import calibration_measure as measure  # noqa: E402
 
 F0_TARGET_HZ = 387.3e3
 
-LOOP3 = """
-* LOOP FILTER OF SDM3
-* Its trim gates come from bench sources, set to each code in the AC runs; the reset switches open.
-xbias1 vdd 0 ibias1 bias
+# sdm's AC part (benches/calibration.py, LOOP) with sdm3's loop filter, two bias cells and the reset
+# lines held open in place of sdm's loop filter and its bias.
+SDM_LOOP = """xbias vdd 0 ibias bias
+xloop inp inn dacp dacn outp outn qp qn lt4 lt3 lt2 lt1 lt0 vcm ibias vdd 0 loopfilter
+"""
+SDM3_LOOP = """xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
 xloop inp inn dacp dacn outp outn qp qn rst rstb lt4 lt3 lt2 lt1 lt0 vcm ibias1 ibias2 vdd 0 loopfilter3
-xquantizer qp qn qclk q qb vdd 0 comparator
-vqclk qclks 0 0
-rqclk qclks qclk 50
 vrst rsts 0 0
 rrst rsts rst 1k
 vrstb rstbs 0 {{vdd}}
 rrstb rstbs rstb 1k
-vlt4 lt4s 0 0
-vlt3 lt3s 0 0
-vlt2 lt2s 0 0
-vlt1 lt1s 0 0
-vlt0 lt0s 0 0
-rlt4 lt4s lt4 1k
-rlt3 lt3s lt3 1k
-rlt2 lt2s lt2 1k
-rlt1 lt1s lt1 1k
-rlt0 lt0s lt0 1k
 * The integrator has no DC path of its own (in the modulator the DAC closes it): 1 GOhm across each
 * Cint, bench only, sets its operating point, with its pole at 23 Hz, far below the resonance.
 rdc_a xloop.intp xloop.xnet.via 1g
 rdc_b xloop.intn xloop.xnet.vib 1g
-
-* Differential input of 1 V through the modulator bench's 200 ohm source; the DAC
-* outputs held at vcm through the DAC switch's 250 ohm.
-vinp sinp 0 dc {{vcm}} ac 0.5
-vinn sinn 0 dc {{vcm}} ac 0.5 180
-rinp sinp inp 200
-rinn sinn inn 200
-vdacp sdacp 0 {{vcm}}
-vdacn sdacn 0 {{vcm}}
-rdacp sdacp dacp 250
-rdacn sdacn dacn 250
 """
+if SDM_LOOP not in sdm.LOOP:
+    raise SystemExit("calibration3: benches/calibration.py's loop no longer holds the lines that sdm3 replaces")
+LOOP3 = sdm.LOOP.replace(SDM_LOOP, SDM3_LOOP)
 
-AC_RUN3 = """alter vlt4 dc = {t4}
-alter vlt3 dc = {t3}
-alter vlt2 dc = {t2}
-alter vlt1 dc = {t1}
-alter vlt0 dc = {t0}
-ac dec 4000 250k 650k
-let h = (v(outn) - v(outp))/(v(xloop.intn) - v(xloop.intp))
-wrdata resonance_code{code}.txt h
-"""
+# sdm's AC run of one code, swept about 387 kHz, writing the resonator's own response
+AC_RUN3 = sdm.AC_RUN.replace("ac dec 4000 150k 550k", "ac dec 4000 250k 650k").replace(
+    "wrdata resonance_code{code}.txt v(outp)-v(outn)",
+    "let h = (v(outn) - v(outp))/(v(xloop.intn) - v(xloop.intp))\nwrdata resonance_code{code}.txt h")
+if "ac dec 4000 250k 650k" not in AC_RUN3 or "let h" not in AC_RUN3:
+    raise SystemExit("calibration3: benches/calibration.py's AC run no longer holds the lines that sdm3 replaces")
 
 
 def levels(root, folder):
@@ -126,13 +104,14 @@ def main():
     except (sdm.BenchError, measure.MeasurementError, OSError, subprocess.SubprocessError) as error:
         print(f"calibration3: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            print(f"calibration3: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if "f0_minus_khz" not in result or "f0_plus_khz" not in result:
-        print("note: the code found is at the end of the range; one neighbour is not simulated")
+    unfinite = [name for name, value in result.items() if not math.isfinite(value)]
+    if unfinite:
+        print(f"calibration3: not finite: {' '.join(unfinite)}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in result.items()]
+    if not {"f0_minus_khz", "f0_plus_khz"} <= result.keys():
+        lines.append("note: the code found is at the end of the range; one neighbour is not simulated")
+    print("\n".join(lines))
     return 0
 
 

@@ -52,18 +52,17 @@ def pulses(time, wave, vdd, start, stop):
 
 
 def main(argv):
-    directory = os.environ.get("SIGNOFF_DIR", ".")
     parser = argparse.ArgumentParser(description="figures of sdm3's modulator bench")
-    parser.add_argument("--out", default=os.path.join(directory, "out.txt"))
-    parser.add_argument("--ovl", default=os.path.join(directory, "ovl.txt"))
-    parser.add_argument("--quant", default=os.path.join(directory, "quant.txt"))
+    # the deck's three wrdata files, in the run's folder unless given
+    for name in ("out", "ovl", "quant"):
+        parser.add_argument(f"--{name}", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.txt"))
     parser.add_argument("--clocks", type=int, default=2048, help="clocks in the spectrum, the run's last")
-    parser.add_argument("--band", type=float, default=500e3)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--band", type=float, default=500e3)
     args = parser.parse_args(argv)
     try:
-        if not math.isfinite(args.vdd) or args.vdd <= 0:
-            raise MeasurementError("the supply voltage is unknown (SIGNOFF_VDD or --vdd)")
+        if not (math.isfinite(args.vdd) and args.vdd > 0):
+            raise MeasurementError(f"the supply voltage {args.vdd} is unknown (SIGNOFF_VDD or --vdd)")
         time, clk, out, done = read_columns(args.out, 4).T
         ovl_time, ovl = read_columns(args.ovl, 2).T
         if len(ovl_time) != len(time) or not np.allclose(ovl_time, time, rtol=0, atol=1e-15):
@@ -75,30 +74,24 @@ def main(argv):
         if start <= time[risen[0]]:
             raise MeasurementError("the measured clocks begin before calibration ended")
         value, tone, amplitude = spectrum.sndr(bits, rate, args.band)
-        floors = spectrum.floors(bits, rate, args.band)
-        run = longest_run(bits)
-        before = pulses(time, ovl, args.vdd, time[risen[0]], start)
-        during = pulses(time, ovl, args.vdd, start, time[-1] + 1)
+        figures = {"sndr_db": (value, 3), "tone_khz": (tone / 1e3, 3),
+                   "tone_dbfs": (20 * math.log10(amplitude), 3), "ones_share": (np.mean(bits > 0), 4)}
+        figures.update({name: (level, 2) for name, level in spectrum.floors(bits, rate, args.band).items()})
+        figures["longest_run"] = (longest_run(bits), 0)
+        figures["ovl_pulses_before_tone"] = (pulses(time, ovl, args.vdd, time[risen[0]], start), 0)
+        figures["ovl_pulses_in_tone"] = (pulses(time, ovl, args.vdd, start, time[-1] + 1), 0)
+        # the quantizer's decisions over the whole run after calibration, as sdm's bench reads them
         inputs, decided = decisions.decisions_of_run(args.out, args.quant, args.vdd)
         level, inconsistent = decisions.threshold(inputs, decided)
         wrong, worst = decisions.wrong_decisions(inputs, decided)
+        figures.update({"quantizer_decisions": (len(inputs), 0), "quantizer_threshold_mv": (1e3 * level, 3),
+                        "quantizer_inconsistent": (inconsistent, 0), "quantizer_wrong_decisions": (wrong, 0),
+                        "quantizer_worst_wrong_mv": (1e3 * worst, 3)})
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    print(f"sndr_db = {value:.3f}")
-    print(f"tone_khz = {tone / 1e3:.3f}")
-    print(f"tone_dbfs = {20 * math.log10(amplitude):.3f}")
-    print(f"ones_share = {np.mean(bits > 0):.4f}")
-    for name, figure in floors.items():
-        print(f"{name} = {figure:.2f}")
-    print(f"longest_run = {run}")
-    print(f"ovl_pulses_before_tone = {before}")
-    print(f"ovl_pulses_in_tone = {during}")
-    print(f"quantizer_decisions = {len(inputs)}")
-    print(f"quantizer_threshold_mv = {1e3 * level:.3f}")
-    print(f"quantizer_inconsistent = {inconsistent}")
-    print(f"quantizer_wrong_decisions = {wrong}")
-    print(f"quantizer_worst_wrong_mv = {1e3 * worst:.3f}")
+    for name, (figure, digits) in figures.items():
+        print(f"{name} = {figure:.{digits}f}")
     return 0
 
 

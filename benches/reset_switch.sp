@@ -33,8 +33,8 @@ foreach v -0.3 0 0.3
 end
 let ron_ohm = ron_max
 print ron_ohm
-* against the largest capacitor it resets, Cint = 7.0 pF at code 12
-let ron_cint_ns = ron_max*7.0e-12*1e9
+* against the largest capacitor it resets, Cint = 8.91 pF at code 12
+let ron_cint_ns = ron_max*8.91e-12*1e9
 print ron_cint_ns
 
 * OPEN: leakage into b held at vcm, with a at vcm -+ 0.4 V

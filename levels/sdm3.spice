@@ -40,7 +40,7 @@ xbuf_comp comp vss vss vdd vdd comp_l sky130_fd_sc_hd__buf_1
 xbuf_bit out vss vss vdd vdd bit_l sky130_fd_sc_hd__buf_1
 
 * OUTPUT BUFFERS
-* The trim lines reach thirteen banks of 16.4 units in all (sdm: eleven of 22.6), so sdm's drives,
+* The trim lines reach eleven banks of 18.7 units in all (sdm: eleven of 22.6), so sdm's drives,
 * sized for 22.6 units, keep their edges.
 xbuf_t4 t4_l vss vss vdd vdd t4 sky130_fd_sc_hd__buf_4
 xbuf_t3 t3_l vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
@@ -51,15 +51,15 @@ xbuf_charge charge_l vss vss vdd vdd charge sky130_fd_sc_hd__buf_1
 xbuf_reset reset_l vss vss vdd vdd reset sky130_fd_sc_hd__buf_1
 xbuf_cal_clk cal_clk_l vss vss vdd vdd cal_clk sky130_fd_sc_hd__buf_2
 xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
-* rst reaches the six NMOS gates (6/0.15 um, about 60 fF with overlap) and 30 fF of wire; rstb the
-* six PMOS gates (12/0.35 um, about 250 fF) and 30 fF. buf_2 and inv_4 switch each in under 1 ns,
+* rst reaches the six NMOS gates (8/0.15 um, about 80 fF with overlap) and 30 fF of wire; rstb the
+* six PMOS gates (16/0.35 um, about 330 fF) and 30 fF. buf_2 and inv_4 switch each in under 1 ns,
 * far inside the 2-clock pulse; the pin ovl is the same line, buffered for the readback.
 xbuf_rst ovl_l vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xinv_rstb ovl_l vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xbuf_ovl ovl_l vss vss vdd vdd ovl sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
-* Trim lines run past thirteen banks, as sdm's past eleven; the clock reaches the quantizer, the DAC
+* Trim lines run past eleven banks, as sdm's; the clock reaches the quantizer, the DAC
 * and the logic.
 xw_t4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
