@@ -33,9 +33,20 @@ DESIGN = ROOT / "model" / "sdm3_loop.txt"
 WIDE = bench.WIDE
 FINE = (250e3, 650e3, 4000)  # around 387 kHz, as the calibration3 bench
 
-# The fitted parameters of the loop filter, against y/d and y/u of both sweeps
-FITTED = ["integrator_hz", "input_gain", "f0_hz", "coupling_gain", "coupling_cross", "coupling_pole_hz",
-          "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz"]
+# The fitted parameters of the loop filter, against y/d and y/u of both sweeps. y holds the
+# integrator's gain only through its product with R0/Rc, so integrator_hz keeps the design's value at
+# the code (Cint is a bank on the same code) and coupling_gain takes the product.
+FITTED = ["input_gain", "f0_hz", "coupling_gain", "coupling_cross", "coupling_pole_hz",
+          "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz",
+          "integrator_leak_hz"]
+# Fitted on a linear scale (it may take either sign), in steps of this many hertz; the others on
+# the log of their ratio to the start
+SIGNED = {"integrator_leak_hz": 1e3}
+# The fit's band: above 10 MHz the op-amps' second poles and the resistors' distributed capacitance
+# act, as in sdm's fit, and the input's path lies 70 dB down. The fine sweep is taken at every 8th
+# point.
+FIT_BAND_HZ = (1e3, 10e6)
+FINE_STEP = 8
 # As sdm's fit: rms misfit in percent of |y| (1% of gain or 0.01 rad of phase count as 1%)
 MISFIT_LIMIT_PCT = 2.0
 
@@ -58,14 +69,22 @@ def ac_control(code, supply):
     return "\n".join(lines)
 
 
-# The reset line's bench source of calibration3's deck, on a node of its own: as "rsts" it fell
-# onto the calibration body's reset source, two voltage sources in parallel, and the operating point
-# failed (a singular matrix at vreset#branch).
-RESET_SOURCE = ("vrst rsts 0 0\nrrst rsts rst 1k", "vrst rst_loops 0 0\nrrst rst_loops rst 1k")
+# Two corrections to calibration3's loop filter deck. The reset line's bench source goes on a node
+# of its own: as "rsts" it fell onto the calibration body's reset source, two voltage sources in
+# parallel, and the operating point failed (a singular matrix at vreset#branch). The 1 GOhm DC
+# paths across Cint go to the integrator's virtual grounds, which ngspice names xloop.via and
+# xloop.vib (ports of xnet take the parent's names): xloop.xnet.via was a new node of its own, so the
+# integrator had no DC path and its low-frequency response followed the switches' leakage.
+DECK_FIXES = [("vrst rsts 0 0\nrrst rsts rst 1k", "vrst rst_loops 0 0\nrrst rst_loops rst 1k"),
+              ("xloop.xnet.via 1g", "xloop.via 1g"), ("xloop.xnet.vib 1g", "xloop.vib 1g")]
 
 
 def ac_deck(header, netlist, code, supply):
-    loop = calibration3.LOOP3.format().replace(*RESET_SOURCE)
+    loop = calibration3.LOOP3.format()
+    for old, new in DECK_FIXES:
+        loop = loop.replace(old, new)
+    if "xloop.xnet." in loop:
+        raise bench.BenchError("the loop filter deck names a node inside xnet, which ngspice does not join")
     text = calibration.deck("model3: sdm3's loop filter AC at the code found, from the input and from the DAC",
                             header, netlist, calibration.HELD, ac_control(code, supply), loop)
     sources = [line.split()[0] for line in text.splitlines() if line[:1] in "vV" and " rsts " in f" {line} "]
@@ -106,7 +125,8 @@ def fit_loop(sweeps, start):
     weights = [np.full(len(f), 1 / math.sqrt(len(sweeps) * len(f))) for _, f, _ in sweeps]
 
     def unpack(x):
-        return dict(start, **{name: start[name] * math.exp(value) for name, value in zip(FITTED, x)})
+        return dict(start, **{name: (start[name] + value * SIGNED[name] if name in SIGNED else start[name] * math.exp(value))
+                              for name, value in zip(FITTED, x)})
 
     def residuals(x):
         p = unpack(x)
@@ -138,9 +158,15 @@ def loop_filter(folder, header, netlist, supply, timing):
     calibration.run(folder, "loop_ac", ac_deck(header, netlist, code, supply))
     sweep = responses(folder)
     f0_transistor = calibration_measure.resonance(folder / "input_fine_y.txt")
-    sweeps = [(source, *sweep[drive, part, "y"]) for source, drive in [("d", "dac"), ("u", "input")]
-              for part in ["wide", "fine"]]
-    fitted, misfit = fit_loop(sweeps, start_values(code))
+    sweeps = []
+    for source, drive in [("d", "dac"), ("u", "input")]:
+        for part, step in [("wide", 1), ("fine", FINE_STEP)]:
+            frequency, response = sweep[drive, part, "y"]
+            chosen = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+            sweeps.append((source, frequency[chosen][::step], response[chosen][::step]))
+    start = start_values(code)
+    fitted, misfit = fit_loop(sweeps, start)
+    fitted["integrator_hz"] = start["integrator_hz"]
     frequency = sweep["input", "wide", "y"][0]
     quantizer_gain, weight = model_fit.quantizer(frequency, sweep["input", "wide", "y"][1], sweep["input", "wide", "q"][1],
                                                  sweep["dac", "wide", "y"][1], sweep["dac", "wide", "q"][1])
@@ -154,6 +180,7 @@ def loop_filter(folder, header, netlist, supply, timing):
         "f0_transistor_khz": f0_transistor / 1e3,
         "integrator_khz": fitted["integrator_hz"] / 1e3,
         "input_gain": fitted["input_gain"],
+        "integrator_leak_khz": fitted["integrator_leak_hz"] / 1e3,
         "f0_fit_khz": fitted["f0_hz"] / 1e3,
         "coupling_gain": fitted["coupling_gain"],
         "coupling_cross": fitted["coupling_cross"],
@@ -185,7 +212,8 @@ def transient_deck(title, header, netlist, points, code, supply, stop, file):
 
 
 PARAMETER_NOTES = dict(
-    {name: "fitted to y/d and y/u of the loop filter's AC at the code found" for name in FITTED},
+    {name: "fitted to y/d and y/u of the loop filter's AC at the code found, 1 kHz to 10 MHz" for name in FITTED},
+    integrator_hz="the design's (model/sdm3_loop.txt) at the code found: y holds it only with coupling_gain",
     integrator_a0="fitted, as the others; the bench's 1 GOhm across each Cint (calibration3) leaks as a lower gain",
     clock_hz="bench clock",
     quantizer_gain="-q/y of the input drive below 10 kHz",

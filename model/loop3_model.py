@@ -11,7 +11,7 @@ States, differential: g1 (integrator virtual grounds), o1 (integrator outputs), 
 virtual grounds), m (midpoints), c (Rc'-Cc' midpoints) and o (resonator outputs, y). Inputs: u
 (inp - inn) and d (dacp - dacn). Kirchhoff's law at the four nodes:
 
-    g1:  (u - g1)/Rin1 + (-d - g1)/Rd1 + Cint (o1' - g1')                               = 0
+    g1:  (u - g1)/Rin1 + (-d - g1)/Rd1 + (o1 - g1)/Rleak + Cint (o1' - g1')             = 0
     g:   (-o1 - g)/Rc + Cc' (c' - g') + (-d - g)/Ri2 + (m - g)/R2 + Cr (o' - 2g' - m') = 0
     c:   (o1 - c)/Rc' - Cc' (c' - g')                                                    = 0
     m:   (g - m)/R2 + (o - m)/R3 - Cr (g' + m') - Cr (o' + m')                           = 0
@@ -50,6 +50,7 @@ PARAMETERS = {
     "clock_hz": "clock frequency; the quantizer samples on the rising edge",
     "integrator_hz": "1/(2 pi Rd1 Cint), the integrator's unity-gain frequency from the DAC",
     "input_gain": "Rd1/Rin1, the input's transfer over the DAC's at low frequency",
+    "integrator_leak_hz": "1/(2 pi Rleak Cint) of a conductance across Cint; below zero it feeds back positively",
     "f0_hz": "passive resonance of the CXX network, 1/(2 pi R0 C), at the trim code",
     "coupling_gain": "R0/Rc, the integrator's output into the resonator",
     "coupling_cross": "Rc/Rc', the cross-coupled Rc'-Cc' branch against Rc",
@@ -79,11 +80,13 @@ INTRINSIC_ZERO = math.sqrt(3)  # fx/f0 of the CXX network with R2 = R3 and equal
 # A single-bit quantizer takes no notice of the loop's scale: the NTF is that of the loop filter
 # times a quantizer gain that the loop itself sets. The design is the normalised loop of its NTF
 # (quantizer gain 1) scaled by LOOP_SCALE at the quantizer input, that is every path into the
-# resonator and the bypass weight: 0.1075 gives the fitted loop sdm's bypass weight Rq/Rb = 0.0386,
-# so that Rq and Rb are sdm's and the comparator sees sdm's levels (the resonator's output about
-# 0.08 V per side at -3.5 dBFS), and keeps Rc and Rc' at 31 kOhm in parallel on each integrator
-# output and the DAC's load near sdm's.
-LOOP_SCALE = 0.1075
+# resonator and the bypass weight. 0.25 puts the resonator's output near 0.19 V per side at
+# -3.5 dBFS, 2.3 times sdm's level at the comparator, and keeps the thermal noise of Rc and Ri2,
+# referred to the input through the integrator, near 6 uV against Rin1's and Rd1's 20 uV; Rc and
+# Rc' load each integrator output with 14 kOhm (op-amp #2's phase margin in the integrator is the
+# circuit's row), and the DAC's load stays near sdm's. At 0.1075 (sdm's Rq/Rb) the load was 33 kOhm
+# and that noise 10 uV.
+LOOP_SCALE = 0.25
 
 
 def check(p):
@@ -117,13 +120,14 @@ def elements(p):
     c = 1 / (2 * math.pi * p["f0_hz"] * r0)
     cr = 2 * c / math.sqrt(3)
     rd1 = 1.0
+    cint = 1 / (2 * math.pi * p["integrator_hz"] * rd1)
     rc = r0 / p["coupling_gain"]
     ri2 = r0 / p["dac_gain"]
     found = [
         # integrator
         ("R", "rin1", rd1 / p["input_gain"], "u", "g1"),
         ("R", "rd1", rd1, "-d", "g1"),
-        ("C", "cint", 1 / (2 * math.pi * p["integrator_hz"] * rd1), "o1", "g1"),
+        ("C", "cint", cint, "o1", "g1"),
         # integrator into the resonator: Rc from outn, Rc'-Cc' from outp (cross)
         ("R", "rc", rc, "-o1", "g"),
         # DAC into the resonator: Ri2 from dacn
@@ -136,6 +140,8 @@ def elements(p):
         ("C", "c2", cr, "m", "-g"),
         ("C", "c3", cr, "m", "-o"),
     ]
+    if p["integrator_leak_hz"]:
+        found.append(("R", "rleak", 1 / (2 * math.pi * p["integrator_leak_hz"] * cint), "o1", "g1"))
     rc_cross = rc / p["coupling_cross"]
     found += [
         ("R", "rc_cross", rc_cross, "o1", "c"),

@@ -21,8 +21,8 @@ module sdm_model #(parameter int ORDER = 2);
     "quantizer_gain", "bypass_weight", "quantizer_tau_s", "comparator_offset_v",
     "comparator_hysteresis_v", "dac_delay_s", "dac_level_v"
   };
-  string names3 [21] = '{
-    "clock_hz", "integrator_hz", "input_gain", "f0_hz", "coupling_gain", "coupling_cross",
+  string names3 [22] = '{
+    "clock_hz", "integrator_hz", "input_gain", "integrator_leak_hz", "f0_hz", "coupling_gain", "coupling_cross",
     "coupling_pole_hz", "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0",
     "resonator_gbw_hz", "quantizer_gain", "bypass_weight", "quantizer_tau_s", "comparator_offset_v",
     "comparator_hysteresis_v", "dac_delay_s", "dac_level_v", "overload_run", "overload_clocks"
@@ -276,17 +276,18 @@ module sdm_model #(parameter int ORDER = 2);
 
   // THIRD-ORDER LOOP FILTER
   // The integrator (Rd1 normalised to 1 ohm, Rin1 = Rd1/input_gain, Cint) ahead of the CXX
-  // resonator (R0 = R2 + R3 normalised to 1 ohm), as model/loop3_model.py. Kirchhoff's law at the
+  // resonator (R0 = R2 + R3 normalised to 1 ohm), as model/loop3_model.py; 1/Rleak = 2 pi
+  // integrator_leak_hz Cint, of either sign. Kirchhoff's law at the
   // integrator's virtual grounds g1, the resonator's virtual grounds g, its midpoints m and the
   // Rc'-Cc' midpoints c:
-  //   g1:  (u - g1)/Rin1 + (-d - g1)/Rd1 + Cint (o1' - g1')                               = 0
+  //   g1:  (u - g1)/Rin1 + (-d - g1)/Rd1 + (o1 - g1)/Rleak + Cint (o1' - g1')             = 0
   //   g:   (-o1 - g)/Rc + Cc' (c' - g') + (-d - g)/Ri2 + (m - g)/R2 + Cr (o' - 2g' - m') = 0
   //   m:   (g - m)/R2 + (o - m)/R3 - Cr (g' + m') - Cr (o' + m')                           = 0
   //   c:   (o1 - c)/Rc' - Cc' (c' - g')                                                    = 0
   // and the two op-amps of one pole each:
   //   o1' = -wa1 (o1 + A01 g1),  o' = -wa (o + A0 g)
   task automatic build_loop_filter3();
-    real kin, cint, c, cr, r2, r3, rc, rcx, ccx, ri2, a01, a0, wa1, wa;
+    real kin, cint, gleak, c, cr, r2, r3, rc, rcx, ccx, ri2, a01, a0, wa1, wa;
     real opamp1 [6];
     real opamp [6];
     real k [4][4];        // capacitances on [g1' g' m' c']
@@ -298,6 +299,7 @@ module sdm_model #(parameter int ORDER = 2);
 
     kin = p["input_gain"];
     cint = 1.0 / (2 * PI * p["integrator_hz"]);
+    gleak = 2 * PI * p["integrator_leak_hz"] * cint;
     c = 1.0 / (2 * PI * p["f0_hz"]);
     cr = 2 * c / $sqrt(3.0);
     r2 = 0.5;
@@ -317,7 +319,7 @@ module sdm_model #(parameter int ORDER = 2);
 
     // K [g1' g' m' c'] = G v + h [u d] + kc [o1' o']
     k[0] = '{cint, 0.0, 0.0, 0.0};
-    conductance[0] = '{-(kin + 1.0), 0.0, 0.0, 0.0, 0.0, 0.0};
+    conductance[0] = '{-(kin + 1.0) - gleak, gleak, 0.0, 0.0, 0.0, 0.0};
     h[0] = '{kin, -1.0};
     kc[0] = '{cint, 0.0};
 

@@ -3,6 +3,7 @@ closed form, the compiled model at ORDER 3 against both, and slips in the Rc'-Cc
 integrator's sign."""
 
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -39,12 +40,14 @@ def polynomial(*factors):
 
 def transfer(p, source="d"):
     """(numerator, denominator) of y/source with ideal op-amps, highest power first:
-    y/d = Gc Hc wI/s + G2 (1 + s/wx)/(1 + s^2/w0^2),  y/u = -kin Gc Hc wI/s."""
+    y/d = Gc Hc wI/(s + wL) + G2 (1 + s/wx)/(1 + s^2/w0^2),  y/u = -kin Gc Hc wI/(s + wL),
+    wL = 2 pi integrator_leak_hz."""
     w0, wi = 2 * math.pi * p["f0_hz"], 2 * math.pi * p["integrator_hz"]
+    leak = 2 * math.pi * p["integrator_leak_hz"]
     wx, wp, rho = math.sqrt(3) * w0, 2 * math.pi * p["coupling_pole_hz"], p["coupling_cross"]
     resonance = [1 / w0 ** 2, 0.0, 1.0]
     coupling_num = p["coupling_gain"] * wi * polynomial([1 / wx, 1.0], [(1 - rho) / wp, 1.0])
-    coupling_den = polynomial([1.0, 0.0], [1 / wp, 1.0], resonance)
+    coupling_den = polynomial([1.0, leak], [1 / wp, 1.0], resonance)
     if source == "u":
         return -p["input_gain"] * coupling_num, coupling_den
     dac_num = p["dac_gain"] * np.array([1 / wx, 1.0])
@@ -80,8 +83,13 @@ def closed_loop_response(p, frequency):
     return np.array(result)
 
 
-def test_open_loop_matches_the_closed_form():
-    p = loop3_model.read_parameters(IDEAL)
+# A conductance across Cint of either sign: the transistor loop filter's fit gives one of -1.4 kHz
+LEAKS = [0.0, -1414.0, 1000.0]
+
+
+@pytest.mark.parametrize("leak", LEAKS)
+def test_open_loop_matches_the_closed_form(leak):
+    p = dict(loop3_model.read_parameters(IDEAL), integrator_leak_hz=leak)
     s = 2j * math.pi * np.array(FREQUENCIES)
     for source in ["d", "u"]:
         numerator, denominator = transfer(p, source)
@@ -90,8 +98,9 @@ def test_open_loop_matches_the_closed_form():
         assert np.allclose(found, expected, rtol=1e-5), source
 
 
-def test_noise_transfer_matches_the_closed_form():
-    p = loop3_model.read_parameters(IDEAL)
+@pytest.mark.parametrize("leak", LEAKS)
+def test_noise_transfer_matches_the_closed_form(leak):
+    p = dict(loop3_model.read_parameters(IDEAL), integrator_leak_hz=leak)
     for gain in [1.0, 1 / loop3_model.LOOP_SCALE]:
         expected = 1 / np.abs(1 + gain * closed_loop_response(p, FREQUENCIES))
         assert np.allclose(loop3_model.noise_transfer(p, FREQUENCIES, gain), expected, rtol=1e-4)
@@ -128,14 +137,15 @@ def test_ideal_loop_is_the_target_ntf():
 def test_bad_parameters_fail(tmp_path):
     text = IDEAL.read_text()
     cases = {
-        "missing": text.replace("coupling_cross = 0.5326678250317288\n", ""),
+        "missing": re.sub(r"^coupling_cross = .*\n", "", text, flags=re.M),
         "unknown": text + "dac_cross = 0.1\n",
         "fraction": text.replace("overload_run = 0", "overload_run = 1.5"),
         "reset_without_clocks": text.replace("overload_run = 0", "overload_run = 16"),
-        "negative_gain": text.replace("dac_gain = 1.6223713628675591", "dac_gain = -1.6"),
+        "negative_gain": re.sub(r"^dac_gain = .*$", "dac_gain = -1.6", text, flags=re.M),
         "second_order_file": (CASES / "model_params_ideal.txt").read_text(),
     }
     for name, content in cases.items():
+        assert content != text, name
         path = tmp_path / f"{name}.txt"
         path.write_text(content)
         with pytest.raises(loop3_model.ParameterError):
@@ -144,22 +154,29 @@ def test_bad_parameters_fail(tmp_path):
 
 # THE COMPILED MODEL AT ORDER 3
 
-def test_compiled_model_follows_the_state_equations(tmp_path):
-    p = loop3_model.read_parameters(DESIGN)
+@pytest.mark.parametrize("leak", [0.0, 1000.0])
+def test_compiled_model_follows_the_state_equations(leak, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(DESIGN.read_text().replace("integrator_leak_hz = 0.0", f"integrator_leak_hz = {leak!r}"))
+    p = loop3_model.read_parameters(path)
+    assert p["integrator_leak_hz"] == leak
     clocks = 2 ** 16
     frequencies = [tone * p["clock_hz"] / clocks for tone in [21, 205, 1024, 4096, 20480]]
     jobs = [("ac", f"f{k}", f, 40000, clocks) for k, f in enumerate(frequencies)]
-    response = model_run.run_jobs(DESIGN, jobs, tmp_path, MODEL3)
+    response = model_run.run_jobs(path, jobs, tmp_path, MODEL3)
     expected = loop3_model.frequency_response(p, frequencies, "u")
     for job, reference in zip(jobs, expected):
         assert abs(response[job[1]] - reference) < 1e-3 * abs(reference), job
 
 
-def test_compiled_model_gives_the_bits_of_the_python_steps(tmp_path):
-    p = loop3_model.read_parameters(DESIGN)
+@pytest.mark.parametrize("leak", [0.0, -1414.0])
+def test_compiled_model_gives_the_bits_of_the_python_steps(leak, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(DESIGN.read_text().replace("integrator_leak_hz = 0.0", f"integrator_leak_hz = {leak!r}"))
+    p = loop3_model.read_parameters(path)
     jobs = [("loop", "tone", -3.5, 80078.125, 0.3, 0, 3000),
             ("burst", "burst", 200, 0.0, -3.5, 80078.125, 0.3, 0, 3000)]
-    bits = model_run.run_jobs(DESIGN, jobs, tmp_path, MODEL3)
+    bits = model_run.run_jobs(path, jobs, tmp_path, MODEL3)
     assert np.array_equal(bits["tone"], loop3_model.simulate(p, -3.5, 80078.125, 0.3, 3000)[0])
     assert np.array_equal(bits["burst"], loop3_model.simulate(p, -3.5, 80078.125, 0.3, 3000, burst=(200, 0.0))[0])
     # the burst runs into the reset: without it the bits differ

@@ -19,7 +19,7 @@ The half-circuit's state equations are in model/loop3_model.py, beside sdm's. Wi
 
 and the quantizer sees −kq (y + w d), w = Rq/Rb. Every DAC path has the sign of an integrator: the integrator inverts, and its outn feeds side a's virtual ground through Rc, so that the integrator's path reaches y with the sign of the resonator's own DAC path. With wp = wx the branch Rc'–Cc' from the integrator's outp into the same virtual ground cancels the resonator's intrinsic zero at wx and leaves one at wx/(1 − ρ) (finding 9).
 
-A single-bit quantizer takes no notice of the loop's scale, so the design is the normalised loop of the NTF (quantizer gain 1) scaled by 0.1075 at the quantizer input (model/loop3_model.py, LOOP_SCALE). That scale gives the fitted loop sdm's bypass weight Rq/Rb = 0.0386, so that Rq and Rb are sdm's and the comparator sees sdm's levels; the resonator's output swings about 0.08 V per side at −3.5 dBFS (model, design fit), Rc and Rc' load each integrator output with 33 kΩ, and the DAC's load stays near sdm's. Referred to the input through the integrator's gain, the thermal noise of Rc and Ri2 adds about 10 µV per side over the band against the 20 µV of Rin1 and Rd1 (hand estimate; the noise bench on transistors is the circuit's row). The model's out-of-band gain is taken at the normalised quantizer gain 1/(0.1075 kq).
+A single-bit quantizer takes no notice of the loop's scale, so the design is the normalised loop of the NTF (quantizer gain 1) scaled by 0.25 at the quantizer input (model/loop3_model.py, LOOP_SCALE). At that scale the resonator's output swings about 0.18 V per side at −3.5 dBFS (model, design fit, 16384 clocks), 2.3 times sdm's level at the comparator; Rc and Rc' load each integrator output with 14 kΩ, which op-amp #2's phase margin in the integrator (the circuit's row) has to carry; the DAC's load stays near sdm's; and the thermal noise of Rc and Ri2, referred to the input through the integrator's gain, adds about 6 µV per side over the band against the 20 µV of Rin1 and Rd1 (hand estimate; the noise bench on transistors is the circuit's row). A second cut at 0.1075, which gave sdm's Rq/Rb, lightened that load to 33 kΩ for 10 µV of noise; the circuit was built at 0.25 and keeps it. The model's out-of-band gain is taken at the normalised quantizer gain 1/(0.25 kq).
 
 ## Fit
 
@@ -27,30 +27,34 @@ model/loop3_fit.py matches the loop's sampled pulse response (minus the quantize
 
 | fit | DAC delay | op-amps | quantizer pole | residual (rms, of the target's rms) | R0/Rc | Rc/Rc' | R0/Ri2 | w |
 |---|---|---|---|---|---|---|---|---|
-| ideal loop | T/2 | 180 dB, 10 THz | none | 4.9e-9 | 3.544 | 0.5327 | 1.622 | 0.03319 |
-| design | T/2 + 0.402 ns | 84.75 dB, 95.09 MHz | 0.47 ns | 6.0e-5 | 3.613 | 0.5380 | 1.705 | 0.03881 |
+| ideal loop | T/2 | 180 dB, 10 THz | none | 7.7e-9 | 8.242 | 0.5327 | 3.773 | 0.07719 |
+| design | T/2 + 0.402 ns | 84.75 dB, 95.09 MHz | 0.47 ns | 1.3e-4 | 8.546 | 0.5484 | 4.023 | 0.08989 |
 
-The ideal fit is exact: its residual goes as one over the op-amps' gain-bandwidth (7.7e-8 at 1 THz, from the run at an earlier scale of the loop; the scale does not enter the residual). The design fit takes the DAC's clock-to-output delay, the one-pole op-amp and the quantizer node's pole that sdm's model bench fits at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold` at revision 8f33d5a: A0 17283, GBW 95.09 MHz, DAC delay 16.027 ns, quantizer pole 0.471 ns), with the passive f0 set so that the loaded resonance lies at 387.30 kHz (394.21 kHz). That GBW is the one-pole op-amp that gives the transistor loop filter's response to 30 MHz; the loaded unity-gain frequency of the stability bench, 216 MHz at ss_cold, is shown in the next table as the other bound. Rc/Rc' comes out at 0.538, near the 0.56 of finding 9: the integrator's path keeps a zero at wx/(1 − ρ) = 1.49 MHz.
+The ideal fit is exact: its residual goes as one over the op-amps' gain-bandwidth (7.7e-8 at 1 THz). The design fit takes the DAC's clock-to-output delay, the one-pole op-amp and the quantizer node's pole that sdm's model bench fits at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold` at revision 8f33d5a: A0 17283, GBW 95.09 MHz, DAC delay 16.027 ns, quantizer pole 0.471 ns), with the passive f0 set so that the loaded resonance lies at 387.30 kHz (398.55 kHz). That GBW is the one-pole op-amp that gives the transistor loop filter's response to 30 MHz; the loaded unity-gain frequency of the stability bench, 216 MHz at ss_cold, is shown in the next table as the other bound. Rc/Rc' comes out at 0.548, the 0.56 of finding 9: the integrator's path keeps a zero at wx/(1 − ρ) = 1.53 MHz.
 
-The DAC's path into the resonator keeps the intrinsic zero. Fitted with a cross-coupled Rx2–Cx2 branch of the DAC as well (pole at wx, Rc/Rc' held at 0.56), the branch came out at Ri2/Rx2 = 0.061 for the ideal loop and 0.016 for the design, that is Rx2 = 2.8 MΩ (8.8 mm of res_high_po) and Cx2 = 83 fF, a bank whose switches would lie under the kit's minimum width; without it and with Rc/Rc' free, the fit is as exact and the design's out-of-band gain is the same (1.4020 against 1.4025, both at the earlier scale). sdm3 has no Rx2–Cx2.
+The DAC's path into the resonator keeps the intrinsic zero. Fitted with a cross-coupled Rx2–Cx2 branch of the DAC as well (pole at wx, Rc/Rc' held at 0.56), the branch came out at Ri2/Rx2 = 0.061 for the ideal loop and 0.016 for the design, that is Rx2 = 2.8 MΩ (8.8 mm of res_high_po) and Cx2 = 83 fF, a bank whose switches would lie under the kit's minimum width; without it and with Rc/Rc' free, the fit is as exact and the design's out-of-band gain is the same (1.4020 against 1.4025). sdm3 has no Rx2–Cx2.
 
 Out-of-band gain (largest |NTF| to 16 MHz at the normalised quantizer gain) of the design fit, from the same run:
 
 | loop | out-of-band gain |
 |---|---|
-| design: DAC T/2 + 0.402 ns, op-amps of ss_cold, quantizer pole 0.47 ns | 1.400 |
-| the same, RC −5% | 1.451 |
-| the same, RC +5% | 1.408 |
-| clock duty 45% (DAC edge at 0.45 T + 0.402 ns) | 1.467 |
+| design: DAC T/2 + 0.402 ns, op-amps of ss_cold, quantizer pole 0.47 ns | 1.401 |
+| the same, RC −5% | 1.450 |
+| the same, RC +5% | 1.406 |
+| clock duty 45% (DAC edge at 0.45 T + 0.402 ns) | 1.466 |
 | clock duty 55% | 1.448 |
-| RC −5% and duty 45% | 1.460 |
-| RC −5% and duty 55% | 1.518 |
-| op-amps at the 216 MHz loaded pole | 1.433 |
-| ideal op-amps, DAC at T/2, no quantizer pole | 1.507 |
+| RC −5% and duty 45% | 1.459 |
+| RC −5% and duty 55% | 1.515 |
+| op-amps at the 216 MHz loaded pole | 1.429 |
+| ideal op-amps, DAC at T/2, no quantizer pole | 1.502 |
 
-The real loop stays at about 1.45 with RC −5% or a 55% duty alone, 1.47 with a 45% duty, and reaches 1.52 with RC −5% and a 55% duty; whether it stays stable there is the model bench's stable-range row (quoted from 2^18-clock runs at RC −5%, duty 45/55% and the slow op-amp). A faster op-amp raises the gain (1.43 at 216 MHz, 1.50 with ideal ones), so ff_hot's op-amp, not ss_cold's, is the one to watch.
+The real loop stays at about 1.45 with RC −5% or a 55% duty alone, 1.47 with a 45% duty, and reaches 1.52 with RC −5% and a 55% duty; whether it stays stable there is the model bench's stable-range row. A faster op-amp raises the gain (1.43 at 216 MHz, 1.50 with ideal ones), so ff_hot's op-amp, not ss_cold's, is the one to watch.
 
 Run: `build/venv/bin/python3 model/loop3_fit.py --write model/sdm3_loop.txt` (about 2 s), which writes the fitted loop as a parameter file of the model and these element values; the file says that it is generated.
+
+![NTF and STF of the sdm3 loop](plots/sdm3_ntf_stf.png)
+
+The NTF and STF of the design fit from 1 kHz to 2 MHz (model/plot_loop3.py on model/sdm3_loop.txt, the run above), with pydsm's target NTF: the model's NTF lies on the target's. The signal transfer rises by 0.32 dB at 387 kHz, 0.49 dB at 480 kHz and 0.53 dB at the band edge, and peaks at +2.0 dB near 1.3 MHz (finding 9 modelled +0.44 dB at 480 kHz and +2.3 dB near 1.5 MHz).
 
 ## Element values
 
@@ -59,14 +63,50 @@ At code 12 of the trim banks and the kit's nominal res_high_po (sheet 317.39 Ω/
 | element | value | netlist | set by |
 |---|---|---|---|
 | Rin1, Rd1 | 24.46 kΩ per side | res_high_po w=1 l=75.79 | input noise as sdm's Rin; equal, so the in-band gain is 1 |
-| Cint | 8.91 pF per side | trim_bank s=3.5 wb=57.02 lb=57.02 | integrator swing 0.28 V per side at −3.5 dBFS and 480 kHz, 0.25 V at 80 kHz (model, design fit, 16384 clocks) |
+| Cint | 8.91 pF per side | trim_bank s=3.5 wb=57.02 lb=57.02 | integrator swing 0.27 V per side at −3.5 dBFS and 480 kHz, 0.25 V at 80 kHz (model, design fit, 16384 clocks) |
 | R2, R3 | 90.59 kΩ | res_high_po w=1 l=283.94 (0.740 of sdm's 383.7) | f0 = 387 kHz from sdm's code, the GBW pull and the switches' load taken out (architecture) |
 | C1, C2, C3 | 2.546 pF | trim_bank, as sdm | sdm's banks |
-| Rc | 50.14 kΩ | res_high_po w=1 l=156.64 | R0/Rc = 3.613 (fit) |
-| Rc' | 93.21 kΩ | res_high_po w=1 l=292.18 | Rc/Rc' = 0.5380 (fit) |
-| Cc' | 2.474 pF | trim_bank s=0.9719 wb=29.98 lb=29.98 | Rc'Cc' = 1/(2π √3 f0), 1/(2π · 690 kHz) |
-| Ri2 | 106.3 kΩ | res_high_po w=1 l=333.27 | R0/Ri2 = 1.705 (fit) |
+| Rc | 21.20 kΩ | res_high_po w=1 l=65.54 | R0/Rc = 8.546 (fit) |
+| Rc' | 38.65 kΩ | res_high_po w=1 l=120.48 | Rc/Rc' = 0.5484 (fit) |
+| Cc' | 5.97 pF | trim_bank s=2.344 wb=46.63 lb=46.63 | Rc'Cc' = 1/(2π √3 f0), 1/(2π · 690 kHz) |
+| Ri2 | 45.03 kΩ | res_high_po w=1 l=140.55 | R0/Ri2 = 4.023 (fit) |
 | Rq | 9.78 kΩ | res_high_po w=1 l=29.6 | as sdm |
-| Rb | 252.1 kΩ | res_high_po w=0.35 l=258.04 | w = Rq/Rb = 0.0388 (fit; sdm's 259.2 um gives 0.0386) |
+| Rb | 108.8 kΩ | res_high_po w=0.35 l=110.84 | w = Rq/Rb = 0.0899 (fit) |
 
-R0 = R2 + R3 = 181.2 kΩ and C = √3/2 · 2.546 pF give a passive f0 of 398.4 kHz at code 12; the fit asks for 394.2 kHz at ss_cold's op-amp, which the calibration's code sets. The switches of Cc''s bank at s = 0.97 are 0.73 µm a unit, above the kit's 0.42 µm. The lengths of Rc, Rc', Ri2 and Rb come from the ohms through the same formula, heads included.
+R0 = R2 + R3 = 181.2 kΩ and C = √3/2 · 2.546 pF give a passive f0 of 398.4 kHz at code 12; the fit asks for 398.6 kHz at ss_cold's op-amp, which the calibration's code sets. The circuit (levels/loopfilter3.spice) carries the first cut of these values (revision 24ec7fb, whose design fit took the ss_cold figures rounded to three digits): Rc 65.63 µm, Rc' 120.12 µm, Cc' s = 2.35, Ri2 140.59 µm, Rb 110.91 µm, within 0.3% of the table; the model bench fits whatever the circuit holds.
+
+## Model
+
+The real-number model is sdm's (model/sdm_model.sv), built a second time at ORDER 3 (`make model3`, build/model3/sdm3_model). At that order its state is the integrator's virtual grounds and output, the resonator's virtual grounds, midpoints and output, and the Rc'–Cc' midpoints (g1, o1, g, m, c, o), with the input sine, the DAC output and the quantizer node as in sdm. It writes Kirchhoff's law at g1, g, m and c with the same element formulas as model/loop3_model.py (Loop, above), solves them for the slopes, and takes each clock in the same two exact steps (scaling and squaring of the augmented system's exponential, the DAC edge between them). sdm's order is untouched: `signoff sim signoff/sdm.toml model --corner ss_cold` gave the same figures, parameter file and level sweep to the last digit before (revision 8f33d5a) and after the change (revision 6ac83b2): peak 60.022 dB at −3.25 dBFS, SFDR 62.03 dB, 100 kHz tone 61.02 dB, 450 kHz 60.84 dB, f0 match −0.00003%.
+
+Parameters of the third order (a file that lacks one, holds another, or breaks a bound stops the model with a message; `overload_run` and `overload_clocks` must be whole numbers):
+
+| name | meaning |
+|---|---|
+| clock_hz | clock; the quantizer samples on the rising edge |
+| integrator_hz | 1/(2π Rd1 Cint), the integrator's unity-gain frequency from the DAC |
+| input_gain | Rd1/Rin1 |
+| f0_hz | passive resonance 1/(2π R0 C) |
+| coupling_gain, coupling_cross, coupling_pole_hz | R0/Rc, Rc/Rc', 1/(2π Rc' Cc') |
+| dac_gain | R0/Ri2 |
+| integrator_a0, integrator_gbw_hz, resonator_a0, resonator_gbw_hz | one pole for each op-amp |
+| quantizer_gain, bypass_weight, quantizer_tau_s, comparator_offset_v, comparator_hysteresis_v, dac_delay_s, dac_level_v | as sdm's |
+| overload_run, overload_clocks | ovl_reset: the edge that decides the 16th equal bit in a row holds g1, o1, g, m and o at zero for 2 periods (the switches across Cint and the resonator capacitors; Cc' keeps its charge), and the bits decided meanwhile are not counted (0: no reset) |
+
+A third job, `burst NAME BURST_CLOCKS BURST_DBFS LEVEL FREQ PHASE SKIP CLOCKS`, runs a tone whose level is BURST_DBFS for the first BURST_CLOCKS edges and LEVEL after them; it serves both orders.
+
+Tests (tests/test_loop3_model.py, 12 cases): the state equations' open loop against the closed form of y/d and y/u; the sampled loop's NTF against a closed form from the partial fractions of y/d (step responses of each pole, geometric sums of the NRZ pulse's samples), at two quantizer gains and with a moved DAC edge and bypass; the ideal file's NTF against pydsm's target (out-of-band gain 1.4000); the compiled model's AC against the state equations, its bits against model/loop3_model.py's own exact steps (3000 clocks, with and without a burst into the reset); pydsm's simulateDSM on the target against the ideal model over the 8 peak tones at −6 dBFS (power-mean SNDR within 1 dB, noise per bin from 2 to 8 MHz within 0.3 dB); bad parameter files; and two slips built into copies of the compiled model by sed, Cc' into the same-side virtual ground and the integrator's path with the wrong sign, each of which moves the model's AC by more than 1%. The same two slips made by hand in model/loop3_model.py's element list made 8 of the 13 cases then in the file fail each (the closed-form cases among them); the change was returned.
+
+## Model bench
+
+model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's eleven loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz, and 250 to 650 kHz) by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Then model/model3_run.py forms the figures:
+
+| figure | how |
+|---|---|
+| sndr_peak_db, peak_level_dbfs | peak over level (0.25 dB steps, widened while the peak sits at an end) of the power-mean SNDR of sdm's 8 tones (60 to 180 kHz, 2^16 clocks, one phase each) |
+| sfdr_db | the smallest SFDR of the 8 tones at the peak level |
+| sndr_480k_db | a 479.98 kHz tone at the peak level, power mean over 4 phases |
+| out_of_band_gain, out_of_band_gain_stressed | largest \|NTF\| at the normalised quantizer gain; the same with RC −5% and a 45% or 55% duty, the larger |
+| f0_model_khz, f0_match_pct | peak of the model's open-loop \|y/u\| (sdm's resonance finder) against the peak of the transistor loop filter's input-driven \|y/u\| |
+| longest_run | longest run of equal bits in records of 2^18 clocks, reset off, RC −5%, duty 45% and 55%, at the peak level and 0.25 to 1 dB above it, tones of 60, 180 and 480 kHz |
+| recovery_db | power mean SNDR over the 8 tones of the 2^16 clocks after a 200-clock 0 dBFS burst of the same tone, less that of the same clocks of a clean run, reset on |
