@@ -35,10 +35,12 @@ FINE = (250e3, 650e3, 4000)  # around 387 kHz, as the calibration3 bench
 
 # The fitted parameters of the loop filter, against y/d and y/u of both sweeps. y holds the
 # integrator's gain only through its product with R0/Rc, so integrator_hz keeps the design's value at
-# the code (Cint is a bank on the same code) and coupling_gain takes the product.
+# the code (Cint is a bank on the same code) and coupling_gain takes the product. The integrator's
+# DC gain and a conductance across Cint move its pole alike, so only their sum is fitted:
+# integrator_a0 is the resonator's (the same cell) and integrator_leak_hz takes the rest; fitted
+# apart, they ran to an A0 of 1.7 against a leak of -576 kHz at tt.
 FITTED = ["input_gain", "f0_hz", "coupling_gain", "coupling_cross", "coupling_pole_hz",
-          "dac_gain", "integrator_a0", "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz",
-          "integrator_leak_hz"]
+          "dac_gain", "integrator_gbw_hz", "resonator_a0", "resonator_gbw_hz", "integrator_leak_hz"]
 # Fitted on a linear scale (it may take either sign), in steps of this many hertz; the others on
 # the log of their ratio to the start
 SIGNED = {"integrator_leak_hz": 1e3}
@@ -49,6 +51,7 @@ FIT_BAND_HZ = (1e3, 10e6)
 FINE_STEP = 8
 # As sdm's fit: rms misfit in percent of |y| (1% of gain or 0.01 rad of phase count as 1%)
 MISFIT_LIMIT_PCT = 2.0
+MAX_EVALUATIONS = 3000  # of the residuals; the fit of eleven parameters took 300 to 1000 at tt
 
 # The network of sdm3 as the DAC's load in the comparator and DAC transients: every node but the
 # DAC's at vcm, the reset switches open (rst at 0, rstb at vdd), the trim gates at the code.
@@ -125,8 +128,10 @@ def fit_loop(sweeps, start):
     weights = [np.full(len(f), 1 / math.sqrt(len(sweeps) * len(f))) for _, f, _ in sweeps]
 
     def unpack(x):
-        return dict(start, **{name: (start[name] + value * SIGNED[name] if name in SIGNED else start[name] * math.exp(value))
-                              for name, value in zip(FITTED, x)})
+        p = dict(start, **{name: (start[name] + value * SIGNED[name] if name in SIGNED else start[name] * math.exp(value))
+                           for name, value in zip(FITTED, x)})
+        p["integrator_a0"] = p["resonator_a0"]
+        return p
 
     def residuals(x):
         p = unpack(x)
@@ -138,7 +143,7 @@ def fit_loop(sweeps, start):
 
     with np.errstate(all="ignore"):
         try:
-            result = least_squares(residuals, np.zeros(len(FITTED)), method="trf", max_nfev=400)
+            result = least_squares(residuals, np.zeros(len(FITTED)), method="trf", max_nfev=MAX_EVALUATIONS)
         except (ValueError, np.linalg.LinAlgError) as error:
             raise model_fit.FitError(f"the fit failed: {error}") from None
     if not result.success or not np.all(np.isfinite(result.fun)):
@@ -148,7 +153,7 @@ def fit_loop(sweeps, start):
         raise model_fit.FitError(f"the fit's rms misfit is {misfit:.3g}%, above {MISFIT_LIMIT_PCT}%")
     fitted = unpack(result.x)
     loop3_model.check(fitted)
-    return {name: fitted[name] for name in FITTED}, misfit
+    return {name: fitted[name] for name in FITTED + ["integrator_a0"]}, misfit
 
 
 def loop_filter(folder, header, netlist, supply, timing):
@@ -214,7 +219,8 @@ def transient_deck(title, header, netlist, points, code, supply, stop, file):
 PARAMETER_NOTES = dict(
     {name: "fitted to y/d and y/u of the loop filter's AC at the code found, 1 kHz to 10 MHz" for name in FITTED},
     integrator_hz="the design's (model/sdm3_loop.txt) at the code found: y holds it only with coupling_gain",
-    integrator_a0="fitted, as the others; the bench's 1 GOhm across each Cint (calibration3) leaks as a lower gain",
+    integrator_a0="the resonator's fitted A0 (the same cell); integrator_leak_hz takes the rest of the integrator's pole",
+    integrator_leak_hz="fitted, as the others, with the bench's 1 GOhm across each Cint (calibration3's deck) in it",
     clock_hz="bench clock",
     quantizer_gain="-q/y of the input drive below 10 kHz",
     bypass_weight="-q/(G d) - y/d of the DAC drive below 10 kHz",

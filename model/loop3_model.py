@@ -213,10 +213,9 @@ def frequency_response(p, frequency, source="d"):
     a, b = state_equations(p)
     column = b[:, SOURCES.index(source)]
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    response = np.empty(len(frequency), dtype=complex)
-    for i, f in enumerate(frequency):
-        response[i] = output_row() @ np.linalg.solve(2j * math.pi * f * np.eye(len(a)) - a, column)
-    return response
+    resolvent = 2j * math.pi * frequency[:, None, None] * np.eye(len(a)) - a
+    solved = np.linalg.solve(resolvent, np.broadcast_to(column, (len(frequency), len(column)))[..., None])[..., 0]
+    return solved @ output_row()
 
 
 def quantizer_system(p):

@@ -1,0 +1,104 @@
+"""The sdm3 model bench's own measurements: the loop filter fit, its deck, the stress of the stable
+range and the run counter."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+import bench3  # noqa: E402
+import loop3_model  # noqa: E402
+import model3_run  # noqa: E402
+import model_fit  # noqa: E402
+
+CODE = 11
+
+
+def synthetic(p):
+    """y/d and y/u of a known loop on the bench's fit band, as the bench's sweeps."""
+    wide = np.logspace(3, 7, 160)
+    fine = np.linspace(250e3, 650e3, 200)
+    return [(source, f, loop3_model.frequency_response(p, f, source)) for source in ["d", "u"] for f in [wide, fine]]
+
+
+def known():
+    start = bench3.start_values(CODE)
+    truth = dict(start, f0_hz=start["f0_hz"] * 0.99, coupling_gain=start["coupling_gain"] * 1.03,
+                 coupling_cross=0.52, dac_gain=start["dac_gain"] * 0.97, integrator_gbw_hz=80e6,
+                 resonator_a0=600.0, integrator_a0=600.0, resonator_gbw_hz=110e6, integrator_leak_hz=-12e3,
+                 input_gain=1.004)
+    return start, truth
+
+
+def test_fit_recovers_a_known_loop():
+    start, truth = known()
+    fitted, misfit = bench3.fit_loop(synthetic(truth), start)
+    assert misfit < 0.01
+    for name in bench3.FITTED:
+        assert fitted[name] == pytest.approx(truth[name], rel=1e-3, abs=1.0), name
+    assert fitted["integrator_a0"] == fitted["resonator_a0"]
+
+
+def test_fit_fails_on_a_response_of_the_wrong_sign():
+    start, truth = known()
+    sweeps = [(source, f, -y) for source, f, y in synthetic(truth)]
+    with pytest.raises(model_fit.FitError):
+        bench3.fit_loop(sweeps, start)
+
+
+def test_fit_fails_on_swapped_drives():
+    start, truth = known()
+    sweeps = [("u" if source == "d" else "d", f, y) for source, f, y in synthetic(truth)]
+    with pytest.raises(model_fit.FitError):
+        bench3.fit_loop(sweeps, start)
+
+
+def test_the_ac_deck_joins_the_dc_paths_and_keeps_the_reset_source_alone():
+    text = bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+    assert "xloop.xnet." not in text
+    assert "rdc_a xloop.intp xloop.via 1g" in text
+    assert ".include loopfilter3.spice" in text and ".include loopfilter.spice" not in text
+    sources = [line.split()[0] for line in text.splitlines() if line[:1] == "v" and " rsts " in f" {line} "]
+    assert sources == ["vreset"]
+
+
+def test_the_ac_deck_fails_on_a_node_inside_xnet(monkeypatch):
+    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3 + "rx xloop.xnet.vga 0 1g\n")
+    with pytest.raises(bench.BenchError):
+        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+
+
+def test_stress_scales_every_rc_and_moves_the_dac_edge_with_the_duty():
+    p = loop3_model.read_parameters(ROOT / "model" / "sdm3_loop.txt")
+    period = 1 / p["clock_hz"]
+    clock_to_output = p["dac_delay_s"] - period / 2
+    for duty in [0.45, 0.55]:
+        q = model3_run.stressed(p, duty)
+        assert q["dac_delay_s"] == pytest.approx(duty * period + clock_to_output, rel=1e-12)
+        for name in ["f0_hz", "integrator_hz", "coupling_pole_hz"]:
+            assert q[name] == pytest.approx(p[name] / 0.95, rel=1e-12), name
+        assert q["overload_run"] == 0
+        assert q["coupling_gain"] == p["coupling_gain"]
+    assert model3_run.stressed(p, 0.45)["dac_delay_s"] < p["dac_delay_s"] < model3_run.stressed(p, 0.55)["dac_delay_s"]
+
+
+@pytest.mark.parametrize("bits, run", [
+    ([1, 1, -1, -1, -1, 1], 3),
+    ([-1, -1, -1, -1, 1], 4),
+    ([1, -1, 1, -1], 1),
+    ([1] * 40, 40),
+    ([-1, 1, 1, 1, 1, 1], 5),
+])
+def test_longest_run(bits, run):
+    assert model3_run.longest_run(np.array(bits)) == run
+
+
+def test_longest_run_of_nothing_fails():
+    with pytest.raises(model3_run.ModelError):
+        model3_run.longest_run(np.array([]))
