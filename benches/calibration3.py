@@ -26,10 +26,10 @@ xloop inp inn dacp dacn outp outn qp qn lt4 lt3 lt2 lt1 lt0 vcm ibias vdd 0 loop
 SDM3_LOOP = """xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
 xloop inp inn dacp dacn outp outn qp qn rst rstb lt4 lt3 lt2 lt1 lt0 vcm ibias1 ibias2 vdd 0 loopfilter3
-vrst rsts 0 0
-rrst rsts rst 1k
-vrstb rstbs 0 {{vdd}}
-rrstb rstbs rstb 1k
+vlrst lrsts 0 0
+rlrst lrsts rst 1k
+vlrstb lrstbs 0 {{vdd}}
+rlrstb lrstbs rstb 1k
 * The integrator has no DC path of its own (in the modulator the DAC closes it): 1 GOhm across each
 * Cint, bench only, sets its operating point, with its pole at 23 Hz, far below the resonance.
 rdc_a xloop.intp xloop.xnet.via 1g

@@ -9,3 +9,10 @@ BUILD_TARGETS += $(COSIM_DIR)/sdm3_cosim.vvp
 $(COSIM_DIR)/sdm3_cosim.vvp: $(SDM3_COSIM_SOURCES)
 	@mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s sdm3_cosim -o $@ $(SDM3_COSIM_SOURCES)
+
+# sdm3's committed run plot: the whole sdm3 on transistors at tt, then its quantizer input, ovl pin
+# and spectrum (tools/plot_sdm3_run.py) as doc/plots/sdm3_run_tt.png.
+.PHONY: sdm3-plot
+sdm3-plot: build
+	signoff sim signoff/sdm3.toml modulator3 --corner tt --out build/sdm3_run
+	$(PYTHON) tools/plot_sdm3_run.py build/sdm3_run/spec/modulator3/tt doc/plots/sdm3_run_tt.png
