@@ -30,10 +30,12 @@ vlrst lrsts 0 0
 rlrst lrsts rst 1k
 vlrstb lrstbs 0 {{vdd}}
 rlrstb lrstbs rstb 1k
-* The integrator has no DC path of its own (in the modulator the DAC closes it): 1 GOhm across each
-* Cint, bench only, sets its operating point, with its pole at 23 Hz, far below the resonance.
-rdc_a xloop.intp xloop.xnet.via 1g
-rdc_b xloop.intn xloop.xnet.vib 1g
+* The integrator has no DC path of its own (in the modulator the DAC closes it): 100 kOhm across each
+* Cint, bench only, sets its operating point with a DC gain of 4, so that a mismatch sample's offset
+* of a few mV leaves both op-amps in their range (at 1 GOhm the integrator railed). The resonance is
+* read from the integrator's output to the resonator's, so the integrator's own response drops out.
+rdc_a xloop.intp xloop.via 100k
+rdc_b xloop.intn xloop.vib 100k
 """
 if SDM_LOOP not in sdm.LOOP:
     raise SystemExit("calibration3: benches/calibration.py's loop no longer holds the lines that sdm3 replaces")

@@ -60,10 +60,12 @@ xload_ovl ovl 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .csparam vrefminus={vcm-vref}
 
 * SIMULATOR
-* As sdm's modulator bench: KLU and bypass (benches/modulator.sp).
+* As sdm's modulator bench: KLU and bypass (benches/modulator.sp). At the configuration's xtrtol of 2
+* the quantizer decided one input of 2.14 mV at ff_hot wrongly in 2610, so this bench runs at 1.
 .options klu bypass=1
 
 .control
+set xtrtol=1
 set wr_singlescale
 * A .tran card would run a second time here, where the logic's simulation can't restart.
 tran 1n $&tstop 0 3n

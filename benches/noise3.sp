@@ -36,11 +36,12 @@ xdac d dn clk vrefp vrefn dacp dacn bit vdd 0 dac
 xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
 xquant qp qn clk q qb vdd 0 comparator
-* The integrator has no DC path of its own (in the modulator the DAC closes it): 1 GOhm across each
-* Cint, bench only, sets its operating point. Its pole sits at 23 Hz and its current noise, 4 fA/rtHz,
-* is 0.1 nV/rtHz at the input.
-rdc_a xloop.intp xloop.xnet.via 1g
-rdc_b xloop.intn xloop.xnet.vib 1g
+* The integrator has no DC path of its own (in the modulator the DAC closes it): 10 MOhm across each
+* Cint, bench only, sets its operating point with a DC gain of 400 (at 1 GOhm the ss_cold operating
+* point came out railed). Its pole sits at 1.8 kHz, where the integrator's gain of 400 still holds
+* the later stages' noise down, and its current noise, 41 fA/rtHz, is 0.5 nV/rtHz at the input.
+rdc_a xloop.intp xloop.via 100k
+rdc_b xloop.intn xloop.vib 100k
 
 .control
 * The resonator's output, as for sdm: every source of the loop filter reaches it.

@@ -34,10 +34,10 @@ rt1 0 t1 1k
 rt0 0 t0 1k
 xnet inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst rstb t4 t3 t2 t1 t0 vdda 0 lf3_network
 * The integrator has no DC path of its own: in the modulator the quantizer and DAC close it. Here
-* 1 GOhm across each Cint (bench only) sets its operating point; its pole at 23 Hz leaves the loop
-* near its crossover untouched.
-rdc_a intp via 1g
-rdc_b intn vib 1g
+* 10 MOhm across each Cint (bench only) sets its operating point with a DC gain of 400; its pole at
+* 1.8 kHz leaves the loop near its crossover untouched.
+rdc_a intp via 10meg
+rdc_b intn vib 10meg
 * quantizer, held in precharge: its input pair's gates load qp and qn
 vclkq clkq 0 0
 xquant qp qn clkq q qb vdda 0 comparator
