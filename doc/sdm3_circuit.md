@@ -50,7 +50,7 @@ The switch (cells/reset_switch.spice) is a transmission gate of 1.8 V LVT device
 |---|---|---|---|---|
 | Ron at vcm and vcm -+ 0.3 V, largest (Ohm) | 438 | 1058 | 333 | |
 | Ron * Cint, 8.91 pF (ns) | 3.91 | 9.43 | 2.97 | <= 12.5 (a fifth of the reset pulse) |
-| leakage into the virtual-ground side, op-amp side at vcm -+ 0.4 V (pA) | 0.0008 | 0.1 | 0.27 | <= 1000 |
+| leakage into the virtual-ground side, op-amp side at vcm -+ 0.4 V (pA) | 0.0008 | 0.1 (the solver's floor) | 0.27 | <= 1000, judged at ff_hot |
 | open load on the virtual-ground or midpoint side at 1 MHz (fF) | 7.84 | 8.28 | 7.33 | <= 12.7 (0.25% of a midpoint's 5.1 pF) |
 | open load on the op-amp side (fF) | 10.3 | 10.9 | 9.56 | |
 
