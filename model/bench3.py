@@ -10,6 +10,7 @@ figures of model/model3_run.py.
 """
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -34,8 +35,9 @@ WIDE = bench.WIDE
 FINE = (250e3, 650e3, 4000)  # around 387 kHz, as the calibration3 bench
 
 # The fitted parameters of the loop filter, against y/d and y/u of both sweeps. y holds the
-# integrator's gain only through its product with R0/Rc, so integrator_hz keeps the design's value at
-# the code (Cint is a bank on the same code) and coupling_gain takes the product. The integrator's
+# integrator's gain only through its product with R0/Rc, so integrator_hz keeps the design's ratio to
+# the fitted f0 (Cint is a bank on the same code, Rd1 the same poly) and coupling_gain takes the
+# product. The integrator's
 # DC gain and a conductance across Cint move its pole alike, so only their sum is fitted:
 # integrator_a0 is the resonator's (the same cell) and integrator_leak_hz takes the rest; fitted
 # apart, they ran to an A0 of 1.7 against a leak of -576 kHz at tt.
@@ -72,20 +74,19 @@ def ac_control(code, supply):
     return "\n".join(lines)
 
 
-# Two corrections to calibration3's loop filter deck. The reset line's bench source goes on a node
-# of its own: as "rsts" it fell onto the calibration body's reset source, two voltage sources in
-# parallel, and the operating point failed (a singular matrix at vreset#branch). The 1 GOhm DC
-# paths across Cint go to the integrator's virtual grounds, which ngspice names xloop.via and
-# xloop.vib (ports of xnet take the parent's names): xloop.xnet.via was a new node of its own, so the
-# integrator had no DC path and its low-frequency response followed the switches' leakage.
-DECK_FIXES = [("vrst rsts 0 0\nrrst rsts rst 1k", "vrst rst_loops 0 0\nrrst rst_loops rst 1k"),
-              ("xloop.xnet.via 1g", "xloop.via 1g"), ("xloop.xnet.vib 1g", "xloop.vib 1g")]
+# calibration3's loop filter deck, with the integrator's DC paths across Cint made 1 GOhm: its
+# 100 kOhm, which keeps the integrator in range under mismatch (the model bench runs none), puts a
+# pole at 179 kHz into the integrator's response, which the fit reads; 1 GOhm puts it at 18 Hz.
+# Inductors of 1 GH in their place let the operating point settle in the loop filter's other DC
+# state, both op-amps' outputs near ground (tt), and the fit then fails on the dead response.
+DC_PATH = re.compile(r"^rdc_([ab]) (xloop\.int[pn]) (xloop\.vi[ab]) \S+$", re.M)
+DC_PATH_1G = r"rdc_\1 \2 \3 1g"
 
 
 def ac_deck(header, netlist, code, supply):
-    loop = calibration3.LOOP3.format()
-    for old, new in DECK_FIXES:
-        loop = loop.replace(old, new)
+    loop, count = DC_PATH.subn(DC_PATH_1G, calibration3.LOOP3.format())
+    if count != 2:
+        raise bench.BenchError(f"calibration3's loop filter deck holds {count} DC paths across Cint, not 2")
     if "xloop.xnet." in loop:
         raise bench.BenchError("the loop filter deck names a node inside xnet, which ngspice does not join")
     text = calibration.deck("model3: sdm3's loop filter AC at the code found, from the input and from the DAC",
@@ -169,8 +170,13 @@ def loop_filter(folder, header, netlist, supply, timing):
             frequency, response = sweep[drive, part, "y"]
             chosen = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
             sweeps.append((source, frequency[chosen][::step], response[chosen][::step]))
+    # Cint tracks the resonator's capacitors and Rd1 its resistors, so the integrator's gain keeps the
+    # design's ratio to the passive f0: a first fit gives f0, a second the rest with that gain.
     start = start_values(code)
-    fitted, misfit = fit_loop(sweeps, start)
+    design = loop3_model.read_parameters(DESIGN)
+    for _ in range(2):
+        fitted, misfit = fit_loop(sweeps, start)
+        start = dict(start, **fitted, integrator_hz=fitted["f0_hz"] * design["integrator_hz"] / design["f0_hz"])
     fitted["integrator_hz"] = start["integrator_hz"]
     frequency = sweep["input", "wide", "y"][0]
     quantizer_gain, weight = model_fit.quantizer(frequency, sweep["input", "wide", "y"][1], sweep["input", "wide", "q"][1],
@@ -218,9 +224,9 @@ def transient_deck(title, header, netlist, points, code, supply, stop, file):
 
 PARAMETER_NOTES = dict(
     {name: "fitted to y/d and y/u of the loop filter's AC at the code found, 1 kHz to 10 MHz" for name in FITTED},
-    integrator_hz="the design's (model/sdm3_loop.txt) at the code found: y holds it only with coupling_gain",
+    integrator_hz="the design's ratio to f0 (model/sdm3_loop.txt) times the fitted f0: y holds it only with coupling_gain",
     integrator_a0="the resonator's fitted A0 (the same cell); integrator_leak_hz takes the rest of the integrator's pole",
-    integrator_leak_hz="fitted, as the others, with the bench's 1 GOhm across each Cint (calibration3's deck) in it",
+    integrator_leak_hz="fitted, as the others, with the bench's 1 GOhm across each Cint (+18 Hz) in it",
     clock_hz="bench clock",
     quantizer_gain="-q/y of the input drive below 10 kHz",
     bypass_weight="-q/(G d) - y/d of the DAC drive below 10 kHz",

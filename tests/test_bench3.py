@@ -59,10 +59,11 @@ def test_fit_fails_on_swapped_drives():
         bench3.fit_loop(sweeps, start)
 
 
-def test_the_ac_deck_joins_the_dc_paths_and_keeps_the_reset_source_alone():
+def test_the_ac_deck_holds_the_integrator_by_1_gohm_and_keeps_the_reset_source_alone():
     text = bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
     assert "xloop.xnet." not in text
-    assert "rdc_a xloop.intp xloop.via 1g" in text
+    assert "rdc_a xloop.intp xloop.via 1g" in text and "rdc_b xloop.intn xloop.vib 1g" in text
+    assert "100k" not in "".join(line for line in text.splitlines() if line.startswith("rdc_"))
     assert ".include loopfilter3.spice" in text and ".include loopfilter.spice" not in text
     sources = [line.split()[0] for line in text.splitlines() if line[:1] == "v" and " rsts " in f" {line} "]
     assert sources == ["vreset"]
@@ -70,6 +71,12 @@ def test_the_ac_deck_joins_the_dc_paths_and_keeps_the_reset_source_alone():
 
 def test_the_ac_deck_fails_on_a_node_inside_xnet(monkeypatch):
     monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3 + "rx xloop.xnet.vga 0 1g\n")
+    with pytest.raises(bench.BenchError):
+        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+
+
+def test_the_ac_deck_fails_without_its_two_dc_paths(monkeypatch):
+    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("rdc_b", "* rdc_b"))
     with pytest.raises(bench.BenchError):
         bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
 

@@ -77,7 +77,7 @@ R0 = R2 + R3 = 181.2 kΩ and C = √3/2 · 2.546 pF give a passive f0 of 398.4 k
 
 ## Model
 
-The real-number model is sdm's (model/sdm_model.sv), built a second time at ORDER 3 (`make model3`, build/model3/sdm3_model). At that order its state is the integrator's virtual grounds and output, the resonator's virtual grounds, midpoints and output, and the Rc'–Cc' midpoints (g1, o1, g, m, c, o), with the input sine, the DAC output and the quantizer node as in sdm. It writes Kirchhoff's law at g1, g, m and c with the same element formulas as model/loop3_model.py (Loop, above), solves them for the slopes, and takes each clock in the same two exact steps (scaling and squaring of the augmented system's exponential, the DAC edge between them). sdm's order is untouched: `signoff sim signoff/sdm.toml model --corner ss_cold` gave the same figures, parameter file and level sweep to the last digit before (revision 8f33d5a) and after the change (revision 6ac83b2): peak 60.022 dB at −3.25 dBFS, SFDR 62.03 dB, 100 kHz tone 61.02 dB, 450 kHz 60.84 dB, f0 match −0.00003%.
+The real-number model is sdm's (model/sdm_model.sv), built a second time at ORDER 3 (`make model3`, build/model3/sdm3_model). At that order its state is the integrator's virtual grounds and output, the resonator's virtual grounds, midpoints and output, and the Rc'–Cc' midpoints (g1, o1, g, m, c, o), with the input sine, the DAC output and the quantizer node as in sdm. It writes Kirchhoff's law at g1, g, m and c with the same element formulas as model/loop3_model.py (Loop, above), solves them for the slopes, and takes each clock in the same two exact steps (scaling and squaring of the augmented system's exponential, the DAC edge between them). With the conductance across Cint, Kirchhoff's law at g1 gains (o1 − g1)/Rleak. sdm's order is untouched: `signoff sim signoff/sdm.toml model --corner ss_cold` gave the same figures, parameter file and level sweep to the last digit before (revision 8f33d5a) and after the change (revision 6ac83b2): peak 60.022 dB at −3.25 dBFS, SFDR 62.03 dB, 100 kHz tone 61.02 dB, 450 kHz 60.84 dB, f0 match −0.00003%.
 
 Parameters of the third order (a file that lacks one, holds another, or breaks a bound stops the model with a message; `overload_run` and `overload_clocks` must be whole numbers):
 
@@ -86,6 +86,7 @@ Parameters of the third order (a file that lacks one, holds another, or breaks a
 | clock_hz | clock; the quantizer samples on the rising edge |
 | integrator_hz | 1/(2π Rd1 Cint), the integrator's unity-gain frequency from the DAC |
 | input_gain | Rd1/Rin1 |
+| integrator_leak_hz | 1/(2π Rleak Cint) of a conductance across Cint, of either sign (0 in the design; the model bench fits it, Model bench) |
 | f0_hz | passive resonance 1/(2π R0 C) |
 | coupling_gain, coupling_cross, coupling_pole_hz | R0/Rc, Rc/Rc', 1/(2π Rc' Cc') |
 | dac_gain | R0/Ri2 |
@@ -99,7 +100,9 @@ Tests (tests/test_loop3_model.py, 12 cases): the state equations' open loop agai
 
 ## Model bench
 
-model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's eleven loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz, and 250 to 650 kHz) by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Then model/model3_run.py forms the figures:
+model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz at 50 points a decade, and 250 to 650 kHz at 4000, every 8th taken), from 1 kHz to 10 MHz, by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit or without convergence; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Two parameters are not fitted on their own, since y holds them only together with others: the integrator's gain stays the design's at the code found (Cint is a bank on the same code), and R0/Rc takes the product; the integrator's DC gain is the resonator's fitted A0 (the same cell), and integrator_leak_hz takes the rest of the integrator's pole (fitted apart, the two ran to an A0 of 1.7 against a leak of −576 kHz at tt, with the same misfit). The deck is calibration3's, with its DC paths across Cint made 1 GOhm (design failure note, the sdm3 loop filter's AC deck). Above 10 MHz the op-amps' second poles and the resistors' distributed capacitance act, as in sdm's fit, and the input's path lies 70 dB down.
+
+The transistor loop filter needs the conductance across Cint. Fitted without it, the model missed by 11% rms at tt: below 20 kHz the transistors lag the model by 85 degrees at 1 kHz and their |y/d| levels off near 540 where an integrator's rises as 1/f, which is the response of an integrator with a real pole near +11.5 kHz, in the right half plane. With the conductance, the fit at tt leaves 0.22% and gives A0 = 487 (53.8 dB) for both op-amps and integrator_leak_hz = −14.5 kHz: net of the finite gain's +3 kHz, the open-loop integrator has a pole at about +11.5 kHz. It does not come from the bench's 1 GOhm (+18 Hz), and it grew with the integrator's load: with Rc and Rc' at 2.3 times these values, in a scratch copy of the loop filter, it lay near +1.7 kHz. Inside the modulator the DAC closes the loop around it; the model, which holds it, converts and stays stable (Results). Its cause in op-amp #2 and its load is the circuit's to find. The same pole is why the model's resonance is read from the state equations (model/model3_run.py, resonance_khz: the peak of the open loop's |y/u| on the grid of the transistors' fine sweep, found by the calibration bench's finder) and not from the compiled model's AC job, which runs the open loop in time and grows without bound. The figures:
 
 | figure | how |
 |---|---|
@@ -107,6 +110,6 @@ model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the cal
 | sfdr_db | the smallest SFDR of the 8 tones at the peak level |
 | sndr_480k_db | a 479.98 kHz tone at the peak level, power mean over 4 phases |
 | out_of_band_gain, out_of_band_gain_stressed | largest \|NTF\| at the normalised quantizer gain; the same with RC −5% and a 45% or 55% duty, the larger |
-| f0_model_khz, f0_match_pct | peak of the model's open-loop \|y/u\| (sdm's resonance finder) against the peak of the transistor loop filter's input-driven \|y/u\| |
+| f0_model_khz, f0_match_pct | peak of the model's open-loop \|y/u\| from the state equations against the peak of the transistor loop filter's input-driven \|y/u\|, both by the calibration bench's finder on the same grid |
 | longest_run | longest run of equal bits in records of 2^18 clocks, reset off, RC −5%, duty 45% and 55%, at the peak level and 0.25 to 1 dB above it, tones of 60, 180 and 480 kHz |
 | recovery_db | power mean SNDR over the 8 tones of the 2^16 clocks after a 200-clock 0 dBFS burst of the same tone, less that of the same clocks of a clean run, reset on |
