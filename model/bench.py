@@ -236,13 +236,13 @@ def search(folder, header, netlist, supply, timing):
     return trials["code"], n0, decided
 
 
-def responses(folder):
+def responses(folder, wide=WIDE, fine=FINE):
     """The AC files: each drive's y and q, wide and fine, as (frequency, value)."""
     found = {}
     for drive in ["input", "dac"]:
         for node in ["y", "q"]:
-            found[drive, "wide", node] = model_fit.read_response(folder / f"{drive}_wide_{node}.txt", WIDE[0], WIDE[1])
-            found[drive, "fine", node] = model_fit.read_response(folder / f"{drive}_fine_{node}.txt", FINE[0], FINE[1])
+            found[drive, "wide", node] = model_fit.read_response(folder / f"{drive}_wide_{node}.txt", wide[0], wide[1])
+            found[drive, "fine", node] = model_fit.read_response(folder / f"{drive}_fine_{node}.txt", fine[0], fine[1])
     for key, (other, _) in found.items():
         reference = found["input", key[1], "y"][0]
         if len(other) != len(reference) or np.any(other != reference):
@@ -406,6 +406,56 @@ def print_figures(figures):
     sys.stdout.flush()
 
 
+def guarded(name, body, errors=ERRORS):
+    """Runs a bench's body: 0, or 1 with its message on stderr for any of `errors`."""
+    try:
+        body()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def comparator_and_dac(folder, header, netlist, code, supply, reference, deck=None, name="model"):
+    """The comparator's ramp and the DAC's edges at the code found, each a transient of `deck`
+    (transient_deck unless given): (the model's comparator and DAC parameters, notes for the
+    parameter file, figures)."""
+    deck = deck or transient_deck
+    ramp_stop = edge_time(ramp_segments()[1].stop)
+    calibration.run(folder, "ramp", deck(
+        f"{name}: comparator thresholds on an upward and a downward ramp", header, netlist,
+        ramp_points(), code, supply, ramp_stop, "ramp.txt"))
+    offset, hysteresis, _ = comparator_thresholds(folder, supply)
+    dac_stop = edge_time(len(DAC_STEPS_V)) + PERIOD_S / 2
+    calibration.run(folder, "dac_edges", deck(
+        f"{name}: DAC clock to output at 1 mV decisions", header, netlist,
+        step_points(DAC_STEPS_V), code, supply, dac_stop, "dac_edges.txt"))
+    delay, delay_rise, delay_fall = dac_timing(folder, supply)
+
+    notes = {}
+    model_hysteresis = hysteresis
+    if hysteresis < 0:
+        if hysteresis < -MEMORY_LIMIT_V:
+            raise BenchError(f"comparator hysteresis {hysteresis * 1e3:.3f} mV favours the opposite decision "
+                             f"beyond the memory row's {MEMORY_LIMIT_V * 1e3:g} mV")
+        # The model takes no negative hysteresis; one within the memory row's bound is set to zero.
+        model_hysteresis = 0.0
+        half_step = RAMP_V / RAMP_EDGES
+        where = (f"inside the ramp's half step of {half_step * 1e3:g} mV" if -hysteresis <= half_step
+                 else "toward the other decision")
+        notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV, {where}; the model takes none below zero"
+    values = dict(comparator_offset_v=offset, comparator_hysteresis_v=model_hysteresis,
+                  dac_delay_s=delay, dac_level_v=2 * reference)
+    figures = {
+        "offset_mv": offset * 1e3,
+        "hysteresis_mv": hysteresis * 1e3,
+        "dac_delay_ns": delay * 1e9,
+        "dac_edge_rise_ns": delay_rise * 1e9,
+        "dac_edge_fall_ns": delay_fall * 1e9,
+    }
+    return values, notes, figures
+
+
 def main():
     try:
         folder, header, netlist, supply, reference, timing = setup()
@@ -414,44 +464,13 @@ def main():
         figures, values, f0_transistor = loop_filter(folder, header, netlist, supply, timing)
         code, n0 = figures["code"], figures["first_edge"]
 
-        # Comparator and DAC transients
-        ramp_stop = edge_time(ramp_segments()[1].stop)
-        calibration.run(folder, "ramp", transient_deck(
-            "model: comparator thresholds on an upward and a downward ramp", header, netlist,
-            ramp_points(), code, supply, ramp_stop, "ramp.txt"))
-        offset, hysteresis, _ = comparator_thresholds(folder, supply)
-        dac_stop = edge_time(len(DAC_STEPS_V)) + PERIOD_S / 2
-        calibration.run(folder, "dac_edges", transient_deck(
-            "model: DAC clock to output at 1 mV decisions", header, netlist,
-            step_points(DAC_STEPS_V), code, supply, dac_stop, "dac_edges.txt"))
-        delay, delay_rise, delay_fall = dac_timing(folder, supply)
-
-        # Parameter file
-        notes = {}
-        model_hysteresis = hysteresis
-        if hysteresis < 0:
-            if hysteresis < -MEMORY_LIMIT_V:
-                raise BenchError(f"comparator hysteresis {hysteresis * 1e3:.3f} mV favours the opposite decision "
-                                 f"beyond the memory row's {MEMORY_LIMIT_V * 1e3:g} mV")
-            # The model takes no negative hysteresis; one within the memory row's bound is set to zero.
-            model_hysteresis = 0.0
-            half_step = RAMP_V / RAMP_EDGES
-            where = (f"inside the ramp's half step of {half_step * 1e3:g} mV" if -hysteresis <= half_step
-                     else "toward the other decision")
-            notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV, {where}; the model takes none below zero"
-        values.update(comparator_offset_v=offset, comparator_hysteresis_v=model_hysteresis,
-                      dac_delay_s=delay, dac_level_v=2 * reference)
+        # Comparator and DAC transients, then the parameter file
+        measured, notes, transient_figures = comparator_and_dac(folder, header, netlist, code, supply, reference)
+        values.update(measured)
         params_path = folder / "params.txt"
         write_parameters(params_path, values, notes)
         loop_model.read_parameters(params_path)
-
-        figures.update({
-            "offset_mv": offset * 1e3,
-            "hysteresis_mv": hysteresis * 1e3,
-            "dac_delay_ns": delay * 1e9,
-            "dac_edge_rise_ns": delay_rise * 1e9,
-            "dac_edge_fall_ns": delay_fall * 1e9,
-        })
+        figures.update(transient_figures)
         print_figures(figures)
 
         # Model

@@ -100,17 +100,8 @@ def ac_deck(header, netlist, code, supply):
 
 
 def responses(folder):
-    """The AC files: each drive's y and q, wide and fine, as (frequency, value), on one grid."""
-    found = {}
-    for drive in ["input", "dac"]:
-        for node in ["y", "q"]:
-            found[drive, "wide", node] = model_fit.read_response(folder / f"{drive}_wide_{node}.txt", WIDE[0], WIDE[1])
-            found[drive, "fine", node] = model_fit.read_response(folder / f"{drive}_fine_{node}.txt", FINE[0], FINE[1])
-    for key, (other, _) in found.items():
-        reference = found["input", key[1], "y"][0]
-        if len(other) != len(reference) or np.any(other != reference):
-            raise bench.BenchError(f"{key[0]}_{key[1]}_{key[2]}.txt: frequencies differ from the input sweep's")
-    return found
+    """The AC files of sdm3's sweeps, as sdm's bench reads its own."""
+    return bench.responses(folder, WIDE, FINE)
 
 
 def start_values(code):
@@ -227,14 +218,9 @@ PARAMETER_NOTES = dict(
     integrator_hz="the design's ratio to f0 (model/sdm3_loop.txt) times the fitted f0: y holds it only with coupling_gain",
     integrator_a0="the resonator's fitted A0 (the same cell); integrator_leak_hz takes the rest of the integrator's pole",
     integrator_leak_hz="fitted, as the others, with the bench's 1 GOhm across each Cint (+18 Hz) in it",
-    clock_hz="bench clock",
-    quantizer_gain="-q/y of the input drive below 10 kHz",
-    bypass_weight="-q/(G d) - y/d of the DAC drive below 10 kHz",
-    quantizer_tau_s="one pole of q against y + w d from 3 to 30 MHz",
-    comparator_offset_v="mean of the upward and downward ramp thresholds",
-    comparator_hysteresis_v="half the upward less the downward ramp threshold",
-    dac_delay_s="half a period plus the mean falling clock edge to DAC crossing, 1 mV decisions",
-    dac_level_v="2 vref",
+    **{name: bench.PARAMETER_NOTES[name] for name in ["clock_hz", "quantizer_gain", "bypass_weight", "quantizer_tau_s",
+                                                     "comparator_offset_v", "comparator_hysteresis_v",
+                                                     "dac_delay_s", "dac_level_v"]},
     overload_run="ovl_reset: equal bits that start the reset",
     overload_clocks="ovl_reset: clocks of reset",
 )
@@ -247,66 +233,39 @@ def write_parameters(path, values, notes):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-ERRORS = bench.ERRORS
+
+def measure():
+    folder, header, netlist, supply, reference, timing = bench.setup()
+    calibration3.levels(ROOT, folder)
+
+    figures, values, f0_transistor = loop_filter(folder, header, netlist, supply, timing)
+    code = figures["code"]
+
+    measured, notes, transient_figures = bench.comparator_and_dac(
+        folder, header, netlist, code, supply, reference, deck=transient_deck, name="model3")
+    values.update(measured, overload_run=OVERLOAD_RUN, overload_clocks=OVERLOAD_CLOCKS)
+    params_path = folder / "params.txt"
+    write_parameters(params_path, values, notes)
+    loop3_model.read_parameters(params_path)
+    figures.update(transient_figures)
+    bench.print_figures(figures)
+
+    try:
+        result = model3_run.figures(params_path, folder)
+    except model3_run.ModelError as error:
+        raise bench.BenchError(f"the model failed: {error}") from None
+    wanted = ["sndr_peak_db", "peak_level_dbfs", "sfdr_db", "sndr_480k_db", "out_of_band_gain",
+              "out_of_band_gain_stressed", "longest_run", "recovery_db", "recovery_clean_db", "f0_khz"]
+    missing = [name for name in wanted if name not in result or not math.isfinite(result[name])]
+    if missing:
+        raise bench.BenchError(f"the model gave no {' '.join(missing)}")
+    bench.print_figures({name: result[name] for name in wanted[:-1]})
+    f0_model = result["f0_khz"] * 1e3
+    bench.print_figures({"f0_model_khz": f0_model / 1e3, "f0_match_pct": 100 * (f0_model / f0_transistor - 1)})
 
 
 def main():
-    try:
-        folder, header, netlist, supply, reference, timing = bench.setup()
-        calibration3.levels(ROOT, folder)
-
-        figures, values, f0_transistor = loop_filter(folder, header, netlist, supply, timing)
-        code = figures["code"]
-
-        ramp_stop = bench.edge_time(bench.ramp_segments()[1].stop)
-        calibration.run(folder, "ramp", transient_deck(
-            "model3: comparator thresholds on an upward and a downward ramp", header, netlist,
-            bench.ramp_points(), code, supply, ramp_stop, "ramp.txt"))
-        offset, hysteresis, _ = bench.comparator_thresholds(folder, supply)
-        dac_stop = bench.edge_time(len(bench.DAC_STEPS_V)) + bench.PERIOD_S / 2
-        calibration.run(folder, "dac_edges", transient_deck(
-            "model3: DAC clock to output at 1 mV decisions", header, netlist,
-            bench.step_points(bench.DAC_STEPS_V), code, supply, dac_stop, "dac_edges.txt"))
-        delay, delay_rise, delay_fall = bench.dac_timing(folder, supply)
-
-        notes = {}
-        model_hysteresis = hysteresis
-        if hysteresis < 0:
-            if hysteresis < -bench.MEMORY_LIMIT_V:
-                raise bench.BenchError(f"comparator hysteresis {hysteresis * 1e3:.3f} mV favours the opposite decision "
-                                       f"beyond the memory row's {bench.MEMORY_LIMIT_V * 1e3:g} mV")
-            model_hysteresis = 0.0
-            notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV; the model takes none below zero"
-        values.update(comparator_offset_v=offset, comparator_hysteresis_v=model_hysteresis, dac_delay_s=delay,
-                      dac_level_v=2 * reference, overload_run=OVERLOAD_RUN, overload_clocks=OVERLOAD_CLOCKS)
-        params_path = folder / "params.txt"
-        write_parameters(params_path, values, notes)
-        loop3_model.read_parameters(params_path)
-        figures.update({
-            "offset_mv": offset * 1e3,
-            "hysteresis_mv": hysteresis * 1e3,
-            "dac_delay_ns": delay * 1e9,
-            "dac_edge_rise_ns": delay_rise * 1e9,
-            "dac_edge_fall_ns": delay_fall * 1e9,
-        })
-        bench.print_figures(figures)
-
-        try:
-            result = model3_run.figures(params_path, folder)
-        except model3_run.ModelError as error:
-            raise bench.BenchError(f"the model failed: {error}") from None
-        wanted = ["sndr_peak_db", "peak_level_dbfs", "sfdr_db", "sndr_480k_db", "out_of_band_gain",
-                  "out_of_band_gain_stressed", "longest_run", "recovery_db", "recovery_clean_db", "f0_khz"]
-        missing = [name for name in wanted if name not in result or not math.isfinite(result[name])]
-        if missing:
-            raise bench.BenchError(f"the model gave no {' '.join(missing)}")
-        bench.print_figures({name: result[name] for name in wanted[:-1]})
-        f0_model = result["f0_khz"] * 1e3
-        bench.print_figures({"f0_model_khz": f0_model / 1e3, "f0_match_pct": 100 * (f0_model / f0_transistor - 1)})
-    except ERRORS as error:
-        print(f"model3: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.guarded("model3", measure)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ import loop_model  # noqa: E402
 ParameterError = loop_model.ParameterError
 
 PARAMETERS = {
-    "clock_hz": "clock frequency; the quantizer samples on the rising edge",
+    "clock_hz": loop_model.PARAMETERS["clock_hz"],
     "integrator_hz": "1/(2 pi Rd1 Cint), the integrator's unity-gain frequency from the DAC",
     "input_gain": "Rd1/Rin1, the input's transfer over the DAC's at low frequency",
     "integrator_leak_hz": "1/(2 pi Rleak Cint) of a conductance across Cint; below zero it feeds back positively",
@@ -60,13 +60,9 @@ PARAMETERS = {
     "integrator_gbw_hz": "integrator op-amp gain-bandwidth product of its one pole",
     "resonator_a0": "resonator op-amp DC gain (V/V)",
     "resonator_gbw_hz": "resonator op-amp gain-bandwidth product of its one pole",
-    "quantizer_gain": "quantizer input per volt of y + w d",
-    "bypass_weight": "w, the DAC output's weight against y at the quantizer",
-    "quantizer_tau_s": "time constant of the quantizer input node (0: none)",
-    "comparator_offset_v": "comparator threshold at its input",
-    "comparator_hysteresis_v": "threshold shift toward the last decision",
-    "dac_delay_s": "rising (sampling) clock edge to the DAC output's mid-swing crossing",
-    "dac_level_v": "differential DAC output d for a bit of 1; a bit of 0 gives -d",
+    **{name: loop_model.PARAMETERS[name] for name in ["quantizer_gain", "bypass_weight", "quantizer_tau_s",
+                                                     "comparator_offset_v", "comparator_hysteresis_v",
+                                                     "dac_delay_s", "dac_level_v"]},
     "overload_run": "equal decisions in a row after which the overload reset acts (0: no reset)",
     "overload_clocks": "clocks for which the reset holds the integrator and the resonator at zero",
 }

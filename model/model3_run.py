@@ -54,8 +54,7 @@ def read_parameters(path):
 
 
 def write_parameters(params, path, comment):
-    lines = [f"# {comment}"] + [f"{name} = {float(params[name])!r}" for name in loop3_model.PARAMETERS]
-    Path(path).write_text("\n".join(lines) + "\n")
+    model_run.write_parameters(params, path, comment, loop3_model.PARAMETERS)
 
 
 def longest_run(bits):

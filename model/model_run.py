@@ -86,8 +86,9 @@ def read_parameters(path):
         raise ModelError(str(error)) from None
 
 
-def write_parameters(params, path, comment):
-    lines = [f"# {comment}"] + [f"{name} = {params[name]!r}" for name in loop_model.PARAMETERS]
+def write_parameters(params, path, comment, names=None):
+    """A parameter file of the names (sdm's unless given) of params, under one comment line."""
+    lines = [f"# {comment}"] + [f"{name} = {float(params[name])!r}" for name in (names or loop_model.PARAMETERS)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

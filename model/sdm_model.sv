@@ -194,6 +194,27 @@ module sdm_model #(parameter int ORDER = 2);
       $fatal(1, "dac_delay_s must lie within one clock period");
   endtask
 
+  // Gauss-Jordan elimination with partial pivoting of the first `size` rows and `width` columns
+  function automatic void gauss_jordan(ref real rows [4][12], input int size, input int width);
+    for (int col = 0; col < size; col++) begin
+      /* verilator lint_off UNUSEDSIGNAL */
+      int pivot = col;
+      /* verilator lint_on UNUSEDSIGNAL */
+      for (int i = col + 1; i < size; i++) if (magnitude(rows[i][col]) > magnitude(rows[pivot][col])) pivot = i;
+      for (int j = 0; j < width; j++) begin
+        real swap = rows[col][j];
+        rows[col][j] = rows[pivot][j];
+        rows[pivot][j] = swap;
+      end
+      for (int i = 0; i < size; i++) begin
+        if (i != col) begin
+          real factor = rows[i][col] / rows[col][col];
+          for (int j = 0; j < width; j++) rows[i][j] -= factor * rows[col][j];
+        end
+      end
+    end
+  endfunction
+
   // LOOP FILTER
   // Differential half-circuit of the CXX resonator, Ri normalised to 1 ohm. Kirchhoff's law at
   // the virtual grounds g, the midpoints m and the Rx-Cx midpoints x:
@@ -209,7 +230,7 @@ module sdm_model #(parameter int ORDER = 2);
     real conductance [3][4];
     real h [3];           // input e
     real kc [3];          // output slope o'
-    real rows [3][9];     // [K | G + kc opamp_row | h], solved for [g' m' x']
+    real rows [4][12];    // [K | G + kc opamp_row | h] in the first 3 rows and 9 columns, solved for [g' m' x']
 
     ri = 1.0;
     r0 = p["gain"] * ri;
@@ -247,24 +268,7 @@ module sdm_model #(parameter int ORDER = 2);
       rows[i][8] = 0.0;
     end
 
-    // Gauss-Jordan elimination with partial pivoting
-    for (int col = 0; col < 3; col++) begin
-      /* verilator lint_off UNUSEDSIGNAL */
-      int pivot = col;
-      /* verilator lint_on UNUSEDSIGNAL */
-      for (int i = col + 1; i < 3; i++) if (magnitude(rows[i][col]) > magnitude(rows[pivot][col])) pivot = i;
-      for (int j = 0; j < 9; j++) begin
-        real swap = rows[col][j];
-        rows[col][j] = rows[pivot][j];
-        rows[pivot][j] = swap;
-      end
-      for (int i = 0; i < 3; i++) begin
-        if (i != col) begin
-          real factor = rows[i][col] / rows[col][col];
-          for (int j = 0; j < 9; j++) rows[i][j] -= factor * rows[col][j];
-        end
-      end
-    end
+    gauss_jordan(rows, 3, 9);
 
     for (int i = 0; i < 3; i++) begin
       for (int j = 0; j < 4; j++) a_loop[i][j] = rows[i][3 + j] / rows[i][i];
@@ -345,24 +349,7 @@ module sdm_model #(parameter int ORDER = 2);
       rows[i][11] = h[i][1];
     end
 
-    // Gauss-Jordan elimination with partial pivoting
-    for (int col = 0; col < 4; col++) begin
-      /* verilator lint_off UNUSEDSIGNAL */
-      int pivot = col;
-      /* verilator lint_on UNUSEDSIGNAL */
-      for (int i = col + 1; i < 4; i++) if (magnitude(rows[i][col]) > magnitude(rows[pivot][col])) pivot = i;
-      for (int j = 0; j < 12; j++) begin
-        real swap = rows[col][j];
-        rows[col][j] = rows[pivot][j];
-        rows[pivot][j] = swap;
-      end
-      for (int i = 0; i < 4; i++) begin
-        if (i != col) begin
-          real factor = rows[i][col] / rows[col][col];
-          for (int j = 0; j < 12; j++) rows[i][j] -= factor * rows[col][j];
-        end
-      end
-    end
+    gauss_jordan(rows, 4, 12);
 
     for (int i = 0; i < LOOP; i++) begin
       for (int j = 0; j < LOOP; j++) a_loop[i][j] = 0.0;

@@ -4,7 +4,6 @@ integrator's sign."""
 
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,16 +13,16 @@ import pytest
 from scipy.signal import residue
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
+for folder in [ROOT / "model", ROOT / "benches", Path(__file__).resolve().parent]:
+    sys.path.insert(0, str(folder))
 import loop3_model  # noqa: E402
 import model_run  # noqa: E402
+import slipped_model  # noqa: E402
 import spectrum  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "model3_params_ideal.txt"
 DESIGN = ROOT / "model" / "sdm3_loop.txt"
-SOURCE = ROOT / "model" / "sdm_model.sv"
 MODEL3 = ROOT / "build" / "model3" / "sdm3_model"
 FREQUENCIES = [1e3, 30e3, 100e3, 250e3, 500e3, 1e6, 3e6, 9e6, 15.9e6]
 
@@ -227,19 +226,7 @@ def slipped_models3(tmp_path_factory):
 
     def build(name):
         what, expressions = SLIPS3[name]
-        directory = folder / name
-        directory.mkdir()
-        command = ["sed"] + [part for expression in expressions for part in ("-e", expression)] + [str(SOURCE)]
-        patched = subprocess.run(command, capture_output=True, text=True, check=True).stdout
-        for expression in expressions:
-            one = subprocess.run(["sed", "-e", expression, str(SOURCE)], capture_output=True, text=True, check=True).stdout
-            assert one != SOURCE.read_text(), f"{name}: {expression} did not apply"
-        copy = directory / "sdm_model.sv"
-        copy.write_text(f"// Deliberate test bug: {what}.\n" + patched)
-        result = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "model3",
-                                 f"MODEL3_DIR={directory}", f"MODEL_SOURCE={copy}"], capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-        return name, directory / "sdm3_model"
+        return slipped_model.build(name, what, expressions, folder, "model3", "MODEL3_DIR", "sdm3_model")
 
     with ThreadPoolExecutor(len(SLIPS3)) as pool:
         return dict(pool.map(build, SLIPS3))

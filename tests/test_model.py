@@ -14,6 +14,9 @@ import loop_model  # noqa: E402
 import model_run  # noqa: E402
 import spectrum  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import slipped_model  # noqa: E402
+
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "model_params_ideal.txt"
 NOMINAL = CASES / "model_params_nominal.txt"
@@ -110,16 +113,7 @@ def slipped_models(tmp_path_factory):
 
     def build(name):
         what, expression = SLIPS[name]
-        directory = folder / name
-        directory.mkdir()
-        patched = subprocess.run(["sed", "-e", expression, str(SOURCE)], capture_output=True, text=True, check=True)
-        assert patched.stdout != SOURCE.read_text(), f"{name}: the slip did not apply"
-        copy = directory / "sdm_model.sv"
-        copy.write_text(f"// Deliberate test bug: {what}.\n" + patched.stdout)
-        result = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "model",
-                                 f"MODEL_DIR={directory}", f"MODEL_SOURCE={copy}"], capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-        return name, directory / "sdm_model"
+        return slipped_model.build(name, what, [expression], folder)
 
     with ThreadPoolExecutor(len(SLIPS)) as pool:
         return dict(pool.map(build, SLIPS))

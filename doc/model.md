@@ -1,6 +1,6 @@
 # Real-number model
 
-The model (model/sdm_model.sv) is the modulator's loop written as state equations in SystemVerilog and compiled by Verilator (`make model` builds build/model/sdm_model). It holds the CXX loop filter with a one-pole op-amp, the NRZ DAC that takes each bit a fixed delay after its sampling edge, the resistive bypass of the DAC output to the quantizer, and the quantizer with its input pole, offset and hysteresis. The sign-off SNDR rows are judged on it, with parameters that the transistor benches extract at each corner. model/model_run.py runs it and forms the figures.
+The model (model/sdm_model.sv) is the modulator's loop written as state equations in SystemVerilog and compiled by Verilator (`make model` builds build/model/sdm_model). The same source at ORDER 3 is the third-order variant's model (`make model3`, build/model3/sdm3_model; the sdm3 loop and model document); this document is about ORDER 2, sdm's. It holds the CXX loop filter with a one-pole op-amp, the NRZ DAC that takes each bit a fixed delay after its sampling edge, the resistive bypass of the DAC output to the quantizer, and the quantizer with its input pole, offset and hysteresis. The sign-off SNDR rows are judged on it, with parameters that the transistor benches extract at each corner. model/model_run.py runs it and forms the figures.
 
 ## Parameters
 
@@ -56,6 +56,7 @@ The model reads one job a line (`+jobs=PATH`) and writes one result line a job (
 |---|---|
 | `loop NAME LEVEL_DBFS FREQ_HZ PHASE_RAD SKIP CLOCKS` | `NAME` and CLOCKS characters 1/0, the decisions of edges SKIP to SKIP + CLOCKS − 1, from a zero state with the bit in force +1 |
 | `ac NAME FREQ_HZ SETTLE CLOCKS` | `NAME RE IM`, y/u of the open loop (d = 0), from correlations of y and u at CLOCKS edges after SETTLE edges |
+| `burst NAME BURST_CLOCKS BURST_DBFS LEVEL_DBFS FREQ_HZ PHASE_RAD SKIP CLOCKS` | as a loop job, with the input at BURST_DBFS for the first BURST_CLOCKS edges |
 
 The ac correlation is weighted by a periodic Hann window. At a coherent frequency the window removes nothing from the forced response, and it keeps the free ringing of the resonator out of the ratio, which a rectangular window would let through for a resonator with little loss.
 

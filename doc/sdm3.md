@@ -113,3 +113,53 @@ The transistor loop filter needs the conductance across Cint. Fitted without it,
 | f0_model_khz, f0_match_pct | peak of the model's open-loop \|y/u\| from the state equations against the peak of the transistor loop filter's input-driven \|y/u\|, both by the calibration bench's finder on the same grid |
 | longest_run | longest run of equal bits in records of 2^18 clocks, reset off, RC −5%, duty 45% and 55%, at the peak level and 0.25 to 1 dB above it, tones of 60, 180 and 480 kHz |
 | recovery_db | power mean SNDR over the 8 tones of the 2^16 clocks after a 200-clock 0 dBFS burst of the same tone, less that of the same clocks of a clean run, reset on |
+
+## Results
+
+From `signoff sim signoff/sdm3.toml model3 --corner C` at revision 38d6037, the three corners at once, 6.3 to 6.4 minutes each (op-amps extracted, the other cells schematics, sdm3's loop filter as levels/loopfilter3.spice holds it). Every figure is the model's with this corner's transistor parameters.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code found | | 11 | 2 | 23 |
+| fit's rms misfit, 1 kHz to 10 MHz (%) | ≤ 2 | 0.22 | 0.18 | 0.25 |
+| op-amps' A0 (dB), integrator and resonator alike | | 54.2 | 55.6 | 52.5 |
+| GBW, integrator / resonator (MHz) | | 125.5 / 112.0 | 95.7 / 91.6 | 168.1 / 134.1 |
+| integrator_leak_hz (kHz) | | −14.3 | −13.3 | −15.8 |
+| R0/Rc, Rc/Rc', R0/Ri2 fitted | | 8.640, 0.5459, 4.083 | 8.662, 0.5426, 4.084 | 8.606, 0.5493, 4.082 |
+| bypass weight, quantizer gain, quantizer pole (ns) | | 0.0882, 0.918, 0.31 | 0.0904, 0.916, 0.38 | 0.0860, 0.920, 0.26 |
+| DAC delay from the sampling edge (ns) | | 15.935 | 16.027 | 15.882 |
+| peak SNDR, 8 tones (dB), row model3_sndr_peak | ≥ 65 | 66.29 | 66.60 | 66.15 |
+| peak level (dBFS) | | −3.25 | −4.0 | −3.25 |
+| SNDR of 480 kHz at the peak level (dB), row model3_sndr_480k | ≥ 62 | 67.97 | 67.73 | 67.87 |
+| SFDR at the peak level (dB), row model3_sfdr | ≥ 70 | 66.58 (missed) | 69.47 (missed) | 66.85 (missed) |
+| out-of-band gain | | 1.457 | 1.460 | 1.460 |
+| out-of-band gain, RC −5% and duty 45% or 55% | | 1.544 | 1.563 | 1.558 |
+| transistor loop's resonance (kHz) | | 387.31 | 393.55 | 389.47 |
+| model against it (%), row model3_f0_match | ±3 | +0.0014 | +0.0014 | +0.0013 |
+| longest run to the peak level + 1 dB, row model3_stable_range | ≤ 15 | 14 | 11 | 14 |
+| recovery after a 0 dBFS burst (dB), row model3_overload_recovery | ±1 | −0.18 | −0.08 | −0.33 |
+
+Five of the six rows hold at every corner; the SFDR misses 70 dB at each. The out-of-band gain of the transistor loop is 1.46 at each corner, above the design fit's 1.40: the fitted loop carries the integrator's right-half-plane pole and op-amps of 52 to 56 dB in place of the design's 85 dB, and its bypass weight and quantizer gain are the transistors'. With RC −5% and a 45/55% duty it reaches 1.54 to 1.56, and no record of 2^18 clocks ran away up to the peak level + 1 dB (longest run 14 at tt and ff_hot, whose peak lies at −3.25 dBFS). The stable range holds because the transistor loops' peaks lie at −3.25 to −4.0 dBFS, 0.25 to 1 dB below the design fit's; the design fit itself, run in the model alone with ss_cold's op-amp and DAC, peaks at −3.0 dBFS and gives a run of 16 at −2.0 dBFS (Attempts).
+
+The sdm model bench at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold`) gave the same figures, parameters and level sweep at revisions 8f33d5a and 6ac83b2 (Model).
+
+Not run: mismatch samples of the model bench; the model with the comparator's mismatch offset or thermal noise, which it does not hold (as sdm's: the model bench document, Not done); the transistor modulator of sdm3, which is the circuit's.
+
+## Attempts on the SFDR
+
+The SFDR of the 8 tones at the peak level misses 70 dB at every corner. The worst tone is 161.6 kHz (bin 331), whose third harmonic at 484.9 kHz lies where the NTF has risen from its zero at 387 kHz: at −3.0 dBFS the spur is 66.45 dB below the tone both in the model's design fit and in pydsm's simulateDSM on the target NTF itself, and the 8 tones' smallest SFDR on the target is 70.3 dB at −4.0 dBFS, 69.5 dB at −3.5 dBFS and 66.45 dB at −3.0 dBFS (run by hand in the venv, simulateDSM of `synthesizeNTF(3, 32, 1, 1.40, 0)` on the bench's 8 tones and phases, 2^16 clocks). It is the target's, and it turns on where the flat top of the SNDR curve (within 0.25 dB from −4 to −2.75 dBFS) puts the peak: ss_cold's peak at −4.0 dBFS gives 69.5 dB, tt's and ff_hot's at −3.25 dBFS 66.6 and 66.9 dB.
+
+Three other targets were fitted and run in the model alone (`build/venv/bin/python3 model/loop3_fit.py --h-inf H --write build/attempts/loop_H.txt`, then `model/model3_run.py build/attempts/loop_H.txt --out build/attempts/run_H` and `... --stress-levels=-3.5,-3.0,-2.75,-2.5,-2.25,-2.0` for the longest run at fixed levels, RC −5% and duty 45/55%, reset off; revision 38d6037, 10 to 20 s each). Each is a whole loop: its own fit with ss_cold's op-amp, DAC delay and quantizer pole, as the design's.
+
+| target out-of-band gain | 1.35 | 1.40 (design) | 1.45 | 1.50 |
+|---|---|---|---|---|
+| fitted R0/Rc, Rc/Rc', R0/Ri2, w | 6.239, 0.5614, 3.551, 0.0809 | 8.546, 0.5484, 4.023, 0.0899 | 11.225, 0.5454, 4.490, 0.0985 | 14.272, 0.5473, 4.953, 0.1067 |
+| peak SNDR (dB) at level (dBFS) | 65.32 at −3.0 | 66.61 at −3.0 | 67.62 at −4.0 | 68.66 at −3.5 |
+| SFDR at the peak level (dB) | 65.34 | 66.45 | 69.10 | 68.79 |
+| SNDR of 480 kHz (dB) | 66.18 | 67.82 | 68.99 | 69.93 |
+| out-of-band gain, stressed | 1.444 | 1.515 | 1.587 | 1.659 |
+| longest run to the peak level + 1 dB | 14 | 16 | 11 | 14 |
+| longest run at −2.5 / −2.25 / −2.0 dBFS, stressed | 12 / 13 / 14 | 12 / 14 / 16 | 13 / 15 / 18 | 14 / 17 / 58 |
+| recovery (dB) | −0.04 | −0.12 | +0.03 | −0.10 |
+
+None reaches 70 dB. A higher out-of-band gain buys up to 2.7 dB of SFDR only where its peak falls lower (1.45, at −4.0 dBFS), and it costs the stable range: at 1.45 a record at −2.0 dBFS holds a run of 18, at 1.50 one at −2.0 dBFS runs away (58), against 16 at 1.40 and 14 at 1.35. A lower one (1.35) lengthens the stable range but loses 1.3 dB of peak SNDR, leaving 0.3 dB over the 65 dB row, and 1.1 dB of SFDR. So the design keeps 1.40 (finding 10), and the SFDR row stays open with its best figure, 69.47 dB at ss_cold (66.58 dB at tt, the worst corner). Not tried: NTF zeros away from 387 kHz, which would move the resonator off the calibration's target; dither, which the circuit has no source for.
