@@ -96,13 +96,13 @@ Parameters of the third order (a file that lacks one, holds another, or breaks a
 
 A third job, `burst NAME BURST_CLOCKS BURST_DBFS LEVEL FREQ PHASE SKIP CLOCKS`, runs a tone whose level is BURST_DBFS for the first BURST_CLOCKS edges and LEVEL after them; it serves both orders.
 
-Tests (tests/test_loop3_model.py, 12 cases): the state equations' open loop against the closed form of y/d and y/u; the sampled loop's NTF against a closed form from the partial fractions of y/d (step responses of each pole, geometric sums of the NRZ pulse's samples), at two quantizer gains and with a moved DAC edge and bypass; the ideal file's NTF against pydsm's target (out-of-band gain 1.4000); the compiled model's AC against the state equations, its bits against model/loop3_model.py's own exact steps (3000 clocks, with and without a burst into the reset); pydsm's simulateDSM on the target against the ideal model over the 8 peak tones at −6 dBFS (power-mean SNDR within 1 dB, noise per bin from 2 to 8 MHz within 0.3 dB); bad parameter files; and two slips built into copies of the compiled model by sed, Cc' into the same-side virtual ground and the integrator's path with the wrong sign, each of which moves the model's AC by more than 1%. The same two slips made by hand in model/loop3_model.py's element list made 8 of the 13 cases then in the file fail each (the closed-form cases among them); the change was returned.
+Tests (tests/test_loop3_model.py, 17 cases): the state equations' open loop against the closed form of y/d and y/u, without a conductance across Cint and with one of either sign; the sampled loop's NTF against a closed form from the partial fractions of y/d (step responses of each pole, geometric sums of the NRZ pulse's samples), at two quantizer gains, with the same three conductances, and with a moved DAC edge and bypass; the ideal file's NTF against pydsm's target (out-of-band gain 1.4000); the compiled model's AC against the state equations, its bits against model/loop3_model.py's own exact steps (3000 clocks, with and without a burst into the reset, with and without a conductance of −1.4 kHz across Cint); pydsm's simulateDSM on the target against the ideal model over the 8 peak tones at −6 dBFS (power-mean SNDR within 1 dB, noise per bin from 2 to 8 MHz within 0.3 dB); bad parameter files; and two slips built into copies of the compiled model by sed, Cc' into the same-side virtual ground and the integrator's path with the wrong sign, each of which moves the model's AC by more than 1%. The same two slips made by hand in model/loop3_model.py's element list made 8 of the 13 cases then in the file fail each (the closed-form cases among them); the change was returned.
 
 ## Model bench
 
 model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz at 50 points a decade, and 250 to 650 kHz at 4000, every 8th taken), from 1 kHz to 10 MHz, by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit or without convergence; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Two parameters are not fitted on their own, since y holds them only together with others: the integrator's gain stays the design's at the code found (Cint is a bank on the same code), and R0/Rc takes the product; the integrator's DC gain is the resonator's fitted A0 (the same cell), and integrator_leak_hz takes the rest of the integrator's pole (fitted apart, the two ran to an A0 of 1.7 against a leak of −576 kHz at tt, with the same misfit). The deck is calibration3's, with its DC paths across Cint made 1 GOhm (design failure note, the sdm3 loop filter's AC deck). Above 10 MHz the op-amps' second poles and the resistors' distributed capacitance act, as in sdm's fit, and the input's path lies 70 dB down.
 
-The transistor loop filter needs the conductance across Cint. Fitted without it, the model missed by 11% rms at tt: below 20 kHz the transistors lag the model by 85 degrees at 1 kHz and their |y/d| levels off near 540 where an integrator's rises as 1/f, which is the response of an integrator with a real pole near +11.5 kHz, in the right half plane. With the conductance, the fit at tt leaves 0.22% and gives A0 = 487 (53.8 dB) for both op-amps and integrator_leak_hz = −14.5 kHz: net of the finite gain's +3 kHz, the open-loop integrator has a pole at about +11.5 kHz. It does not come from the bench's 1 GOhm (+18 Hz), and it grew with the integrator's load: with Rc and Rc' at 2.3 times these values, in a scratch copy of the loop filter, it lay near +1.7 kHz. Inside the modulator the DAC closes the loop around it; the model, which holds it, converts and stays stable (Results). Its cause in op-amp #2 and its load is the circuit's to find. The same pole is why the model's resonance is read from the state equations (model/model3_run.py, resonance_khz: the peak of the open loop's |y/u| on the grid of the transistors' fine sweep, found by the calibration bench's finder) and not from the compiled model's AC job, which runs the open loop in time and grows without bound. The figures:
+The transistor loop filter needs the conductance across Cint. Fitted without it, the model missed by 11% rms at tt: below 20 kHz the transistors lag the model by 85 degrees at 1 kHz and their |y/d| levels off near 540 where an integrator's rises as 1/f, which is the response of an integrator with a real pole near +11.5 kHz, in the right half plane. With the conductance, the fit at tt leaves 0.22% and gives A0 = 512 (54.2 dB) for both op-amps and integrator_leak_hz = −14.3 kHz: net of the finite gain's +2.9 kHz, the open-loop integrator has a pole at about +11.4 kHz (−13.3 and −15.8 kHz at ss_cold and ff_hot, Results). It does not come from the bench's 1 GOhm (+18 Hz), and it grew with the integrator's load: with Rc and Rc' at 2.3 times these values, in a scratch copy of the loop filter, it lay near +1.7 kHz. Inside the modulator the DAC closes the loop around it; the model, which holds it, converts and stays stable (Results). Its cause in op-amp #2 and its load is the circuit's to find. The same pole is why the model's resonance is read from the state equations (model/model3_run.py, resonance_khz: the peak of the open loop's |y/u| on the grid of the transistors' fine sweep, found by the calibration bench's finder) and not from the compiled model's AC job, which runs the open loop in time and grows without bound. The figures:
 
 | figure | how |
 |---|---|
@@ -141,7 +141,7 @@ From `signoff sim signoff/sdm3.toml model3 --corner C` at revision 38d6037, the 
 
 Five of the six rows hold at every corner; the SFDR misses 70 dB at each. The out-of-band gain of the transistor loop is 1.46 at each corner, above the design fit's 1.40: the fitted loop carries the integrator's right-half-plane pole and op-amps of 52 to 56 dB in place of the design's 85 dB, and its bypass weight and quantizer gain are the transistors'. With RC −5% and a 45/55% duty it reaches 1.54 to 1.56, and no record of 2^18 clocks ran away up to the peak level + 1 dB (longest run 14 at tt and ff_hot, whose peak lies at −3.25 dBFS). The stable range holds because the transistor loops' peaks lie at −3.25 to −4.0 dBFS, 0.25 to 1 dB below the design fit's; the design fit itself, run in the model alone with ss_cold's op-amp and DAC, peaks at −3.0 dBFS and gives a run of 16 at −2.0 dBFS (Attempts).
 
-The sdm model bench at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold`) gave the same figures, parameters and level sweep at revisions 8f33d5a and 6ac83b2 (Model).
+The sdm model bench at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold`) gave the same figures, parameters and level sweep at revisions 8f33d5a, 6ac83b2 (Model) and 00711f6, which shares the benches' transients and the model's elimination step between the two orders (6.2 minutes, beside the next run). At 00711f6 the sdm3 model bench at tt gave every row's figure of the table again to the last digit (6.8 minutes); its parameter file differs only in a note's wording.
 
 Not run: mismatch samples of the model bench; the model with the comparator's mismatch offset or thermal noise, which it does not hold (as sdm's: the model bench document, Not done); the transistor modulator of sdm3, which is the circuit's.
 
