@@ -109,3 +109,24 @@ def test_longest_run(bits, run):
 def test_longest_run_of_nothing_fails():
     with pytest.raises(model3_run.ModelError):
         model3_run.longest_run(np.array([]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stable_range_takes_the_longest_run_of_all_records(order, monkeypatch, tmp_path):
+    """Records with runs 3, 9 and 5 in one order and the other: the longest, 9, with its case."""
+    p = loop3_model.read_parameters(ROOT / "model" / "sdm3_loop.txt")
+    runs = [3, 9, 5][::order]
+
+    def fake(params_path, jobs, folder, model):
+        found = {}
+        for k, job in enumerate(jobs):
+            bits = np.tile([1.0, -1.0], 50)
+            bits[10:10 + runs[k % 3]] = 1.0
+            bits[10 + runs[k % 3]] = -1.0
+            found[job[1]] = bits
+        return found
+
+    monkeypatch.setattr(model3_run.model_run, "run_jobs", fake)
+    worst, case = model3_run.stable_range(p, -3.0, tmp_path, above=[0.0])
+    assert worst == 9
+    assert case[1] == pytest.approx(-3.0)
