@@ -1,0 +1,18 @@
+# sdm3's logic for ngspice's d_cosim: the calibration search and the overload reset in one Icarus
+# simulation. Icarus runs one simulation a process ("This VVP simulation has already run and can not
+# be reused"), and a Verilator library beside it crashed ngspice, so sdm3's transient holds one.
+
+SDM3_COSIM_SOURCES := rtl/cal_sar.sv rtl/ovl_reset.sv rtl/sdm3_cosim.sv
+
+BUILD_TARGETS += $(COSIM_DIR)/sdm3_cosim.vvp
+
+$(COSIM_DIR)/sdm3_cosim.vvp: $(SDM3_COSIM_SOURCES)
+	@mkdir -p $(COSIM_DIR)
+	$(IVERILOG) -g2012 -Wall -s sdm3_cosim -o $@ $(SDM3_COSIM_SOURCES)
+
+# sdm3's committed run plot: the whole sdm3 on transistors at tt, then its quantizer input, ovl pin
+# and spectrum (tools/plot_sdm3_run.py) as doc/plots/sdm3_run_tt.png.
+.PHONY: sdm3-plot
+sdm3-plot: build
+	signoff sim signoff/sdm3.toml modulator3 --corner tt --out build/sdm3_run
+	$(PYTHON) tools/plot_sdm3_run.py build/sdm3_run/spec/modulator3/tt doc/plots/sdm3_run_tt.png
