@@ -28,20 +28,24 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 * DEVICE
-vclk clk 0 0
+* The DAC's clock is held high: with it low, ss_cold's operating point left the DAC's latches
+* between their states, both switches of an output off, and the loop at a rail. The quantizer has a
+* clock of its own, held low, in precharge, its input pair's gates loading qp and qn.
+vclk clk 0 {vdd}
+vqclk qclk 0 0
 vd d 0 {vdd}
 vdn dn 0 0
 xloop inp inn dacp dacn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd 0 loopfilter3
 xdac d dn clk vrefp vrefn dacp dacn bit vdd 0 dac
 xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
-xquant qp qn clk q qb vdd 0 comparator
+xquant qp qn qclk q qb vdd 0 comparator
 * The integrator has no DC path of its own (in the modulator the DAC closes it): 10 MOhm across each
 * Cint, bench only, sets its operating point with a DC gain of 400 (at 1 GOhm the ss_cold operating
 * point came out railed). Its pole sits at 1.8 kHz, where the integrator's gain of 400 still holds
 * the later stages' noise down, and its current noise, 41 fA/rtHz, is 0.5 nV/rtHz at the input.
-rdc_a xloop.intp xloop.via 100k
-rdc_b xloop.intn xloop.vib 100k
+rdc_a xloop.intp xloop.via 10meg
+rdc_b xloop.intn xloop.vib 10meg
 
 .control
 * The resonator's output, as for sdm: every source of the loop filter reaches it.

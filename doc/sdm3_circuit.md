@@ -82,14 +82,17 @@ The integrator's differential margin at ff_hot, 56.1 degrees, is the least of al
 
 ### Input-referred noise (benches/noise3.sp)
 
-.noise of the loop filter with both op-amps, the DAC at mid-scale, both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source; 1 GOhm across each Cint as in the stability bench (4 fA/rtHz, 0.1 nV/rtHz at the input).
+.noise of the loop filter with both op-amps, the DAC with both reference pins at vcm (its output mid-scale, its switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| input-referred noise (uV) | 34.87 | 30.99 | 30.96 | <= 60 |
+| input-referred noise (uV) | 35.21 | 29.13 | 31.09 | <= 60 |
+| the same with the DAC as 250 Ohm to vcm, clock low (uV) | 36.83 | 38.47 | 31.05 | |
 | resonator and integrator output offsets at the operating point (mV) | under 0.00001 | under 0.00001 | under 0.00001 | within -+200 |
 
-The resistors at the input, Rin1 and Rd1 on both sides, give about 40 nV/rtHz, 28 uV over the band by hand; op-amp #2 with a noise gain of about 2 most of the rest. sdm gives 46.5 to 49.4 uV: there the resonator itself takes the input, with its cross branch and a noise gain of 21.
+The resistors at the input, Rin1 and Rd1 on both sides, give about 40 nV/rtHz, 28 uV over the band by hand; op-amp #2 with a noise gain of about 2 most of the rest. The second line is a diagnosis run (a copy of the deck with two 250 Ohm resistors in place of the DAC cell, not committed): it agrees at tt and ff_hot, and at ss_cold it reads 9 uV more than the bench with the DAC's transistors. The cause of that difference was not found; both lie under the row's 60 uV. sdm gives 46.5 to 49.4 uV: there the resonator itself takes the input, with its cross branch and a noise gain of 21.
+
+Run: `signoff sim signoff/sdm3.toml noise3 --corner C` at each corner, revision of this document.
 
 ### Calibration at 387 kHz (benches/calibration3.py)
 
