@@ -44,7 +44,7 @@ Each op-amp has its own bias cell (levels/sdm3.spice): the bias cell sources one
 
 ovl_reset (rtl/ovl_reset.sv) raises ovl for 2 clocks after 16 equal bits in a row. ovl drives rst through a buf_2 and rstb through an inv_4, and the pin ovl through a buf_1 for the bench. Six switches close: across Cint on each side, across C1 (outp to vga, outn to vgb) and across C3 (outn to ma, outp to mb). With those closed each op-amp sits in unity-gain negative feedback, vga = outp = mb and vgb = outn = ma, so C2 (ma to vgb, mb to vga) holds no charge either and needs no switch. Cc' has none: its state decays through Rc' within about 8 clocks (design review, Checked, no fault).
 
-The switch (cells/reset_switch.spice) is a transmission gate of 1.8 V LVT devices, NMOS 8/0.15 and PMOS 16/0.35 um, with the smaller middle diffusions on the virtual-ground or midpoint side. The trim banks' native NMOS, the first choice, conducts at vgs = 0 near ground and gave the loop filter a stable state at ground (doc/failures/reset_switch_native.md).
+The switch (cells/reset_switch.spice) is a transmission gate of 1.8 V LVT devices, NMOS 8/0.15 and PMOS 16/0.35 um, with the smaller middle diffusions on the virtual-ground or midpoint side. The trim banks' native NMOS, the first choice, conducts at vgs = 0 near ground and gave the loop filter a stable state at ground (failure note: Overload reset switches that held the loop filter at ground).
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Run: `signoff sim signoff/sdm3.toml reset_switch --corner C` at each corner, on 
 
 ### Logic
 
-sdm's calibration level holds cal_sar in a d_cosim under Icarus, which runs one simulation a process, so sdm3 holds both logic blocks in one co-simulation (doc/failures/two_cosimulations.md): rtl/sdm3_cosim.sv, built by make build as build/cosim/sdm3_cosim.vvp (mk/sdm3.mk). levels/sdm3.spice takes the calibration's analog part from sdm's level (calibration_analog) and gives the logic the same bridges, delays and standard-cell buffers as sdm's calibration, and a buf_1 on the bit, which it takes from the DAC's out: out changes half a period after the rising edge on which the logic samples it.
+sdm's calibration level holds cal_sar in a d_cosim under Icarus, which runs one simulation a process, so sdm3 holds both logic blocks in one co-simulation (failure note: Two logic co-simulations in one transient): rtl/sdm3_cosim.sv, built by make build as build/cosim/sdm3_cosim.vvp (mk/sdm3.mk). levels/sdm3.spice takes the calibration's analog part from sdm's level (calibration_analog) and gives the logic the same bridges, delays and standard-cell buffers as sdm's calibration, and a buf_1 on the bit, which it takes from the DAC's out: out changes half a period after the rising edge on which the logic samples it.
 
 ## Benches and figures
 
@@ -111,6 +111,28 @@ At ss_cold and ff_hot the code one higher lies nearer 387.3 kHz (-0.67% and -0.7
 
 Over 10 fixed-seed mismatch samples at tt (`signoff sim signoff/sdm3.toml calibration3 --corner tt --samples 10 -j 1`, revision of this document's bench): every sample found code 11, and f0 lay between +0.31% and +0.74% of 387.3 kHz (sigma 0.12%), against the row's -+5%. So the linear sum of 5.2% in the architecture's budget is not approached here, and the sixth SAR bit, its fallback, was not built. Each sample draws the kit's mismatch for every device that has it, in both decks, as sdm's mismatch row does.
 
+### The whole sdm3 on transistors (benches/modulator3.sp)
+
+One transient a corner (design review, finding 12): reset released at 4.25 clocks, sdm's calibration search (done near clock 100), the -6 dBFS tone on bin 7 of 2048 (109.375 kHz) from the start through the modulator bench's 2 x 200 Ohm source, and on top of it from clock 160 to 360 a differential step of the full scale (1 V) with 10 ns edges, then 300 clocks of recovery and the 2048 clocks that the post measures, the run's last. Supply and references through the same source resistances as sdm's bench. benches/modulator3_post.py gives the SNDR (benches/spectrum.py, Hann window, 500 kHz), the longest run of equal bits in those clocks, the ovl pin's pulses before and during them, and the quantizer's decisions after calibration against its input 20 ps before each sampling edge (benches/decisions.py), the burst's included. The transient runs at xtrtol 1 with KLU and device bypass: at the configuration's xtrtol of 2 the quantizer decided one input of 2.14 mV at ff_hot wrongly in 2610.
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| SNDR, last 2048 clocks (dB) | 65.73 | SS_SNDR | 67.85 | >= 60 at tt, >= 56 |
+| tone (dBFS) | -5.98 | SS_TONE | -5.99 | |
+| longest run of equal bits | 4 | SS_RUN | 5 | <= 15 |
+| ovl pulses from calibration's end to the measured clocks | 4 | SS_BEFORE | 4 | recorded |
+| ovl pulses in the measured clocks | 0 | SS_IN | 0 | 0 |
+| quantizer threshold (mV) | -1.21 | SS_THR | +0.49 | within -+2 |
+| inconsistent decisions | 8 of 2610 | SS_INC of 2610 | 4 of 2610 | |
+| decisions against an input beyond 2 mV | 0 | SS_WRONG | 0 | 0 |
+| in-band floor (dB a bin) | -85.3 | SS_F1 | -87.3 | |
+| power (mW) | 2.99 | SS_P | 4.26 | <= 3.6 at tt |
+| wall time (s), two runs at once | 1546 | SS_T | 1386 | |
+
+Run: `signoff sim signoff/sdm3.toml modulator3 --corner C` on the circuit of revision 6505f9c with the bench of revision 90208ac (xtrtol 1); the power row holds at tt only, where the specification sets it. The ovl pin pulsed four times in the burst at every corner: the loop saturates under the full-scale step and the reset fires every 18 clocks while the bits stay equal, and never once the tone is back. The quantizer input and ovl through the burst, and the tt spectrum, are in doc/plots/sdm3_run_tt.png (from the tt run at xtrtol 2, 64.74 dB; `make sdm3-plot` redraws it from a new run).
+
+At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB at ff_hot, each with 4 ovl pulses in the burst and none after, and the one wrong decision above at ff_hot. One tone of 2048 clocks scatters by more than the 1 to 4 dB between these runs (the model's 1.8 dB sigma over 60 phases of this input; design review, Review of the third-order variant, Checked, no fault), so the difference between the settings is not read as the simulator's.
+
 ### Run time: the pilot
 
-Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. The bench's time-out is 90 minutes: about 21 minutes alone, up to 2.2 times that on a loaded machine as sdm's corners were, and twice that.
+Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the runs took 1386 to 1546 s, up to 0.57 s a clock. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
