@@ -6,7 +6,7 @@ The first whole-sdm3 run at ff_hot (`signoff sim signoff/sdm3.toml modulator3 --
 
 ## Cause
 
-The transient's step, not the comparator: at xtrtol 2 a StrongARM regeneration at ff_hot gets few time points (Toolchain notes, ngspice; failure note: Quantizer decisions lost to the transient's time step at ff_hot). sdm3's loop gives the quantizer more inputs of a few millivolts than sdm's at the same setting.
+The transient's step, not the comparator: at xtrtol 2 a StrongARM regeneration at ff_hot gets few time points (Toolchain notes, ngspice; failure note: Quantizer decisions lost to the transient's time step at ff_hot).
 
 ## Fix
 
