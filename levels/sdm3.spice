@@ -52,8 +52,10 @@ xbuf_reset reset_l vss vss vdd vdd reset sky130_fd_sc_hd__buf_1
 xbuf_cal_clk cal_clk_l vss vss vdd vdd cal_clk sky130_fd_sc_hd__buf_2
 xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 * rst reaches the six NMOS gates (8/0.15 um, about 80 fF with overlap) and 30 fF of wire; rstb the
-* six PMOS gates (16/0.35 um, about 330 fF) and 30 fF. buf_2 and inv_4 switch each in under 1 ns,
-* far inside the 2-clock pulse; the pin ovl is the same line, buffered for the readback.
+* six PMOS gates (16/0.35 um, about 330 fF) and 30 fF: a buf_2 on the lighter line and an inv_4 on
+* the heavier, against the buf_4 that drives t4's 620 fF in 2.5 ns (levels/calibration.spice), so
+* each edge takes a few ns of the 2-clock pulse (estimated, not measured). The pin ovl is the same
+* line, buffered for the readback.
 xbuf_rst ovl_l vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xinv_rstb ovl_l vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xbuf_ovl ovl_l vss vss vdd vdd ovl sky130_fd_sc_hd__buf_1

@@ -6,7 +6,7 @@ The first reset switch of sdm3 was the trim banks' native 3.3 V NMOS (nfet_03v3_
 
 ## Cause
 
-The native device's threshold sits near 0 V without body effect. With its source near ground it conducts at vgs = 0: 21 uA at 0.1 V across it (tt, 4/0.5 um; 5.6 uA at l = 0.6), about 5 kOhm. Near vcm, with 0.9 V of source-to-body voltage, it is off (1 pA). So the loop filter had a second stable state: the op-amps' outputs at ground, each switch on from output to virtual ground, the virtual grounds pulled below the input pairs' range and the pairs starved, which keeps the outputs at ground. A supply ramp starts every node there.
+The native device's threshold sits near 0 V without body effect. With its source near ground it conducts at vgs = 0: 21 uA at 0.1 V across it (tt, 4/0.5 um; 5.6 uA at l = 0.6), about 5 kOhm. Near vcm, with 0.9 V of source-to-body voltage, it is off (1 pA). So the loop filter had a second stable state: the op-amps' outputs at ground, each switch on from output to virtual ground, the virtual grounds pulled below the input pairs' range and the pairs starved, which keeps the outputs at ground. A supply ramp starts every node near ground (no ramp was simulated with this switch).
 
 ## Fix
 
