@@ -19,8 +19,8 @@ xbias2 vdd vss ibias2 bias
 xcal vcm vdd vss charge reset cal_clk comp t4 t3 t2 t1 t0 calibration_analog
 
 * LOGIC
-* The calibration search (rtl/cal_sar.sv) and the overload reset (rtl/ovl_reset.sv) in one
-* co-simulation, rtl/sdm3_cosim.sv: Icarus runs one simulation a process. Packed as
+* rtl/sdm3_logic.sv, the calibration search and the overload reset, the module that the flow
+* builds, in one co-simulation (rtl/sdm3_logic_cosim.sv): Icarus runs one simulation a process. Packed as
 * [clk rst_n cal comp bit] in and [trim[4:0] charge reset cal_clk done ovl] out. The bridges stand
 * for the registers' input threshold and clock to output; every pin passes a standard cell. The
 * bit is the DAC's output, stable on the rising edge (it changes half a period after it).
@@ -29,7 +29,7 @@ alogic [d_clk d_rst_n d_cal d_comp d_bit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_charge d_r
 adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_charge d_reset d_cal_clk d_done d_ovl] [t4_l t3_l t2_l t1_l t0_l charge_l reset_l cal_clk_l done_l ovl_l] logic_out
 
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-.model sdm3_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sdm3_cosim.vvp"] delay=150p
+.model sdm3_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sdm3_logic.vvp"] delay=150p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1.5f t_rise=100p t_fall=100p
 
 * INPUT BUFFERS

@@ -1,14 +1,15 @@
-# sdm3's logic for ngspice's d_cosim: the calibration search and the overload reset in one Icarus
-# simulation. Icarus runs one simulation a process ("This VVP simulation has already run and can not
-# be reused"), and a Verilator library beside it crashed ngspice, so sdm3's transient holds one.
+# sdm3's logic for ngspice's d_cosim: rtl/sdm3_logic.sv (the calibration search and the overload
+# reset) in one Icarus simulation. Icarus runs one simulation a process ("This VVP simulation has
+# already run and can not be reused"), and a Verilator library beside it crashed ngspice, so sdm3's
+# transient holds one. The rule names every source, since sdm3_logic instantiates two blocks.
 
-SDM3_COSIM_SOURCES := rtl/cal_sar.sv rtl/ovl_reset.sv rtl/sdm3_cosim.sv
+SDM3_LOGIC_SOURCES := rtl/cal_sar.sv rtl/ovl_reset.sv rtl/sdm3_logic.sv rtl/sdm3_logic_cosim.sv
 
-BUILD_TARGETS += $(COSIM_DIR)/sdm3_cosim.vvp
+BUILD_TARGETS += $(COSIM_DIR)/sdm3_logic.vvp
 
-$(COSIM_DIR)/sdm3_cosim.vvp: $(SDM3_COSIM_SOURCES)
+$(COSIM_DIR)/sdm3_logic.vvp: $(SDM3_LOGIC_SOURCES)
 	@mkdir -p $(COSIM_DIR)
-	$(IVERILOG) -g2012 -Wall -s sdm3_cosim -o $@ $(SDM3_COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s sdm3_logic_cosim -o $@ $(SDM3_LOGIC_SOURCES)
 
 # sdm3's committed run plot: the whole sdm3 on transistors at tt, then its quantizer input, ovl pin
 # and spectrum (tools/plot_sdm3_run.py) as doc/plots/sdm3_run_tt.png.

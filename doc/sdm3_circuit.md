@@ -15,7 +15,7 @@ The third-order variant sdm3 (architecture, Third-order variant) on SKY130: an i
 | levels/loopfilter3.spice | lf3_network (every R and C of the loop, the reset switches, wire loads) and loopfilter3 (the network and both op-amps) |
 | cells/reset_switch.spice | the overload reset switch |
 | levels/sdm3.spice | the top level: loop filter, quantizer, DAC, two bias cells, the calibration's analog part, the logic and its buffers |
-| rtl/sdm3_cosim.sv | the calibration search and the overload reset in one co-simulation (ports packed for d_cosim) |
+| rtl/sdm3_logic_cosim.sv | sdm3's logic (rtl/sdm3_logic.sv: the calibration search and the overload reset) in one co-simulation, ports packed for d_cosim |
 
 Both op-amps are the drawn opamp cell and every bench simulates its merged extraction (signoff/sdm3.toml, [[cell]] opamp); every other block is its schematic, with junction areas on every MOSFET and estimated wire loads of 15 fF on each loop-filter net (30 fF on the trim and reset lines).
 
@@ -58,7 +58,7 @@ Run: `signoff sim signoff/sdm3.toml reset_switch --corner C` at each corner, on 
 
 ### Logic
 
-sdm's calibration level holds cal_sar in a d_cosim under Icarus, which runs one simulation a process, so sdm3 holds both logic blocks in one co-simulation (failure note: Two logic co-simulations in one transient): rtl/sdm3_cosim.sv, built by make build as build/cosim/sdm3_cosim.vvp (mk/sdm3.mk). levels/sdm3.spice takes the calibration's analog part from sdm's level (calibration_analog) and gives the logic the same bridges, delays and standard-cell buffers as sdm's calibration, and a buf_1 on the bit, which it takes from the DAC's out: out changes half a period after the rising edge on which the logic samples it.
+sdm's calibration level holds cal_sar in a d_cosim under Icarus, which runs one simulation a process, so sdm3 holds both logic blocks in one co-simulation (failure note: Two logic co-simulations in one transient): rtl/sdm3_logic_cosim.sv, built by make build as build/cosim/sdm3_logic.vvp (mk/sdm3.mk). levels/sdm3.spice takes the calibration's analog part from sdm's level (calibration_analog) and gives the logic the same bridges, delays and standard-cell buffers as sdm's calibration, and a buf_1 on the bit, which it takes from the DAC's out: out changes half a period after the rising edge on which the logic samples it.
 
 ## Benches and figures
 

@@ -10,4 +10,4 @@ Icarus's simulation library runs one simulation a process, so a second d_cosim u
 
 ## Fix
 
-sdm3's transient holds one co-simulation: rtl/sdm3_cosim.sv instantiates cal_sar and ovl_reset and packs their ports as [clk rst_n cal comp bit] and [trim[4:0] charge reset cal_clk done ovl] (built by make build as build/cosim/sdm3_cosim.vvp). levels/sdm3.spice takes the calibration's analog part (calibration_analog) from sdm's level and gives the logic its bridges and standard-cell buffers there, those of the search as in sdm.
+sdm3's transient holds one co-simulation: rtl/sdm3_logic_cosim.sv wraps sdm3_logic (rtl/sdm3_logic.sv, which instantiates cal_sar and ovl_reset) and packs their ports as [clk rst_n cal comp bit] and [trim[4:0] charge reset cal_clk done ovl] (built by make build as build/cosim/sdm3_logic.vvp). levels/sdm3.spice takes the calibration's analog part (calibration_analog) from sdm's level and gives the logic its bridges and standard-cell buffers there, those of the search as in sdm.
