@@ -129,7 +129,7 @@ One transient a corner (design review, finding 12): reset released at 4.25 clock
 | power (mW) | 2.99 | SS_P | 4.26 | <= 3.6 at tt |
 | wall time (s), two runs at once | 1546 | SS_T | 1386 | |
 
-Run: `signoff sim signoff/sdm3.toml modulator3 --corner C` on the circuit of revision 6505f9c with the bench of revision 90208ac (xtrtol 1); the power row holds at tt only, where the specification sets it. The ovl pin pulsed four times in the burst at every corner: the loop saturates under the full-scale step and the reset fires every 18 clocks while the bits stay equal, and never once the tone is back. The quantizer input and ovl through the burst, and the tt spectrum, are in doc/plots/sdm3_run_tt.png (from the tt run at xtrtol 2, 64.74 dB; `make sdm3-plot` redraws it from a new run).
+Run: `signoff sim signoff/sdm3.toml modulator3 --corner C` on the circuit of revision 6505f9c with the bench of revision 90208ac (xtrtol 1). The logic then ran as a wrapper of cal_sar and ovl_reset; revision 88189f6 wraps the flow's top sdm3_logic, which instantiates the same two, and a 420-clock copy of the bench at tt on it found done at clock 100.5 and 4 ovl pulses in the burst, as before; the power row holds at tt only, where the specification sets it. The ovl pin pulsed four times in the burst at every corner: the loop saturates under the full-scale step and the reset fires every 18 clocks while the bits stay equal, and never once the tone is back. The quantizer input and ovl through the burst, and the tt spectrum, are in doc/plots/sdm3_run_tt.png (from the tt run at xtrtol 2, 64.74 dB; `make sdm3-plot` redraws it from a new run).
 
 At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB at ff_hot, each with 4 ovl pulses in the burst and none after, and the one wrong decision above at ff_hot. One tone of 2048 clocks scatters by more than the 1 to 4 dB between these runs (the model's 1.8 dB sigma over 60 phases of this input; design review, Review of the third-order variant, Checked, no fault), so the difference between the settings is not read as the simulator's.
 
