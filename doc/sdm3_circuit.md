@@ -117,17 +117,17 @@ One transient a corner (design review, finding 12): reset released at 4.25 clock
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| SNDR, last 2048 clocks (dB) | 65.73 | SS_SNDR | 67.85 | >= 60 at tt, >= 56 |
-| tone (dBFS) | -5.98 | SS_TONE | -5.99 | |
-| longest run of equal bits | 4 | SS_RUN | 5 | <= 15 |
-| ovl pulses from calibration's end to the measured clocks | 4 | SS_BEFORE | 4 | recorded |
-| ovl pulses in the measured clocks | 0 | SS_IN | 0 | 0 |
-| quantizer threshold (mV) | -1.21 | SS_THR | +0.49 | within -+2 |
-| inconsistent decisions | 8 of 2610 | SS_INC of 2610 | 4 of 2610 | |
-| decisions against an input beyond 2 mV | 0 | SS_WRONG | 0 | 0 |
-| in-band floor (dB a bin) | -85.3 | SS_F1 | -87.3 | |
-| power (mW) | 2.99 | SS_P | 4.26 | <= 3.6 at tt |
-| wall time (s), two runs at once | 1546 | SS_T | 1386 | |
+| SNDR, last 2048 clocks (dB) | 65.73 | 63.38 | 67.85 | >= 60 at tt, >= 56 |
+| tone (dBFS) | -5.98 | -5.97 | -5.99 | |
+| longest run of equal bits | 4 | 5 | 5 | <= 15 |
+| ovl pulses from calibration's end to the measured clocks | 4 | 4 | 4 | recorded |
+| ovl pulses in the measured clocks | 0 | 0 | 0 | 0 |
+| quantizer threshold (mV) | -1.21 | -0.26 | +0.49 | within -+2 |
+| inconsistent decisions | 8 of 2610 | 12 of 2610 | 4 of 2610 | |
+| decisions against an input beyond 2 mV | 0 | 0 | 0 | 0 |
+| in-band floor (dB a bin) | -85.3 | -83.0 | -87.3 | |
+| power (mW) | 2.99 | 2.04 | 4.26 | <= 3.6 at tt |
+| wall time (s), two runs at once | 1546 | 1545 | 1386 | |
 
 Run: `signoff sim signoff/sdm3.toml modulator3 --corner C` on the circuit of revision 6505f9c with the bench of revision 90208ac (xtrtol 1). The logic then ran as a wrapper of cal_sar and ovl_reset; revision 88189f6 wraps the flow's top sdm3_logic, which instantiates the same two, and a 420-clock copy of the bench at tt on it found done at clock 100.5 and 4 ovl pulses in the burst, as before; the power row holds at tt only, where the specification sets it. The ovl pin pulsed four times in the burst at every corner: the loop saturates under the full-scale step and the reset fires every 18 clocks while the bits stay equal, and never once the tone is back. The quantizer input and ovl through the burst, and the tt spectrum, are in doc/plots/sdm3_run_tt.png (from the tt run at xtrtol 2, 64.74 dB; `make sdm3-plot` redraws it from a new run).
 
@@ -135,4 +135,4 @@ At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB
 
 ### Run time: the pilot
 
-Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the runs took 1386 to 1546 s, up to 0.57 s a clock. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
+Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the three runs took 1386 to 1546 s, up to 0.57 s a clock, two at once. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
