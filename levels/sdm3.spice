@@ -19,8 +19,8 @@ xbias2 vdd vss ibias2 bias
 xcal vcm vdd vss charge reset cal_clk comp t4 t3 t2 t1 t0 calibration_analog
 
 * LOGIC
-* The calibration search (rtl/cal_sar.sv) and the overload reset (rtl/ovl_reset.sv) in one
-* co-simulation, rtl/sdm3_cosim.sv: Icarus runs one simulation a process. Packed as
+* rtl/sdm3_logic.sv, the calibration search and the overload reset, the module that the flow
+* builds, in one co-simulation (rtl/sdm3_logic_cosim.sv): Icarus runs one simulation a process. Packed as
 * [clk rst_n cal comp bit] in and [trim[4:0] charge reset cal_clk done ovl] out. The bridges stand
 * for the registers' input threshold and clock to output; every pin passes a standard cell. The
 * bit is the DAC's output, stable on the rising edge (it changes half a period after it).
@@ -29,7 +29,7 @@ alogic [d_clk d_rst_n d_cal d_comp d_bit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_charge d_r
 adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_charge d_reset d_cal_clk d_done d_ovl] [t4_l t3_l t2_l t1_l t0_l charge_l reset_l cal_clk_l done_l ovl_l] logic_out
 
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-.model sdm3_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sdm3_cosim.vvp"] delay=150p
+.model sdm3_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sdm3_logic.vvp"] delay=150p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1.5f t_rise=100p t_fall=100p
 
 * INPUT BUFFERS
@@ -52,8 +52,10 @@ xbuf_reset reset_l vss vss vdd vdd reset sky130_fd_sc_hd__buf_1
 xbuf_cal_clk cal_clk_l vss vss vdd vdd cal_clk sky130_fd_sc_hd__buf_2
 xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 * rst reaches the six NMOS gates (8/0.15 um, about 80 fF with overlap) and 30 fF of wire; rstb the
-* six PMOS gates (16/0.35 um, about 330 fF) and 30 fF. buf_2 and inv_4 switch each in under 1 ns,
-* far inside the 2-clock pulse; the pin ovl is the same line, buffered for the readback.
+* six PMOS gates (16/0.35 um, about 330 fF) and 30 fF: a buf_2 on the lighter line and an inv_4 on
+* the heavier, against the buf_4 that drives t4's 620 fF in 2.5 ns (levels/calibration.spice), so
+* each edge takes a few ns of the 2-clock pulse (estimated, not measured). The pin ovl is the same
+* line, buffered for the readback.
 xbuf_rst ovl_l vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xinv_rstb ovl_l vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xbuf_ovl ovl_l vss vss vdd vdd ovl sky130_fd_sc_hd__buf_1
