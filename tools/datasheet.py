@@ -94,7 +94,34 @@ README_ROWS = [
 ]
 
 # sdm3's results table, beside sdm's
-README_ROWS_SDM3 = []
+README_ROWS_SDM3 = [
+    ("modulator3_sndr_tt", "SNDR of the transistor bitstream at tt, last 2048 clocks of a -6 dBFS tone after a 0 dBFS burst"),
+    ("modulator3_sndr", "SNDR of the transistor bitstream at every corner, the same run"),
+    ("modulator3_longest_run", "longest run of equal bits in those 2048 clocks"),
+    ("modulator3_reset_in_burst", "overload reset pulses from the end of calibration to the tone"),
+    ("modulator3_quantizer_wrong_decisions", "quantizer decisions against an input beyond 2 mV"),
+    ("modulator3_power", "power from vdd, vrefp and vrefn while converting"),
+    ("integrator_opamp_pm", "phase margin of op-amp #2 in the integrator, differential loop"),
+    ("integrator_opamp_cm_pm", "phase margin of op-amp #2 in the integrator, CMFB loop"),
+    ("resonator_opamp_pm", "phase margin of op-amp #1 in the resonator, differential loop"),
+    ("resonator_opamp_cm_pm", "phase margin of op-amp #1 in the resonator, CMFB loop"),
+    ("f0_error_387k", "f0 error after calibration against 387.3 kHz"),
+    ("f0_error_387k_mismatch", "f0 error after calibration, 10 mismatch samples"),
+    ("input_noise3", "input-referred noise, 10 Hz to 500 kHz, .noise estimate"),
+    ("reset_switch_ron_c", "reset switch Ron times Cint, closed"),
+    ("reset_switch_leakage", "reset switch leakage into a virtual ground, open"),
+    ("model3_sndr_peak", "peak SNDR from the model, power mean of 8 tones of 2^16 clocks"),
+    ("model3_sndr_480k", "SNDR from the model of a 480 kHz tone at the peak level"),
+    ("model3_sfdr", "SFDR from the model at the peak level"),
+    ("model3_f0_match", "model resonance against the transistor loop filter's"),
+    ("model3_stable_range", "longest run of equal bits from the model, 2^18 clocks up to the peak level + 1 dB, RC -5%, duty 45/55%"),
+    ("model3_overload_recovery", "model SNDR after a 200-clock 0 dBFS burst less that of a clean run"),
+    ("ovl_reset_bench", "overload reset logic bench failures"),
+    ("ovl_reset_unknown_outputs", "unknown outputs after reset"),
+    ("sdm3_logic_setup_slack", "setup slack of the routed logic, slow and fast corners, 5% derate"),
+    ("sdm3_logic_hold_slack", "hold slack of the routed logic, slow and fast corners, 5% derate"),
+    ("sdm3_logic_route_violations", "route violations of the logic"),
+]
 
 WHERE_SAMPLE = re.compile(r"(\w+) sample (\d+)")
 WHERE_STATISTIC = re.compile(r"(\w+), (sigma/mean|3sigma|sigma|mean) of (\d+) samples")
