@@ -16,13 +16,15 @@ build: setup $(BUILD_TARGETS)
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration's sign-off runs side by side (the modulator bench is the long pole), and
-# each one's output is printed whole when it ends (-O). The cores are split so that the two runs
-# together start no more simulations than the machine has cores: with 8 each, the modulator's three
-# corners ran at half speed (doc/ci_time.md).
+# Every configuration's sign-off runs side by side (the modulator benches of sdm and sdm3 are the
+# long poles), and each one's output is printed whole when it ends (-O). The cores are split so
+# that the runs together start about as many simulations as the machine has cores (8): with 8
+# each, sdm's modulator ran at half speed (doc/ci_time.md). sdm and sdm3 each run their three
+# transistor modulators side by side and their short benches on the fourth core; the drawn op-amp's
+# checks take one core for about a minute.
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 SIGNOFF_CORES_sdm := 4
-SIGNOFF_CORES_sdm3 := 3
+SIGNOFF_CORES_sdm3 := 4
 SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
 
