@@ -82,6 +82,62 @@ def ac_control(code, supply):
 DC_PATH = re.compile(r"^rdc_([ab]) (xloop\.int[pn]) (xloop\.vi[ab]) \S+$", re.M)
 DC_PATH_1G = r"rdc_\1 \2 \3 1g"
 
+# The DAC's output resistance. The bypass's current from the resonator's output through Rq and Rb
+# flows in the DAC's on switch, and Rd1 passes the voltage that it makes to the integrator's input:
+# a positive feedback around an integrator with no DC path of its own, which puts a real pole in the
+# right half plane (design failure note, the DAC node's feedback around sdm3's integrator). Its size
+# goes as the switches' resistance, so the deck holds the DAC's own switches (cells/dac.spice) in
+# place of calibration's 250 Ohm a side. Each output sits on vrefp through its PMOS switch for one
+# bit and on vrefn through its NMOS switch for the other, and the differential loop sees the PMOS's
+# and the NMOS's on-resistance in series for either bit; so each side holds both switches in series at
+# twice the cell's width (half the on-resistance each), at their on state's own Vgs and Vbs moved to
+# vcm, behind the modulator bench's reference resistance (benches/modulator.sp).
+DAC_CELL = ROOT / "cells" / "dac.spice"
+MODULATOR_BENCH = ROOT / "benches" / "modulator.sp"
+DAC_SOURCE = "rdacp sdacp dacp 250\nrdacn sdacn dacn 250\n"
+DAC_SWITCHES = {"pfet": re.compile(r"^XMsw_np outn gate_n vrefp vrefp (sky130_fd_pr__pfet_01v8) ([^$\n]*)", re.M),
+                "nfet": re.compile(r"^XMsw_nn outn gate_n vrefn vss (sky130_fd_pr__nfet_01v8) ([^$\n]*)", re.M)}
+REFERENCE = re.compile(r"^rrefp vrefp_s vrefp (\S+)\s*$", re.M)
+DOUBLED = ("w", "nf", "ad", "as", "pd", "ps")
+
+
+def doubled(parameters):
+    """A switch's instance parameters at twice its width: w, nf and the junctions doubled, l kept."""
+    values = dict(item.split("=", 1) for item in parameters.split())
+    if set(values) != {"l", *DOUBLED}:
+        raise bench.BenchError(f"the DAC switch's parameters {sorted(values)} are not w, l, nf, ad, as, pd and ps")
+    return " ".join(f"{name}={float(value) * 2:g}" if name in DOUBLED else f"{name}={value}"
+                    for name, value in values.items())
+
+
+def dac_output(cell=DAC_CELL, modulator=MODULATOR_BENCH):
+    """The lines that drive the loop filter's dacp and dacn in the AC deck: a vcm source a side
+    through the reference's resistance and the DAC's two on switches in series, each at twice the
+    cell's width."""
+    text = cell.read_text()
+    device = {}
+    for kind, pattern in DAC_SWITCHES.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise bench.BenchError(f"{cell.name} holds {len(found)} {kind} switches of outn, not 1")
+        model, parameters = found[0]
+        device[kind] = f"{model} {doubled(parameters)}"
+    found = REFERENCE.findall(modulator.read_text())
+    if len(found) != 1:
+        raise bench.BenchError(f"{modulator.name} holds {len(found)} reference resistors rrefp, not 1")
+    reference = found[0]
+    lines = ["* The DAC's outputs: each side's PMOS and NMOS switch on, in series at twice the width, at",
+             "* the modulator's Vgs and Vbs moved to vcm (gate vcm - vrefp and vcm + vdd - vrefn, NMOS body",
+             "* vcm - vrefn), behind the reference's resistance (model bench, the DAC's output resistance)",
+             "vdacgp dacgp 0 {-vref}",
+             "vdacgn dacgn 0 {vdd+vref}",
+             "vdacbn dacbn 0 {vref}"]
+    for side in "pn":
+        lines += [f"rdacr{side} sdac{side} dacr{side} {reference}",
+                  f"xdacp{side} dacm{side} dacgp dacr{side} dacr{side} {device['pfet']}",
+                  f"xdacn{side} dac{side} dacgn dacm{side} dacbn {device['nfet']}"]
+    return "\n".join(lines) + "\n"
+
 
 def ac_deck(header, netlist, code, supply):
     loop, count = DC_PATH.subn(DC_PATH_1G, calibration3.LOOP3.format())
@@ -89,6 +145,10 @@ def ac_deck(header, netlist, code, supply):
         raise bench.BenchError(f"calibration3's loop filter deck holds {count} DC paths across Cint, not 2")
     if "xloop.xnet." in loop:
         raise bench.BenchError("the loop filter deck names a node inside xnet, which ngspice does not join")
+    if loop.count(DAC_SOURCE) != 1:
+        raise bench.BenchError("calibration3's loop filter deck does not drive the DAC's outputs through 250 Ohm once")
+    loop = loop.replace(DAC_SOURCE, dac_output()).replace(
+        "outputs held at vcm through the DAC switch's 250 ohm.", "outputs held at vcm through the DAC's own switches.")
     text = calibration.deck("model3: sdm3's loop filter AC at the code found, from the input and from the DAC",
                             header, netlist, calibration.HELD, ac_control(code, supply), loop)
     sources = [line.split()[0] for line in text.splitlines() if line[:1] in "vV" and " rsts " in f" {line} "]
