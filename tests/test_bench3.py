@@ -69,6 +69,59 @@ def test_the_ac_deck_holds_the_integrator_by_1_gohm_and_keeps_the_reset_source_a
     assert sources == ["vreset"]
 
 
+def test_the_ac_deck_drives_the_dac_outputs_through_the_dac_cells_switches_at_twice_the_width():
+    text = bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+    lines = text.splitlines()
+    assert not [line for line in lines if line.startswith("rdac") and line.endswith(" 250")]
+    # cells/dac.spice: PMOS w=36 nf=8, NMOS w=15 nf=4, both l=0.15; the modulator bench's 5 Ohm
+    for side in "pn":
+        assert f"rdacr{side} sdac{side} dacr{side} 5" in lines
+        assert (f"xdacp{side} dacm{side} dacgp dacr{side} dacr{side} sky130_fd_pr__pfet_01v8 "
+                "w=72 l=0.15 nf=16 ad=10.44 as=13.05 pd=76.64 ps=95.8") in lines
+        assert (f"xdacn{side} dac{side} dacgn dacm{side} dacbn sky130_fd_pr__nfet_01v8 "
+                "w=30 l=0.15 nf=8 ad=4.35 as=6.526 pd=32.32 ps=48.48") in lines
+    # the on state's Vgs and Vbs moved to vcm: PMOS gate at vcm - vrefp, NMOS gate at vcm + vdd - vrefn,
+    # NMOS body at vcm - vrefn
+    assert {"vdacgp dacgp 0 {-vref}", "vdacgn dacgn 0 {vdd+vref}", "vdacbn dacbn 0 {vref}"} <= set(lines)
+    assert "vdacp sdacp 0 {vcm}" in lines and "vdacn sdacn 0 {vcm}" in lines
+
+
+def test_a_switch_at_twice_the_width_doubles_width_fingers_and_junctions_and_keeps_its_length(tmp_path):
+    cell = tmp_path / "dac.spice"
+    cell.write_text("XMsw_np outn gate_n vrefp vrefp sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1 as=2 pd=3 ps=4 $ note\n"
+                    "XMsw_nn outn gate_n vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.5 as=0.25 pd=7 ps=8\n")
+    deck = tmp_path / "modulator.sp"
+    deck.write_text("rrefp vrefp_s vrefp 7.5\n")
+    lines = bench3.dac_output(cell, deck).splitlines()
+    assert "xdacpp dacmp dacgp dacrp dacrp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2 as=4 pd=6 ps=8" in lines
+    assert "xdacnn dacn dacgn dacmn dacbn sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=2 ad=1 as=0.5 pd=14 ps=16" in lines
+    assert "rdacrn sdacn dacrn 7.5" in lines
+
+
+@pytest.mark.parametrize("cell_text, deck_text", [
+    ("XMsw_nn outn gate_n vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.5 as=0.25 pd=7 ps=8\n",
+     "rrefp vrefp_s vrefp 5\n"),
+    ("XMsw_np outn gate_n vrefp vrefp sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1 as=2 pd=3 ps=4\n"
+     "XMsw_nn outn gate_n vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.5 as=0.25 pd=7 ps=8\n",
+     "rrefn vrefn_s vrefn 5\n"),
+    ("XMsw_np outn gate_n vrefp vrefp sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1 pd=3 ps=4\n"
+     "XMsw_nn outn gate_n vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.5 as=0.25 pd=7 ps=8\n",
+     "rrefp vrefp_s vrefp 5\n"),
+])
+def test_the_dac_output_fails_without_a_switch_a_reference_or_a_switch_parameter(tmp_path, cell_text, deck_text):
+    cell, deck = tmp_path / "dac.spice", tmp_path / "modulator.sp"
+    cell.write_text(cell_text)
+    deck.write_text(deck_text)
+    with pytest.raises(bench.BenchError):
+        bench3.dac_output(cell, deck)
+
+
+def test_the_ac_deck_fails_without_calibrations_dac_source(monkeypatch):
+    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("sdacp dacp 250", "sdacp dacp 100"))
+    with pytest.raises(bench.BenchError):
+        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+
+
 def test_the_ac_deck_fails_on_a_node_inside_xnet(monkeypatch):
     monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3 + "rx xloop.xnet.vga 0 1g\n")
     with pytest.raises(bench.BenchError):
