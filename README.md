@@ -64,7 +64,7 @@ Runs outside the configuration, and the project's goals, which the table above d
 | phase margin of the op-amp alone, loaded as at code 12 (deg) | >= 55 | 69.67 | 63.12 | 69.66 | extracted op-amp, `signoff run signoff/opamp.toml` in the same CI run |
 | SNDR of a -3 dBFS tone at 449.7 kHz from the model, power mean of 4 phases (dB) | recorded | 60.60 | 60.84 | 60.66 | model with this corner's parameters, CI, revision 1012438 (model bench's log) |
 
-The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance, and the model's spread on the modulator bench's input) are in signoff/sdm.toml and in doc/datasheet.md, generated from the same run. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB by 0.001 dB at ff_hot after three attempts built and run on transistors, since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md, Attempts on the peak SNDR); the two goals that compare one chaotic tone of the model with one of the transistors stay listed as misses beside the goals that place the transistor figures in the model's spread over 32 input phases, which hold. All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI. The third-order variant sdm3 of the plan is not built yet, and is listed in signoff/pending.
+The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance, and the model's spread on the modulator bench's input) are in signoff/sdm.toml and in doc/datasheet.md, generated from the same run. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB by 0.001 dB at ff_hot after three attempts built and run on transistors, since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md, Attempts on the peak SNDR); the two goals that compare one chaotic tone of the model with one of the transistors stay listed as misses beside the goals that place the transistor figures in the model's spread over 32 input phases, which hold. All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI. The third-order variant sdm3 has a section of its own below.
 
 The real-number model (model/sdm_model.sv, SystemVerilog compiled by Verilator) is the loop's state equations with exact discretisation: the CXX network with a one-pole op-amp, the NRZ DAC half a period after the quantizer samples, the bypass, and the comparator's offset and hysteresis. The model bench (model/bench.py) runs the calibration search, the loop filter's AC at the code found and short transients of the comparator and DAC on transistors at each corner, fits the model's parameters, runs the level sweep of 8 tones and phases, and runs the modulator bench's own input at 32 phases for the agreement goals; doc/model.md and doc/model_bench.md give the equations, the parameters at each corner, the impairment budget, the attempts and the agreement.
 
@@ -74,6 +74,23 @@ At ff_hot the modulator once gave 53.8 dB against 60.5 dB at tt. The loss was th
 ![Bitstream spectrum at tt](doc/plots/spectrum_tt.png)
 
 The spectrum is the tt modulator run of the same CI run as the tables, drawn by tools/plot_spectrum.py in `make datasheet`; `make modulator` draws the main job's spectrum into build/plots/spectrum_tt.png, and `make doc-plots` copies that one over the committed figure.
+
+## Third-order variant sdm3
+
+sdm3 is a second top level (levels/sdm3.spice) from the same cells: an integrator on a second copy of the op-amp ahead of sdm's CXX resonator makes the loop third order, with the NTF of `synthesizeNTF(3, 32, 1, 1.40, 0)` (pydsm): one zero at DC, a pair at 387.3 kHz and an out-of-band gain of 1.40. The integrator's path into the resonator carries a cross-coupled Rc'-Cc' that moves the resonator's intrinsic zero from 670 kHz to about 1.5 MHz, so the signal transfer stays within 0.5 dB to the band edge. The same calibration sets the integrator's, the resonator's and Rc'-Cc''s trim banks with one code, and R2 and R3 at 0.740 of sdm's length put the resonance at 387.3 kHz from that code. Above its stable input range a third-order single-bit loop can stay in a limit cycle, so an overload reset (rtl/ovl_reset.sv) counts equal bits and after 16 in a row closes transmission-gate switches across Cint, C1 and C3 for 2 clocks. sdm stays the specified product with its locked rows; sdm3's rows are the project's own, in signoff/sdm3.toml, which CI runs beside sdm's.
+
+```
+ inp/inn --Rin1--+--[ integrator: op-amp #2, Cint trimmed ]--+--Rc (from intn)-----------+--[ CXX resonator: op-amp #1, R2 R3 at 0.740, C1 C2 C3 trimmed ]--+--Rq--+--> comparator --> dac --> out
+ dac #1  --Rd1--/                                            \--Rc'-Cc' (from intp, cross)-/   dac #1 --Ri2                                                 dac #2 --Rb--/  (bypass)
+ out --> sdm3_logic (RTL, d_cosim): ovl_reset, 16 equal bits --> rst/rstb for 2 clocks --> switches across Cint, C1 and C3
+ replica RC --> cal_sar (same logic block) --> t[4:0] --> every bank of both op-amps' networks
+```
+
+<!-- begin generated by tools/datasheet.py for sdm3 -->
+(generated by `make datasheet` from a CI run)
+<!-- end generated by tools/datasheet.py for sdm3 -->
+
+The loop, its fit, the element values and the model are in doc/sdm3.md; the circuit, the switch checks and the transistor runs in doc/sdm3_circuit.md; the logic's flow in doc/flow.md. What sdm3 does not meet is listed in signoff/pending under sdm3.
 
 ## Use
 
