@@ -205,7 +205,7 @@ The revision that landed the real-number model (d2278ac) was read again against 
 Review of the third-order variant
 ---------------------------------
 
-The plan's third-order variant sdm3 was reviewed before any of it was built (architecture, Third-order variant). None of it is built yet, so none of these fixes has a run; each stands in signoff/pending under a key of its own.
+The plan's third-order variant sdm3 was reviewed before any of it was built (architecture, Third-order variant), and its four findings were built into sdm3 with the runs that show them. The figures below are from the runs named; the CI run's figures are in the README's and the datasheet's sdm3 tables.
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +218,26 @@ The plan's third-order variant sdm3 was reviewed before any of it was built (arc
      - Result now
    * - 9. The integrator's path into the resonator kept the intrinsic zero at 670 kHz, so the signal transfer rose by 1.9 dB at 500 kHz and 5 to 7 dB at 1 to 1.5 MHz.
      - serious
-     - A cross-coupled Rc'-Cc' from the integrator output to the opposite virtual ground moves the zero to about 1.5 MHz; the DAC paths are refitted.
-     - not built yet; the model's signal transfer from DC to 2 MHz and a model row on a 480 kHz tone at the peak level.
-     - Pending (sdm3_fault_integrator_zero).
+     - A cross-coupled Rc'-Cc' from the integrator output to the opposite virtual ground (Rc/Rc' = 0.548 from the fit, Rc'Cc' on a trimmed bank at sqrt(3) f0) moves the zero to 1.53 MHz; the DAC paths are refitted (model/loop3_fit.py).
+     - The model's signal transfer from DC to 2 MHz (doc/sdm3.md, plot sdm3_ntf_stf); row model3_sndr_480k.
+     - STF +0.49 dB at 480 kHz, +0.53 dB at the band edge, +2.0 dB peak near 1.3 MHz (design fit). The 480 kHz tone at the peak level gives 67.5 to 68.1 dB in the model bench at the three corners (row: 62 dB).
    * - 10. The real loop spent the out-of-band gain margin: with the DAC delay, the loaded op-amp pole and an RC error of -1.4%, the loop ran away in long records.
      - serious
-     - Fit with the real delay and the loaded pole to an out-of-band gain of 1.40; quote the stable range from 2^18-clock runs with RC -5%, duty 45/55% and the slow op-amp.
-     - not built yet; a model row on the stable range with those terms at their limits, and the model's out-of-band gain at each corner.
-     - Pending (sdm3_fault_out_of_band_gain).
+     - The fit takes ss_cold's DAC delay, op-amp and quantizer pole, to an out-of-band gain of 1.40; the stable range is judged in records of 2^18 clocks at RC -5% and a 45/55% duty, up to the peak level + 1 dB.
+     - Rows model3_stable_range, model3_out_of_band_gain and model3_out_of_band_gain_stressed of signoff/sdm3.toml.
+     - The transistor loop's fitted gain is about 1.46, 1.54 to 1.56 with the stress terms; the longest run up to the peak level + 1 dB is 14 to 16 (row: under 16), the figures and any miss in signoff/pending and doc/sdm3.md.
    * - 11. The +-5% calibration budget did not close at 387 kHz.
      - serious
-     - R2 and R3 at 0.740 of sdm's length take the fixed terms out; the random terms add to 3.7% as a root sum of squares, so the 10-sample mismatch run decides; a sixth SAR bit is the fallback.
-     - not built yet; sdm3's f0 after calibration at every corner and over 10 mismatch samples.
-     - Pending (sdm3_fault_calibration_387k).
+     - R2 and R3 at 0.740 of sdm's length take the fixed terms out; the 10-sample mismatch run decides; a sixth SAR bit is the fallback.
+     - Rows f0_error_387k and f0_error_387k_mismatch (calibration3 bench).
+     - +0.52, +2.15 and +1.11% at tt, ss_cold and ff_hot; +0.31 to +0.74% over 10 mismatch samples at tt, code 11 in all (doc/sdm3_circuit.md). The sixth bit was not needed and is not built.
    * - 12. The sdm3 transistor runs did not fit CI.
      - serious
-     - One sdm3 transient a corner (calibration, a 0 dBFS burst, recovery, 2048 clocks of a -6 dBFS tone), with a 64-clock pilot at ss_cold to set the clock count.
-     - not built yet; .ci/run's wall time.
-     - Pending (sdm3_fault_ci_time).
+     - One sdm3 transient a corner (calibration, a 200-clock 0 dBFS burst, 300 clocks of recovery, 2048 clocks of a -6 dBFS tone) gives the SNDR, run-length and decision rows; the recovery from the peak tone stays in the model. A 64-clock pilot at ss_cold set the bench's time.
+     - .ci/run's wall time; doc/ci_time.md.
+     - The pilot took 0.46 s a clock at ss_cold; at xtrtol 1, which the quantizer's decisions ask for at ff_hot, the 2712 clocks took 23 to 26 minutes a corner two at once. CI's time is in the README.
+   * - 13. (found in building) The bypass Rb returned a current from the resonator's output into the DAC switch's on-resistance, which Rd1 passed back into the integrator: a positive feedback that gave the open-loop integrator a real pole near +4 kHz in the modulator, and the model bench's fit a negative leak.
+     - moderate
+     - The bypass on a second instance of the DAC cell, driven by the same comparator, so that Rd1's node carries only its own current; the model bench's AC deck drives the DAC nodes through the DAC's own switches.
+     - doc/failures/sdm3_dac_node_feedback.md; the model bench's fitted integrator_leak_khz.
+     - See the failure note for the runs before and after.
