@@ -135,14 +135,14 @@ The modulator's three corners are the long pole: about 91 time points a clock, t
 
 | folder | contents |
 |---|---|
-| cells/ | the leaf cells, one hand-written SPICE subcircuit a file: opamp, comparator, dac, trim_bank, replica, bias |
-| levels/ | the loop filter, the calibration and the top level sdm, which the benches include |
+| cells/ | the leaf cells, one hand-written SPICE subcircuit a file: opamp, comparator, dac, trim_bank, replica, bias, and sdm3's reset_switch |
+| levels/ | the loop filters, the calibration and the top levels sdm and sdm3, which the benches include |
 | layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds`, and the finger merge of its extraction |
-| rtl/ | cal_sar.sv, the calibration search, and its d_cosim wrapper |
+| rtl/ | cal_sar.sv, the calibration search; ovl_reset.sv, sdm3's overload reset; sdm3_logic.sv, the two as sdm3's logic block; their d_cosim wrappers |
 | benches/ | ngspice decks, the calibration bench's command, and the measurements that the benches use: spectrum, decisions, calibration_measure, and the modulator bench's post |
-| model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the short bench of the model's resonance (resonance_bench.py), the model's plots, and the early loop study |
-| flow/ | the calibration logic's OpenROAD script, its figures and its layout picture |
-| signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, pending |
+| model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the short bench of the model's resonance (resonance_bench.py), the model's plots, and the early loop study; for sdm3 the same model at ORDER 3, its loop equations (loop3_model), the loop's fit to the target NTF (loop3_fit, which writes sdm3_loop.txt), its driver (model3_run) and bench (bench3.py) |
+| flow/ | the OpenROAD script of the calibration logic and of sdm3's logic, their figures and layout pictures |
+| signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, sdm3.toml (the third-order variant, the project's own rows), pending |
 | tools/ | the datasheet generator and the datasheets' plots, the crossings and mismatch tables, set-up |
 | mk/ | the Makefile's parts, one a job |
 | tests/ | pytest tests of the measurement code and the model, the logic's self-checking bench, test cases, planted faults |
