@@ -19,13 +19,17 @@ import calibration_measure as measure  # noqa: E402
 F0_TARGET_HZ = 387.3e3
 
 # sdm's AC part (benches/calibration.py, LOOP) with sdm3's loop filter, two bias cells and the reset
-# lines held open in place of sdm's loop filter and its bias.
+# lines held open in place of sdm's loop filter and its bias. The bypass DAC's outputs dbp and dbn
+# sit on the same vcm sources as dacp and dacn, each through a 250 Ohm of its own, as the bypass
+# DAC's switches are its own.
 SDM_LOOP = """xbias vdd 0 ibias bias
 xloop inp inn dacp dacn outp outn qp qn lt4 lt3 lt2 lt1 lt0 vcm ibias vdd 0 loopfilter
 """
+BYPASS_SOURCE = "rdbp sdacp dbp 250\nrdbn sdacn dbn 250\n"
 SDM3_LOOP = """xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
-xloop inp inn dacp dacn outp outn qp qn rst rstb lt4 lt3 lt2 lt1 lt0 vcm ibias1 ibias2 vdd 0 loopfilter3
+xloop inp inn dacp dacn dbp dbn outp outn qp qn rst rstb lt4 lt3 lt2 lt1 lt0 vcm ibias1 ibias2 vdd 0 loopfilter3
+""" + BYPASS_SOURCE + """\
 vlrst lrsts 0 0
 rlrst lrsts rst 1k
 vlrstb lrstbs 0 {{vdd}}

@@ -35,8 +35,11 @@ vclk clk 0 {vdd}
 vqclk qclk 0 0
 vd d 0 {vdd}
 vdn dn 0 0
-xloop inp inn dacp dacn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd 0 loopfilter3
+* Both DACs of sdm3 on the same bit: xdac drives Rd1 and Ri2, xdacb the bypass Rb; each carries the
+* noise of its own switches.
+xloop inp inn dacp dacn dbp dbn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd 0 loopfilter3
 xdac d dn clk vrefp vrefn dacp dacn bit vdd 0 dac
+xdacb d dn clk vrefp vrefn dbp dbn bitb vdd 0 dac
 xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
 xquant qp qn qclk q qb vdd 0 comparator

@@ -18,12 +18,15 @@ xwib1 ibias1 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwib2 ibias2 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * NETWORK AT TRIM CODE 12
-* Inputs idle at vcm through the 200 ohm source, the DAC outputs at vcm through its 250 ohm switch,
-* their average over a bitstream; the reset line low, its switches open.
+* Inputs idle at vcm through the 200 ohm source, the outputs of both DACs (the loop's dacp, dacn and
+* the bypass's dbp, dbn) at vcm each through its own 250 ohm switch, their average over a bitstream;
+* the reset line low, its switches open.
 rsi1 vcm inp 200
 rsi2 vcm inn 200
 rsd1 vcm dacp 250
 rsd2 vcm dacn 250
+rsb1 vcm dbp 250
+rsb2 vcm dbn 250
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vlogic high 0 {vdd}
@@ -32,7 +35,7 @@ rt3 high t3 1k
 rt2 high t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
-xnet inp inn dacp dacn via vib intp intn vga vgb outp outn qp qn rst rstb t4 t3 t2 t1 t0 vdda 0 lf3_network
+xnet inp inn dacp dacn dbp dbn via vib intp intn vga vgb outp outn qp qn rst rstb t4 t3 t2 t1 t0 vdda 0 lf3_network
 * The integrator has no DC path of its own: in the modulator the quantizer and DAC close it. Here
 * 10 MOhm across each Cint (bench only) sets its operating point with a DC gain of 400; its pole at
 * 1.8 kHz leaves the loop near its crossover untouched.

@@ -8,9 +8,16 @@
 
 * LOOP
 * Each op-amp has a bias cell of its own: the cell sources one op-amp's 10 uA into its diode.
-xloop inp inn dacp dacn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd vss loopfilter3
+xloop inp inn dacp dacn dbp dbn outp outn qp qn rst rstb t4 t3 t2 t1 t0 vcm ibias1 ibias2 vdd vss loopfilter3
 xquant qp qn clk dec decb vdd vss comparator
+* Two DACs of the same cell on the same decision and clock. xdac drives Rd1 and Ri2 (dacp, dacn)
+* and gives the bitstream; xdacb drives the bypass Rb alone (dbp, dbn), so that the current from the
+* resonator's output through Rq-Rb flows in switches of its own and makes no voltage at Rd1's node,
+* which fed it back into the integrator (design failure note, the DAC node's feedback around sdm3's
+* integrator). xdacb's bit output outb is unused and carries the load of xdac's out pin, so that
+* both cells' gate lines switch alike.
 xdac dec decb clk vrefp vrefn dacp dacn out vdd vss dac
+xdacb dec decb clk vrefp vrefn dbp dbn outb vdd vss dac
 xbias1 vdd vss ibias1 bias
 xbias2 vdd vss ibias2 bias
 
@@ -61,16 +68,18 @@ xinv_rstb ovl_l vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xbuf_ovl ovl_l vss vss vdd vdd ovl sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS
-* Trim lines run past eleven banks, as sdm's; the clock reaches the quantizer, the DAC
-* and the logic.
+* Trim lines run past eleven banks, as sdm's; the clock reaches the quantizer, both DACs
+* and the logic; dec and decb run from the quantizer to both DACs, side by side (about 15 fF each).
 xw_t4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_t0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xw_clk clk vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xw_dec dec vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-xw_decb decb vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xw_dec dec vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xw_decb decb vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* the bypass DAC's unused bit: the modulator bench's pin load on out (2 x 2 um)
+xw_outb outb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_ibias1 ibias1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xw_ibias2 ibias2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xw_bit_l bit_l vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -56,9 +56,12 @@ MISFIT_LIMIT_PCT = 2.0
 MAX_EVALUATIONS = 3000  # of the residuals; the fit of eleven parameters took 300 to 1000 at tt
 
 # The network of sdm3 as the DAC's load in the comparator and DAC transients: every node but the
-# DAC's at vcm, the reset switches open (rst at 0, rstb at vdd), the trim gates at the code.
+# DAC's at vcm, the reset switches open (rst at 0, rstb at vdd), the trim gates at the code. The
+# measured DAC is the loop DAC (dacp, dacn: Rd1 and Ri2); the bypass DAC's outputs dbp and dbn, a
+# cell of their own in sdm3, sit at vcm.
 NETWORK2 = "xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm lt4 lt3 lt2 lt1 lt0 0 lf_network"
-NETWORK3 = "xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 vdd lt4 lt3 lt2 lt1 lt0 vdd 0 lf3_network"
+NETWORK3 = ("xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 vdd lt4 lt3 lt2 lt1 lt0 vdd 0 "
+            "lf3_network")
 
 OVERLOAD_RUN = 16  # ovl_reset (rtl/ovl_reset.sv): 16 equal bits, then 2 clocks of reset
 OVERLOAD_CLOCKS = 2
@@ -82,19 +85,24 @@ def ac_control(code, supply):
 DC_PATH = re.compile(r"^rdc_([ab]) (xloop\.int[pn]) (xloop\.vi[ab]) \S+$", re.M)
 DC_PATH_1G = r"rdc_\1 \2 \3 1g"
 
-# The DAC's output resistance. The bypass's current from the resonator's output through Rq and Rb
-# flows in the DAC's on switch, and Rd1 passes the voltage that it makes to the integrator's input:
-# a positive feedback around an integrator with no DC path of its own, which puts a real pole in the
-# right half plane (design failure note, the DAC node's feedback around sdm3's integrator). Its size
-# goes as the switches' resistance, so the deck holds the DAC's own switches (cells/dac.spice) in
-# place of calibration's 250 Ohm a side. Each output sits on vrefp through its PMOS switch for one
-# bit and on vrefn through its NMOS switch for the other, and the differential loop sees the PMOS's
-# and the NMOS's on-resistance in series for either bit; so each side holds both switches in series at
-# twice the cell's width (half the on-resistance each), at their on state's own Vgs and Vbs moved to
-# vcm, behind the modulator bench's reference resistance (benches/modulator.sp).
+# The DACs' output resistance. A current into a DAC output makes a voltage in its on switch; on the
+# loop DAC's node, Rd1 passes it to the integrator's input, so a current there from the resonator's
+# output (the bypass's, when Rb hung on dacp and dacn) closed a positive feedback around the
+# integrator and put a real pole in the right half plane (design failure note, the DAC node's
+# feedback around sdm3's integrator). Its size goes as the switches' resistance, so the deck holds
+# the DAC's own switches (cells/dac.spice) in place of calibration's 250 Ohm a side, for the loop DAC
+# (dacp, dacn) and for the bypass DAC (dbp, dbn) each: switches of their own on the same reference
+# node, as in sdm3. Each output sits on vrefp through its PMOS switch for one bit and on vrefn
+# through its NMOS switch for the other, and the differential loop sees the PMOS's and the NMOS's
+# on-resistance in series for either bit; so each side holds both switches in series at twice the
+# cell's width (half the on-resistance each), at their on state's own Vgs and Vbs moved to vcm,
+# behind the modulator bench's reference resistance (benches/modulator.sp), which both DACs share.
 DAC_CELL = ROOT / "cells" / "dac.spice"
 MODULATOR_BENCH = ROOT / "benches" / "modulator.sp"
 DAC_SOURCE = "rdacp sdacp dacp 250\nrdacn sdacn dacn 250\n"
+BYPASS_SOURCE = calibration3.BYPASS_SOURCE
+# the DAC outputs that the deck drives: (instance prefix, node prefix)
+DAC_OUTPUTS = [("xdac", "dac"), ("xdb", "db")]
 DAC_SWITCHES = {"pfet": re.compile(r"^XMsw_np outn gate_n vrefp vrefp (sky130_fd_pr__pfet_01v8) ([^$\n]*)", re.M),
                 "nfet": re.compile(r"^XMsw_nn outn gate_n vrefn vss (sky130_fd_pr__nfet_01v8) ([^$\n]*)", re.M)}
 REFERENCE = re.compile(r"^rrefp vrefp_s vrefp (\S+)\s*$", re.M)
@@ -111,9 +119,9 @@ def doubled(parameters):
 
 
 def dac_output(cell=DAC_CELL, modulator=MODULATOR_BENCH):
-    """The lines that drive the loop filter's dacp and dacn in the AC deck: a vcm source a side
-    through the reference's resistance and the DAC's two on switches in series, each at twice the
-    cell's width."""
+    """The lines that drive the loop filter's dacp, dacn, dbp and dbn in the AC deck: a vcm source a
+    side through the reference's resistance, then each DAC's own two on switches in series, each at
+    twice the cell's width."""
     text = cell.read_text()
     device = {}
     for kind, pattern in DAC_SWITCHES.items():
@@ -126,16 +134,18 @@ def dac_output(cell=DAC_CELL, modulator=MODULATOR_BENCH):
     if len(found) != 1:
         raise bench.BenchError(f"{modulator.name} holds {len(found)} reference resistors rrefp, not 1")
     reference = found[0]
-    lines = ["* The DAC's outputs: each side's PMOS and NMOS switch on, in series at twice the width, at",
+    lines = ["* The DACs' outputs: each side's PMOS and NMOS switch on, in series at twice the width, at",
              "* the modulator's Vgs and Vbs moved to vcm (gate vcm - vrefp and vcm + vdd - vrefn, NMOS body",
-             "* vcm - vrefn), behind the reference's resistance (model bench, the DAC's output resistance)",
+             "* vcm - vrefn), behind the reference's resistance (model bench, the DACs' output resistance);",
+             "* the loop DAC (dacp, dacn) and the bypass DAC (dbp, dbn) each on switches of its own",
              "vdacgp dacgp 0 {-vref}",
              "vdacgn dacgn 0 {vdd+vref}",
              "vdacbn dacbn 0 {vref}"]
     for side in "pn":
-        lines += [f"rdacr{side} sdac{side} dacr{side} {reference}",
-                  f"xdacp{side} dacm{side} dacgp dacr{side} dacr{side} {device['pfet']}",
-                  f"xdacn{side} dac{side} dacgn dacm{side} dacbn {device['nfet']}"]
+        lines.append(f"rdacr{side} sdac{side} dacr{side} {reference}")
+        for instance, node in DAC_OUTPUTS:
+            lines += [f"{instance}p{side} {node}m{side} dacgp dacr{side} dacr{side} {device['pfet']}",
+                      f"{instance}n{side} {node}{side} dacgn {node}m{side} dacbn {device['nfet']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -147,7 +157,9 @@ def ac_deck(header, netlist, code, supply):
         raise bench.BenchError("the loop filter deck names a node inside xnet, which ngspice does not join")
     if loop.count(DAC_SOURCE) != 1:
         raise bench.BenchError("calibration3's loop filter deck does not drive the DAC's outputs through 250 Ohm once")
-    loop = loop.replace(DAC_SOURCE, dac_output()).replace(
+    if loop.count(BYPASS_SOURCE) != 1:
+        raise bench.BenchError("calibration3's loop filter deck does not drive the bypass DAC's outputs through 250 Ohm once")
+    loop = loop.replace(BYPASS_SOURCE, "").replace(DAC_SOURCE, dac_output()).replace(
         "outputs held at vcm through the DAC switch's 250 ohm.", "outputs held at vcm through the DAC's own switches.")
     text = calibration.deck("model3: sdm3's loop filter AC at the code found, from the input and from the DAC",
                             header, netlist, calibration.HELD, ac_control(code, supply), loop)

@@ -72,14 +72,20 @@ def test_the_ac_deck_holds_the_integrator_by_1_gohm_and_keeps_the_reset_source_a
 def test_the_ac_deck_drives_the_dac_outputs_through_the_dac_cells_switches_at_twice_the_width():
     text = bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
     lines = text.splitlines()
-    assert not [line for line in lines if line.startswith("rdac") and line.endswith(" 250")]
-    # cells/dac.spice: PMOS w=36 nf=8, NMOS w=15 nf=4, both l=0.15; the modulator bench's 5 Ohm
+    assert not [line for line in lines if line[:1] == "r" and line.endswith(" 250")]
+    # cells/dac.spice: PMOS w=36 nf=8, NMOS w=15 nf=4, both l=0.15; the modulator bench's 5 Ohm.
+    # The loop DAC (dacp, dacn) and the bypass DAC (dbp, dbn) each on switches of their own, from
+    # the same reference node.
     for side in "pn":
         assert f"rdacr{side} sdac{side} dacr{side} 5" in lines
-        assert (f"xdacp{side} dacm{side} dacgp dacr{side} dacr{side} sky130_fd_pr__pfet_01v8 "
-                "w=72 l=0.15 nf=16 ad=10.44 as=13.05 pd=76.64 ps=95.8") in lines
-        assert (f"xdacn{side} dac{side} dacgn dacm{side} dacbn sky130_fd_pr__nfet_01v8 "
-                "w=30 l=0.15 nf=8 ad=4.35 as=6.526 pd=32.32 ps=48.48") in lines
+        for instance, node in [("xdac", "dac"), ("xdb", "db")]:
+            assert (f"{instance}p{side} {node}m{side} dacgp dacr{side} dacr{side} sky130_fd_pr__pfet_01v8 "
+                    "w=72 l=0.15 nf=16 ad=10.44 as=13.05 pd=76.64 ps=95.8") in lines
+            assert (f"{instance}n{side} {node}{side} dacgn {node}m{side} dacbn sky130_fd_pr__nfet_01v8 "
+                    "w=30 l=0.15 nf=8 ad=4.35 as=6.526 pd=32.32 ps=48.48") in lines
+    assert len([line for line in lines if line.startswith("rdacr")]) == 2
+    # the loop filter's own pins: dacp dacn, then dbp dbn
+    assert "xloop inp inn dacp dacn dbp dbn outp outn qp qn" in text
     # the on state's Vgs and Vbs moved to vcm: PMOS gate at vcm - vrefp, NMOS gate at vcm + vdd - vrefn,
     # NMOS body at vcm - vrefn
     assert {"vdacgp dacgp 0 {-vref}", "vdacgn dacgn 0 {vdd+vref}", "vdacbn dacbn 0 {vref}"} <= set(lines)
@@ -120,6 +126,27 @@ def test_the_ac_deck_fails_without_calibrations_dac_source(monkeypatch):
     monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("sdacp dacp 250", "sdacp dacp 100"))
     with pytest.raises(bench.BenchError):
         bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+
+
+def test_the_ac_deck_fails_without_the_bypass_dacs_source(monkeypatch):
+    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("sdacn dbn 250", "sdacn dbn 100"))
+    with pytest.raises(bench.BenchError):
+        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+
+
+def test_the_transient_network_puts_the_loop_dac_on_dacp_dacn_and_the_bypass_dac_at_vcm():
+    """NETWORK3 against lf3_network's pins in levels/loopfilter3.spice."""
+    header = [line for line in (ROOT / "levels" / "loopfilter3.spice").read_text().splitlines()
+              if line.startswith(".subckt lf3_network ")]
+    assert len(header) == 1
+    pins = header[0].split()[2:]
+    words = bench3.NETWORK3.split()
+    assert words[-1] == "lf3_network" and len(words) == len(pins) + 2
+    node = dict(zip(pins, words[1:-1]))
+    assert (node["dacp"], node["dacn"]) == ("dacp", "dacn")
+    assert (node["dbp"], node["dbn"]) == ("vcm", "vcm")
+    assert (node["rst"], node["rstb"], node["vdd"], node["vss"]) == ("0", "vdd", "vdd", "0")
+    assert [node[f"t{bit}"] for bit in range(4, -1, -1)] == ["lt4", "lt3", "lt2", "lt1", "lt0"]
 
 
 def test_the_ac_deck_fails_on_a_node_inside_xnet(monkeypatch):
