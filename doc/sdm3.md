@@ -8,7 +8,7 @@ The target is pydsm's `synthesizeNTF(3, 32, 1, 1.40, 0)`: one zero at DC, a pair
 
 ```
  inp/inn --Rin1--+--[ integrator: opamp #2, Cint ]--+--Rc (from outn)--------+--[ CXX resonator, f0 ]--+--Rq--> comparator --> dac
- dacn    --Rd1--/                                   \--Rc'-Cc' (from outp)--/   dacn --Ri2             dac out --Rb (bypass)
+ dacn    --Rd1--/                                   \--Rc'-Cc' (from outp)--/   dacn --Ri2             dbn --Rb (bypass)
 ```
 
 The half-circuit's state equations are in model/loop3_model.py, beside sdm's. With ideal op-amps the loop filter from the DAC to the resonator's output y is
@@ -17,7 +17,7 @@ The half-circuit's state equations are in model/loop3_model.py, beside sdm's. Wi
     y  = (R0/Rc) Hc(s) o1 + (R0/Ri2) (1 + s/wx)/(1 + s²/w0²) d,   wx = √3 w0
     Hc(s) = (1 + s/wx)(1 + (1 − ρ) s/wp) / ((1 + s/wp)(1 + s²/w0²)),  ρ = Rc/Rc',  wp = 1/(Rc' Cc')
 
-and the quantizer sees −kq (y + w d), w = Rq/Rb. Every DAC path has the sign of an integrator: the integrator inverts, and its outn feeds side a's virtual ground through Rc, so that the integrator's path reaches y with the sign of the resonator's own DAC path. With wp = wx the branch Rc'–Cc' from the integrator's outp into the same virtual ground cancels the resonator's intrinsic zero at wx and leaves one at wx/(1 − ρ) (finding 9).
+and the quantizer sees −kq (y + w d), w = Rq/Rb. In the circuit Rb hangs on a DAC of its own (dbp, dbn: a second dac cell on the same bit), so that the current that Rq–Rb carries from y flows in switches that feed neither Rd1 nor Ri2 (design failure note, sdm3's integrator: a positive feedback through the DAC's output resistance). Every DAC path has the sign of an integrator: the integrator inverts, and its outn feeds side a's virtual ground through Rc, so that the integrator's path reaches y with the sign of the resonator's own DAC path. With wp = wx the branch Rc'–Cc' from the integrator's outp into the same virtual ground cancels the resonator's intrinsic zero at wx and leaves one at wx/(1 − ρ) (finding 9).
 
 A single-bit quantizer takes no notice of the loop's scale, so the design is the normalised loop of the NTF (quantizer gain 1) scaled by 0.25 at the quantizer input (model/loop3_model.py, LOOP_SCALE). At that scale the resonator's output swings about 0.18 V per side at −3.5 dBFS (model, design fit, 16384 clocks), 2.3 times sdm's level at the comparator; Rc and Rc' load each integrator output with 14 kΩ, which op-amp #2's phase margin in the integrator (the circuit's row) has to carry; the DAC's load stays near sdm's; and the thermal noise of Rc and Ri2, referred to the input through the integrator's gain, adds about 6 µV per side over the band against the 20 µV of Rin1 and Rd1 (hand estimate; the noise bench on transistors is the circuit's row). A second cut at 0.1075, which gave sdm's Rq/Rb, lightened that load to 33 kΩ for 10 µV of noise; the circuit was built at 0.25 and keeps it. The model's out-of-band gain is taken at the normalised quantizer gain 1/(0.25 kq).
 
@@ -100,9 +100,9 @@ Tests (tests/test_loop3_model.py, 17 cases): the state equations' open loop agai
 
 ## Model bench
 
-model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz at 50 points a decade, and 250 to 650 kHz at 4000, every 8th taken), from 1 kHz to 10 MHz, by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit or without convergence; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Two parameters are not fitted on their own, since y holds them only together with others: the integrator's gain stays the design's at the code found (Cint is a bank on the same code), and R0/Rc takes the product; the integrator's DC gain is the resonator's fitted A0 (the same cell), and integrator_leak_hz takes the rest of the integrator's pole (fitted apart, the two ran to an A0 of 1.7 against a leak of −576 kHz at tt, with the same misfit). The deck is calibration3's, with its DC paths across Cint made 1 GOhm (design failure note, the sdm3 loop filter's AC deck) and the DAC's outputs driven through the DAC cell's own switches in place of calibration's 250 Ω a side: on each side the PMOS and the NMOS switch in series at twice the cell's width, at their on state's Vgs and Vbs moved to vcm, behind the modulator bench's 5 Ω of reference (for either bit the differential loop sees one PMOS and one NMOS on; next paragraph). Above 10 MHz the op-amps' second poles and the resistors' distributed capacitance act, as in sdm's fit, and the input's path lies 70 dB down.
+model/bench3.py (bench model3 in signoff/sdm3.toml) runs, at one corner, the calibration search on transistors with the modulator bench's clock and reset (sdm's search: one code for every bank), the AC of sdm3's loop filter (levels/loopfilter3.spice, both op-amps extracted, the reset switches open, calibration3's deck) at the code found, driven from the input and from the DAC, and sdm's comparator-ramp and DAC-edge transients with sdm3's network as the DAC's load. It fits the model's loop-filter parameters to y/d and y/u of both sweeps (1 kHz to 30 MHz at 50 points a decade, and 250 to 650 kHz at 4000, every 8th taken), from 1 kHz to 10 MHz, by least squares on the log of the complex ratio, each sweep weighted alike, and fails above 2% rms misfit or without convergence; the quantizer gain, bypass weight and quantizer pole come from q as in sdm's bench. Two parameters are not fitted on their own, since y holds them only together with others: the integrator's gain stays the design's at the code found (Cint is a bank on the same code), and R0/Rc takes the product; the integrator's DC gain is the resonator's fitted A0 (the same cell), and integrator_leak_hz takes the rest of the integrator's pole (fitted apart, the two ran to an A0 of 1.7 against a leak of −576 kHz at tt, with the same misfit). The deck is calibration3's, with its DC paths across Cint made 1 GOhm (design failure note, the sdm3 loop filter's AC deck) and both DACs' outputs driven through the DAC cell's own switches in place of calibration's 250 Ω a side: on each side, for the loop DAC (dacp, dacn: Rd1 and Ri2) and for the bypass DAC (dbp, dbn: Rb) each, the PMOS and the NMOS switch in series at twice the cell's width, at their on state's Vgs and Vbs moved to vcm, behind the modulator bench's 5 Ω of reference, which both DACs share as in the modulator (for either bit the differential loop sees one PMOS and one NMOS on; next paragraph). Above 10 MHz the op-amps' second poles and the resistors' distributed capacitance act, as in sdm's fit, and the input's path lies 70 dB down.
 
-The transistor loop filter needs the conductance across Cint, and a negative one: its integrator has a real pole in the right half plane. The DAC's outputs feed Rd1, Ri2 and the bypass Rb alike; the bypass carries a current from the resonator's output (through Rq and Rb) into the DAC's on switch, whose resistance Rdac turns it into a voltage that Rd1 passes to the integrator. Around the integrator, which has no DC path of its own, that is a positive feedback κ = (R0/Rc) Rdac/(Rq + Rb + Rdac), and it puts the integrator's pole at about fI (κ − 2/A) with fI = 1/(2π Rd1 Cint) and A the op-amp's gain (design failure note, sdm3's integrator: a positive feedback through the DAC's output resistance, which gives the diagnosis: without Rb, or with an ideal DAC, the pole goes back to the finite gain's −1.3 kHz at tt; op-amp #2 and its load are not the cause). integrator_leak_hz stands for −κ fI together with the part of the integrator's finite-gain pole that the resonator's A0, to which the integrator's is tied, does not give; only their sum, the integrator's net pole, is read from y. The fitted A0 is the value that makes the two op-amps' tied one-pole models fit y best, not either op-amp's own gain: in place, from the loop filter's AC at tt, op-amp #2 shows 60.7 dB under Rc and Rc'–Cc' (65.5 dB without them) and op-amp #1 63.8 dB. With calibration's 250 Ω a side in the deck (revisions 38d6037 to f3779f9) the fit read integrator_leak_hz = −14.3 kHz and A0 = 54.2 dB at tt, a net pole near +11.4 kHz; the DAC's switches (135 Ω PMOS and 74 Ω NMOS on at tt) give −5.9 kHz and 59.0 dB, a net pole of +4.2 kHz (+4.8 and +3.8 kHz at ss_cold and ff_hot, Results), as the modulator's DAC makes it. Inside the modulator the DAC closes the loop around it; the model, which holds it, converts and stays stable (Results). The same pole is why the model's resonance is read from the state equations (model/model3_run.py, resonance_khz: the peak of the open loop's |y/u| on the grid of the transistors' fine sweep, found by the calibration bench's finder) and not from the compiled model's AC job, which runs the open loop in time and grows without bound. The figures:
+While the bypass Rb shared the DAC's outputs with Rd1 and Ri2 (revisions up to a18e76d), the transistor loop filter needed the conductance across Cint, and a negative one: its integrator had a real pole in the right half plane. The bypass carried a current from the resonator's output (through Rq and Rb) into the DAC's on switch, whose resistance Rdac turned it into a voltage that Rd1 passed to the integrator. Around the integrator, which has no DC path of its own, that is a positive feedback κ = (R0/Rc) Rdac/(Rq + Rb + Rdac), and it put the integrator's pole at about fI (κ − 2/A) with fI = 1/(2π Rd1 Cint) and A the op-amp's gain (design failure note, sdm3's integrator: a positive feedback through the DAC's output resistance, which gives the diagnosis). With calibration's 250 Ω a side in the deck (revisions 38d6037 to f3779f9) the fit read integrator_leak_hz = −14.3 kHz and A0 = 54.2 dB at tt, a net pole near +11.4 kHz; with the DAC's switches (135 Ω PMOS and 74 Ω NMOS on at tt; revision f9764a6) −5.9 kHz and 59.0 dB, a net pole of +4.2 kHz (+4.8 and +3.8 kHz at ss_cold and ff_hot). The circuit now gives Rb a DAC of its own (revision 1ca5524), and the only path left from the bypass current to Rd1's node is the reference pins' 5 Ω, which both DACs share: κ = (R0/Rc) · 5 Ω/(Rq + Rb) = 0.00036, +0.25 kHz at the integrator (hand estimate). The fit now reads integrator_leak_hz = +0.33 kHz and A0 = 65.8 dB at tt, a net pole of −1.10 kHz (−1.15 and −1.32 kHz at ss_cold and ff_hot, Results): a plain integrator with its finite gain's pole in the left half plane, as the diagnosis's deck without Rb gave (−1.3 kHz at tt). integrator_leak_hz stands for the part of the integrator's net pole that the resonator's A0, to which the integrator's is tied, does not give, and for the little feedback left; only their sum is read from y. The fitted A0 is the value that makes the two op-amps' tied one-pole models fit y best, not either op-amp's own gain: in place, from the loop filter's AC at tt (the diagnosis deck, revision f3779f9), op-amp #2 shows 60.7 dB under Rc and Rc'–Cc' (65.5 dB without them) and op-amp #1 63.8 dB. The model's resonance is read from the state equations (model/model3_run.py, resonance_khz: the peak of the open loop's |y/u| on the grid of the transistors' fine sweep, found by the calibration bench's finder) and not from the compiled model's AC job, which runs the open loop in time and grew without bound while the fitted integrator had its pole in the right half plane. The figures:
 
 | figure | how |
 |---|---|
@@ -116,39 +116,39 @@ The transistor loop filter needs the conductance across Cint, and a negative one
 
 ## Results
 
-From `signoff sim signoff/sdm3.toml model3 --corner C` at revision f9764a6 (the deck's DAC on its own switches), the three corners at once, 5.2 to 5.5 minutes each (op-amps extracted, the other cells schematics, sdm3's loop filter as levels/loopfilter3.spice holds it). Every figure is the model's with this corner's transistor parameters.
+From `signoff sim signoff/sdm3.toml model3 --corner C` at revision 1ca5524 (the bypass Rb on a DAC of its own; the deck drives both DACs through their own switches), tt and ff_hot at once and ss_cold after them, each beside the transistor modulator's run, 5.3 to 5.9 minutes each (op-amps extracted, the other cells schematics, sdm3's loop filter as levels/loopfilter3.spice holds it). Every figure is the model's with this corner's transistor parameters. The last column gives tt at revision f9764a6, where Rb shared the DAC's outputs with Rd1 and Ri2 (the same deck's DAC switches).
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| code found | | 11 | 2 | 23 |
-| fit's rms misfit, 1 kHz to 10 MHz (%) | ≤ 2 | 0.20 | 0.19 | 0.19 |
-| op-amps' A0 (dB), integrator and resonator alike | | 59.0 | 60.2 | 57.2 |
-| GBW, integrator / resonator (MHz) | | 114.2 / 123.2 | 90.2 / 97.5 | 145.1 / 154.0 |
-| integrator_leak_hz (kHz) | | −5.89 | −6.34 | −5.85 |
-| integrator's net pole, −leak − 2 fI/A0 (kHz) | | +4.2 | +4.8 | +3.8 |
-| R0/Rc, Rc/Rc', R0/Ri2 fitted | | 8.460, 0.5433, 4.059 | 8.511, 0.5405, 4.063 | 8.403, 0.5461, 4.054 |
-| bypass weight, quantizer gain, quantizer pole (ns) | | 0.0891, 0.918, 0.32 | 0.0911, 0.916, 0.39 | 0.0870, 0.919, 0.26 |
-| DAC delay from the sampling edge (ns) | | 15.935 | 16.027 | 15.882 |
-| peak SNDR, 8 tones (dB), row model3_sndr_peak | ≥ 65 | 66.45 | 66.65 | 66.35 |
-| peak level (dBFS) | | −3.0 | −3.25 | −3.0 |
-| SNDR of 480 kHz at the peak level (dB), row model3_sndr_480k | ≥ 62 | 67.52 | 68.08 | 67.53 |
-| SFDR at the peak level (dB), row model3_sfdr | ≥ 70 | 66.42 (missed) | 67.91 (missed) | 66.48 (missed) |
-| out-of-band gain | | 1.469 | 1.464 | 1.467 |
-| out-of-band gain, RC −5% and duty 45% or 55% | | 1.547 | 1.560 | 1.555 |
-| transistor loop's resonance (kHz) | | 389.20 | 395.13 | 391.71 |
-| model against it (%), row model3_f0_match | ±3 | +0.0009 | +0.0009 | +0.0007 |
-| longest run to the peak level + 1 dB, row model3_stable_range | ≤ 15 | 16 (missed) | 14 | 15 |
-| recovery after a 0 dBFS burst (dB), row model3_overload_recovery | ±1 | −0.24 | +0.07 | −0.24 |
+| figure | limit | tt | ss_cold | ff_hot | tt, Rb on the loop's DAC |
+|---|---|---|---|---|---|
+| code found | | 11 | 2 | 23 | 11 |
+| fit's rms misfit, 1 kHz to 10 MHz (%) | ≤ 2 | 0.24 | 0.25 | 0.21 | 0.20 |
+| op-amps' A0 (dB), integrator and resonator alike | | 65.8 | 69.9 | 61.9 | 59.0 |
+| GBW, integrator / resonator (MHz) | | 107.3 / 133.2 | 85.5 / 104.5 | 134.6 / 169.0 | 114.2 / 123.2 |
+| integrator_leak_hz (kHz) | | +0.33 | +0.66 | +0.12 | −5.89 |
+| integrator's net pole, −leak − 2 fI/A0 (kHz) | | −1.10 | −1.15 | −1.32 | +4.2 |
+| R0/Rc, Rc/Rc', R0/Ri2 fitted | | 8.276, 0.5413, 4.015 | 8.309, 0.5384, 4.015 | 8.230, 0.5443, 4.013 | 8.460, 0.5433, 4.059 |
+| bypass weight, quantizer gain, quantizer pole (ns) | | 0.0897, 0.918, 0.32 | 0.0917, 0.916, 0.39 | 0.0876, 0.919, 0.26 | 0.0891, 0.918, 0.32 |
+| DAC delay from the sampling edge (ns) | | 15.934 | 16.026 | 15.881 | 15.935 |
+| peak SNDR, 8 tones (dB), row model3_sndr_peak | ≥ 65 | 66.41 | 66.59 | 66.46 | 66.45 |
+| peak level (dBFS) | | −3.25 | −3.25 | −3.25 | −3.0 |
+| SNDR of 480 kHz at the peak level (dB), row model3_sndr_480k | ≥ 62 | 68.15 | 68.33 | 67.79 | 67.52 |
+| SFDR at the peak level (dB), row model3_sfdr | ≥ 70 | 68.32 (missed) | 66.99 (missed) | 67.52 (missed) | 66.42 (missed) |
+| out-of-band gain | | 1.479 | 1.474 | 1.474 | 1.469 |
+| out-of-band gain, RC −5% and duty 45% or 55% | | 1.558 | 1.551 | 1.555 | 1.547 |
+| transistor loop's resonance (kHz) | | 390.61 | 396.72 | 393.06 | 389.20 |
+| model against it (%), row model3_f0_match | ±3 | +0.0005 | +0.0005 | +0.0004 | +0.0009 |
+| longest run to the peak level + 1 dB, row model3_stable_range | ≤ 15 | 13 | 14 | 13 | 16 (missed) |
+| recovery after a 0 dBFS burst (dB), row model3_overload_recovery | ±1 | +0.00 | +0.20 | −0.20 | −0.24 |
 
-The SFDR misses 70 dB at every corner, and the stable range misses at tt by one clock; the four other rows hold at every corner. The out-of-band gain of the transistor loop is 1.46 to 1.47 at each corner, above the design fit's 1.40: the fitted loop carries the integrator's right-half-plane pole and op-amps of 57 to 60 dB in place of the design's 85 dB, and its bypass weight and quantizer gain are the transistors'. With RC −5% and a 45/55% duty it reaches 1.55 to 1.56. The stable range turns on the peak level: at ss_cold the peak lies at −3.25 dBFS and the longest run to −2.25 dBFS is 14; at tt and ff_hot it lies at −3.0 dBFS, and the records at −2.0 dBFS hold runs of 16 at tt (the 60 kHz tone, duty 55%, RC −5%; 15 at 180 and 480 kHz) and 15 at ff_hot. The design fit itself, run in the model alone with ss_cold's op-amp and DAC, peaks at −3.0 dBFS and gives the same run of 16 at −2.0 dBFS (Attempts). With calibration's 250 Ω in the deck (revision 38d6037) the peaks lay at −3.25 to −4.0 dBFS, the longest runs were 14, 11 and 14 and the SFDR 66.58, 69.47 and 66.85 dB at tt, ss_cold and ff_hot; the peak SNDR, 66.29, 66.60 and 66.15 dB, moves by under 0.2 dB with the DAC's switches, inside the SNDR curve's flat top (within 0.25 dB from −4 to −2.75 dBFS), whose highest step sets the level the stable range is taken from.
+The SFDR misses 70 dB at every corner; the five other rows hold at every corner, the stable range among them, which missed at tt by one clock while Rb shared the loop's DAC. The integrator's net pole now lies in the left half plane at every corner, near the finite gain's (hand estimate above: −1.35 kHz from the op-amp's gain, +0.25 kHz from the shared reference's 5 Ω), and the fit's A0 rose by 3 to 10 dB, since it no longer has to take the pole's move. The transistor loop's resonance moved up by 1.4 to 1.6 kHz: the bypass current's voltage on the DAC node also reached the resonator's virtual ground through Ri2. The out-of-band gain of the transistor loop is 1.47 to 1.48 at each corner, above the design fit's 1.40: the fitted loop carries op-amps of 62 to 70 dB in place of the design's 85 dB, and its bypass weight and quantizer gain are the transistors'. With RC −5% and a 45/55% duty it reaches 1.55 to 1.56. The stable range turns on the peak level: at every corner the peak now lies at −3.25 dBFS, and the longest run to −2.25 dBFS is 13 at tt and ff_hot and 14 at ss_cold (the 60 kHz tone, RC −5%, both duties). The SNDR curve has a flat top (within 0.25 dB from −4 to −2.75 dBFS at revision f9764a6), whose highest step sets that level; the design fit itself, run in the model alone with ss_cold's op-amp and DAC, peaks at −3.0 dBFS and gives a run of 16 at −2.0 dBFS (Attempts). With calibration's 250 Ω in the deck (revision 38d6037) the peaks lay at −3.25 to −4.0 dBFS, the longest runs were 14, 11 and 14 and the SFDR 66.58, 69.47 and 66.85 dB at tt, ss_cold and ff_hot, and the peak SNDR 66.29, 66.60 and 66.15 dB. At revision f9764a6 (Rb on the loop's DAC, the deck's DAC on its own switches) ss_cold and ff_hot gave: A0 60.2 and 57.2 dB, leak −6.34 and −5.85 kHz (net poles +4.8 and +3.8 kHz), peak SNDR 66.65 and 66.35 dB at −3.25 and −3.0 dBFS, SFDR 67.91 and 66.48 dB, 480 kHz 68.08 and 67.53 dB, out-of-band gain 1.464 and 1.467 (stressed 1.560 and 1.555), longest runs 14 and 15, recovery +0.07 and −0.24 dB.
 
 The sdm model bench at ss_cold (`signoff sim signoff/sdm.toml model --corner ss_cold`) gave the same figures, parameters and level sweep at revisions 8f33d5a, 6ac83b2 (Model) and 00711f6, which shares the benches' transients and the model's elimination step between the two orders (6.2 minutes, beside the next run). At 00711f6 the sdm3 model bench at tt gave every row's figure of revision 38d6037 again to the last digit (6.8 minutes; its parameter file differs only in a note's wording), and so did it at f3779f9, the last revision with calibration's 250 Ω in the deck (peak 66.29 dB at −3.25 dBFS, SFDR 66.58 dB, 480 kHz 67.97 dB, longest run 14, recovery −0.18 dB, leak −14.26 kHz, A0 54.19 dB).
 
-Not run: mismatch samples of the model bench; the model with the comparator's mismatch offset or thermal noise, which it does not hold (as sdm's: the model bench document, Not done); the transistor modulator of sdm3, which is the circuit's.
+Not run: mismatch samples of the model bench; the model with the comparator's mismatch offset or thermal noise, which it does not hold (as sdm's: the model bench document, Not done); the sdm model bench after the change, which holds none of sdm3's files. The transistor modulator of sdm3 is the circuit's (sdm3: the circuit and its transistor runs).
 
 ## Attempts on the SFDR
 
-The SFDR of the 8 tones at the peak level misses 70 dB at every corner. The worst tone is 161.6 kHz (bin 331), whose third harmonic at 484.9 kHz lies where the NTF has risen from its zero at 387 kHz: at −3.0 dBFS the spur is 66.45 dB below the tone both in the model's design fit and in pydsm's simulateDSM on the target NTF itself, and the 8 tones' smallest SFDR on the target is 70.3 dB at −4.0 dBFS, 69.5 dB at −3.5 dBFS and 66.45 dB at −3.0 dBFS (run by hand in the venv, simulateDSM of `synthesizeNTF(3, 32, 1, 1.40, 0)` on the bench's 8 tones and phases, 2^16 clocks). It is the target's, and it turns on where the flat top of the SNDR curve (within 0.25 dB from −4 to −2.75 dBFS) puts the peak: with the deck's DAC on its own switches (Results), ss_cold's peak at −3.25 dBFS gives 67.9 dB, tt's and ff_hot's at −3.0 dBFS 66.4 and 66.5 dB; with calibration's 250 Ω (revision 38d6037) ss_cold's peak lay at −4.0 dBFS and gave 69.5 dB.
+The SFDR of the 8 tones at the peak level misses 70 dB at every corner. The worst tone is 161.6 kHz (bin 331), whose third harmonic at 484.9 kHz lies where the NTF has risen from its zero at 387 kHz: at −3.0 dBFS the spur is 66.45 dB below the tone both in the model's design fit and in pydsm's simulateDSM on the target NTF itself, and the 8 tones' smallest SFDR on the target is 70.3 dB at −4.0 dBFS, 69.5 dB at −3.5 dBFS and 66.45 dB at −3.0 dBFS (run by hand in the venv, simulateDSM of `synthesizeNTF(3, 32, 1, 1.40, 0)` on the bench's 8 tones and phases, 2^16 clocks). It is the target's, and it turns on where the flat top of the SNDR curve (within 0.25 dB from −4 to −2.75 dBFS) puts the peak: with Rb on a DAC of its own (Results, revision 1ca5524) every corner's peak lies at −3.25 dBFS and gives 68.3, 67.0 and 67.5 dB at tt, ss_cold and ff_hot; with Rb on the loop's DAC and the deck's DAC on its own switches (revision f9764a6), ss_cold's peak at −3.25 dBFS gave 67.9 dB, tt's and ff_hot's at −3.0 dBFS 66.4 and 66.5 dB; with calibration's 250 Ω (revision 38d6037) ss_cold's peak lay at −4.0 dBFS and gave 69.5 dB.
 
 Three other targets were fitted and run in the model alone (`build/venv/bin/python3 model/loop3_fit.py --h-inf H --write build/attempts/loop_H.txt`, then `model/model3_run.py build/attempts/loop_H.txt --out build/attempts/run_H` and `... --stress-levels=-3.5,-3.0,-2.75,-2.5,-2.25,-2.0` for the longest run at fixed levels, RC −5% and duty 45/55%, reset off; revision 38d6037, 10 to 20 s each). Each is a whole loop: its own fit with ss_cold's op-amp, DAC delay and quantizer pole, as the design's.
 
@@ -163,4 +163,4 @@ Three other targets were fitted and run in the model alone (`build/venv/bin/pyth
 | longest run at −2.5 / −2.25 / −2.0 dBFS, stressed | 12 / 13 / 14 | 12 / 14 / 16 | 13 / 15 / 18 | 14 / 17 / 58 |
 | recovery (dB) | −0.04 | −0.12 | +0.03 | −0.10 |
 
-None reaches 70 dB. A higher out-of-band gain buys up to 2.7 dB of SFDR only where its peak falls lower (1.45, at −4.0 dBFS), and it costs the stable range: at 1.45 a record at −2.0 dBFS holds a run of 18, at 1.50 one at −2.0 dBFS runs away (58), against 16 at 1.40 and 14 at 1.35. A lower one (1.35) lengthens the stable range but loses 1.3 dB of peak SNDR, leaving 0.3 dB over the 65 dB row, and 1.1 dB of SFDR. So the design keeps 1.40 (finding 10), and the SFDR row stays open with its best figure, 67.91 dB at ss_cold (66.42 dB at tt, the worst corner; revision f9764a6). Not tried: NTF zeros away from 387 kHz, which would move the resonator off the calibration's target; dither, which the circuit has no source for.
+None reaches 70 dB. A higher out-of-band gain buys up to 2.7 dB of SFDR only where its peak falls lower (1.45, at −4.0 dBFS), and it costs the stable range: at 1.45 a record at −2.0 dBFS holds a run of 18, at 1.50 one at −2.0 dBFS runs away (58), against 16 at 1.40 and 14 at 1.35. A lower one (1.35) lengthens the stable range but loses 1.3 dB of peak SNDR, leaving 0.3 dB over the 65 dB row, and 1.1 dB of SFDR. So the design keeps 1.40 (finding 10), and the SFDR row stays open with its best figure, 68.32 dB at tt (66.99 dB at ss_cold, the worst corner; revision 1ca5524). Not tried: NTF zeros away from 387 kHz, which would move the resonator off the calibration's target; dither, which the circuit has no source for.
