@@ -1,6 +1,6 @@
 # CI time
 
-CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml and signoff/sdm.toml side by side. It aims at 30 minutes on 8 cores, planted faults included. This note gives where the time goes, what was changed, and the time to expect.
+CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml, signoff/sdm.toml and, since revision 731c61a, signoff/sdm3.toml side by side. It aims at 30 minutes on 8 cores, planted faults included; with sdm3 it takes about 38 minutes (With sdm3, below). This note gives where the time goes, what was changed, and the time to expect.
 
 ## Where the time goes
 
@@ -103,6 +103,23 @@ Each pair of runs differs by 0.7 to 2.3 dB in SNDR and up to 2.4 dB in the noise
 A second run, on a fresh clone of revision 138400f with `HOME=$(mktemp -d) bash .ci/run`, took 1270 s (spec check 1159 s, faults 37 s) with the same figures.
 
 The spec check is the modulator's 20 minutes plus the 1.5 minutes before it starts; every other bench, mismatch samples included, runs beside it on the remaining four cores. Against d2278ac's 3347 s, the core split took about 18 minutes off the spec check and the divider fault's short bench about 14 minutes off the faults. The estimate that this note gave before the core split, 43 minutes, assumed the modulator's half speed would stay.
+
+## With sdm3
+
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of revision 731c61a in /tmp, on the 8-core machine with nothing else running: 2311 s (38.5 minutes), exit 0. signoff/opamp.toml SIGNOFF PASS; signoff/sdm.toml SIGNOFF OPEN with the same figures and open items as revision 1012438 (spec 43 of 44, goals 29 of 31, faults 3 of 3); signoff/sdm3.toml SIGNOFF OPEN, spec 32 of 33 (only model3_sfdr, pending), fault 1 of 1.
+
+| stage | wall time |
+|---|---|
+| Python tests, 383 | 105 s |
+| signoff/sdm.toml on 4 cores: spec check | 2015 s |
+| sdm's modulator bench within it, started 3 to 5.5 minutes in | 22.0, 24.1 and 23.2 minutes at tt, ss_cold and ff_hot (0.31 to 0.34 s a clock) |
+| signoff/sdm.toml planted faults, three | 76 s |
+| signoff/sdm3.toml on 4 cores: spec check | 2090 s |
+| sdm3's whole transient within it (2712 clocks), started 3.5 minutes in | 31.8, 34.8 and 29.3 minutes at tt, ss_cold and ff_hot (0.65 to 0.77 s a clock) |
+| sdm3's model bench within it, one corner after another on the fourth core | 5.9 to 6.3 minutes a corner |
+| signoff/sdm3.toml planted fault | 3 s |
+
+sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a clock of it costs about 2.2 times one of sdm's (two op-amps, two DACs, the integrator's extra nodes, and xtrtol 1 where sdm runs at 2, since at 2 its quantizer decided one input of 2.14 mV wrongly at ff_hot). The 64-clock pilot at ss_cold took 29.4 s alone at xtrtol 2, 0.46 s a clock (design review, finding 12); the bench's 2712 clocks are the fewest that hold calibration, the 200-clock burst, 300 clocks of recovery and the 2048 measured clocks. With 8 cores and six long transients, sdm's modulator also ran 11 to 17% slower than with 7 cores for sdm alone. Not tried: fewer recovery clocks, sdm3's transient at xtrtol 2 with a check of its decisions at ff_hot, or running sdm3's benches in another order.
 
 ## Not done
 
