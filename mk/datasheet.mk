@@ -15,4 +15,4 @@ datasheet: setup
 	$(PYTHON) tools/plot_spectrum.py $(SIGNOFF_SPEC)/modulator/tt doc/plots/spectrum_tt.png \
 		--title "Bitstream spectrum, extracted op-amp in the loop, tt, $(RUN)"
 	$(PYTHON) tools/plot_sdm3_run.py $(SIGNOFF_SPEC3)/modulator3/tt doc/plots/sdm3_run_tt.png \
-		--title "sdm3 on transistors, extracted op-amps, tt, $(RUN)"
+		--title "sdm3, extracted op-amps, tt, $(RUN)"
