@@ -220,24 +220,24 @@ The plan's third-order variant sdm3 was reviewed before any of it was built (arc
      - serious
      - A cross-coupled Rc'-Cc' from the integrator output to the opposite virtual ground (Rc/Rc' = 0.548 from the fit, Rc'Cc' on a trimmed bank at sqrt(3) f0) moves the zero to 1.53 MHz; the DAC paths are refitted (model/loop3_fit.py).
      - The model's signal transfer from DC to 2 MHz (doc/sdm3.md, plot sdm3_ntf_stf); row model3_sndr_480k.
-     - STF +0.49 dB at 480 kHz, +0.53 dB at the band edge, +2.0 dB peak near 1.3 MHz (design fit). The 480 kHz tone at the peak level gives 67.5 to 68.1 dB in the model bench at the three corners (row: 62 dB).
+     - STF +0.49 dB at 480 kHz, +0.53 dB at the band edge, +2.0 dB peak near 1.3 MHz (design fit). The 480 kHz tone at the peak level gives 67.79 to 68.33 dB in the model bench at the three corners (row: 62 dB; CI run of revision 731c61a).
    * - 10. The real loop spent the out-of-band gain margin: with the DAC delay, the loaded op-amp pole and an RC error of -1.4%, the loop ran away in long records.
      - serious
      - The fit takes ss_cold's DAC delay, op-amp and quantizer pole, to an out-of-band gain of 1.40; the stable range is judged in records of 2^18 clocks at RC -5% and a 45/55% duty, up to the peak level + 1 dB.
      - Rows model3_stable_range, model3_out_of_band_gain and model3_out_of_band_gain_stressed of signoff/sdm3.toml.
-     - The transistor loop's fitted gain is about 1.46, 1.54 to 1.56 with the stress terms; the longest run up to the peak level + 1 dB is 14 to 16 (row: under 16), the figures and any miss in signoff/pending and doc/sdm3.md.
+     - In the CI run of revision 731c61a the transistor loop's fitted out-of-band gain is 1.474 to 1.479, 1.551 to 1.558 with the stress terms, and the longest run up to the peak level + 1 dB is 13, 14 and 13 at tt, ss_cold and ff_hot (row: under 16).
    * - 11. The +-5% calibration budget did not close at 387 kHz.
      - serious
      - R2 and R3 at 0.740 of sdm's length take the fixed terms out; the 10-sample mismatch run decides; a sixth SAR bit is the fallback.
      - Rows f0_error_387k and f0_error_387k_mismatch (calibration3 bench).
-     - +0.52, +2.15 and +1.11% at tt, ss_cold and ff_hot; +0.31 to +0.74% over 10 mismatch samples at tt, code 11 in all (doc/sdm3_circuit.md). The sixth bit was not needed and is not built.
+     - +0.93, +2.53 and +1.55% at tt, ss_cold and ff_hot; +0.71 to +1.07% over 10 mismatch samples at tt (CI run of revision 731c61a). The sixth bit was not needed and is not built.
    * - 12. The sdm3 transistor runs did not fit CI.
      - serious
      - One sdm3 transient a corner (calibration, a 200-clock 0 dBFS burst, 300 clocks of recovery, 2048 clocks of a -6 dBFS tone) gives the SNDR, run-length and decision rows; the recovery from the peak tone stays in the model. A 64-clock pilot at ss_cold set the bench's time.
      - .ci/run's wall time; doc/ci_time.md.
-     - The pilot took 0.46 s a clock at ss_cold; at xtrtol 1, which the quantizer's decisions ask for at ff_hot, the 2712 clocks took 23 to 26 minutes a corner two at once. CI's time is in the README.
+     - The pilot took 0.46 s a clock at ss_cold. In CI (revision 731c61a) the 2712 clocks at xtrtol 1, which the quantizer's decisions ask for at ff_hot, took 29 to 35 minutes a corner, and CI 2311 s, 15 to 17 minutes more than without sdm3: over the 30 minutes that CI aims at (doc/ci_time.md, With sdm3).
    * - 13. (found in building) The bypass Rb returned a current from the resonator's output into the DAC switch's on-resistance, which Rd1 passed back into the integrator: a positive feedback that gave the open-loop integrator a real pole near +4 kHz in the modulator, and the model bench's fit a negative leak.
      - moderate
      - The bypass on a second instance of the DAC cell, driven by the same comparator, so that Rd1's node carries only its own current; the model bench's AC deck drives the DAC nodes through the DAC's own switches.
      - doc/failures/sdm3_dac_node_feedback.md; the model bench's fitted integrator_leak_khz.
-     - See the failure note for the runs before and after.
+     - Built (revision 1ca5524): the model bench's fitted integrator pole went from +4.2 kHz (right half plane, with the DAC's own switches in the AC deck) to -1.10, -1.15 and -1.32 kHz at tt, ss_cold and ff_hot, the finite gain's; the stable range's longest run at tt from 16 to 13. CI run of revision 731c61a: every sdm3 row but the SFDR met.
