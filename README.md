@@ -134,7 +134,7 @@ make modulator        # main job: the whole circuit at tt on transistors, calibr
 make test             # tests: the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run), which prints its wall time. On revision 731c61a, which added sdm3, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of main took 2311 s (38.5 minutes) on 8 cores, with the figures of the tables above; before sdm3, revision 1012438 took 1413 s and revision 138400f 1270 s, so sdm3 added about 15 to 17 minutes and CI no longer holds the 30 minutes that it aims at. The three sign-off configurations run side by side: signoff/sdm.toml and signoff/sdm3.toml on 4 cores each, each with its three transistor modulators side by side and its short benches on the fourth core, and signoff/opamp.toml on 1 for its first minute:
+`make test` is what CI runs (.ci/run), which prints its wall time. On revision 731c61a, which added sdm3, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of main took 2311 s (38.5 minutes) on 8 cores, with the figures of the tables above; before sdm3, revision 1012438 took 1413 s and revision 138400f 1270 s, so sdm3 added about 15 to 17 minutes and CI no longer holds the 30 minutes that the specification aims at (listed in signoff/pending as ci_time). The three sign-off configurations run side by side: signoff/sdm.toml and signoff/sdm3.toml on 4 cores each, each with its three transistor modulators side by side and its short benches on the fourth core, and signoff/opamp.toml on 1 for its first minute:
 
 | stage of the run of revision 731c61a | wall time |
 |---|---|
