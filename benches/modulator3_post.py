@@ -35,16 +35,6 @@ def last_bits(time, clk, out, vdd, count):
     return np.where(levels > half, 1.0, -1.0), 1.0 / period, float(edges[0])
 
 
-def longest_run(bits):
-    """Longest run of equal values in a stream."""
-    bits = np.asarray(bits)
-    if len(bits) == 0:
-        raise MeasurementError("no bits")
-    changes = np.nonzero(bits[1:] != bits[:-1])[0]
-    bounds = np.concatenate([[-1], changes, [len(bits) - 1]])
-    return int(np.max(np.diff(bounds)))
-
-
 def pulses(time, wave, vdd, start, stop):
     """Rising edges of a logic wave through vdd/2 between start and stop."""
     edges = rising_edges(time, wave, vdd / 2)
@@ -77,7 +67,7 @@ def main(argv):
         figures = {"sndr_db": (value, 3), "tone_khz": (tone / 1e3, 3),
                    "tone_dbfs": (20 * math.log10(amplitude), 3), "ones_share": (np.mean(bits > 0), 4)}
         figures.update({name: (level, 2) for name, level in spectrum.floors(bits, rate, args.band).items()})
-        figures["longest_run"] = (longest_run(bits), 0)
+        figures["longest_run"] = (spectrum.longest_run(bits), 0)
         figures["ovl_pulses_before_tone"] = (pulses(time, ovl, args.vdd, time[risen[0]], start), 0)
         figures["ovl_pulses_in_tone"] = (pulses(time, ovl, args.vdd, start, time[-1] + 1), 0)
         # the quantizer's decisions over the whole run after calibration, as sdm's bench reads them

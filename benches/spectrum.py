@@ -61,6 +61,16 @@ def sample_bits(time, out, clk, threshold, start, count, delay):
     return np.where(levels > threshold, 1.0, -1.0), 1.0 / period
 
 
+def longest_run(bits):
+    """Longest run of equal values in a bitstream."""
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        raise MeasurementError("no bits to count runs in")
+    changes = np.nonzero(bits[1:] != bits[:-1])[0]
+    bounds = np.concatenate([[-1], changes, [len(bits) - 1]])
+    return int(np.max(np.diff(bounds)))
+
+
 def hann_power(bits):
     """(sample count, Hann window, power a bin of the windowed one-sided spectrum) of a stream."""
     bits = np.asarray(bits, dtype=float)

@@ -16,6 +16,7 @@ import bench3  # noqa: E402
 import loop3_model  # noqa: E402
 import model3_run  # noqa: E402
 import model_fit  # noqa: E402
+import spectrum  # noqa: E402
 
 CODE = 11
 
@@ -122,14 +123,20 @@ def test_the_dac_output_fails_without_a_switch_a_reference_or_a_switch_parameter
         bench3.dac_output(cell, deck)
 
 
-def test_the_ac_deck_fails_without_calibrations_dac_source(monkeypatch):
-    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("sdacp dacp 250", "sdacp dacp 100"))
-    with pytest.raises(bench.BenchError):
-        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
+# Each a slip in calibration3's lines of sdm3's loop filter, which the model bench's AC deck must refuse
+DECK_SLIPS = {
+    "the loop DAC's source changed": lambda text: text.replace("sdacp dacp 250", "sdacp dacp 100"),
+    "the bypass DAC's source changed": lambda text: text.replace("sdacn dbn 250", "sdacn dbn 100"),
+    "a node inside xnet": lambda text: text + "rx xloop.xnet.vga 0 1g\n",
+    "one of the two DC paths gone": lambda text: text.replace("rdc_b", "* rdc_b"),
+}
 
 
-def test_the_ac_deck_fails_without_the_bypass_dacs_source(monkeypatch):
-    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("sdacn dbn 250", "sdacn dbn 100"))
+@pytest.mark.parametrize("slip", DECK_SLIPS)
+def test_the_ac_deck_fails_on_a_slip_in_calibrations_lines(slip, monkeypatch):
+    slipped = DECK_SLIPS[slip](bench3.calibration3.LOOP3)
+    assert slipped != bench3.calibration3.LOOP3
+    monkeypatch.setattr(bench3.calibration3, "LOOP3", slipped)
     with pytest.raises(bench.BenchError):
         bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
 
@@ -147,18 +154,6 @@ def test_the_transient_network_puts_the_loop_dac_on_dacp_dacn_and_the_bypass_dac
     assert (node["dbp"], node["dbn"]) == ("vcm", "vcm")
     assert (node["rst"], node["rstb"], node["vdd"], node["vss"]) == ("0", "vdd", "vdd", "0")
     assert [node[f"t{bit}"] for bit in range(4, -1, -1)] == ["lt4", "lt3", "lt2", "lt1", "lt0"]
-
-
-def test_the_ac_deck_fails_on_a_node_inside_xnet(monkeypatch):
-    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3 + "rx xloop.xnet.vga 0 1g\n")
-    with pytest.raises(bench.BenchError):
-        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
-
-
-def test_the_ac_deck_fails_without_its_two_dc_paths(monkeypatch):
-    monkeypatch.setattr(bench3.calibration3, "LOOP3", bench3.calibration3.LOOP3.replace("rdc_b", "* rdc_b"))
-    with pytest.raises(bench.BenchError):
-        bench3.ac_deck(Path("header.spice"), Path("cells.spice"), CODE, 1.8)
 
 
 def test_stress_scales_every_rc_and_moves_the_dac_edge_with_the_duty():
@@ -183,12 +178,7 @@ def test_stress_scales_every_rc_and_moves_the_dac_edge_with_the_duty():
     ([-1, 1, 1, 1, 1, 1], 5),
 ])
 def test_longest_run(bits, run):
-    assert model3_run.longest_run(np.array(bits)) == run
-
-
-def test_longest_run_of_nothing_fails():
-    with pytest.raises(model3_run.ModelError):
-        model3_run.longest_run(np.array([]))
+    assert spectrum.longest_run(np.array(bits)) == run
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -210,3 +200,11 @@ def test_stable_range_takes_the_longest_run_of_all_records(order, monkeypatch, t
     worst, case = model3_run.stable_range(p, -3.0, tmp_path, above=[0.0])
     assert worst == 9
     assert case[1] == pytest.approx(-3.0)
+
+
+def test_stable_range_fails_on_an_empty_record(monkeypatch, tmp_path):
+    p = loop3_model.read_parameters(ROOT / "model" / "sdm3_loop.txt")
+    monkeypatch.setattr(model3_run.model_run, "run_jobs", lambda params_path, jobs, folder, model:
+                        {job[1]: np.array([]) for job in jobs})
+    with pytest.raises(model3_run.ModelError, match="stable range"):
+        model3_run.stable_range(p, -3.0, tmp_path, above=[0.0])

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modulator3_post as post  # noqa: E402
+import spectrum  # noqa: E402
 from spectrum import MeasurementError  # noqa: E402
 from test_decisions import PERIOD, VDD, figures, record  # noqa: E402
 
@@ -52,14 +53,14 @@ def run(tmp_path, capsys, paths, clocks=2048):
 
 
 def test_longest_run_known_answers_both_orders():
-    assert post.longest_run([1, 1, 0, 0, 0, 1]) == 3
-    assert post.longest_run([1, 0, 0, 0, 1, 1]) == 3
+    assert spectrum.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert spectrum.longest_run([1, 0, 0, 0, 1, 1]) == 3
     # the longest run at either end of the stream
-    assert post.longest_run([0] * 5 + [1, 0, 1]) == 5
-    assert post.longest_run([1, 0, 1] + [0] * 5) == 5
-    assert post.longest_run([1]) == 1
+    assert spectrum.longest_run([0] * 5 + [1, 0, 1]) == 5
+    assert spectrum.longest_run([1, 0, 1] + [0] * 5) == 5
+    assert spectrum.longest_run([1]) == 1
     with pytest.raises(MeasurementError):
-        post.longest_run([])
+        spectrum.longest_run([])
 
 
 def test_pulses_counts_rising_edges_in_window():
@@ -81,7 +82,7 @@ def test_whole_run_figures(tmp_path, capsys):
     assert code == 0, printed.err
     values = figures(printed.out)
     last = bits[-2048:]
-    assert values["longest_run"] == post.longest_run(last)
+    assert values["longest_run"] == spectrum.longest_run(last)
     assert values["longest_run"] < 16
     assert values["ovl_pulses_before_tone"] == 2
     assert values["ovl_pulses_in_tone"] == 0
