@@ -148,7 +148,17 @@ The comparator's offset and hysteresis rows equal the ideal one because the benc
 
 ## Attempts on the peak SNDR
 
-The first cut of the model bench (bypass resistor Rb of 311 um, weight 0.031 to 0.033) gave a peak SNDR of 59.89 dB at tt, 59.39 dB at ss_cold and 59.69 dB at ff_hot, against the specification's 60 dB (`signoff sim signoff/sdm.toml model --corner C`, revision 157a530 with the bench's first cut). The ideal loop of the same measure (A0 1e7, GBW 1e13, no offset, hysteresis or quantizer pole, DAC at T/2, bypass weight 0.033) gives 59.77 to 59.86 dB with this tone set, so the row sits on the loop's own ceiling, not on an impairment. In the model alone, with the tt, ss_cold and ff_hot parameters of those runs:
+The peak SNDR row of the specification (60 dB at the worst corner) is unmet at ff_hot by 0.001 dB and is recorded out of reach. Three attempts were built in the circuit and run on transistors at every corner through the model bench, each recorded with its change, reason, runs and figures:
+
+| attempt | record | peak SNDR tt / ss_cold / ff_hot (dB) | outcome |
+|---|---|---|---|
+| 1: bypass weight x1.2 (Rb 259.2 um) | doc/attempts/sndr_peak_1.md | 60.10 / 59.997 / 60.08 | kept |
+| 2: bypass weight x1.25 (Rb 248.8 um) | doc/attempts/sndr_peak_2.md | 59.99 / 59.98 / 59.97 | returned |
+| 3: Rq and Rb x0.79, a shorter quantizer-node pole | doc/attempts/sndr_peak_3.md | 59.91 / 59.90 / 59.94 | returned |
+
+With the final cut of the bench and the model, the kept circuit gives 60.03, 60.02 and 59.999 dB (Budget). The ideal loop gives 59.8 to 60.0 dB by the same measure, so the row sits on the second-order loop's ceiling, and the third-order variant sdm3 is the way past it.
+
+The model-only sweeps that chose the attempts follow. The first was run on the parameter files of the first cut's model bench runs, with one parameter scaled:
 
 | change, in the model only | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -160,22 +170,7 @@ The first cut of the model bench (bypass resistor Rb of 311 um, weight 0.031 to 
 | bypass weight x1.2, f*x x1.07 | 59.68 | 59.74 | 59.98 |
 | bypass weight x1.4, f*x x1.1 | 59.69 | 59.49 | 59.74 |
 
-Two of these were then built in the circuit and simulated on transistors (the model bench, which fits its parameters again, at every corner; the modulator bench at ss_cold for the first), and a third, chosen from the second table below:
-
-| attempt | bypass weight fitted | peak SNDR tt / ss_cold / ff_hot (dB) | 100 kHz tone, mean over phases (dB) | transistor modulator, ss_cold (dB) |
-|---|---|---|---|---|
-| first cut, Rb 311 um | 0.032 / 0.033 / 0.031 | 59.89 / 59.39 / 59.69 | 60.62 / 60.15 / 60.51 | 61.62 (CI, revision 562b189) |
-| 1: Rb 259.2 um (weight x1.2) | 0.038 / 0.039 / 0.037 | 60.10 / 59.997 / 60.08 | 61.08 / 61.03 / 61.11 | 62.18 |
-| 2: Rb 248.8 um (weight x1.25) | 0.040 / 0.041 / 0.039 | 59.99 / 59.98 / 59.97 | 60.99 / 60.86 / 61.05 | not run |
-| 3: Rq 23.4 um, Rb 206.8 um (both x0.79, weight kept; quantizer pole x0.8) | 0.038 / 0.039 / 0.037 | 59.91 / 59.90 / 59.94 | 61.14 / 60.96 / 60.95 | 62.29 |
-
-Attempt 1 raised every corner's peak by 0.2 to 0.6 dB and the phase-averaged 100 kHz tone by 0.5 to 0.9 dB, and the transistor modulator at ss_cold kept its decisions resolved (quantizer threshold -0.56 mV, no wrong decision) at 62.18 dB; it is the design now. Attempt 2 went past the optimum. With the bench's and the model's final cut (revision 35831a1, Budget above) the same circuit gives 60.03, 60.02 and 59.999 dB: ff_hot is 0.001 dB short of 60 dB, and which corner falls short moves with any detail of the bench, as the 0.1 dB scatter of the measure says. A change of f*x moves the loop away from its best in the model (table above), so it was not built. Beyond the scatter of the measure (a few tenths of a dB from any parameter), this second-order single-bit loop at OSR 32 does not reach 60 dB with margin; the third-order mode of the plan is the way past it.
-
-Runs: `signoff sim signoff/sdm.toml model --corner C` and `signoff sim signoff/sdm.toml modulator --corner ss_cold` on copies of the revision that adopts attempt 1 with Rb changed in levels/loopfilter.spice (the bench's comparator deck still had Rb 311 um there, which sets only the source impedance of the threshold ramps); model-only rows from model/model_run.py's figures() on the parameter files of the first-cut runs with one parameter scaled.
-
-### Attempt 3: the quantizer node's pole
-
-The Budget leaves three impairments that the circuit could still trim: the quantizer node's pole (59.80 to 59.88 dB alone), the DAC delay beyond T/2 (59.77 to 59.90 dB) and the bypass weight against the fitted quantizer gain (59.74 to 60.06 dB). The model alone was run on the parameter files of `signoff sim signoff/sdm.toml model --corner C` at revision 632b920, which gave the figures of the Budget again to the last digit (60.03, 60.022 and 59.999 dB), with one parameter or two scaled (`model_run.Sweep(...).peak` on the file, as figures() forms sndr_peak_db; about 15 s a run on one core). The DAC delay's row scales only its part beyond T/2; a shorter delay would need a faster DAC driver.
+The second, for attempt 3, on the parameter files of `signoff sim signoff/sdm.toml model --corner C` at revision 632b920 (`model_run.Sweep(...).peak` on each file, about 15 s a run on one core):
 
 | change, in the model only | tt | ss_cold | ff_hot | worst |
 |---|---|---|---|---|
@@ -202,11 +197,7 @@ The Budget leaves three impairments that the circuit could still trim: the quant
 | quantizer pole x0.7, weight x0.99 | 60.01 | 60.00 | 59.99 | 59.99 |
 | quantizer pole x0.7, weight x1.01 | 59.96 | 59.99 | 59.99 | 59.96 |
 
-No change shows a trend: the figure moves by ±0.1 dB from one step of the pole to the next, and by as much for 1% of the weight, which is the scatter of the measure (Results). The best buildable candidate at the worst corner was a pole at 0.7 to 0.8 of its value (60.04 and 60.03 dB worst), which the circuit reaches by shortening Rq and Rb together, with no change to the comparator or the DAC; a pole of zero is out of reach, since the comparator's input and the node's wire stay. Rq and Rb at 0.79 of their lengths (23.4 and 206.8 um, weight 0.0386 as before at tt, heads included, from an operating point of the two resistors) were built (revision c44fc78). A scratch AC run of Rq, Rb and 30 fF put the pole at 0.73 of its value; the model bench fitted 0.79 to 0.81 of it (0.314, 0.371 and 0.267 ns at tt, ss_cold and ff_hot), since the fixed part of the node's capacitance is smaller than that estimate.
-
-On transistors the peak fell at every corner, to 59.91, 59.90 and 59.94 dB. The heavier load (Rq + Rb of 210 kOhm in place of 263 kOhm at each op-amp output) lowered the fitted op-amp DC gain by 1.4, 4.6 and 0.5 dB at tt, ss_cold and ff_hot and moved the loop's resonance by -0.1% (the fitted passive f0 by -0.2%); with the old pole put back into the attempt's files the model still gives 59.85, 59.91 and 59.96 dB, so the loss comes from these shifts within the measure's scatter, not from the pole. The other rows that the change touches moved by little, against CI's figures at revision cf0eabb in brackets (the returned circuit was not run again for them): at ff_hot the op-amp's phase margin 67.11 deg (67.15) and the common-mode one 58.59 deg (58.58); at tt the input noise 49.14 uV (49.43); at ss_cold the DAC's clock to output 0.4016 ns (0.4019), its skew 10.47 ps (10.40), its edge spread 0.90 ps (0.92) and its Ron 166.3 Ohm (166.2). The transistor modulator at ss_cold gave 62.29 dB (62.18 with attempt 1's sizes) with its decisions resolved: quantizer threshold -0.44 mV, no wrong decision of 4198; one tone of 4096 clocks moves by more than that from any detail (Agreement), so it does not weigh on the choice. The change was returned (revision a5b9634): the sizes of attempt 1 stay, and so do the figures of the Budget.
-
-Runs, each at revision c44fc78: `signoff sim signoff/sdm.toml model --corner C` for tt, ss_cold and ff_hot (about 6 minutes each, three at once), `signoff sim signoff/sdm.toml stability --corner ff_hot` (7 s), `... noise --corner tt -j 1` (4 s), `... comparator --corner ss_cold -j 1` (349 s) and `... modulator --corner ss_cold` (23 minutes, beside one other run of this list at a time). The model bench's comparator decks now take Rq and Rb from levels/loopfilter.spice (they carried their own copy before); with the sizes returned, `signoff sim signoff/sdm.toml model --corner ff_hot` at revision a5b9634 gave the ff_hot column of the Budget's second table again to the last digit (296 s). Not run on attempt 3: the calibration bench, the stability bench at tt and ss_cold, the noise bench at ss_cold and ff_hot, the comparator bench at tt and ff_hot, and the modulator bench at tt and ff_hot.
+No change shows a trend: the figure moves by about 0.1 dB from one step to the next, which is the scatter of the measure (Results).
 
 ## Agreement with the transistors
 
