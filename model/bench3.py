@@ -28,6 +28,8 @@ import calibration_measure  # noqa: E402
 import loop3_model  # noqa: E402
 import model3_run  # noqa: E402
 import model_fit  # noqa: E402
+import model_measure  # noqa: E402
+import modulator3_post  # noqa: E402
 
 LOOP_FILTER3 = ROOT / "levels" / "loopfilter3.spice"
 DESIGN = ROOT / "model" / "sdm3_loop.txt"
@@ -62,6 +64,10 @@ MAX_EVALUATIONS = 3000  # of the residuals; the fit of eleven parameters took 30
 NETWORK2 = "xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm lt4 lt3 lt2 lt1 lt0 0 lf_network"
 NETWORK3 = ("xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 vdd lt4 lt3 lt2 lt1 lt0 vdd 0 "
             "lf3_network")
+
+# The modulator3 bench's tone: the last TONE_CLOCKS clocks whose bit can be read inside its run
+MODULATOR3_BENCH = ROOT / "benches" / "modulator3.sp"
+TONE_CLOCKS = 2048
 
 OVERLOAD_RUN = 16  # ovl_reset (rtl/ovl_reset.sv): 16 equal bits, then 2 clocks of reset
 OVERLOAD_CLOCKS = 2
@@ -306,6 +312,17 @@ def write_parameters(path, values, notes):
 
 
 
+def tone_window(timing, clocks=TONE_CLOCKS, read_phase=modulator3_post.READ_PHASE):
+    """(frequency, level, phase at edge 0, first analysed edge, clocks) of the modulator3 bench's tone,
+    whose post takes the last `clocks` rising edges whose bit is read read_phase T after them
+    inside the run."""
+    period, edge0 = timing["period_s"], timing["edge0_s"]
+    edges = math.floor((timing["stop_s"] - read_phase * period - edge0) / period * (1 + 1e-12)) + 1
+    if edges < clocks:
+        raise bench.BenchError(f"the modulator3 bench's run holds {edges} readable clocks, {clocks} needed")
+    return timing["frequency_hz"], timing["level_dbfs"], timing["phase_rad"], edges - clocks, clocks
+
+
 def measure():
     folder, header, netlist, supply, reference, timing = bench.setup()
     calibration3.levels(ROOT, folder)
@@ -334,6 +351,19 @@ def measure():
     bench.print_figures({name: result[name] for name in wanted[:-1]})
     f0_model = result["f0_khz"] * 1e3
     bench.print_figures({"f0_model_khz": f0_model / 1e3, "f0_match_pct": 100 * (f0_model / f0_transistor - 1)})
+
+    # Spread of the modulator3 bench's tone over its phases
+    try:
+        tone = tone_window(model_measure.read_modulator_input(MODULATOR3_BENCH))
+    except model_measure.MeasurementError as error:
+        raise bench.BenchError(f"the modulator3 bench's input: {error}") from None
+    bench.print_figures({"bench_first_edge": tone[3]})
+    try:
+        spread = bench.spread_figures(params_path, folder, tone, model=model3_run.MODEL3,
+                                      reader=model3_run.read_parameters, generator="model/bench3.py")
+    except model3_run.ModelError as error:
+        raise bench.BenchError(f"the model failed on the modulator3 bench's phases: {error}") from None
+    bench.print_figures(spread)
 
 
 def main():

@@ -94,7 +94,7 @@ def source_arguments(lines, name, function):
 def read_modulator_input(path):
     """The modulator bench's tone, clock and reset, from its .param lines and the sources that use them.
 
-    Returns the period, tone frequency and level (dBFS of MODEL_FULL_SCALE_V), the time of rising
+    Returns the period, the run's end (.param tstop), tone frequency and level (dBFS of MODEL_FULL_SCALE_V), the time of rising
     clock edge 0 (pulse delay plus half the rise time), the input's phase at that edge, and the times
     at which reset starts and ends rising.
     """
@@ -139,9 +139,14 @@ def read_modulator_input(path):
     if not 0 < reset_start < reset_end:
         raise MeasurementError(f"{path.name}: vrst does not rise once")
 
+    stop = parameter("tstop", parameters, raw)
+    if not stop > delay:
+        raise MeasurementError(f"{path.name}: tstop {stop} ends before the first clock edge")
+
     edge = delay + rise / 2
     return {
         "period_s": period,
+        "stop_s": stop,
         "frequency_hz": frequency,
         "level_dbfs": 20 * math.log10(2 * amplitude / MODEL_FULL_SCALE_V),
         "clock_delay_s": delay,

@@ -335,13 +335,13 @@ def bench_phases(phase, count=BENCH_PHASES):
     return [phase + 2 * math.pi * k / count for k in range(count)]
 
 
-def bench_spread(params_path, folder, bench, count=BENCH_PHASES, model=MODEL):
+def bench_spread(params_path, folder, bench, count=BENCH_PHASES, model=MODEL, reader=None):
     """The bench's tone and level, its first analysed edge and clock count, at `count` input phases
     (bench_phases), each measured as the modulator bench's post measures the transistors:
     {"sndr_db": [...], "floor_band_db": [...], "floor_above_db": [...], "floor_2_8mhz_db": [...]},
     one value a phase, the bench's own phase first. The bits go to folder/phases/model_out.txt."""
     frequency, level, phase, skip, clocks = bench
-    params = read_parameters(params_path)
+    params = (reader or read_parameters)(params_path)
     rate = params["clock_hz"]
     jobs = [("loop", f"phase{k}", level, frequency, at, skip, clocks)
             for k, at in enumerate(bench_phases(phase, count))]

@@ -155,6 +155,7 @@ def test_modulator_deck_of_the_project():
     assert timing["edge0_s"] == pytest.approx(15.625e-9 + 50e-12)
     assert timing["phase_rad"] == pytest.approx(2 * math.pi * 101562.5 * 15.675e-9)
     assert timing["reset_start_s"] == pytest.approx(4.25 * 31.25e-9)
+    assert timing["stop_s"] == pytest.approx(4300 * 31.25e-9)
 
 
 def test_modulator_deck_known_values():
@@ -163,6 +164,7 @@ def test_modulator_deck_known_values():
     assert timing["level_dbfs"] == pytest.approx(20 * math.log10(0.5 * 1.0023))
     assert timing["edge0_s"] == pytest.approx(12.5e-9 + 100e-12)
     assert timing["reset_end_s"] == pytest.approx(151e-9)
+    assert timing["stop_s"] == pytest.approx(15e-6)
 
 
 @pytest.mark.parametrize("read, error, name, message", [
@@ -171,6 +173,7 @@ def test_modulator_deck_known_values():
     (measure.read_modulator_input, measure.MeasurementError, "modulator_phase.sp", "sin arguments"),
     (measure.read_modulator_input, measure.MeasurementError, "modulator_same_sign.sp", "vin is not"),
     (measure.read_modulator_input, measure.MeasurementError, "no_such_deck.sp", "no such file"),
+    (measure.read_modulator_input, measure.MeasurementError, "modulator_no_tstop.sp", "no .param tstop"),
     (bench.quantizer_resistors, bench.BenchError, "loopfilter_rb_garbled.spice", "positive w and l: xrb_p"),
     (bench.quantizer_resistors, bench.BenchError, "loopfilter_rb_missing.spice", "no xrb_n"),
     (bench.quantizer_resistors, bench.BenchError, "no_such_loopfilter.spice", "No such file"),

@@ -1,5 +1,6 @@
 Modulator input as the model bench reads it: a -6 dBFS tone on bin 11 of 2048 clocks
 .param period=50n
+.param tstop={300*period}
 .param fin={11/(2048*period)}
 .param ain={0.25*1.0023}
 vip in_p 0 sin({vcm} {ain} {fin})
