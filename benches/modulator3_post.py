@@ -28,11 +28,10 @@ def last_bits(time, clk, out, vdd, count):
     edges = edges[edges + READ_PHASE * period <= time[-1]]
     if len(edges) < count:
         raise MeasurementError(f"only {len(edges)} clocks in the run, {count} needed")
-    edges = edges[-count:]
-    levels = np.interp(edges + READ_PHASE * period, time, out)
-    if np.any(np.abs(levels - half) < 0.4 * vdd):
-        raise MeasurementError("a bit on out lies between the rails when read")
-    return np.where(levels > half, 1.0, -1.0), 1.0 / period, float(edges[0])
+    first = float(edges[-count])
+    bits, rate = spectrum.sample_bits(time, out, clk, half, first - period / 4, count, READ_PHASE * period,
+                                      settled=0.4 * vdd)
+    return bits, rate, first
 
 
 def pulses(time, wave, vdd, start, stop):

@@ -46,18 +46,23 @@ def rising_edges(time, wave, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def sample_bits(time, out, clk, threshold, start, count, delay):
-    """The bit held on out at `delay` after each of the first `count` rising clock edges after `start`, as +1/-1."""
+def sample_bits(time, out, clk, threshold, start, count, delay, settled=None):
+    """The bit held on out at `delay` after each of the first `count` rising clock edges after `start`, as +1/-1.
+    With `settled`, every level read must lie at least that far from the threshold."""
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time does not increase")
     edges = rising_edges(time, clk, threshold)
     edges = edges[edges >= start]
-    if len(edges) < count + 1:
-        raise MeasurementError(f"only {len(edges)} rising clock edges after {start:.4g} s, {count + 1} needed")
-    period = np.median(np.diff(edges[: count + 1]))
+    if count < 2 or len(edges) < count:
+        raise MeasurementError(f"only {len(edges)} rising clock edges after {start:.4g} s, {max(count, 2)} needed")
+    period = np.median(np.diff(edges[:count]))
     if not 0 < delay < period:
         raise MeasurementError(f"sampling delay {delay:.3g} s lies outside the clock period {period:.3g} s")
+    if edges[count - 1] + delay > time[-1]:
+        raise MeasurementError("the last bit would be read after the run's end")
     levels = np.interp(edges[:count] + delay, time, out)
+    if settled is not None and np.any(np.abs(levels - threshold) < settled):
+        raise MeasurementError("a bit on out lies between the rails when read")
     return np.where(levels > threshold, 1.0, -1.0), 1.0 / period
 
 

@@ -1,5 +1,6 @@
-# Calibration search and overload reset compiled for ngspice's d_cosim (Icarus, simulation = "ivlng"),
-# and their self-checking RTL benches
+# The calibration search compiled for sdm's d_cosim (Icarus, simulation = "ivlng"), and the
+# self-checking RTL benches of the search and the overload reset; sdm3's d_cosim holds both blocks
+# (mk/sdm3.mk)
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -11,7 +12,7 @@ RTL_BLOCKS := cal_sar ovl_reset
 
 BUILD_TARGETS += cosim $(RTL_BLOCKS:%=$(COSIM_DIR)/%_tb.vvp)
 
-cosim: $(RTL_BLOCKS:%=$(COSIM_DIR)/%.vvp)
+cosim: $(COSIM_DIR)/cal_sar.vvp
 
 # The block with its ports packed into one input and one output vector (rtl/BLOCK_cosim.sv)
 $(COSIM_DIR)/%.vvp: rtl/%.sv rtl/%_cosim.sv

@@ -255,3 +255,22 @@ def test_sfdr_rejects_garbled_or_short_input():
         spectrum.sfdr(np.zeros(4096), RATE, 500e3)
     with pytest.raises(spectrum.MeasurementError):
         spectrum.sfdr(np.ones((2, 4096)), RATE, 500e3)
+
+
+def test_sample_bits_fails_on_a_read_after_the_runs_end():
+    time, clk, out = clocked_waveform([1, 0, 1, 1])
+    # edges at 0.5, 1.5, 2.5, 3.5 T and the run ends at 5 T: the fourth bit read at 3.5 T + 0.9 T lies inside,
+    # a fifth edge at 4.5 T would be read at 5.4 T
+    bits, _ = spectrum.sample_bits(time, out, clk, 0.9, 0.0, 4, 0.9 * 31.25e-9)
+    assert list(bits) == [1, -1, 1, 1]
+    with pytest.raises(spectrum.MeasurementError, match="after the run's end"):
+        spectrum.sample_bits(time, out, clk, 0.9, 0.0, 5, 0.9 * 31.25e-9)
+
+
+def test_sample_bits_fails_on_a_bit_read_between_the_rails_when_asked():
+    time, clk, out = clocked_waveform([1, 0, 1, 0])
+    out = np.where((time > 2.5 * 31.25e-9) & (time < 3.5 * 31.25e-9), 1.0, out)  # third bit held at 1.0 V
+    bits, _ = spectrum.sample_bits(time, out, clk, 0.9, 0.0, 4, 0.9 * 31.25e-9)
+    assert list(bits) == [1, -1, 1, -1]
+    with pytest.raises(spectrum.MeasurementError, match="between the rails"):
+        spectrum.sample_bits(time, out, clk, 0.9, 0.0, 4, 0.9 * 31.25e-9, settled=0.72)

@@ -49,7 +49,7 @@ sdm3_logic (rtl/sdm3_logic.sv) holds the calibration search, unchanged, and the 
 
 On each rising edge of clk, ovl_reset samples the modulator's output bit and counts the equal bits in a row. On the edge that samples the 16th equal bit, ovl rises, and it stays high for exactly 2 clocks, closing the switches across Cint and the resonator capacitors (architecture, Third-order variant, Overload: a stable loop's longest run is 13 at −2.5 dBFS and 15 at −2.25 dBFS, a runaway's about 40). The two bits sampled while ovl is high come from a loop held in reset and are not counted; the count starts from zero with the first bit after the pulse, so a constant bitstream pulses ovl every 18 clocks. rst_n, asserted asynchronously as in cal_sar, clears the count and holds ovl low. Its registers: the last bit, a 4-bit run count, ovl and one bit that holds ovl for its second clock.
 
-For the transistor benches, rtl/ovl_reset_cosim.sv packs the ports for ngspice's d_cosim as stimulus[2:0] = {clk, rst_n, bitstream} and response[0:0] = {ovl}; `make build` compiles it into build/cosim/ovl_reset.vvp. A deck of three pulse sources, adc_bridge, the d_cosim model and a dac_bridge (run once on revision 73be461, not kept as a bench) loaded it in ngspice and showed ovl rising 0.3 ns after the rising edge that sampled the 16th equal bit, falling 2 clocks later, and rising again 18 clocks after the first rise.
+sdm3's transient runs the overload reset inside sdm3_logic, packed for ngspice's d_cosim by rtl/sdm3_logic_cosim.sv and compiled into build/cosim/sdm3_logic.vvp, since Icarus runs one simulation a process. A wrapper of the overload reset alone, which an earlier top level used, was removed when sdm3_logic took its place.
 
 ### Its bench
 
@@ -57,7 +57,7 @@ tests/rtl/ovl_reset_tb.sv (sdm3's bench `ovl_logic`, Icarus, `make ovl-reset-tes
 
 Run: `signoff sim signoff/sdm3.toml ovl_logic --corner tt` on revision 1baaa69, RTL in Icarus: 8157 clocks, 240 pulses, failures = 0, unknown_outputs = 0, in about 1 s.
 
-The planted fault tests/faults/ovl_run_length.patch makes ovl rise on the 15th equal bit. Applied by hand to a copy of revision 1baaa69 and built with `make build/cosim/ovl_reset.vvp build/cosim/ovl_reset_tb.vvp`, the bench gave failures = 577 and unknown_outputs = 0, and `signoff sim signoff/sdm3.toml ovl_logic --corner tt` in that copy missed the row ovl_reset_bench.
+The planted fault tests/faults/ovl_run_length.patch makes ovl rise on the 15th equal bit. Applied by hand to a copy of revision 1baaa69 and built with the bench, the bench gave failures = 577 and unknown_outputs = 0, and `signoff sim signoff/sdm3.toml ovl_logic --corner tt` in that copy missed the row ovl_reset_bench. The fault's build now remakes build/cosim/sdm3_logic.vvp, the logic that sdm3's transient runs, and the bench.
 
 ### Constraints of sdm3_logic
 
