@@ -297,3 +297,44 @@ def test_results_table_shows_an_unmet_value_under_its_bound(tmp_path):
     values = {"sndr_peak": {"corners": {"tt": 60.03, "ff_hot": 59.999}, "statistics": {}}}
     line = datasheet.results([("sndr_peak", "peak SNDR")], rows, values, ["tt", "ff_hot"], "run A", {}).splitlines()[2]
     assert "| 60.03 | 59.999 |" in line
+
+
+# HEADLINE TABLE OF BOTH VARIANTS
+
+def headline_lines(entries, sources=None):
+    sources = sources or {"case": (CASE / "values.csv", str(CASE / "config.toml"))}
+    text = datasheet.headline_text(sources, RUN, CASE / "pending", entries)
+    return [[cell.strip() for cell in line.strip("|").split(" | ")]
+            for line in text.splitlines() if line.startswith("| ") and not line.startswith("| variant")]
+
+
+def test_headline_gives_the_variant_and_each_corner_in_the_order_given():
+    entries = [("case", "opamp_pm", "phase margin"), ("case", "sndr_peak", "peak SNDR")]
+    lines = headline_lines(entries)
+    assert lines[0] == ["case", "phase margin", ">= 55", "deg", "71.52", "76.85", "67.14", "extracted op-amp"]
+    assert lines[1][1] == "peak SNDR (unmet, pending)"
+    assert [line[1] for line in headline_lines(list(reversed(entries)))] == ["peak SNDR (unmet, pending)", "phase margin"]
+
+
+def test_headline_fails_on_a_variant_without_values_or_a_wrong_configuration(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="whose values were not given"):
+        headline_lines([("sdm3", "opamp_pm", "phase margin")])
+    with pytest.raises(datasheet.DatasheetError, match="not 'sdm'"):
+        headline_lines([("sdm", "opamp_pm", "phase margin")],
+                       {"sdm": (CASE / "values.csv", str(CASE / "config.toml"))})
+    with pytest.raises(datasheet.DatasheetError):
+        headline_lines([("case", "opamp_pm", "phase margin")],
+                       {"case": (tmp_path / "absent.csv", str(CASE / "config.toml"))})
+
+
+def test_headline_needs_the_second_values(tmp_path, capsys):
+    readme = tmp_path / "readme.md"
+    readme.write_text("no markers\n")
+    assert datasheet.main(["--values", str(CASE / "values.csv"), "--run", RUN, "--headline", str(readme)]) == 1
+    assert "--values3" in capsys.readouterr().err
+
+
+def test_every_headline_row_is_in_its_configuration():
+    for name in ("sdm", "sdm3"):
+        rows = {row["name"] for row in datasheet.read_specification(f"signoff/{name}.toml")[2]}
+        assert {row for config, row, _ in datasheet.HEADLINE_ROWS if config == name} <= rows

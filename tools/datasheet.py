@@ -1,7 +1,8 @@
 """Specification tables of the datasheet, from the spec/values.csv that a sign-off run leaves.
 
 Usage: datasheet.py --values CSV --run "CI, revision 1234abc" [--config signoff/sdm.toml]
-       [--pending signoff/pending] [--page doc/datasheet.md] [--readme README.md]
+       [--pending signoff/pending] [--page doc/datasheet.md] [--readme doc/results.md]
+       datasheet.py --headline README.md --values CSV --values3 CSV3 --run "CI, revision 1234abc"
 Each configuration writes between marker lines of its own (markers()), so one page holds the
 tables of sdm and of sdm3.
 Fails (exit 1) on a missing or garbled csv, a row or corner that the configuration does not know,
@@ -63,7 +64,7 @@ SOURCES = {
 # The search deck of the calibration bench holds no op-amp; only its resonance deck does.
 FIGURE_SOURCES = {"calibration.decisions_wrong": "schematic"}
 
-# RESULTS TABLE OF THE README
+# RESULTS TABLES OF doc/results.md
 # One line a row, in this order, with a short label; the values, limits and sources are the datasheet's.
 README_ROWS = [
     ("modulator_tt", "SNDR of the transistor bitstream at tt, -3 dBFS at 101.6 kHz, 4096 clocks after calibration"),
@@ -121,6 +122,23 @@ README_ROWS_SDM3 = [
     ("sdm3_logic_setup_slack", "setup slack of the routed logic, slow and fast corners, 5% derate"),
     ("sdm3_logic_hold_slack", "hold slack of the routed logic, slow and fast corners, 5% derate"),
     ("sdm3_logic_route_violations", "route violations of the logic"),
+]
+
+# The README's one table of both variants' headline figures: (configuration, row, label)
+HEADLINE_ROWS = [
+    ("sdm", "sndr_peak", "peak SNDR in 500 kHz, model, 8 tones of 2^16 clocks"),
+    ("sdm", "modulator", "SNDR on transistors, -3 dBFS at 101.6 kHz, 4096 clocks"),
+    ("sdm", "power", "power at 1.8 V while converting"),
+    ("sdm", "f0_error", "resonance error after calibration"),
+    ("sdm", "input_noise", "input-referred noise in 500 kHz, .noise estimate"),
+    ("sdm", "opamp_ugf", "op-amp UGF with the resonator as load"),
+    ("sdm", "opamp_pm", "op-amp phase margin, differential loop"),
+    ("sdm3", "model3_sndr_peak", "peak SNDR in 500 kHz, model, 8 tones of 2^16 clocks"),
+    ("sdm3", "modulator3_sndr", "SNDR on transistors, -6 dBFS at 109.4 kHz after a 0 dBFS burst, 2048 clocks"),
+    ("sdm3", "modulator3_power", "power at 1.8 V while converting"),
+    ("sdm3", "f0_error_387k", "resonance error after calibration"),
+    ("sdm3", "input_noise3", "input-referred noise in 500 kHz, .noise estimate"),
+    ("sdm3", "integrator_opamp_pm", "integrator op-amp phase margin, differential loop"),
 ]
 
 WHERE_SAMPLE = re.compile(r"(\w+) sample (\d+)")
@@ -327,23 +345,57 @@ def table(rows, values, corners, run, pending):
     return lines
 
 
+def result_cells(name, label, known, values, corners, run, pending):
+    """One line of a results table: label, limit, unit, a value a corner (or the spread), source."""
+    if name not in known:
+        raise DatasheetError(f"the results table names {name!r}, which is no row of the configuration")
+    row, entry = known[name], values[name]
+    columns = cells(row, entry, corners, run, pending)[4:4 + len(corners)]
+    spread = mismatch(row, entry)
+    if spread:
+        columns = [spread] + [""] * (len(corners) - 1)
+    if pending_reason(name, pending):
+        label += " (unmet, pending)"
+    return [label, limit(row), row.get("unit", ""), *columns, row["source"]]
+
+
 def results(entries, rows, values, corners, run, pending):
-    """The README's results table: one line for each (row, label) of entries."""
+    """A results table of doc/results.md: one line for each (row, label) of entries."""
     known = {row["name"]: row for row in rows}
     head = ["figure", "limit", "unit", *corners, "source", "run"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for name, label in entries:
-        if name not in known:
-            raise DatasheetError(f"the results table names {name!r}, which is no row of the configuration")
-        row, entry = known[name], values[name]
-        columns = cells(row, entry, corners, run, pending)[4:4 + len(corners)]
-        spread = mismatch(row, entry)
-        if spread:
-            columns = [spread] + [""] * (len(corners) - 1)
-        if pending_reason(name, pending):
-            label += " (unmet, pending)"
-        lines.append("| " + " | ".join(escape(cell) for cell in [label, limit(row), row.get("unit", ""), *columns, row["source"], run]) + " |")
+        line = result_cells(name, label, known, values, corners, run, pending) + [run]
+        lines.append("| " + " | ".join(escape(cell) for cell in line) + " |")
     return "\n".join(lines) + "\n"
+
+
+def headline_text(sources, run, pending_path, entries=None):
+    """The README's one results table of both variants: sources maps a configuration's name to
+    (values.csv, configuration) of the same run; entries are (name, row, label)."""
+    if not run.strip():
+        raise DatasheetError("the run that made the values must be named (--run)")
+    entries = HEADLINE_ROWS if entries is None else entries
+    tables, corners = {}, None
+    for name, (values_path, config_path) in sources.items():
+        found, its_corners, rows = read_specification(config_path)
+        if found != name:
+            raise DatasheetError(f"{config_path} is the configuration {found!r}, not {name!r}")
+        if corners is not None and its_corners != corners:
+            raise DatasheetError(f"{config_path}'s corners {its_corners} differ from {corners}")
+        corners = its_corners
+        tables[name] = ({row["name"]: row for row in rows}, read_values(values_path, rows, its_corners),
+                        read_pending(pending_path, name)[0])
+    head = ["variant", "figure", "limit", "unit", *corners, "source"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, row, label in entries:
+        if name not in tables:
+            raise DatasheetError(f"the headline table names the configuration {name!r}, whose values were not given")
+        known, values, pending = tables[name]
+        line = [name] + result_cells(row, label, known, values, corners, run, pending)
+        lines.append("| " + " | ".join(escape(cell) for cell in line) + " |")
+    return (f"Generated by tools/datasheet.py from spec/values.csv of each configuration in the run \"{run}\"; "
+            "doc/results.md and doc/datasheet.md give every row.\n\n" + "\n".join(lines) + "\n")
 
 
 def readme_rows(name):
@@ -414,8 +466,20 @@ def main(argv):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--page", default="doc/datasheet.md")
     parser.add_argument("--readme", help="also write the results table between the markers of this page")
+    parser.add_argument("--headline", help="write only the headline table of sdm and sdm3 between the markers of "
+                        "this page, from --values (sdm) and --values3 (sdm3)")
+    parser.add_argument("--values3", help="spec/values.csv of signoff/sdm3.toml in the same run, with --headline")
+    parser.add_argument("--config3", default="signoff/sdm3.toml")
     args = parser.parse_args(argv)
     try:
+        if args.headline:
+            if not args.values3:
+                raise DatasheetError("--headline needs --values3")
+            text = headline_text({"sdm": (args.values, args.config), "sdm3": (args.values3, args.config3)},
+                                 args.run, args.pending)
+            write_page(args.headline, text, "headline")
+            print(f"wrote the headline table of {args.headline} from {args.values} and {args.values3}")
+            return 0
         name = read_specification(args.config)[0]
         page = generate(args.values, args.run, args.config, args.pending)
         readme = readme_text(args.values, args.run, args.config, args.pending) if args.readme else None

@@ -119,7 +119,7 @@ Over 10 fixed-seed mismatch samples at tt (`signoff sim signoff/sdm3.toml calibr
 
 ### The whole sdm3 on transistors (benches/modulator3.sp)
 
-The CI run of revision 731c61a, with the bypass on its own DAC, gave 65.85, 64.17 and 62.66 dB at tt, ss_cold and ff_hot, a longest run of 5 at each, 4 reset pulses in the burst and none in the tone, no wrong decision, and 3.006 mW at tt (the README's and the datasheet's sdm3 tables). The table below is of the single-DAC circuit before that change, from the runs it names. At ss_cold the two differ by 0.8 dB; at ff_hot the CI run is 5.2 dB lower (62.66 against 67.85 dB), with an in-band noise floor of -82.3 dB a bin against tt's -85.5 dB and the same floors out of band. One 2048-clock tone scatters widely (the plan's model gave a mean of 66.3 dB, a sigma of 1.8 dB and a minimum of 62.9 dB over 60 phases). Two more starting phases of the tone at ff_hot, 90 and 180 degrees, run once from a copy of the CI run's deck of revision 731c61a with only the sine's phase changed (a diagnosis deck, not committed), gave 62.53 and 67.17 dB (in-band floors -82.2 and -86.8 dB, no reset pulse in the tone, no wrong decision): the phase alone moves this circuit's figure by 4.6 dB at ff_hot, as much as the difference between the two circuits. The mean of the three phases, 64.1 dB, lies about 1.7 dB under tt's one run; the model was not run on this input, so whether ff_hot is lower on average is not settled.
+The CI run of revision 731c61a, with the bypass on its own DAC, gave 65.85, 64.17 and 62.66 dB at tt, ss_cold and ff_hot, a longest run of 5 at each, 4 reset pulses in the burst and none in the tone, no wrong decision, and 3.006 mW at tt (the sdm3 tables of doc/results.md and the datasheet). The table below is of the single-DAC circuit before that change, from the runs it names. At ss_cold the two differ by 0.8 dB; at ff_hot the CI run is 5.2 dB lower (62.66 against 67.85 dB), with an in-band noise floor of -82.3 dB a bin against tt's -85.5 dB and the same floors out of band. One 2048-clock tone scatters widely (the plan's model gave a mean of 66.3 dB, a sigma of 1.8 dB and a minimum of 62.9 dB over 60 phases). Two more starting phases of the tone at ff_hot, 90 and 180 degrees, run once from a copy of the CI run's deck of revision 731c61a with only the sine's phase changed (a diagnosis deck, not committed), gave 62.53 and 67.17 dB (in-band floors -82.2 and -86.8 dB, no reset pulse in the tone, no wrong decision): the phase alone moves this circuit's figure by 4.6 dB at ff_hot, as much as the difference between the two circuits. The mean of the three phases, 64.1 dB, lies about 1.7 dB under tt's one run; the model was not run on this input, so whether ff_hot is lower on average is not settled.
 
 One transient a corner (design review, finding 12): reset released at 4.25 clocks, sdm's calibration search (done near clock 100), the -6 dBFS tone on bin 7 of 2048 (109.375 kHz) from the start through the modulator bench's 2 x 200 Ohm source, and on top of it from clock 160 to 360 a differential step of the full scale (1 V) with 10 ns edges, then 300 clocks of recovery and the 2048 clocks that the post measures, the run's last. Supply and references through the same source resistances as sdm's bench. benches/modulator3_post.py gives the SNDR (benches/spectrum.py, Hann window, 500 kHz), the longest run of equal bits in those clocks, the ovl pin's pulses before and during them, and the quantizer's decisions after calibration against its input 20 ps before each sampling edge (benches/decisions.py), the burst's included. The transient runs at xtrtol 1 with KLU and device bypass: at the configuration's xtrtol of 2 the quantizer decided one input of 2.14 mV at ff_hot wrongly in 2610.
 
