@@ -48,6 +48,8 @@ def main(argv):
     parser.add_argument("--clocks", type=int, default=2048, help="clocks in the spectrum, the run's last")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--band", type=float, default=500e3)
+    parser.add_argument("--no-spectrum", dest="spectrum", action="store_false",
+                        help="a window too short for a spectrum: runs, reset pulses and decisions only")
     args = parser.parse_args(argv)
     try:
         if not (math.isfinite(args.vdd) and args.vdd > 0):
@@ -62,10 +64,11 @@ def main(argv):
         bits, rate, start = last_bits(time, clk, out, args.vdd, args.clocks)
         if start <= time[risen[0]]:
             raise MeasurementError("the measured clocks begin before calibration ended")
-        value, tone, amplitude = spectrum.sndr(bits, rate, args.band)
-        figures = {"sndr_db": (value, 3), "tone_khz": (tone / 1e3, 3),
-                   "tone_dbfs": (20 * math.log10(amplitude), 3), "ones_share": (np.mean(bits > 0), 4)}
-        figures.update({name: (level, 2) for name, level in spectrum.floors(bits, rate, args.band).items()})
+        figures = {"ones_share": (np.mean(bits > 0), 4)}
+        if args.spectrum:
+            value, tone, amplitude = spectrum.sndr(bits, rate, args.band)
+            figures.update({"sndr_db": (value, 3), "tone_khz": (tone / 1e3, 3), "tone_dbfs": (20 * math.log10(amplitude), 3)})
+            figures.update({name: (level, 2) for name, level in spectrum.floors(bits, rate, args.band).items()})
         figures["longest_run"] = (spectrum.longest_run(bits), 0)
         figures["ovl_pulses_before_tone"] = (pulses(time, ovl, args.vdd, time[risen[0]], start), 0)
         figures["ovl_pulses_in_tone"] = (pulses(time, ovl, args.vdd, start, time[-1] + 1), 0)

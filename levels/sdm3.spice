@@ -60,9 +60,10 @@ xbuf_cal_clk cal_clk_l vss vss vdd vdd cal_clk sky130_fd_sc_hd__buf_2
 xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 * rst reaches the six NMOS gates (8/0.15 um, about 80 fF with overlap) and 30 fF of wire; rstb the
 * six PMOS gates (16/0.35 um, about 330 fF) and 30 fF: a buf_2 on the lighter line and an inv_4 on
-* the heavier, against the buf_4 that drives t4's 620 fF in 2.5 ns (levels/calibration.spice), so
-* each edge takes a few ns of the 2-clock pulse (estimated, not measured). The pin ovl is the same
-* line, buffered for the readback.
+* the heavier. Measured at ss_cold in a copy of the modulator3 bench cut to 420 clocks (five pulses),
+* 10 to 90%: rst rises in 0.81 to 0.85 ns and falls in 0.25 ns, rstb falls in 0.19 to 0.24 ns and
+* rises in 0.58 ns, each under 3% of the 2-clock pulse. The pin ovl is the same line, buffered for
+* the readback.
 xbuf_rst ovl_l vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xinv_rstb ovl_l vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xbuf_ovl ovl_l vss vss vdd vdd ovl sky130_fd_sc_hd__buf_1

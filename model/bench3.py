@@ -67,6 +67,7 @@ NETWORK3 = ("xnet vcm vcm dacp dacn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 
 
 # The modulator3 bench's tone: the last TONE_CLOCKS clocks whose bit can be read inside its run
 MODULATOR3_BENCH = ROOT / "benches" / "modulator3.sp"
+MODULATOR3_SOURCES = ROOT / "benches" / "sdm3_bench.spice"
 TONE_CLOCKS = 2048
 
 OVERLOAD_RUN = 16  # ovl_reset (rtl/ovl_reset.sv): 16 equal bits, then 2 clocks of reset
@@ -354,7 +355,7 @@ def measure():
 
     # Spread of the modulator3 bench's tone over its phases
     try:
-        tone = tone_window(model_measure.read_modulator_input(MODULATOR3_BENCH))
+        tone = tone_window(model_measure.read_modulator_input(MODULATOR3_BENCH, MODULATOR3_SOURCES))
     except model_measure.MeasurementError as error:
         raise bench.BenchError(f"the modulator3 bench's input: {error}") from None
     bench.print_figures({"bench_first_edge": tone[3]})

@@ -91,17 +91,20 @@ def source_arguments(lines, name, function):
     raise MeasurementError(f"no source {name}")
 
 
-def read_modulator_input(path):
+def read_modulator_input(path, include=None):
     """The modulator bench's tone, clock and reset, from its .param lines and the sources that use them.
 
     Returns the period, the run's end (.param tstop), tone frequency and level (dBFS of MODEL_FULL_SCALE_V), the time of rising
     clock edge 0 (pulse delay plus half the rise time), the input's phase at that edge, and the times
-    at which reset starts and ends rising.
+    at which reset starts and ends rising. `include` is a file of the deck's sources that the deck
+    includes, read after it.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.strip() for line in path.read_text().splitlines()]
+    files = [path] + ([Path(include)] if include else [])
+    for name in files:
+        if not name.is_file():
+            raise MeasurementError(f"{name}: no such file")
+    lines = [line.strip() for name in files for line in name.read_text().splitlines()]
     raw = {}
     for number, line in enumerate(lines, 1):
         if line.lower().startswith(".param"):

@@ -212,13 +212,13 @@ def test_stable_range_fails_on_an_empty_record(monkeypatch, tmp_path):
 
 # THE MODULATOR3 BENCH'S TONE
 
-def test_tone_window_of_the_project_deck_takes_the_last_2048_readable_clocks():
-    timing = bench3.model_measure.read_modulator_input(bench3.MODULATOR3_BENCH)
+def test_tone_window_of_the_project_deck_takes_the_last_2048_readable_clocks_from_deck_and_include():
+    timing = bench3.model_measure.read_modulator_input(bench3.MODULATOR3_BENCH, bench3.MODULATOR3_SOURCES)
     frequency, level, phase, first, clocks = bench3.tone_window(timing)
     assert frequency == pytest.approx(7 / (2048 * 31.25e-9))
     assert level == pytest.approx(-6.0, abs=0.01)
-    # 2712 clocks from edge 0 at T/2: edges 0 to 2710 are read 0.9 T after them inside the run
-    assert (first, clocks) == (663, 2048)
+    # 2216 clocks from edge 0 at T/2: edges 0 to 2214 are read 0.9 T after them inside the run
+    assert (first, clocks) == (167, 2048)
 
 
 @pytest.mark.parametrize("stop_periods, first", [(100.0, 89), (100.4, 90), (100.39, 89), (99.39, 88)])
@@ -233,3 +233,10 @@ def test_tone_window_fails_on_a_run_too_short():
     timing = dict(period_s=1e-6, edge0_s=0.5e-6, stop_s=20e-6, frequency_hz=1e3, level_dbfs=-6.0, phase_rad=0.0)
     with pytest.raises(bench3.bench.BenchError, match="19 readable clocks, 2048 needed"):
         bench3.tone_window(timing)
+
+
+def test_the_modulator3_deck_without_its_sources_fails():
+    with pytest.raises(bench3.model_measure.MeasurementError, match="no source vip"):
+        bench3.model_measure.read_modulator_input(bench3.MODULATOR3_BENCH)
+    with pytest.raises(bench3.model_measure.MeasurementError, match="no such file"):
+        bench3.model_measure.read_modulator_input(bench3.MODULATOR3_BENCH, ROOT / "benches" / "absent.spice")

@@ -45,10 +45,10 @@ def write_run(tmp_path, bits, pulses=(), steps=8, done_edge=3):
     return paths
 
 
-def run(tmp_path, capsys, paths, clocks=2048):
+def run(tmp_path, capsys, paths, clocks=2048, options=()):
     out, ovl, quant = paths
     code = post.main(["--out", str(out), "--ovl", str(ovl), "--quant", str(quant), "--vdd", str(VDD),
-                      "--clocks", str(clocks)])
+                      "--clocks", str(clocks), *options])
     return code, capsys.readouterr()
 
 
@@ -140,4 +140,25 @@ def test_garbled_ovl_file_fails(tmp_path, capsys):
 def test_unknown_supply_fails(tmp_path, capsys):
     out, ovl, quant = write_run(tmp_path, second_order_bits(2100, 7))
     code = post.main(["--out", str(out), "--ovl", str(ovl), "--quant", str(quant), "--vdd", "nan"])
+    assert code == 1
+
+
+def test_a_short_window_without_spectrum_gives_runs_pulses_and_decisions(tmp_path, capsys):
+    # The overload bench's 256 clocks: a pulse in the burst before them, a run of 17 ones inside them.
+    bits = np.concatenate([np.ones(40), second_order_bits(300, 7)])
+    bits[-100:-83] = 1.0
+    bits[-83] = -1.0
+    bits[-101] = -1.0
+    path = write_run(tmp_path, bits, pulses=(20,))
+    code, printed = run(tmp_path, capsys, path, 256, ["--no-spectrum"])
+    assert code == 0, printed.err
+    values = figures(printed.out)
+    assert values["longest_run"] == 17
+    assert values["ovl_pulses_before_tone"] == 1 and values["ovl_pulses_in_tone"] == 0
+    assert "sndr_db" not in values and "floor_band_db" not in values
+
+
+def test_a_short_window_with_spectrum_fails_on_too_few_clocks(tmp_path, capsys):
+    bits = second_order_bits(300, 7)
+    code, printed = run(tmp_path, capsys, write_run(tmp_path, bits), 128)
     assert code == 1
