@@ -37,9 +37,11 @@ MEMORY_LIMIT_V = 0.5e-3  # the comparator's memory row
 # Edge k samples at FIRST_EDGE_S + k periods. The input holds -RAMP_V up to edge HOLD_EDGES, then rises
 # to +RAMP_V and falls back, RAMP_EDGES periods each way, turning half a period after an edge. The
 # edges then sample the ramp half a step off zero, so that a threshold near zero falls between two
-# samples and not onto one.
-RAMP_V = 4e-3
-RAMP_EDGES = 100
+# samples and not onto one. The ramp reaches beyond the 2 mV margin at both ends, so that the
+# decisions there are checked against their input; every edge costs about 1.4 s at the deck's 20 ps
+# step, so the ramp ends there.
+RAMP_V = 2.4e-3
+RAMP_EDGES = 60  # steps of 80 uV, as the first cut's 4 mV over 100 edges
 HOLD_EDGES = 8
 CLOCK_DELAY_S = 5e-9
 RISE_S = 100e-12

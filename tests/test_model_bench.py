@@ -280,6 +280,9 @@ def test_ramp_segments_are_monotonic_and_miss_zero():
     assert inputs[up][0] == pytest.approx(-bench.RAMP_V) and inputs[down][-1] == pytest.approx(-bench.RAMP_V)
     step = 2 * bench.RAMP_V / bench.RAMP_EDGES
     assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(step / 2)
+    assert step == pytest.approx(80e-6)
+    # decisions beyond the margin on both sides of zero, at both ends of the ramp
+    assert np.sum(inputs[up] > measure.MARGIN_V) >= 3 and np.sum(inputs[down] < -measure.MARGIN_V) >= 3
 
 
 # QUANTIZER RESISTORS OF THE COMPARATOR DECKS
