@@ -16,15 +16,16 @@ build: setup $(BUILD_TARGETS)
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration's sign-off runs side by side (the modulator benches of sdm and sdm3 are the
-# long poles), and each one's output is printed whole when it ends (-O). The cores are split so
-# that the runs together start about as many simulations as the machine has cores (8): with 8
-# each, sdm's modulator ran at half speed (doc/ci_time.md). sdm and sdm3 each run their three
-# transistor modulators side by side and their short benches on the fourth core; the drawn op-amp's
-# checks take one core for about a minute.
+# Every configuration's sign-off runs side by side (the transistor modulators of sdm and sdm3 are the
+# long poles), and each one's output is printed whole when it ends (-O). The cores are split from
+# the machine's count: sdm runs its three modulators and its short benches on half of them, sdm3 its
+# six transients (the tone and the overload at three corners) and its short benches on five eighths,
+# and the drawn op-amp's checks take one for about a minute, so that the runs start about one
+# simulation more than the machine has cores (doc/ci_time.md). On 2 cores each takes one.
+NPROC ?= $(shell nproc 2>/dev/null || echo 2)
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
-SIGNOFF_CORES_sdm := 4
-SIGNOFF_CORES_sdm3 := 4
+SIGNOFF_CORES_sdm := $(shell echo $$(( $(NPROC) / 2 > 1 ? $(NPROC) / 2 : 1 )))
+SIGNOFF_CORES_sdm3 := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
 SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
 
@@ -36,7 +37,9 @@ $(SIGNOFF_RUNS): signoff-%:
 	@echo "signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)"
 	@signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)
 
-test: pytest signoff
+# The Python tests run beside the sign-off runs, on the spare core of the split above
+test: build
+	$(MAKE) --no-print-directory -j$(words pytest $(SIGNOFF_RUNS)) -O pytest $(SIGNOFF_RUNS)
 
 # Main job: the whole modulator on transistors at tt, and its spectrum under build/plots.
 modulator: build
