@@ -121,6 +121,53 @@ The spec check is the modulator's 20 minutes plus the 1.5 minutes before it star
 
 sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a clock of it costs about 2.2 times one of sdm's (two op-amps, two DACs, the integrator's extra nodes, and xtrtol 1 where sdm runs at 2, since at 2 its quantizer decided one input of 2.14 mV wrongly at ff_hot). The 64-clock pilot at ss_cold took 29.4 s alone at xtrtol 2, 0.46 s a clock (design review, finding 12); the bench's 2712 clocks are the fewest that hold calibration, the 200-clock burst, 300 clocks of recovery and the 2048 measured clocks. With 8 cores and six long transients, sdm's modulator also ran 11 to 17% slower than with 7 cores for sdm alone. Not tried: fewer recovery clocks, sdm3's transient at xtrtol 2 with a check of its decisions at ff_hot, or running sdm3's benches in another order.
 
+## Short benches, one at a time
+
+Each short bench of both configurations was run alone at each corner with `signoff sim signoff/CONFIG.toml BENCH --corner C --samples 0 -j 1` under /usr/bin/time, one after another on one core of the 8-core machine while other work kept 6 to 9 simulations running, on revision 376758a (the model benches of sdm3 on revision b6fa5e8, with the shorter comparator ramp below). CPU seconds of one nominal run, which the mismatch samples of a row repeat at tt:
+
+| configuration, bench | tt | ss_cold | ff_hot | mismatch samples at tt in CI |
+|---|---|---|---|---|
+| sdm stability | 4.6 | 4.7 | 4.2 | 10 |
+| sdm bias | 4.2 | 4.5 | 4.7 | |
+| sdm noise | 4.6 | 5.9 | 4.4 | |
+| sdm comparator | 37.4 | 31.6 | 43.2 | 10 |
+| sdm comparator_offset | 136.0 | 122.8 | 130.4 | 10 |
+| sdm calibration | 13.8 | 15.1 | 14.0 | 10 |
+| sdm trim_bank | 1.6 | 1.7 | 1.9 | |
+| sdm model (comparator ramp of 4 mV) | 324.1 | 275.7 | 282.3 | |
+| sdm model_f0 | 21.7 | 23.8 | 19.2 | |
+| sdm3 stability3 | 4.9 | 4.6 | 5.8 | |
+| sdm3 reset_switch | 1.3 | 1.2 | 1.3 | |
+| sdm3 noise3 | 3.9 | 4.8 | 3.7 | |
+| sdm3 calibration3 | 11.9 | 15.0 | 13.3 | 10 |
+| sdm3 model3 (comparator ramp of 2.4 mV) | 225.0 | 223.4 | 208.8 | |
+
+Two benches hold most of this. The comparator's offset bench runs a 5.8 us ramp at a 20 ps step, about 130 s a run and 13 runs in CI (three corners and ten mismatch samples), some 28 minutes of CPU. The model benches spent 287 of their 324 s at tt on their own comparator ramp, also at 20 ps.
+
+### The comparator's offset bench: its step kept
+
+The offset bench's step was tried at 100 ps and 50 ps in a copy of revision 376758a, `signoff sim signoff/sdm.toml comparator_offset --corner C --samples 0 -j 1` at each corner, against the bench's 20 ps:
+
+| step | CPU a run (s) | threshold (mV) tt / ss_cold / ff_hot | memory (mV) | input capacitance (fF) |
+|---|---|---|---|---|
+| 20 ps (bench) | 123 to 136 | -0.00012 / -0.00019 / -0.00010 | -0.083 / -0.076 / -0.085 | 15.03 / 15.50 / 14.44 |
+| 50 ps | 52 to 58 | -0.00011 / -0.00014 / -0.00009 | -0.083 / -0.076 / -0.085 | 12.34 / 15.08 / 16.46 |
+| 100 ps | 32 to 40 | -0.00011 / -0.00008 / -0.00007 | -0.084 / -0.077 / -1.336 | 10.67 / 8.50 / 16.62 |
+
+At 100 ps the comparator at ff_hot decided against its input for a 1.3 mV stretch of the ramp and the memory row failed, and at both coarser steps the input capacitance moved by up to 4.5 fF, so the bench keeps 20 ps. A finer step than 20 ps was not run, so the input capacitance figure is not shown to have settled; its row's 30 fF lies twice over the figure.
+
+### The model benches' comparator ramp
+
+The ramp of the model benches (model/bench.py, shared by sdm's and sdm3's) held -4 mV and rose to +4 mV and back over 100 clock edges each way, in 80 uV steps. The threshold it measures lies within a few nV of zero at every corner, and a decision counts as wrong only beyond 2 mV, so the ramp now spans 2.4 mV either side over 60 edges each way in the same 80 uV steps, still placing five decisions beyond 2 mV at each end. Each edge costs about 1.4 s of CPU at the deck's 20 ps step. sdm3's model bench took 209 to 225 s a corner with it (above), against 5.9 to 6.3 minutes of wall time a corner in CI before. Every figure of sdm3's model bench that the CI run of revision 731c61a printed came out the same to its last printed digit on revision b6fa5e8 (peak SNDR 66.412, 66.589 and 66.456 dB, SFDR 68.319, 66.99 and 67.516 dB, resonance match 0.00051% at tt). sdm's model bench at tt, `signoff sim signoff/sdm.toml model --corner tt` on revision b6fa5e8 against the same command on revision 376758a, took 206 s of CPU against 324 s, and gave the same peak SNDR (60.03 dB), tone SNDR (61.084 dB), SFDR (62.751 dB), bench SNDR (62.892 dB), resonance match (0.00081%) and spread over 32 phases (61.3795 dB mean, 1.06784 dB sigma); the comparator's offset moved from -3.075 to -3.070 nV and its hysteresis from -1.060 to -1.073 uV, the model taking both as zero.
+
+### sdm3's transient in two benches
+
+The 2712-clock run of calibration, burst, recovery and tone was split into two decks that share one bench file (benches/sdm3_bench.spice) and run side by side: the tone (benches/modulator3.sp, 2216 clocks: calibration, then the same -6 dBFS tone on bin 7 of 2048 and the same 2048 measured clocks, from edge 167) and the overload (benches/overload3.sp, 917 clocks: calibration, the same 200-clock burst and 300 clocks of recovery, then 256 measured clocks of the tone). The long pole falls from 2712 to 2216 clocks; the two decks together run 421 clocks more than the one did, the second calibration and the overload's measured window. The tone's rows (SNDR, longest run, no reset, quantizer threshold and decisions, power) now measure the tone without a burst before it, and the overload bench has rows of its own for what followed the burst (no reset and a longest run under 16 in the 256 clocks after recovery, and its quantizer's decisions, the burst's included). The overload bench at ff_hot on revision 4e28e5e took 496 s of CPU (0.54 s a clock with 8 to 9 simulations running): 4 reset pulses in the burst, none after recovery, a longest run of 5, no wrong decision of 815.
+
+### The cores
+
+The Makefile now takes the split of cores from the machine's count (nproc): half for sdm, five eighths for sdm3 and one for the op-amp, at least one each, so 4, 5 and 1 on 8 cores and one each on 2; the Python tests run beside the three sign-off runs instead of before them.
+
 ## Not done
 
 - The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured; in the CI run above they all ended before the modulator's corners.
