@@ -158,7 +158,7 @@ At 100 ps the comparator at ff_hot decided against its input for a 1.3 mV stretc
 
 ### The model benches' comparator ramp
 
-The ramp of the model benches (model/bench.py, shared by sdm's and sdm3's) held -4 mV and rose to +4 mV and back over 100 clock edges each way, in 80 uV steps. The threshold it measures lies within a few nV of zero at every corner, and a decision counts as wrong only beyond 2 mV, so the ramp now spans 2.4 mV either side over 60 edges each way in the same 80 uV steps, still placing five decisions beyond 2 mV at each end. Each edge costs about 1.4 s of CPU at the deck's 20 ps step. sdm3's model bench took 209 to 225 s a corner with it (above), against 5.9 to 6.3 minutes of wall time a corner in CI before. Every figure of sdm3's model bench that the CI run of revision 731c61a printed came out the same to its last printed digit on revision b6fa5e8 (peak SNDR 66.412, 66.589 and 66.456 dB, SFDR 68.319, 66.99 and 67.516 dB, resonance match 0.00051% at tt). sdm's model bench at tt, `signoff sim signoff/sdm.toml model --corner tt` on revision b6fa5e8 against the same command on revision 376758a, took 206 s of CPU against 324 s, and gave the same peak SNDR (60.03 dB), tone SNDR (61.084 dB), SFDR (62.751 dB), bench SNDR (62.892 dB), resonance match (0.00081%) and spread over 32 phases (61.3795 dB mean, 1.06784 dB sigma); the comparator's offset moved from -3.075 to -3.070 nV and its hysteresis from -1.060 to -1.073 uV, the model taking both as zero.
+The ramp of the model benches (model/bench.py, shared by sdm's and sdm3's) held -4 mV and rose to +4 mV and back over 100 clock edges each way, in 80 uV steps. The threshold it measures lies within a few nV of zero at every corner, and a decision counts as wrong only beyond 2 mV, so the ramp now spans 2.4 mV either side over 60 edges each way in the same 80 uV steps, still placing five decisions beyond 2 mV at each end. Each edge costs about 1.4 s of CPU at the deck's 20 ps step. sdm3's model bench took 209 to 225 s a corner with it (above), against 5.9 to 6.3 minutes of wall time a corner in CI before. Every figure of sdm3's model bench that the CI run of revision 731c61a printed came out the same to its last printed digit on revision b6fa5e8 (peak SNDR 66.412, 66.589 and 66.456 dB, SFDR 68.319, 66.99 and 67.516 dB, resonance match 0.00051% at tt). sdm's model bench at tt, `signoff sim signoff/sdm.toml model --corner tt` on revision b6fa5e8 against the same command on revision 376758a, took 206 s of CPU against 324 s, and gave the same peak SNDR (60.03 dB), tone SNDR (61.084 dB), SFDR (62.751 dB), bench SNDR (62.892 dB), resonance match (0.00081%) and spread over 32 phases (61.3795 dB mean, 1.06784 dB sigma); the comparator's offset moved from -3.075 to -3.070 nV and its hysteresis from -1.060 to -1.073 uV; the model takes the offset as measured and a negative hysteresis as none.
 
 ### sdm3's transient in two benches
 
