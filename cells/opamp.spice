@@ -35,8 +35,12 @@ xm9 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd
 
 * COMPENSATION
 * Cc sets GBW = gm1/Cc; MIM and the bias resistor together make it track 1/RC
+* 2.15 pF a side in two plates, since one MIM ends at 30 um: at 1.75 pF the integrator's loop
+* (feedback factor near 1) and the CM loops had under 60 deg at ff_hot
 xcc1 x1n zp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 xcc2 x1p zn sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xcc1b x1n zp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc2b x1p zn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * nulling resistor of about 1.3k, above 1/gm2, puts the Miller zero in the left half plane near the output pole
 xrz1 zp outp vss sky130_fd_pr__res_high_po w=2 l=7
 xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=7

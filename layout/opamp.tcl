@@ -406,7 +406,7 @@ set ringvia viagb
 set pw [width xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1]]
 mos xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1] [expr {-$pw/2.}] $yp vdd pbias pbias down
 set xr [expr {$pw/2. + $gap}]
-foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2} {
+foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2 ccb1 ccb2} {
     switch -glob $l {
         rz* {
             # nulling resistor
@@ -416,7 +416,8 @@ foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2} {
             res rz2 $p $xr $yp zn outn down
         }
         cs* - cc* {
-            set p [expr {$l eq "cs1" ? {w 7 l 7} : {w 29.4 l 29.4}}]
+            # Cc in two plates a side (one MIM ends at 30 um)
+            set p [dict get {cs1 {w 7 l 7} cc1 {w 29.4 l 29.4} ccb1 {w 14 l 14}} $l]
             set wr [width $l cap_mim_m3_1 $p]
             set top [expr {$l eq "cs1" ? {cms cms} : {x1n x1p}}]
             set bot [expr {$l eq "cs1" ? {outp outn} : {zp zn}}]
