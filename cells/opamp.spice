@@ -22,8 +22,9 @@ xmd2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 
 * The tail mirror runs at low Vds and delivers about 8% short, so the fixed share is 2/3 of the nominal side current.
 xm3 x1n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.1 pd=70.3 ps=84.4
 xm4 x1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.1 pd=70.3 ps=84.4
-xm3c x1n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
-xm4c x1p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+* l=0.5: a quarter of the gate area on cmfb, whose pole took the CM loops under 60 deg at ff_hot at l=1
+xm3c x1n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=10.3 ps=10.3
+xm4c x1p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=10.3 ps=10.3
 
 * SECOND STAGE
 * PMOS common source puts x1 at vdd - Vsg2, which keeps the pair's Vds above 0.5 V
@@ -35,15 +36,13 @@ xm9 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd
 
 * COMPENSATION
 * Cc sets GBW = gm1/Cc; MIM and the bias resistor together make it track 1/RC
-* 2.15 pF a side in two plates, since one MIM ends at 30 um: at 1.75 pF the integrator's loop
-* (feedback factor near 1) and the CM loops had under 60 deg at ff_hot
-xcc1 x1n zp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-xcc2 x1p zn sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-xcc1b x1n zp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcc2b x1p zn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* nulling resistor of about 1.3k, above 1/gm2, puts the Miller zero in the left half plane near the output pole
-xrz1 zp outp vss sky130_fd_pr__res_high_po w=2 l=7
-xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=7
+* the kit's largest MIM plate, 1.80 pF
+xcc1 x1n zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 x1p zn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* nulling resistor of about 1.17k, above 1/gm2, puts the Miller zero in the left half plane near the output pole;
+* at 1.34k (l=7) the integrator's loop, with a feedback factor near 1, crossed where the zero flattens the gain
+xrz1 zp outp vss sky130_fd_pr__res_high_po w=2 l=6
+xrz2 zn outn vss sky130_fd_pr__res_high_po w=2 l=6
 
 * COMMON-MODE FEEDBACK
 * sense resistors, 200k so that they barely load the second stage
@@ -58,6 +57,7 @@ xmet etail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd
 * four fingers of 2.5 um: at l=0.5 two fingers leave no room between the drain's and the gate's exits in the layout
 xmea cmfb cms etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 xmeb eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
-xmda cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-xmdb eref eref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+* at the controlled loads' l
+xmda cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.3
+xmdb eref eref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.3
 .ends opamp

@@ -285,12 +285,12 @@ set pmos {
     xmpd pfet_01v8_lvt {w 8 l 2 nf 1} vdd pbias pbias
     xm3  pfet_01v8_lvt {w 8 l 2 nf 8} vdd x1n pbias
     xm4  pfet_01v8_lvt {w 8 l 2 nf 8} vdd x1p pbias
-    xm3c pfet_01v8_lvt {w 6 l 1 nf 2} vdd x1n cmfb
-    xm4c pfet_01v8_lvt {w 6 l 1 nf 2} vdd x1p cmfb
+    xm3c pfet_01v8_lvt {w 2 l 0.5 nf 3} vdd x1n cmfb
+    xm4c pfet_01v8_lvt {w 2 l 0.5 nf 3} vdd x1p cmfb
     xm6  pfet_01v8_lvt {w 9 l 0.8 nf 10} vdd outp x1n
     xm7  pfet_01v8_lvt {w 9 l 0.8 nf 10} vdd outn x1p
-    xmda pfet_01v8_lvt {w 4 l 1 nf 2} vdd cmfb cmfb
-    xmdb pfet_01v8_lvt {w 4 l 1 nf 2} vdd eref eref
+    xmda pfet_01v8_lvt {w 2 l 0.5 nf 2} vdd cmfb cmfb
+    xmdb pfet_01v8_lvt {w 2 l 0.5 nf 2} vdd eref eref
 }
 foreach {n k p s d g} $nmos {set dev($n) [list $k $p $s $d $g]}
 foreach {n k p s d g} $pmos {set dev($n) [list $k $p $s $d $g]}
@@ -406,18 +406,17 @@ set ringvia viagb
 set pw [width xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1]]
 mos xmpd pfet_01v8_lvt [lindex $dev(xmpd) 1] [expr {-$pw/2.}] $yp vdd pbias pbias down
 set xr [expr {$pw/2. + $gap}]
-foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2 ccb1 ccb2} {
+foreach {l r} {xmda xmdb cs1 cs2 xm3c xm4c xm3 xm4 xm6 xm7 rz1 rz2 cc1 cc2} {
     switch -glob $l {
         rz* {
             # nulling resistor
-            set p {w 2 l 7 nx 1}
+            set p {w 2 l 6 nx 1}
             set wr [width rz1 res_high_po_0p35 $p]
             res rz1 $p [expr {-$xr-$wr}] $yp zp outp down
             res rz2 $p $xr $yp zn outn down
         }
         cs* - cc* {
-            # Cc in two plates a side (one MIM ends at 30 um)
-            set p [dict get {cs1 {w 7 l 7} cc1 {w 29.4 l 29.4} ccb1 {w 14 l 14}} $l]
+            set p [expr {$l eq "cs1" ? {w 7 l 7} : {w 30 l 30}}]
             set wr [width $l cap_mim_m3_1 $p]
             set top [expr {$l eq "cs1" ? {cms cms} : {x1n x1p}}]
             set bot [expr {$l eq "cs1" ? {outp outn} : {zp zn}}]
