@@ -395,7 +395,8 @@ foreach n {xmb xmpn xmet} {
 }
 
 # CHANNEL
-set nets {vss ibias tail etail cms vcm eref cmfb pbias x1n x1p outp outn zp zn vdd}
+# listed so that cmfb's bus lies between the quiet pbias and vdd
+set nets {vss ibias tail etail cms vcm eref x1n x1p pbias cmfb vdd outp outn zp zn}
 set ytop 0
 foreach e $exits {set ytop [expr {max($ytop, [lindex $e 2])}]}
 set yc [expr {$ytop + 2.0}]
