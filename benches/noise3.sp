@@ -49,6 +49,11 @@ xquant qp qn qclk q qb vdd 0 comparator
 * the later stages' noise down, and its current noise, 41 fA/rtHz, is 0.5 nV/rtHz at the input.
 rdc_a xloop.intp xloop.via 10meg
 rdc_b xloop.intn xloop.vib 10meg
+* The held slave latches of both DACs start from the bit that d holds: at ss_cold gmin stepping
+* once left the bypass DAC's between their states, both switches of an output off and the resonator
+* at a rail, after a change of a few fF in the op-amp's wiring.
+.nodeset v(xdac.xflop_n.slave_in)=0 v(xdac.xflop_p.slave_in)={vdd}
+.nodeset v(xdacb.xflop_n.slave_in)=0 v(xdacb.xflop_p.slave_in)={vdd}
 
 .control
 * The resonator's output, as for sdm: every source of the loop filter reaches it.
