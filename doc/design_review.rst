@@ -241,3 +241,38 @@ The plan's third-order variant sdm3 was reviewed before any of it was built (arc
      - The bypass on a second instance of the DAC cell, driven by the same comparator, so that Rd1's node carries only its own current; the model bench's AC deck drives the DAC nodes through the DAC's own switches.
      - doc/failures/sdm3_dac_node_feedback.md; the model bench's fitted integrator_leak_khz.
      - Built (revision 1ca5524): the model bench's fitted integrator pole went from +4.2 kHz (right half plane, with the DAC's own switches in the AC deck) to -1.10, -1.15 and -1.32 kHz at tt, ss_cold and ff_hot, the finite gain's; the stable range's longest run at tt from 16 to 13. CI run of revision 731c61a: every sdm3 row but the SFDR met.
+
+Review of the op-amp's loop margins
+-----------------------------------
+
+Every op-amp loop of sdm and sdm3 was held to 60 degrees of phase margin at every corner, as goals beside the 55-degree rows, with the op-amp's extraction in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - sdm3's integrator loop (op-amp #2, feedback factor near 1 through Cint) crossed at 231 MHz, where the nulling resistor's zero flattens the gain and the higher poles turn the phase: 56.1 degrees at ff_hot, 59.1 at tt.
+     - moderate
+     - Cc on the kit's largest MIM plate (30 um) and the nulling resistor at l = 6 um.
+     - stability3 bench (int_pm_deg); goal integrator_opamp_pm_goal_deg; failure note "Phase margins under 60 degrees at ff_hot".
+     - 68.70, 75.86 and 62.33 degrees at tt, ss_cold and ff_hot (``signoff sim signoff/sdm3.toml stability3 --corner C --samples 0``, revision 77a2d76).
+   * - The CM loops of both op-amps had 58.4 to 59.7 degrees at ff_hot, from the pole of the cmfb net, which carried the gates of the controlled loads and the diode at l = 1 um, and from its extracted wiring.
+     - moderate
+     - The controlled loads and diodes at l = 0.5 um with W/L kept (a quarter of the gate area on cmfb), cmfb's bus between the quiet pbias and vdd buses.
+     - stability and stability3 benches (cm_pm_deg, int_cm_pm_deg, res_cm_pm_deg); goals opamp_cm_pm_goal_deg, integrator_opamp_cm_pm_goal_deg, resonator_opamp_cm_pm_goal_deg.
+     - sdm 70.95, 77.16 and 64.10 degrees; sdm3 71.00, 77.23, 63.77 (op-amp #2) and 71.77, 77.89, 64.91 (op-amp #1) at tt, ss_cold and ff_hot (revision 77a2d76). The op-amp's A0 under the network's load fell by 1.2 to 1.7 dB (63.2 dB at tt).
+   * - (found in building) A second Cc plate (2.15 pF a side) gave the margins but lowered the op-amp's GBW by 16%, which pulled f0 down by 0.5% and moved the calibration's rounding from 0.55 to 0.58 LSB above the ideal code to 0.79 to 0.82 LSB, close to a wrong nearest code.
+     - serious
+     - Replaced by the fix above, which keeps the GBW within 7%.
+     - calibration bench (replica_offset_lsb, nearest_code_error, f0_error_pct).
+     - Rounding 0.590, 0.575 and 0.545 LSB, f0 after calibration -0.545, +0.875 and +0.221% at tt, ss_cold and ff_hot, nearest code at every corner (``signoff sim signoff/sdm.toml calibration --corner C --samples 0``, revision 77a2d76).
+   * - (found in building) After the op-amp's layout changed by a few fF, sdm3's noise bench at ss_cold read the resonator at a rail (1457 mV of offset): gmin stepping left the bypass DAC's held slave latches between their states.
+     - moderate
+     - Node sets on both DACs' slave latch nodes, at the state that the bench's d holds.
+     - noise3 bench (rows noise3_balance, noise3_integrator_balance); failure note "sdm3's noise bench read the loop at a rail at ss_cold".
+     - 38.81, 38.69 and 31.35 uV at tt, ss_cold and ff_hot, offsets under 0.00002 mV (revision 247236a).

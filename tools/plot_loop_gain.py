@@ -66,7 +66,7 @@ def main():
         for row in axes:
             row[column].grid(True, which="both", linewidth=0.3)
     axes[0][0].legend()
-    figure.suptitle("Op-amp loop gain through the resonator network, schematic, trim code 12", fontsize=10)
+    figure.suptitle("Op-amp loop gain through the resonator network, extracted op-amp, trim code 12", fontsize=10)
     figure.tight_layout()
     Path("doc/plots").mkdir(parents=True, exist_ok=True)
     figure.savefig("doc/plots/loop_gain.png", dpi=80)

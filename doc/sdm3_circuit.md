@@ -84,6 +84,8 @@ Each op-amp's loop is broken at its outputs by double injection (as sdm's benche
 
 On revision 1ca5524 (two DACs) the bench at ff_hot gave the same figures to the digits of the table: 56.10 and 58.44 degrees for op-amp #2, 65.40 and 59.75 degrees for op-amp #1, 257.6 and 253.7 MHz. The integrator's differential margin at ff_hot, 56.1 degrees, is the least of all, 1.1 degrees above its row: its feedback factor through Cint is near 1 and its load lighter than the resonator's, so its crossover sits higher (230.8 against 192.6 MHz). Both CM loops keep sdm's margin (58.6 degrees at ff_hot in sdm).
 
+The op-amp of revision 77a2d76 (Cc on a 30 um plate, Rz at l = 6 um, the CMFB's controlled loads and diodes at l = 0.5 um; Op-amp and bias generator, Phase margins of 60 degrees) gives, at tt, ss_cold and ff_hot (`signoff sim signoff/sdm3.toml stability3 --corner C --samples 0`): op-amp #2 68.70, 75.86 and 62.33 degrees differential, 71.00, 77.23 and 63.77 CM, UGF 200.9, 193.5 and 216.3 MHz; op-amp #1 75.94, 83.88 and 69.42 differential, 71.77, 77.89 and 64.91 CM, UGF 196.0, 185.9 and 213.8 MHz. Every loop then holds its goal of 60 degrees (signoff/sdm3.toml, phase margin goals).
+
 ### Input-referred noise (benches/noise3.sp)
 
 .noise of the loop filter with both op-amps, both DACs with both reference pins at vcm (their outputs mid-scale, their switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
@@ -96,7 +98,7 @@ On revision 1ca5524 (two DACs) the bench at ff_hot gave the same figures to the 
 
 The resistors at the input, Rin1 and Rd1 on both sides, give about 40 nV/rtHz, 28 uV over the band by hand; op-amp #2 with a noise gain of about 2 most of the rest. The second line is a diagnosis run (a copy of the deck with two 250 Ohm resistors in place of the DAC cell, not committed): it agrees at tt and ff_hot, and at ss_cold it reads 9 uV more than the bench with the DAC's transistors. The cause of that difference was not found; both lie under the row's 60 uV. sdm gives 46.5 to 49.4 uV: there the resonator itself takes the input, with its cross branch and a noise gain of 21.
 
-Run: `signoff sim signoff/sdm3.toml noise3 --corner C` at each corner on revision 6505f9c. On revision 1ca5524 (two DACs) the bench at tt gave 38.75 uV (offsets under 0.00001 mV), 3.5 uV more than the table's 35.21 uV, under the row's 60 uV. A diagnosis copy of that run's deck with Rb back on dacp and dacn (not committed) gave 35.50 uV, and the two decks' input-referred spectra, written at the 94 frequencies of the run, agree within 0.01% at every one, 31.09 uV each when integrated by the trapezoid rule from 10 Hz to 500 kHz. The move lies in ngspice's own sum, inoise_total, which integrates each source's contribution apart (the op-amp #2 input pair's two devices read 7.81 against 7.39 uV each), not in the noise density at the input; its cause was not found.
+Run: `signoff sim signoff/sdm3.toml noise3 --corner C` at each corner on revision 6505f9c. On revision 1ca5524 (two DACs) the bench at tt gave 38.75 uV (offsets under 0.00001 mV), 3.5 uV more than the table's 35.21 uV, under the row's 60 uV. A diagnosis copy of that run's deck with Rb back on dacp and dacn (not committed) gave 35.50 uV, and the two decks' input-referred spectra, written at the 94 frequencies of the run, agree within 0.01% at every one, 31.09 uV each when integrated by the trapezoid rule from 10 Hz to 500 kHz. The move lies in ngspice's own sum, inoise_total, which integrates each source's contribution apart (the op-amp #2 input pair's two devices read 7.81 against 7.39 uV each), not in the noise density at the input; its cause was not found. On revision 77a2d76 (the op-amp of the phase margins' fix, and both DACs' held latches set by node sets; failure note, sdm3's noise bench read the loop at a rail at ss_cold) the bench gives 38.81, 38.69 and 31.35 uV at tt, ss_cold and ff_hot, offsets under 0.00002 mV.
 
 ### Calibration at 387 kHz (benches/calibration3.py)
 
