@@ -56,6 +56,7 @@ SOURCES = {
     "noise3": "extracted op-amp",
     "calibration3": "extracted op-amp",
     "modulator3": "extracted op-amp",
+    "overload3": "extracted op-amp",
     "reset_switch": "schematic",
     "model3": "model",
     "ovl_logic": "RTL",
