@@ -145,6 +145,40 @@ On revision 1ca5524 (two DACs), `signoff sim signoff/sdm3.toml modulator3 --corn
 
 At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB at ff_hot, each with 4 ovl pulses in the burst and none after, and the one wrong decision above at ff_hot. One tone of 2048 clocks scatters by more than the 1 to 4 dB between these runs (the model's 1.8 dB sigma over 60 phases of this input; design review, Review of the third-order variant, Checked, no fault), so the difference between the settings is not read as the simulator's.
 
+### The tone and the overload as two benches
+
+Since revision 4e28e5e the whole sdm3 runs as two transients a corner, side by side, from one bench file (benches/sdm3_bench.spice: supply, references, clock, reset, the 2 x 200 Ohm generator, the device and its pin loads). The tone bench (benches/modulator3.sp, 2216 clocks) runs calibration and the -6 dBFS tone on bin 7 of 2048 from the start, and its post measures the last 2048 readable clocks, from edge 167, 66 clocks after calibration. The overload bench (benches/overload3.sp, 917 clocks) runs calibration and the same tone with the 1 V step from clock 160 to 360 on top of it, then 300 clocks of recovery, and measures the 256 clocks after them: no reset pulse, a longest run under 16, and its quantizer's decisions, the burst's included. The split shortens the long pole of CI from 2712 to 2216 clocks (CI time, sdm3's transient in two benches).
+
+On revision b6fa5e8, before the op-amp's new compensation, at ff_hot (`signoff sim signoff/sdm3.toml modulator3 --corner ff_hot --samples 0 -j 1` and the same for overload3 on revision 4e28e5e, extracted op-amps):
+
+| figure | tone bench | overload bench |
+|---|---|---|
+| SNDR, last 2048 clocks (dB) | 62.30 | |
+| noise per bin, 0 to 0.5 / 0.5 to 2 / 2 to 8 MHz (dB) | -81.91 / -46.94 / -32.43 | |
+| longest run of equal bits in the measured clocks | 4 | 5 |
+| ovl pulses before / in the measured clocks | 0 / 0 | 4 / 0 |
+| quantizer threshold (mV), decisions against an input beyond 2 mV | +0.18, 0 of 2114 | +0.78, 0 of 815 |
+| power (mW) | 4.28 (the row holds at tt only) | |
+| CPU (s), 8 to 10 simulations on the machine | 1248 (0.56 a clock) | 496 (0.54 a clock) |
+
+### Against its own model
+
+The model bench (model/bench3.py) runs the tone bench's own input, the -6 dBFS tone on bin 7 of 2048 from edge 167 for 2048 clocks, at 32 phases spaced evenly from the bench's own, and prints the mean and the sigma of the SNDR and of the noise per bin in three bands, measured by the same functions of benches/spectrum.py as the tone bench's post. Goals bound z = (transistor - model mean) / model sigma within 3 at every corner for the SNDR and the noise per bin from 0.5 to 2 and from 2 to 8 MHz (signoff/sdm3.toml, model agreement).
+
+On revision b6fa5e8 (`signoff sim signoff/sdm3.toml model3 --corner C --samples 0 -j 1`), before the op-amp's new compensation:
+
+| corner | SNDR mean, sigma (dB) | 0.5 to 2 MHz mean, sigma (dB a bin) | 2 to 8 MHz mean, sigma (dB a bin) |
+|---|---|---|---|
+| tt | 64.43, 1.34 | -46.32, 0.82 | -32.28, 0.27 |
+| ss_cold | 65.35, 1.56 | -46.57, 1.00 | -32.19, 0.27 |
+| ff_hot | 64.63, 1.42 | -46.20, 0.75 | -32.28, 0.30 |
+
+The tone bench at ff_hot above gave 62.30 dB, z = -1.64, and -46.94 and -32.43 dB a bin, z = -0.99 and -0.50. ff_hot's lower figure, 62.66 dB in the CI run of revision 731c61a and 62.30 dB here, is therefore the scatter of one tone and not the circuit: the model at ff_hot with that corner's transistor parameters gives 64.6 +- 1.4 dB on the same input, about as at tt. The CI run's figures at every corner, with the new compensation, are in doc/results.md.
+
+### Reset lines
+
+The reset lines' edges were measured at ss_cold in a copy of the modulator3 bench of revision 583e1a1 cut to 420 clocks, with rst and rstb saved (`signoff sim signoff/sdm3.toml modulator3 --corner ss_cold`, a run folder not committed). Over five pulses, one during calibration and four in the burst, rst rose in 0.81 to 0.85 ns and fell in 0.25 ns (10 to 90% of 1.7 V), rstb fell in 0.19 to 0.24 ns and rose in 0.58 ns, and the ovl pin rose in 0.35 ns; each edge is under 3% of the 62.5 ns pulse. The ovl pulse at clock 19.5, during calibration, is the overload reset seeing the loop's constant bits before the search has set a code; the post counts only pulses after done.
+
 ### Run time: the pilot
 
 Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the three runs took 1386 to 1546 s, up to 0.57 s a clock, two at once. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
