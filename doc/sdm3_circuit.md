@@ -177,7 +177,7 @@ The tone bench at ff_hot above gave 62.30 dB, z = -1.64, and -46.94 and -32.43 d
 
 ### Reset lines
 
-The reset lines' edges were measured at ss_cold in a copy of the modulator3 bench of revision 583e1a1 cut to 420 clocks, with rst and rstb saved (`signoff sim signoff/sdm3.toml modulator3 --corner ss_cold`, a run folder not committed). Over five pulses, one during calibration and four in the burst, rst rose in 0.81 to 0.85 ns and fell in 0.25 ns (10 to 90% of 1.7 V), rstb fell in 0.19 to 0.24 ns and rose in 0.58 ns, and the ovl pin rose in 0.35 ns; each edge is under 3% of the 62.5 ns pulse. The ovl pulse at clock 19.5, during calibration, is the overload reset seeing the loop's constant bits before the search has set a code; the post counts only pulses after done.
+The reset lines' edges were measured at ss_cold in a copy of the modulator3 bench of revision 583e1a1 cut to 420 clocks, with rst and rstb saved (`signoff sim signoff/sdm3.toml modulator3 --corner ss_cold`, a run folder not committed). Over five pulses, one during calibration and four in the burst, rst rose in 0.81 to 0.85 ns and fell in 0.25 ns (10 to 90% of 1.7 V), rstb fell in 0.19 to 0.24 ns and rose in 0.58 ns, and the ovl pin rose in 0.35 ns; each edge is under 3% of the 62.5 ns pulse. The pulse at clock 19.5 falls during calibration, 16 clocks after reset's release, so the reset logic counted 16 equal bits from its first clock; the bitstream there was not examined further, and the posts count only pulses after done.
 
 ### Run time: the pilot
 
