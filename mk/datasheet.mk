@@ -16,5 +16,5 @@ datasheet: setup
 	$(PYTHON) model/plot_model.py --run "$(RUN)" --spec $(SIGNOFF_SPEC)
 	$(PYTHON) tools/plot_spectrum.py $(SIGNOFF_SPEC)/modulator/tt doc/plots/spectrum_tt.png \
 		--title "Bitstream spectrum, extracted op-amp in the loop, tt, $(RUN)"
-	$(PYTHON) tools/plot_sdm3_run.py $(SIGNOFF_SPEC3)/modulator3/tt doc/plots/sdm3_run_tt.png \
+	$(PYTHON) tools/plot_sdm3_run.py $(SIGNOFF_SPEC3)/modulator3/tt $(SIGNOFF_SPEC3)/overload3/tt doc/plots/sdm3_run_tt.png \
 		--title "sdm3, extracted op-amps, tt, $(RUN)"

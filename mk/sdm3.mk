@@ -11,9 +11,10 @@ $(COSIM_DIR)/sdm3_logic.vvp: $(SDM3_LOGIC_SOURCES)
 	@mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s sdm3_logic_cosim -o $@ $(SDM3_LOGIC_SOURCES)
 
-# sdm3's committed run plot: the whole sdm3 on transistors at tt, then its quantizer input, ovl pin
-# and spectrum (tools/plot_sdm3_run.py) as doc/plots/sdm3_run_tt.png.
+# sdm3's committed run plot: the tone and overload benches at tt, one after the other, then the overload's
+# quantizer input and ovl pin and the tone's spectrum (tools/plot_sdm3_run.py) as doc/plots/sdm3_run_tt.png.
 .PHONY: sdm3-plot
 sdm3-plot: build
 	signoff sim signoff/sdm3.toml modulator3 --corner tt --out build/sdm3_run
-	$(PYTHON) tools/plot_sdm3_run.py build/sdm3_run/spec/modulator3/tt doc/plots/sdm3_run_tt.png
+	signoff sim signoff/sdm3.toml overload3 --corner tt --out build/sdm3_overload
+	$(PYTHON) tools/plot_sdm3_run.py build/sdm3_run/spec/modulator3/tt build/sdm3_overload/spec/overload3/tt doc/plots/sdm3_run_tt.png

@@ -97,10 +97,13 @@ README_ROWS = [
 
 # sdm3's results table, beside sdm's
 README_ROWS_SDM3 = [
-    ("modulator3_sndr_tt", "SNDR of the transistor bitstream at tt, last 2048 clocks of a -6 dBFS tone after a 0 dBFS burst"),
+    ("modulator3_sndr_tt", "SNDR of the transistor bitstream at tt, last 2048 clocks of a -6 dBFS tone after calibration"),
     ("modulator3_sndr", "SNDR of the transistor bitstream at every corner, the same run"),
     ("modulator3_longest_run", "longest run of equal bits in those 2048 clocks"),
-    ("modulator3_reset_in_burst", "overload reset pulses from the end of calibration to the tone"),
+    ("modulator3_reset_in_burst", "overload reset pulses in a 200-clock 0 dBFS burst and 300 clocks of recovery"),
+    ("overload3_no_reset_after_recovery", "overload reset pulses in the 256 clocks after recovery"),
+    ("overload3_longest_run", "longest run of equal bits in those 256 clocks"),
+    ("overload3_quantizer_wrong_decisions", "quantizer decisions against an input beyond 2 mV, burst included"),
     ("modulator3_quantizer_wrong_decisions", "quantizer decisions against an input beyond 2 mV"),
     ("modulator3_power", "power from vdd, vrefp and vrefn while converting"),
     ("integrator_opamp_pm", "phase margin of op-amp #2 in the integrator, differential loop"),
