@@ -1,4 +1,4 @@
-"""Summary table of the crossing runs: bench, crossing, each figure, its limit, met or not.
+"""Summary table of the crossing runs (sdm or sdm3): bench, crossing, each figure, its limit, met or not.
 
 Each run is one `signoff sim CONFIG BENCH --corner CROSSING --out RUNS/BENCH.CROSSING`, whose output
 is in RUNS/BENCH.CROSSING.log and ends with the line 'signoff sim exit N'. The rows' limits and
@@ -27,6 +27,20 @@ FIGURES = {
     "calibration": ["code", "f0_error_pct", "f0_error_untrimmed_pct", "nearest_code_error", "replica_code", "ideal_code?"],
     "modulator": ["sndr_db", "power_mw", "tone_dbfs", "ones_share", "quantizer_decisions", "quantizer_threshold_mv",
                   "quantizer_inconsistent", "quantizer_wrong_decisions", "quantizer_worst_wrong_mv"],
+    # sdm3 (signoff/sdm3.toml)
+    "stability3": ["balance_mv", "int_offset_mv", "res_offset_mv", "int_ugf_mhz", "int_crossover_mhz", "int_pm_deg",
+                   "int_cm_ugf_mhz", "int_cm_pm_deg", "res_ugf_mhz", "res_crossover_mhz", "res_pm_deg", "res_cm_ugf_mhz",
+                   "res_cm_pm_deg"],
+    "noise3": ["balance_mv", "input_noise_uv", "output_offset_mv", "int_offset_mv"],
+    "calibration3": ["code", "f0_khz", "f0_error_pct", "f0_error_untrimmed_pct", "nearest_code_error", "f0_minus_khz?",
+                     "f0_plus_khz?", "decisions_wrong", "decision_input_min_mv"],
+    "reset_switch": ["ron_ohm", "ron_cint_ns", "leakage_pa", "c_open_b_ff", "c_open_a_ff"],
+    "model3": ["code", "f0_transistor_khz", "integrator_a0_db", "integrator_gbw_mhz", "resonator_gbw_mhz", "fit_error_pct",
+               "quantizer_gain", "dac_delay_ns", "sndr_peak_db", "peak_level_dbfs", "sfdr_db", "sndr_480k_db", "longest_run",
+               "recovery_db", "f0_match_pct", "out_of_band_gain", "out_of_band_gain_stressed"],
+    "modulator3": ["sndr_db", "power_mw", "tone_dbfs", "ones_share", "floor_band_db", "longest_run", "ovl_pulses_before_tone",
+                   "ovl_pulses_in_tone", "quantizer_decisions", "quantizer_threshold_mv", "quantizer_inconsistent",
+                   "quantizer_wrong_decisions", "quantizer_worst_wrong_mv"],
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROW = re.compile(r"row (\S+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)")
