@@ -13,10 +13,16 @@ rrefp vcm_s vrefp 5
 rrefn vcm_s vrefn 5
 
 * INPUT
-* Differential source of 2 x 200 Ohm around vcm; noise is referred to vin.
-vin in_p vcm dc 0 ac 1
+* Differential source of 2 x 200 Ohm; noise is referred to vin. Its DC, vbal_p less vbal_n, is the
+* balance search's (benches/balance3.inc): the offset current that the DAC's average carries in the
+* modulator, here through Rin1, whose value Rd1 shares; a few millivolts under mismatch.
+.csparam vcm_v={vcm}
+.csparam vref_v={vref}
+vbal_p in_pb 0 {vcm}
+vbal_n in_nb 0 {vcm}
+vin in_p in_pb dc 0 ac 1
 rsp in_p inp 200
-rsn vcm inn 200
+rsn in_nb inn 200
 
 * TRIM AT THE NOMINAL CODE 12, RESET SWITCHES OPEN
 vt4 t4 0 0
@@ -43,17 +49,24 @@ xdacb d dn clk vrefp vrefn dbp dbn bitb vdd 0 dac
 xbias1 vdd 0 ibias1 bias
 xbias2 vdd 0 ibias2 bias
 xquant qp qn qclk q qb vdd 0 comparator
-* The integrator has no DC path of its own (in the modulator the DAC closes it): 10 MOhm across each
-* Cint, bench only, sets its operating point with a DC gain of 400 (at 1 GOhm the ss_cold operating
-* point came out railed). Its pole sits at 1.8 kHz, where the integrator's gain of 400 still holds
-* the later stages' noise down, and its current noise, 41 fA/rtHz, is 0.5 nV/rtHz at the input.
-rdc_a xloop.intp xloop.via 10meg
-rdc_b xloop.intn xloop.vib 10meg
+* The integrator has no DC path of its own (in the modulator the DAC closes it): 245 kOhm across
+* each Cint, bench only, sets its operating point with a DC gain of 10, and the balance search its
+* offset (at 10 MOhm mismatch samples came out railed, at 1 GOhm the ss_cold operating point). Its
+* pole sits at 73 kHz; below it the gain of 10 still holds the resonator's noise down, whose share
+* of the band's noise comes mostly from above 73 kHz. Noiseless (noisy=0), since it is not the
+* circuit's: its 0.26 pA/rtHz would be 6.4 nV/rtHz at the input.
+rdc_a xloop.intp xloop.via 245k noisy=0
+rdc_b xloop.intn xloop.vib 245k noisy=0
+* At ss_cold the DAC, both its outputs on an NMOS switch at vcm (gate drive 0.8 V), barely holds
+* dacp and dacn, and the operating point has a railed solution beside the balanced one: the
+* solver starts from the balanced one.
+.nodeset v(xloop.intp)={vcm} v(xloop.intn)={vcm} v(outp)={vcm} v(outn)={vcm} v(dacp)={vcm} v(dacn)={vcm}
 
 .control
+.include balance3.inc
 * The resonator's output, as for sdm: every source of the loop filter reaches it.
 noise v(outp,outn) vin dec 20 10 500k
-setplot noise2
+* the integrated noise is the current plot after the run
 let input_noise_uv = inoise_total*1e6
 print input_noise_uv
 
