@@ -70,7 +70,7 @@ Every figure below is from `signoff sim signoff/sdm3.toml BENCH --corner C` (run
 
 ### Op-amps in their loops (benches/stability3.sp)
 
-Each op-amp's loop is broken at its outputs by double injection (as sdm's benches/stability.sp) with the other loop closed, at trim code 12, both DACs idle at vcm through their switch resistance (250 Ohm each) and the reset switches open. The integrator has no DC path of its own, since the modulator closes it through the quantizer and the DAC, so the bench puts 10 MOhm across each Cint (bench only, a DC gain of 400); its pole at 1.8 kHz leaves the crossover untouched.
+Each op-amp's loop is broken at its outputs by double injection (as sdm's benches/stability.sp) with the other loop closed, at trim code 12, both DACs idle at vcm through their switch resistance (250 Ohm each) and the reset switches open. The integrator has no DC path of its own, since the modulator closes it through the quantizer and the DAC, so the bench puts a resistor across each Cint (bench only): 10 MOhm for the table below, a DC gain of 400, and since revision 9b1db7a 245 kOhm, a DC gain of 10, with the balance search of the DAC's average (Mismatch and crossings); either pole leaves the crossover untouched.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ On revision 1ca5524 (two DACs) the bench at ff_hot gave the same figures to the 
 
 ### Input-referred noise (benches/noise3.sp)
 
-.noise of the loop filter with both op-amps, both DACs with both reference pins at vcm (their outputs mid-scale, their switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
+.noise of the loop filter with both op-amps, both DACs with both reference pins at vcm (their outputs mid-scale, their switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint for the table below (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input); since revision 9b1db7a 245 kOhm, noiseless, with the balance search at the input (Mismatch and crossings). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -146,3 +146,44 @@ At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB
 ### Run time: the pilot
 
 Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the three runs took 1386 to 1546 s, up to 0.57 s a clock, two at once. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
+
+## Mismatch and crossings
+
+### The benches' balance
+
+With 10 MOhm across each Cint and the DAC idle at mid-scale, a mismatch sample's op-amp offsets railed both op-amps in stability3 and noise3 (design failure note, sdm3's stability and noise benches railed under mismatch). Since revision 9b1db7a both benches put 245 kOhm across each Cint (bench only, a DC gain of 10, pole at 73 kHz; noiseless in noise3) and set a differential DC into the integrator by bisection until the resonator's output is within 1 mV of balance (benches/balance3.inc), as the loop's duty sets the DAC's average: stability3 through the DAC's 250 Ohm switch models, noise3 at its input, whose Rin1 equals Rd1. The search prints balance_mv, the DC it set. At the nominal corners it stops at 0 and the figures move little: at tt the integrator's margins 59.09 and 66.95 degrees (59.11 and 66.82 before), the resonator's 69.17 and 67.77 (69.17 and 67.69), 38.73 uV of noise (38.75); noise3 gave 38.88 uV at ss_cold and 30.91 uV at ff_hot (38.85 and 31.15 in the CI run of 731c61a), stability3 at ss_cold the same margins as before to 0.1 degrees (`signoff sim signoff/sdm3.toml BENCH --corner C --samples 0` on revision 9b1db7a).
+
+### Op-amps' loops and the noise run's balance over mismatch (CI rows)
+
+`signoff sim signoff/sdm3.toml stability3 --corner tt --samples 10 -j 1` and the same for noise3, revision 9b1db7a, schematic with both op-amps extracted; each row takes the 10 fixed-seed samples (signoff/sdm3.toml, the block of mismatch rows).
+
+| figure | nominal tt | 10 samples, min | max | row |
+|---|---|---|---|---|
+| op-amp #2 (integrator), differential PM (deg) | 59.09 | 55.35 | 63.78 | every sample >= 55 |
+| op-amp #2, CM PM (deg) | 66.95 | 65.66 | 67.94 | every sample >= 55 |
+| op-amp #1 (resonator), differential PM (deg) | 69.17 | 66.23 | 73.16 | every sample >= 55 |
+| op-amp #1, CM PM (deg) | 67.77 | 67.24 | 68.43 | every sample >= 55 |
+| op-amp #2 / #1, UGF under load (MHz) | 244.8 / 237.3 | 218.0 / 208.6 | 265.6 / 254.9 | |
+| stability3: DC set by the search (mV) | 0 | -3.11 | +2.29 | |
+| stability3: integrator / resonator output offset (mV) | 0.00 / 0.00 | -4.86 / -0.99 | +2.22 / +0.81 | |
+| noise3: resonator output offset (mV) | 0.00 | -0.65 | +0.53 | every sample within -+200 |
+| noise3: integrator output offset (mV) | 0.00 | -2.43 | +1.54 | every sample within -+200 |
+| noise3: input-referred noise (uV) | 38.73 | 38.31 | 39.39 | (nominal row <= 60) |
+| noise3: DC set by the search (mV) | 0 | -3.08 | +1.37 | |
+
+The integrator's differential margin is the tight one: 55.35 degrees in sample 6, 0.35 degrees over the row. Its spread (sigma 3.4 degrees) follows the spread of its crossover (195 to 242 MHz).
+
+CPU, one ngspice thread, on the shared machine (load about 8): stability3 with its nominal run and 10 samples 64.6 s, noise3 74.4 s, so about 5.9 and 6.8 s a run. The new rows add 10 runs of each to CI's tt, about 127 s of CPU, and the balance search makes each nominal corner's run as long (the old decks' 11 runs, several railed, took 38.7 and 20.6 s: 3.5 and 1.9 s a run), about 15 s more over the three corners; in all about 2.5 CPU minutes a CI run, on the cores beside sdm3's long transients.
+
+### The whole sdm3 on mismatch samples (make modulator3-mismatch)
+
+`make modulator3-mismatch` (mk/crossings.mk): `signoff sim build/crossings3/crossings.toml modulator3 --corner tt --samples 3 -j 2`, three fixed-seed mismatch samples at tt and the nominal run beside them, from signoff/sdm3.toml as tools/crossings_config.py writes it (no xtrtol, which the bench sets to 1 itself; a 300-minute time-out), on the circuit of revision 376758a, both op-amps extracted, every other block schematic; tools/mismatch_table.py wrote the table. The four runs took 27.5, 28.6, 30.5 and 30.1 minutes of wall time, two at a time beside one short run.
+
+| run | SNDR (dB) | power (mW) | tone (dBFS) | in-band floor (dB a bin) | longest run | ovl pulses, burst / tone | quantizer threshold (mV) | inconsistent | against an input beyond 2 mV (worst, mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 65.85 | 3.006 | -5.99 | -85.45 | 5 | 4 / 0 | -1.32 | 4 | 0 |
+| sample 1 | 67.59 | 2.902 | -6.02 | -87.03 | 5 | 4 / 0 | **+2.79** | 9 | **12 (3.51)** |
+| sample 2 | 65.58 | 3.137 | -6.00 | -85.19 | 5 | 4 / 0 | +0.59 | 8 | 0 |
+| sample 3 | 66.46 | 2.946 | -5.97 | -85.85 | 5 | 4 / 0 | -0.67 | 4 | **2 (2.25)** |
+
+Every sample converts: SNDR 65.6 to 67.6 dB against the rows' 60 dB at tt, the reset fires in the burst and never in the tone, power 2.90 to 3.14 mW. Two rows that CI judges on the nominal run only would miss on samples: sample 1's quantizer threshold, +2.79 mV, lies outside the row's -+2 mV, and the wrong-decision row counts 12 decisions in sample 1 and 2 in sample 3. These are the quantizer's offset under mismatch, not decisions left unresolved: the row judges each decision against the sign of its input, and every one of the 14 lies within 2 mV of its own sample's threshold (sample 1: inputs of +2.02 to +3.51 mV against +2.79 mV; sample 3: -2.02 and -2.25 mV against -0.67 mV), read from each run's out.txt and quant.txt with benches/decisions.py. sdm's comparator offset row allows a sigma of 3 mV; the rows' 2 mV bar is a resolution check, which holds only without mismatch.
