@@ -129,4 +129,4 @@ sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a c
 
 ## sdm3's mismatch rows
 
-Revision 9b1db7a adds six rows to signoff/sdm3.toml over 10 fixed-seed mismatch samples at tt: both op-amps' differential and CM phase margins (stability3) and the noise run's two balances (noise3). `signoff sim signoff/sdm3.toml stability3 --corner tt --samples 10 -j 1` took 64.6 s of CPU for its 11 runs and noise3 74.4 s, one ngspice thread, at a machine load of about 8: about 127 s for the 20 new sample runs, and about 15 s more over the three corners for the benches' balance search (sdm3's circuit document, Mismatch and crossings). Both run on the cores beside sdm3's 30-minute transients, so the wall time of CI should not move; no CI run was made to show it.
+Revision 9b1db7a adds six rows to signoff/sdm3.toml over 10 fixed-seed mismatch samples at tt: both op-amps' differential and CM phase margins (stability3) and the noise run's two balances (noise3). `signoff sim signoff/sdm3.toml stability3 --corner tt --samples 10 -j 1` took 64.6 s of CPU for its 11 runs and noise3 74.4 s, one ngspice thread, at a machine load of about 8: about 127 s for the 20 new sample runs, and about 15 s more over the three corners for the benches' balance search (sdm3: the circuit and its transistor runs, Mismatch and crossings). Both run on the cores beside sdm3's 30-minute transients, so the wall time of CI should not move; no CI run was made to show it.

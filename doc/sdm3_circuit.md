@@ -173,6 +173,8 @@ With 10 MOhm across each Cint and the DAC idle at mid-scale, a mismatch sample's
 
 The integrator's differential margin is the tight one: 55.35 degrees in sample 6, 0.35 degrees over the row. Its spread (sigma 3.4 degrees) follows the spread of its crossover (195 to 242 MHz).
 
+The same 10 samples at ff_hot (`signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1`, revision 9b1db7a; outside CI, whose mismatch rows are at tt) give the integrator's differential margin from **53.91** to 58.66 degrees, 4 of 10 under 55 (sample 6 the least, nominal 56.09), its CM margin 57.01 to 59.31, the resonator's 63.90 to 67.28 and 59.06 to 60.58 degrees. The integrator's margin under mismatch at ff_hot is the op-amp cell's, which this work did not change; it stands in the pending list.
+
 CPU, one ngspice thread, on the shared machine (load about 8): stability3 with its nominal run and 10 samples 64.6 s, noise3 74.4 s, so about 5.9 and 6.8 s a run. The new rows add 10 runs of each to CI's tt, about 127 s of CPU, and the balance search makes each nominal corner's run as long (the old decks' 11 runs, several railed, took 38.7 and 20.6 s: 3.5 and 1.9 s a run), about 15 s more over the three corners; in all about 2.5 CPU minutes a CI run, on the cores beside sdm3's long transients.
 
 ### The whole sdm3 on mismatch samples (make modulator3-mismatch)
@@ -187,3 +189,62 @@ CPU, one ngspice thread, on the shared machine (load about 8): stability3 with i
 | sample 3 | 66.46 | 2.946 | -5.97 | -85.85 | 5 | 4 / 0 | -0.67 | 4 | **2 (2.25)** |
 
 Every sample converts: SNDR 65.6 to 67.6 dB against the rows' 60 dB at tt, the reset fires in the burst and never in the tone, power 2.90 to 3.14 mW. Two rows that CI judges on the nominal run only would miss on samples: sample 1's quantizer threshold, +2.79 mV, lies outside the row's -+2 mV, and the wrong-decision row counts 12 decisions in sample 1 and 2 in sample 3. These are the quantizer's offset under mismatch, not decisions left unresolved: the row judges each decision against the sign of its input, and every one of the 14 lies within 2 mV of its own sample's threshold (sample 1: inputs of +2.02 to +3.51 mV against +2.79 mV; sample 3: -2.02 and -2.25 mV against -0.67 mV), read from each run's out.txt and quant.txt with benches/decisions.py. sdm's comparator offset row allows a sigma of 3 mV; the rows' 2 mV bar is a resolution check, which holds only without mismatch.
+
+### Crossings (make crossings3)
+
+`make -j1 crossings3` (mk/crossings.mk): each run is `signoff sim build/crossings3/crossings.toml BENCH --corner C --samples 0 -j 1`, where the configuration is signoff/sdm3.toml with the five crossings that sdm's crossings run, added by tools/crossings_config.py, and no xtrtol, so ngspice's default trtol of 1 (calibration3 and model3 run at xtrtol 2 in CI):
+
+| crossing | process | vdd (V) | temp (C) | resistors and capacitors |
+|---|---|---|---|---|
+| slow_hot | ss | 1.7 | 85 | high |
+| fast_cold | ff | 1.9 | -40 | low |
+| fast_low | ff | 1.7 | 85 | low |
+| slow_passives_low | ss | 1.7 | -40 | low |
+| fast_passives_high | ff | 1.9 | 85 | high |
+
+Schematic, both op-amps extracted. reset_switch, calibration3 and model3 at slow_hot ran on revision 376758a, the other model3 runs and stability3 and noise3 on revision 9b1db7a, which changed neither reset_switch, calibration3 nor model3; each run took one core, the model3 runs about 6 minutes each, the others under a minute. tools/crossings_table.py wrote build/crossings3/summary.md, which holds every figure; the table below is condensed from it (the rows' figures and the main recorded ones). A bold figure misses its row.
+
+| bench | figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | row |
+|---|---|---|---|---|---|---|---|
+| stability3 | integrator_opamp_pm (deg) | 60.51 | 56.17 | 58.04 | 60.10 | 58.28 | at least 55 |
+| stability3 | integrator_opamp_cm_pm (deg) | 69.49 | 63.50 | 58.98 | 62.74 | 70.99 | at least 55 |
+| stability3 | integrator_opamp_ugf (MHz) | 216.8 | 289.1 | 239.3 | 283.5 | 217.2 | at least 60 |
+| stability3 | resonator_opamp_pm (deg) | 70.91 | 66.25 | 66.78 | 70.22 | 68.39 | at least 55 |
+| stability3 | resonator_opamp_cm_pm (deg) | 70.86 | 63.91 | 60.31 | 64.04 | 71.44 | at least 55 |
+| stability3 | resonator_opamp_ugf (MHz) | 206.9 | 285.4 | 236.1 | 279.6 | 207.5 | at least 60 |
+| stability3 | int_crossover_mhz | 197.8 | 258.6 | 213.6 | 251.7 | 199.0 |  |
+| stability3 | res_crossover_mhz | 162.2 | 215.3 | 178.1 | 206.8 | 164.8 |  |
+| noise3 | input_noise3 (uV) | 47.62 | 23.82 | 30.69 | 21.61 | 52.65 | at most 60 |
+| noise3 | noise3_balance (mV) | 0.00 | 0.00 | 0.00 | 0.00 | -0.87 | at least -200, at most 200 |
+| noise3 | noise3_integrator_balance (mV) | 0.00 | 0.00 | 0.00 | 0.00 | -0.08 | at least -200, at most 200 |
+| calibration3 | f0_error_387k (%) | 2.25 | 0.86 | 1.53 | 1.32 | 0.20 | at least -5, at most 5 |
+| calibration3 | calibration3_wrong_decisions | 0 | 0 | 0 | 0 | 0 | at least 0, at most 0 |
+| calibration3 | code found (model3 the same) | 0 | 27 | 23 | 28 | 0 |  |
+| calibration3 | f0_khz | 396.0 | 390.6 | 393.2 | 392.4 | 388.1 |  |
+| calibration3 | f0_error_untrimmed_pct | -24.50 | 33.56 | 25.62 | 36.34 | -26.04 |  |
+| calibration3 | f0_plus_khz | 384.4 | 384.2 | 386.0 | 386.4 | 376.7 |  |
+| calibration3 | decision_input_min_mv | 4.30 | 3.48 | 4.45 | 4.38 | 18.69 |  |
+| reset_switch | reset_switch_ron_c (ns) | 5.39 | 2.86 | 3.69 | 9.43 | 2.97 | at most 12.5 |
+| reset_switch | reset_switch_leakage (pA) | 0.47 | 0.10 | 17.89 | 0.10 | 0.27 | at most 1000 |
+| reset_switch | reset_switch_load (fF) | 8.49 | 7.16 | 7.57 | 8.28 | 7.33 | at most 12.7 |
+| reset_switch | ron_ohm | 604.5 | 321.4 | 414.7 | 1058.1 | 333.3 |  |
+| model3 | model3_sndr_peak (dB) | 66.65 | 66.39 | 66.32 | 66.58 | 66.47 | at least 65 |
+| model3 | model3_sndr_480k (dB) | 67.35 | 67.73 | 67.74 | 67.03 | 67.38 | at least 62 |
+| model3 | model3_sfdr (dB) | **69.20** missed | **66.17** missed | **65.74** missed | **67.28** missed | **65.86** missed | at least 70 |
+| model3 | model3_f0_match (%) | 0.001 | 0.000 | 0.001 | 0.000 | 0.001 | at least -3, at most 3 |
+| model3 | model3_stable_range (longest run) | 11 | **18** missed | **18** missed | 15 | **16** missed | at most 15 |
+| model3 | model3_overload_recovery (dB) | -0.10 | -0.23 | -0.33 | -0.20 | -0.24 | at least -1, at most 1 |
+| model3 | model3_out_of_band_gain | 1.47 | 1.48 | 1.47 | 1.51 | 1.45 | no limit |
+| model3 | model3_out_of_band_gain_stressed | 1.55 | 1.56 | 1.55 | 1.60 | 1.55 | no limit |
+| model3 | f0_transistor_khz | 395.6 | 390.4 | 393.0 | 392.1 | 387.7 |  |
+| model3 | integrator_a0_db | 70.47 | 64.37 | 61.05 | 63.34 | 68.07 |  |
+| model3 | integrator_gbw_mhz | 81.56 | 142.2 | 129.6 | 139.5 | 83.10 |  |
+| model3 | peak_level_dbfs | -3.75 | -2.75 | -2.75 | -3.00 | -3.00 |  |
+
+Every transistor bench's row holds at every crossing. The op-amps' margins stay above 55 degrees, the least the integrator's differential margin at fast_cold, 56.17 degrees (its crossover at 259 MHz), and the integrator's CM margin at fast_low, 58.98 degrees. The noise reaches 52.65 uV at fast_passives_high and 47.62 uV at slow_hot, where the passives are high, against the row's 60 uV.
+
+The calibration holds its resonance within 2.25% but uses the whole code range: with the passives high (slow_hot, fast_passives_high) the search ends at code 0, with them low at 27 and 28 of 31; code 12 would leave the resonance 24.5 to 36.3% off. At code 0 the resonance is 396.0 kHz at slow_hot, +2.25%, with no lower code to take; code 1 would be nearer (384.4 kHz, -0.74%). So at slow_hot no trim is left for anything beyond this crossing's RC product.
+
+The model rows miss at three crossings besides the SFDR, which misses at every corner as at the three (pending list): the stable range's longest run is 18 at fast_cold and fast_low and 16 at fast_passives_high, at or beyond the overload reset's threshold of 16, and 15 at slow_passives_low, on the row's bar. There the peak of the SNDR curve lies at -2.75 and -3.0 dBFS (-3.25 at the three corners, -3.75 at slow_hot), and the row's records reach 1 dB above the peak; the fitted out-of-band gain at fast_cold, fast_low and fast_passives_high, 1.45 to 1.48 (1.55 to 1.56 stressed), is that of the corners, 1.47 to 1.48 (1.55 to 1.56), and it is highest at slow_passives_low, 1.51 (1.60), where the run is 15. That the runs come from the peak's higher placement on the flat top of the curve, as the SFDR attempts found a run of 18 at -2.0 dBFS (sdm3: the third-order loop and its model, Attempts on the SFDR), is a reading of these figures, not a diagnosis: the records that made the runs were not looked at. The row and its figures stand in the pending list.
+
+sdm3's whole transient was not run at the crossings (about 30 minutes a run; only the mismatch samples above).

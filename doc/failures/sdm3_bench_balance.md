@@ -10,4 +10,4 @@ The integrator has no DC path of its own; in the modulator the loop closes it, a
 
 ## Fix
 
-Both benches put 245 kOhm across each Cint (bench only, a DC gain of 10, pole at 73 kHz; noiseless in the noise bench), and benches/balance3.inc sets a differential DC into the integrator (the stability bench through the DAC's 250 Ohm switch models, the noise bench at its input, as the DAC's average does through Rd1) by bisection on the sign of the resonator's output, stopping within 1 mV; a DAC range with no sign change stops the run. At ss_cold the noise bench's DAC, both outputs on an NMOS switch at vcm, barely holds its outputs and the operating point has a railed solution beside the balanced one, so that bench starts the solver from vcm on the loop's nodes. The 10 samples then balance (revision 9b1db7a): resonator output offsets from -0.99 to +0.81 mV (stability) and from -0.65 to +0.53 mV (noise), integrator output offsets from -4.86 to +2.22 mV and from -2.43 to +1.54 mV; the nominal figures at tt move by under 0.2 degrees and 0.1 uV (sdm3's circuit document, Mismatch and crossings).
+Both benches put 245 kOhm across each Cint (bench only, a DC gain of 10, pole at 73 kHz; noiseless in the noise bench), and benches/balance3.inc sets a differential DC into the integrator (the stability bench through the DAC's 250 Ohm switch models, the noise bench at its input, as the DAC's average does through Rd1) by bisection on the sign of the resonator's output, stopping within 1 mV; a DAC range with no sign change stops the run. At ss_cold the noise bench's DAC, both outputs on an NMOS switch at vcm, barely holds its outputs and the operating point has a railed solution beside the balanced one, so that bench starts the solver from vcm on the loop's nodes. The 10 samples then balance (revision 9b1db7a): resonator output offsets from -0.99 to +0.81 mV (stability) and from -0.65 to +0.53 mV (noise), integrator output offsets from -4.86 to +2.22 mV and from -2.43 to +1.54 mV; the nominal figures at tt move by under 0.2 degrees and 0.1 uV (sdm3: the circuit and its transistor runs, Mismatch and crossings).
