@@ -241,3 +241,43 @@ The plan's third-order variant sdm3 was reviewed before any of it was built (arc
      - The bypass on a second instance of the DAC cell, driven by the same comparator, so that Rd1's node carries only its own current; the model bench's AC deck drives the DAC nodes through the DAC's own switches.
      - doc/failures/sdm3_dac_node_feedback.md; the model bench's fitted integrator_leak_khz.
      - Built (revision 1ca5524): the model bench's fitted integrator pole went from +4.2 kHz (right half plane, with the DAC's own switches in the AC deck) to -1.10, -1.15 and -1.32 kHz at tt, ss_cold and ff_hot, the finite gain's; the stable range's longest run at tt from 16 to 13. CI run of revision 731c61a: every sdm3 row but the SFDR met.
+
+sdm3 over mismatch and crossings
+--------------------------------
+
+sdm3 had been run at its three corners only. Its short benches were run at the five crossings that sdm's crossings run (``make crossings3``), its op-amps' loops and the noise run over 10 mismatch samples at tt (CI rows since revision 9b1db7a), and its whole transient over 3 mismatch samples at tt (``make modulator3-mismatch``). Figures and runs: sdm3: the circuit and its transistor runs, Mismatch and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 14. (found in building) stability3 and noise3 railed both op-amps on mismatch samples: 10 MOhm across Cint gave the integrator a DC gain of 400 with the DAC idle, and only the nominal runs' symmetry balanced them.
+     - serious
+     - 245 kOhm across Cint (bench only) and a search of the differential DC into the integrator that balances the resonator's output within 1 mV, as the loop's duty does (benches/balance3.inc).
+     - Rows integrator_opamp_pm_mismatch, integrator_opamp_cm_pm_mismatch, resonator_opamp_pm_mismatch, resonator_opamp_cm_pm_mismatch, noise3_balance_mismatch, noise3_integrator_balance_mismatch; doc/failures/sdm3_bench_balance.md.
+     - Met over the 10 samples at tt on revision 9b1db7a: the least margin 55.35 degrees (op-amp #2, differential), offsets within 4.9 mV.
+   * - 15. The model's stable range misses at three fast crossings: runs of 18 at fast_cold and fast_low, 16 at fast_passives_high (15 at slow_passives_low).
+     - serious
+     - Open: not run down; the SNDR peak lies at -2.75 to -3.0 dBFS there against -3.25 at the corners.
+     - ``make crossings3``; row model3_stable_range at the crossings.
+     - In signoff/pending (sdm3_crossings_stable_range).
+   * - 16. Op-amp #2's differential margin in the integrator falls under 55 degrees on mismatch samples at ff_hot: 53.91 degrees, 4 of 10 under.
+     - moderate
+     - Open: the op-amp cell's margin; the cell was not changed here.
+     - ``signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1``.
+     - In signoff/pending (sdm3_opamp_pm_mismatch_ff_hot); at tt, CI's corner for mismatch, every sample holds.
+   * - 17. The calibration uses its whole code range at the crossings: code 0 where the passives are high (slow_hot, fast_passives_high), 27 and 28 where they are low.
+     - moderate
+     - None: the resonance stays within 2.25% of 387.3 kHz at every crossing, the row's bar 5%; at slow_hot no lower code is left.
+     - ``make crossings3``; row f0_error_387k at the crossings.
+     - Met at every crossing; recorded.
+   * - 18. On the whole transient's mismatch samples the quantizer rows, judged without mismatch, would miss: a threshold of +2.79 mV and 12 decisions against the sign of their input in sample 1, 2 in sample 3.
+     - minor
+     - None: every one of those decisions lies within 2 mV of its sample's own threshold, the quantizer's offset, which sdm's comparator offset row bounds at a sigma of 3 mV; the rows' 2 mV bar checks resolution, without mismatch.
+     - ``make modulator3-mismatch``; benches/decisions.py on each run's records.
+     - Recorded; SNDR 65.6 to 67.6 dB over the samples (nominal 65.85).
