@@ -7,6 +7,8 @@
 * DAC's average does, and this search sets their difference, within -+2 vref, for a balanced
 * resonator output: bisection on its sign, up to 24 halvings, until it is within 1 mV (closer, the
 * steep DC gain lets the solver land on a railed solution). A range with no sign change stops the run.
+* ngspice passes each value to its source to about 1 uV (6 digits of vcm_v + bal_d/2), a tenth of
+* a millivolt at the resonator's output through the benches' DC gain of about 85.
 * Needs .csparam vcm_v, vref_v; prints balance_mv, vbal_p less vbal_n at the balance.
 let bal_lo = -2*vref_v
 let bal_hi = 2*vref_v
