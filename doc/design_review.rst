@@ -247,6 +247,11 @@ Review of the op-amp's loop margins
 
 Every op-amp loop of sdm and sdm3 was held to 60 degrees of phase margin at every corner, as goals beside the 55-degree rows, with the op-amp's extraction in the loop.
 
+sdm3 over mismatch and crossings
+--------------------------------
+
+sdm3 had been run at its three corners only. Its short benches were run at the five crossings that sdm's crossings run (``make crossings3``), its op-amps' loops and the noise run over 10 mismatch samples at tt (CI rows since revision 9b1db7a), and its whole transient over 3 mismatch samples at tt (``make modulator3-mismatch``). Figures and runs: sdm3: the circuit and its transistor runs, Mismatch and crossings.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 8 30 20 20
@@ -276,3 +281,29 @@ Every op-amp loop of sdm and sdm3 was held to 60 degrees of phase margin at ever
      - Node sets on both DACs' slave latch nodes, at the state that the bench's d holds.
      - noise3 bench (rows noise3_balance, noise3_integrator_balance); failure note "sdm3's noise bench read the loop at a rail at ss_cold".
      - 38.81, 38.69 and 31.35 uV at tt, ss_cold and ff_hot, offsets under 0.00002 mV (revision 247236a).
+
+   * - 14. (found in building) stability3 and noise3 railed both op-amps on mismatch samples: 10 MOhm across Cint gave the integrator a DC gain of 400 with the DAC idle, and only the nominal runs' symmetry balanced them.
+     - serious
+     - 245 kOhm across Cint (bench only) and a search of the differential DC into the integrator that balances the resonator's output within 1 mV, as the loop's duty does (benches/balance3.inc).
+     - Rows integrator_opamp_pm_mismatch, integrator_opamp_cm_pm_mismatch, resonator_opamp_pm_mismatch, resonator_opamp_cm_pm_mismatch, noise3_balance_mismatch, noise3_integrator_balance_mismatch; doc/failures/sdm3_bench_balance.md.
+     - Met over the 10 samples at tt on revision 9b1db7a: the least margin 55.35 degrees (op-amp #2, differential), offsets within 4.9 mV.
+   * - 15. The model's stable range misses at three fast crossings: runs of 18 at fast_cold and fast_low, 16 at fast_passives_high (15 at slow_passives_low).
+     - serious
+     - Open: not run down; the SNDR peak lies at -2.75 to -3.0 dBFS there against -3.25 at the corners.
+     - ``make crossings3``; row model3_stable_range at the crossings.
+     - In signoff/pending (sdm3_crossings_stable_range).
+   * - 16. Op-amp #2's differential margin in the integrator falls under 55 degrees on mismatch samples at ff_hot: 53.91 degrees, 4 of 10 under.
+     - moderate
+     - Open: the op-amp cell's margin; the cell was not changed here.
+     - ``signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1``.
+     - In signoff/pending (sdm3_opamp_pm_mismatch_ff_hot); at tt, CI's corner for mismatch, every sample holds.
+   * - 17. The calibration uses its whole code range at the crossings: code 0 where the passives are high (slow_hot, fast_passives_high), 27 and 28 where they are low.
+     - moderate
+     - None: the resonance stays within 2.25% of 387.3 kHz at every crossing, the row's bar 5%; at slow_hot no lower code is left.
+     - ``make crossings3``; row f0_error_387k at the crossings.
+     - Met at every crossing; recorded.
+   * - 18. On the whole transient's mismatch samples the quantizer rows, judged without mismatch, would miss: a threshold of +2.79 mV and 12 decisions against the sign of their input in sample 1, 2 in sample 3.
+     - minor
+     - None: every one of those decisions lies within 2 mV of its sample's own threshold, the quantizer's offset, which sdm's comparator offset row bounds at a sigma of 3 mV; the rows' 2 mV bar checks resolution, without mismatch.
+     - ``make modulator3-mismatch``; benches/decisions.py on each run's records.
+     - Recorded; SNDR 65.6 to 67.6 dB over the samples (nominal 65.85).

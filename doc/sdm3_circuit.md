@@ -70,7 +70,7 @@ Every figure below is from `signoff sim signoff/sdm3.toml BENCH --corner C` (run
 
 ### Op-amps in their loops (benches/stability3.sp)
 
-Each op-amp's loop is broken at its outputs by double injection (as sdm's benches/stability.sp) with the other loop closed, at trim code 12, both DACs idle at vcm through their switch resistance (250 Ohm each) and the reset switches open. The integrator has no DC path of its own, since the modulator closes it through the quantizer and the DAC, so the bench puts 10 MOhm across each Cint (bench only, a DC gain of 400); its pole at 1.8 kHz leaves the crossover untouched.
+Each op-amp's loop is broken at its outputs by double injection (as sdm's benches/stability.sp) with the other loop closed, at trim code 12, both DACs idle at vcm through their switch resistance (250 Ohm each) and the reset switches open. The integrator has no DC path of its own, since the modulator closes it through the quantizer and the DAC, so the bench puts a resistor across each Cint (bench only): 10 MOhm for the table below, a DC gain of 400, and since revision 9b1db7a 245 kOhm, a DC gain of 10, with the balance search of the DAC's average (Mismatch and crossings); either pole leaves the crossover untouched.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ The op-amp of revision 77a2d76 (Cc on a 30 um plate, Rz at l = 6 um, the CMFB's 
 
 ### Input-referred noise (benches/noise3.sp)
 
-.noise of the loop filter with both op-amps, both DACs with both reference pins at vcm (their outputs mid-scale, their switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
+.noise of the loop filter with both op-amps, both DACs with both reference pins at vcm (their outputs mid-scale, their switches' noise in), both bias cells and the quantizer's input load, from 10 Hz to 500 kHz, output at the resonator, referred to the 2 x 200 Ohm source. The bench puts 10 MOhm across each Cint for the table below (bench only, a DC gain of 400, pole at 1.8 kHz, 0.5 nV/rtHz at the input); since revision 9b1db7a 245 kOhm, noiseless, with the balance search at the input (Mismatch and crossings). The DAC's clock is held high: with it low, as in sdm's noise bench, ss_cold's operating point left the DAC's latches between their states with both switches of each output off, and the loop at a rail (1.67 V of output offset, 507 mV of "noise"); with 100 kOhm across Cint the same corner fell to a state with every loop node near ground. The quantizer keeps a clock of its own, low, in precharge.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -182,3 +182,105 @@ The reset lines' edges were measured at ss_cold in a copy of the modulator3 benc
 ### Run time: the pilot
 
 Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the three runs took 1386 to 1546 s, up to 0.57 s a clock, two at once. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
+
+## Mismatch and crossings
+
+### The benches' balance
+
+With 10 MOhm across each Cint and the DAC idle at mid-scale, a mismatch sample's op-amp offsets railed both op-amps in stability3 and noise3 (design failure note, sdm3's stability and noise benches railed under mismatch). Since revision 9b1db7a both benches put 245 kOhm across each Cint (bench only, a DC gain of 10, pole at 73 kHz; noiseless in noise3) and set a differential DC into the integrator by bisection until the resonator's output is within 1 mV of balance (benches/balance3.inc), as the loop's duty sets the DAC's average: stability3 through the DAC's 250 Ohm switch models, noise3 at its input, whose Rin1 equals Rd1. The search prints balance_mv, the DC it set. At the nominal corners it stops at 0 and the figures move little: at tt the integrator's margins 59.09 and 66.95 degrees (59.11 and 66.82 before), the resonator's 69.17 and 67.77 (69.17 and 67.69), 38.73 uV of noise (38.75); noise3 gave 38.88 uV at ss_cold and 30.91 uV at ff_hot (38.85 and 31.15 in the CI run of 731c61a), stability3 at ss_cold the same margins as before to 0.1 degrees (`signoff sim signoff/sdm3.toml BENCH --corner C --samples 0` on revision 9b1db7a).
+
+### Op-amps' loops and the noise run's balance over mismatch (CI rows)
+
+`signoff sim signoff/sdm3.toml stability3 --corner tt --samples 10 -j 1` and the same for noise3, revision 9b1db7a, schematic with both op-amps extracted; each row takes the 10 fixed-seed samples (signoff/sdm3.toml, the block of mismatch rows).
+
+| figure | nominal tt | 10 samples, min | max | row |
+|---|---|---|---|---|
+| op-amp #2 (integrator), differential PM (deg) | 59.09 | 55.35 | 63.78 | every sample >= 55 |
+| op-amp #2, CM PM (deg) | 66.95 | 65.66 | 67.94 | every sample >= 55 |
+| op-amp #1 (resonator), differential PM (deg) | 69.17 | 66.23 | 73.16 | every sample >= 55 |
+| op-amp #1, CM PM (deg) | 67.77 | 67.24 | 68.43 | every sample >= 55 |
+| op-amp #2 / #1, UGF under load (MHz) | 244.8 / 237.3 | 218.0 / 208.6 | 265.6 / 254.9 | |
+| stability3: DC set by the search (mV) | 0 | -3.11 | +2.29 | |
+| stability3: integrator / resonator output offset (mV) | 0.00 / 0.00 | -4.86 / -0.99 | +2.22 / +0.81 | |
+| noise3: resonator output offset (mV) | 0.00 | -0.65 | +0.53 | every sample within -+200 |
+| noise3: integrator output offset (mV) | 0.00 | -2.43 | +1.54 | every sample within -+200 |
+| noise3: input-referred noise (uV) | 38.73 | 38.31 | 39.39 | (nominal row <= 60) |
+| noise3: DC set by the search (mV) | 0 | -3.08 | +1.37 | |
+
+The integrator's differential margin is the tight one: 55.35 degrees in sample 6, 0.35 degrees over the row. Its spread (sigma 3.4 degrees) follows the spread of its crossover (195 to 242 MHz).
+
+The same 10 samples at ff_hot (`signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1`, revision 9b1db7a; outside CI, whose mismatch rows are at tt) give the integrator's differential margin from **53.91** to 58.66 degrees, 4 of 10 under 55 (sample 6 the least, nominal 56.09), its CM margin 57.01 to 59.31, the resonator's 63.90 to 67.28 and 59.06 to 60.58 degrees. The integrator's margin under mismatch at ff_hot is the op-amp cell's, which this work did not change; it stands in the pending list.
+
+CPU, one ngspice thread, on the shared machine (load about 8): stability3 with its nominal run and 10 samples 64.6 s, noise3 74.4 s, so about 5.9 and 6.8 s a run. The new rows add 10 runs of each to CI's tt, about 127 s of CPU, and the balance search makes each nominal corner's run as long (the old decks' 11 runs, several railed, took 38.7 and 20.6 s: 3.5 and 1.9 s a run), about 15 s more over the three corners; in all about 2.5 CPU minutes a CI run, on the cores beside sdm3's long transients.
+
+### The whole sdm3 on mismatch samples (make modulator3-mismatch)
+
+`make modulator3-mismatch` (mk/crossings.mk): `signoff sim build/crossings3/crossings.toml modulator3 --corner tt --samples 3 -j 2`, three fixed-seed mismatch samples at tt and the nominal run beside them, from signoff/sdm3.toml as tools/crossings_config.py writes it (no xtrtol, which the bench sets to 1 itself; a 300-minute time-out), on the circuit of revision 376758a, both op-amps extracted, every other block schematic; tools/mismatch_table.py wrote the table. The four runs took 27.5, 28.6, 30.5 and 30.1 minutes of wall time, two at a time beside one short run.
+
+| run | SNDR (dB) | power (mW) | tone (dBFS) | in-band floor (dB a bin) | longest run | ovl pulses, burst / tone | quantizer threshold (mV) | inconsistent | against an input beyond 2 mV (worst, mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 65.85 | 3.006 | -5.99 | -85.45 | 5 | 4 / 0 | -1.32 | 4 | 0 |
+| sample 1 | 67.59 | 2.902 | -6.02 | -87.03 | 5 | 4 / 0 | **+2.79** | 9 | **12 (3.51)** |
+| sample 2 | 65.58 | 3.137 | -6.00 | -85.19 | 5 | 4 / 0 | +0.59 | 8 | 0 |
+| sample 3 | 66.46 | 2.946 | -5.97 | -85.85 | 5 | 4 / 0 | -0.67 | 4 | **2 (2.25)** |
+
+Every sample converts: SNDR 65.6 to 67.6 dB against the rows' 60 dB at tt, the reset fires in the burst and never in the tone, power 2.90 to 3.14 mW. Two rows that CI judges on the nominal run only would miss on samples: sample 1's quantizer threshold, +2.79 mV, lies outside the row's -+2 mV, and the wrong-decision row counts 12 decisions in sample 1 and 2 in sample 3. These are the quantizer's offset under mismatch, not decisions left unresolved: the row judges each decision against the sign of its input, and every one of the 14 lies within 2 mV of its own sample's threshold (sample 1: inputs of +2.02 to +3.51 mV against +2.79 mV; sample 3: -2.02 and -2.25 mV against -0.67 mV), read from each run's out.txt and quant.txt with benches/decisions.py. sdm's comparator offset row allows a sigma of 3 mV; the rows' 2 mV bar is a resolution check, which holds only without mismatch.
+
+### Crossings (make crossings3)
+
+`make -j1 crossings3` (mk/crossings.mk): each run is `signoff sim build/crossings3/crossings.toml BENCH --corner C --samples 0 -j 1`, where the configuration is signoff/sdm3.toml with the five crossings that sdm's crossings run, added by tools/crossings_config.py, and no xtrtol, so ngspice's default trtol of 1 (calibration3 and model3 run at xtrtol 2 in CI):
+
+| crossing | process | vdd (V) | temp (C) | resistors and capacitors |
+|---|---|---|---|---|
+| slow_hot | ss | 1.7 | 85 | high |
+| fast_cold | ff | 1.9 | -40 | low |
+| fast_low | ff | 1.7 | 85 | low |
+| slow_passives_low | ss | 1.7 | -40 | low |
+| fast_passives_high | ff | 1.9 | 85 | high |
+
+Schematic, both op-amps extracted. reset_switch, calibration3 and model3 at slow_hot ran on revision 376758a, the other model3 runs and stability3 and noise3 on revision 9b1db7a, which changed neither reset_switch, calibration3 nor model3; each run took one core, the model3 runs about 6 minutes each, the others under a minute. tools/crossings_table.py wrote build/crossings3/summary.md, which holds every figure; the table below is condensed from it (the rows' figures and the main recorded ones). A bold figure misses its row.
+
+| bench | figure | slow_hot | fast_cold | fast_low | slow_passives_low | fast_passives_high | row |
+|---|---|---|---|---|---|---|---|
+| stability3 | integrator_opamp_pm (deg) | 60.51 | 56.17 | 58.04 | 60.10 | 58.28 | at least 55 |
+| stability3 | integrator_opamp_cm_pm (deg) | 69.49 | 63.50 | 58.98 | 62.74 | 70.99 | at least 55 |
+| stability3 | integrator_opamp_ugf (MHz) | 216.8 | 289.1 | 239.3 | 283.5 | 217.2 | at least 60 |
+| stability3 | resonator_opamp_pm (deg) | 70.91 | 66.25 | 66.78 | 70.22 | 68.39 | at least 55 |
+| stability3 | resonator_opamp_cm_pm (deg) | 70.86 | 63.91 | 60.31 | 64.04 | 71.44 | at least 55 |
+| stability3 | resonator_opamp_ugf (MHz) | 206.9 | 285.4 | 236.1 | 279.6 | 207.5 | at least 60 |
+| stability3 | int_crossover_mhz | 197.8 | 258.6 | 213.6 | 251.7 | 199.0 |  |
+| stability3 | res_crossover_mhz | 162.2 | 215.3 | 178.1 | 206.8 | 164.8 |  |
+| noise3 | input_noise3 (uV) | 47.62 | 23.82 | 30.69 | 21.61 | 52.65 | at most 60 |
+| noise3 | noise3_balance (mV) | 0.00 | 0.00 | 0.00 | 0.00 | -0.87 | at least -200, at most 200 |
+| noise3 | noise3_integrator_balance (mV) | 0.00 | 0.00 | 0.00 | 0.00 | -0.08 | at least -200, at most 200 |
+| calibration3 | f0_error_387k (%) | 2.25 | 0.86 | 1.53 | 1.32 | 0.20 | at least -5, at most 5 |
+| calibration3 | calibration3_wrong_decisions | 0 | 0 | 0 | 0 | 0 | at least 0, at most 0 |
+| calibration3 | code found (model3 the same) | 0 | 27 | 23 | 28 | 0 |  |
+| calibration3 | f0_khz | 396.0 | 390.6 | 393.2 | 392.4 | 388.1 |  |
+| calibration3 | f0_error_untrimmed_pct | -24.50 | 33.56 | 25.62 | 36.34 | -26.04 |  |
+| calibration3 | f0_plus_khz | 384.4 | 384.2 | 386.0 | 386.4 | 376.7 |  |
+| calibration3 | decision_input_min_mv | 4.30 | 3.48 | 4.45 | 4.38 | 18.69 |  |
+| reset_switch | reset_switch_ron_c (ns) | 5.39 | 2.86 | 3.69 | 9.43 | 2.97 | at most 12.5 |
+| reset_switch | reset_switch_leakage (pA) | 0.47 | 0.10 | 17.89 | 0.10 | 0.27 | at most 1000 |
+| reset_switch | reset_switch_load (fF) | 8.49 | 7.16 | 7.57 | 8.28 | 7.33 | at most 12.7 |
+| reset_switch | ron_ohm | 604.5 | 321.4 | 414.7 | 1058.1 | 333.3 |  |
+| model3 | model3_sndr_peak (dB) | 66.65 | 66.39 | 66.32 | 66.58 | 66.47 | at least 65 |
+| model3 | model3_sndr_480k (dB) | 67.35 | 67.73 | 67.74 | 67.03 | 67.38 | at least 62 |
+| model3 | model3_sfdr (dB) | **69.20** missed | **66.17** missed | **65.74** missed | **67.28** missed | **65.86** missed | at least 70 |
+| model3 | model3_f0_match (%) | 0.001 | 0.000 | 0.001 | 0.000 | 0.001 | at least -3, at most 3 |
+| model3 | model3_stable_range (longest run) | 11 | **18** missed | **18** missed | 15 | **16** missed | at most 15 |
+| model3 | model3_overload_recovery (dB) | -0.10 | -0.23 | -0.33 | -0.20 | -0.24 | at least -1, at most 1 |
+| model3 | model3_out_of_band_gain | 1.47 | 1.48 | 1.47 | 1.51 | 1.45 | no limit |
+| model3 | model3_out_of_band_gain_stressed | 1.55 | 1.56 | 1.55 | 1.60 | 1.55 | no limit |
+| model3 | f0_transistor_khz | 395.6 | 390.4 | 393.0 | 392.1 | 387.7 |  |
+| model3 | integrator_a0_db | 70.47 | 64.37 | 61.05 | 63.34 | 68.07 |  |
+| model3 | integrator_gbw_mhz | 81.56 | 142.2 | 129.6 | 139.5 | 83.10 |  |
+| model3 | peak_level_dbfs | -3.75 | -2.75 | -2.75 | -3.00 | -3.00 |  |
+
+Every transistor bench's row holds at every crossing. The op-amps' margins stay above 55 degrees, the least the integrator's differential margin at fast_cold, 56.17 degrees (its crossover at 259 MHz), and the integrator's CM margin at fast_low, 58.98 degrees. The noise reaches 52.65 uV at fast_passives_high and 47.62 uV at slow_hot, where the passives are high, against the row's 60 uV.
+
+The calibration holds its resonance within 2.25% but uses the whole code range: with the passives high (slow_hot, fast_passives_high) the search ends at code 0, with them low at 27 and 28 of 31; code 12 would leave the resonance 24.5 to 36.3% off. At code 0 the resonance is 396.0 kHz at slow_hot, +2.25%, with no lower code to take; code 1 would be nearer (384.4 kHz, -0.74%). So at slow_hot no trim is left for anything beyond this crossing's RC product.
+
+The model rows miss at three crossings besides the SFDR, which misses at every corner as at the three (pending list): the stable range's longest run is 18 at fast_cold and fast_low and 16 at fast_passives_high, at or beyond the overload reset's threshold of 16, and 15 at slow_passives_low, on the row's bar. There the peak of the SNDR curve lies at -2.75 and -3.0 dBFS (-3.25 at the three corners, -3.75 at slow_hot), and the row's records reach 1 dB above the peak; the fitted out-of-band gain at fast_cold, fast_low and fast_passives_high, 1.45 to 1.48 (1.55 to 1.56 stressed), is that of the corners, 1.47 to 1.48 (1.55 to 1.56), and it is highest at slow_passives_low, 1.51 (1.60), where the run is 15. That the runs come from the peak's higher placement on the flat top of the curve, as the SFDR attempts found a run of 18 at -2.0 dBFS (sdm3: the third-order loop and its model, Attempts on the SFDR), is a reading of these figures, not a diagnosis: the records that made the runs were not looked at. The row and its figures stand in the pending list.
+
+sdm3's whole transient was not run at the crossings (about 30 minutes a run; only the mismatch samples above).
