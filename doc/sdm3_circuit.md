@@ -209,7 +209,9 @@ With 10 MOhm across each Cint and the DAC idle at mid-scale, a mismatch sample's
 
 The integrator's differential margin is the tight one: 55.35 degrees in sample 6, 0.35 degrees over the row. Its spread (sigma 3.4 degrees) follows the spread of its crossover (195 to 242 MHz).
 
-The same 10 samples at ff_hot (`signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1`, revision 9b1db7a; outside CI, whose mismatch rows are at tt) give the integrator's differential margin from **53.91** to 58.66 degrees, 4 of 10 under 55 (sample 6 the least, nominal 56.09), its CM margin 57.01 to 59.31, the resonator's 63.90 to 67.28 and 59.06 to 60.58 degrees. The integrator's margin under mismatch at ff_hot is the op-amp cell's, which this work did not change; it stands in the pending list.
+The same 10 samples at ff_hot (`signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1`, revision 9b1db7a; outside CI, whose mismatch rows are at tt) give the integrator's differential margin from **53.91** to 58.66 degrees, 4 of 10 under 55 (sample 6 the least, nominal 56.09), its CM margin 57.01 to 59.31, the resonator's 63.90 to 67.28 and 59.06 to 60.58 degrees. The integrator's margin under mismatch at ff_hot is the op-amp cell's, which this work did not change.
+
+The op-amp's new compensation (Review of the op-amp's loop margins) closed this. On the merged revision f8f158b, `signoff sim signoff/sdm3.toml stability3 --corner C --samples 10 -j 2` gave over the 10 samples at tt the integrator's differential margin from 63.66 to 71.49 degrees and its CM margin from 70.22 to 71.66, the resonator's 74.68 to 77.10 and 70.97 to 72.75; at ff_hot the integrator's 60.31 to 63.38 and 62.76 to 64.63, the resonator's 69.14 to 69.92 and 64.12 to 65.97, every sample over 60 degrees. noise3 at tt on the same revision (`... noise3 --corner tt --samples 10 -j 2`) gave 38.43 to 39.45 uV over the samples, the resonator's offset -0.94 to +0.87 mV and the integrator's -1.66 to +3.30 mV. The table above and the modulator mismatch and crossings below were run before that change and were not run again on it.
 
 CPU, one ngspice thread, on the shared machine (load about 8): stability3 with its nominal run and 10 samples 64.6 s, noise3 74.4 s, so about 5.9 and 6.8 s a run. The new rows add 10 runs of each to CI's tt, about 127 s of CPU, and the balance search makes each nominal corner's run as long (the old decks' 11 runs, several railed, took 38.7 and 20.6 s: 3.5 and 1.9 s a run), about 15 s more over the three corners; in all about 2.5 CPU minutes a CI run, on the cores beside sdm3's long transients.
 
