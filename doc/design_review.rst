@@ -247,11 +247,6 @@ Review of the op-amp's loop margins
 
 Every op-amp loop of sdm and sdm3 was held to 60 degrees of phase margin at every corner, as goals beside the 55-degree rows, with the op-amp's extraction in the loop.
 
-sdm3 over mismatch and crossings
---------------------------------
-
-sdm3 had been run at its three corners only. Its short benches were run at the five crossings that sdm's crossings run (``make crossings3``), its op-amps' loops and the noise run over 10 mismatch samples at tt (CI rows since revision 9b1db7a), and its whole transient over 3 mismatch samples at tt (``make modulator3-mismatch``). Figures and runs: sdm3: the circuit and its transistor runs, Mismatch and crossings.
-
 .. list-table::
    :header-rows: 1
    :widths: 22 8 30 20 20
@@ -282,6 +277,20 @@ sdm3 had been run at its three corners only. Its short benches were run at the f
      - noise3 bench (rows noise3_balance, noise3_integrator_balance); failure note "sdm3's noise bench read the loop at a rail at ss_cold".
      - 38.81, 38.69 and 31.35 uV at tt, ss_cold and ff_hot, offsets under 0.00002 mV (revision 247236a).
 
+sdm3 over mismatch and crossings
+--------------------------------
+
+sdm3 had been run at its three corners only. Its short benches were run at the five crossings that sdm's crossings run (``make crossings3``), its op-amps' loops and the noise run over 10 mismatch samples at tt (CI rows since revision 9b1db7a), and its whole transient over 3 mismatch samples at tt (``make modulator3-mismatch``). Figures and runs: sdm3: the circuit and its transistor runs, Mismatch and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
    * - 14. (found in building) stability3 and noise3 railed both op-amps on mismatch samples: 10 MOhm across Cint gave the integrator a DC gain of 400 with the DAC idle, and only the nominal runs' symmetry balanced them.
      - serious
      - 245 kOhm across Cint (bench only) and a search of the differential DC into the integrator that balances the resonator's output within 1 mV, as the loop's duty does (benches/balance3.inc).
@@ -296,7 +305,7 @@ sdm3 had been run at its three corners only. Its short benches were run at the f
      - moderate
      - Open: the op-amp cell's margin; the cell was not changed here.
      - ``signoff sim signoff/sdm3.toml stability3 --corner ff_hot --samples 10 -j 1``.
-     - In signoff/pending (sdm3_opamp_pm_mismatch_ff_hot); at tt, CI's corner for mismatch, every sample holds.
+     - Closed by the op-amp's compensation for 60 degrees (Review of the op-amp's loop margins): on revision f8f158b the integrator's differential margin is 60.31 to 63.38 degrees over the 10 samples at ff_hot and 63.66 to 71.49 at tt (``signoff sim signoff/sdm3.toml stability3 --corner C --samples 10 -j 2``).
    * - 17. The calibration uses its whole code range at the crossings: code 0 where the passives are high (slow_hot, fast_passives_high), 27 and 28 where they are low.
      - moderate
      - None: the resonance stays within 2.25% of 387.3 kHz at every crossing, the row's bar 5%; at slow_hot no lower code is left.
