@@ -316,3 +316,38 @@ sdm3 had been run at its three corners only. Its short benches were run at the f
      - None: every one of those decisions lies within 2 mV of its sample's own threshold, the quantizer's offset, which sdm's comparator offset row bounds at a sigma of 3 mV; the rows' 2 mV bar checks resolution, without mismatch.
      - ``make modulator3-mismatch``; benches/decisions.py on each run's records.
      - Recorded; SNDR 65.6 to 67.6 dB over the samples (nominal 65.85).
+
+Review of sdm3's closing
+------------------------
+
+The revision that landed sdm3 (1a20df3) was read again against its CI run: its time, its ff_hot tone, and what its reset lines and start were shown by.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 19. CI took 1884 to 2311 s with sdm3, over the 30 minutes that it aims at, and 204 minutes of CPU, near CI's limit on a 2-core machine; sdm3's 2712-clock transient was the long pole, and the model benches spent most of their time on a comparator ramp at a 20 ps step.
+     - moderate
+     - sdm3's transient as a tone bench (2216 clocks) and an overload bench (917 clocks) side by side; the model benches' ramp over 2.4 mV in the same 80 uV steps (60 edges each way in place of 100); the core split taken from the machine's count, the Python tests beside the sign-off runs.
+     - .ci/run's wall time and the run's CPU time (doc/ci_time.md, Closing sdm3).
+     - The ramp moved no model figure at the three corners (doc/ci_time.md, The model benches' comparator ramp); CI's figures in doc/ci_time.md.
+   * - 20. ff_hot's tone fell 5.2 dB in CI (62.66 dB) against the single-DAC circuit's run, with no comparison against the model: one 2048-clock tone could not tell the circuit from the scatter.
+     - moderate
+     - The model bench runs the tone bench's own input at 32 phases; goals bound the transistor figure within 3 model sigmas for the SNDR and the noise per bin from 0.5 to 2 and 2 to 8 MHz at every corner.
+     - model3 and modulator3 benches; goals model3_agreement_*_z_CORNER.
+     - On revision b6fa5e8 at ff_hot: 62.30 dB against a model mean of 64.63 dB and sigma of 1.42 dB, z = -1.64; the bands' z -0.99 and -0.50 (sdm3: the circuit and its transistor runs, Against its own model). The scatter of one tone, not the circuit.
+   * - 21. The reset lines' edges in levels/sdm3.spice were estimated, not measured.
+     - minor
+     - Measured in the transient.
+     - A 420-clock copy of the modulator3 bench at ss_cold with rst and rstb saved.
+     - rst rises in 0.81 to 0.85 ns and falls in 0.25 ns, rstb falls in 0.19 to 0.24 ns and rises in 0.58 ns (10 to 90%), each under 3% of the 2-clock pulse (revision 583e1a1).
+   * - 22. (found in building) The op-amp's compensation for 60 degrees moved sdm3's model peak level at ss_cold from -3.25 to -3.0 dBFS, one step of the level sweep, so the stable range's records reach -2.0 dBFS, where the loop at RC -5% and a 45 or 55% duty runs 16 equal bits.
+     - moderate
+     - Open: the loop is as stable at a given level as before (13 to 14 at -2.25 dBFS); no change of the loop was tried.
+     - Row model3_stable_range at ss_cold (``signoff sim signoff/sdm3.toml model3 --corner ss_cold``, revisions b6fa5e8 and 06c21d5).
+     - In signoff/pending (sdm3:spec:model3_stable_range).
