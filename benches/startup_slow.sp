@@ -1,0 +1,78 @@
+sdm on transistors powering up from a 10 us supply ramp, references and input at rest, then converting
+.include ../levels/sdm.spice
+
+.param period=31.25n
+* SUPPLY RAMP
+* 0 to vdd in 10 us, linear: a regulator's soft start at its fastest, and about 20 times the loop
+* filter's slowest time constant (its resonance, 1/(2 pi 289 kHz) = 0.55 us), so that the circuit
+* follows the supply nearly as a DC sweep would. The clock is held low until the supply is up, as a
+* clock from a source on the same supply is: the loop stays open through the ramp, and its op-amp
+* settles where the ramp alone leaves it.
+.param tramp=10u
+.param tup={320*period}
+* CLOCKS
+* 320 of the ramp, rst_n released 8 clocks after it, the search's 97 clocks to done, then about
+* 130 clocks that the post measures.
+.param clocks=560
+.param tstop={clocks*period}
+.param trelease={tup+8.25*period}
+
+* SUPPLY AND REFERENCES
+* The modulator bench's sources and source resistances. Only the supply moves: vcm and the
+* references stand at their values from the start, as from a reference that is up before the
+* supply (the DAC's PMOS switches have their wells on vrefp, so no junction of theirs conducts).
+vsup vdd_source 0 pwl(0 0 {tramp} {vdd})
+rsup vdd_source vdd 0.2
+vcm_source vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+vrefp_source vrefp_s 0 {vcm+vref}
+rrefp vrefp_s vrefp 5
+vrefn_source vrefn_s 0 {vcm-vref}
+rrefn vrefn_s vrefn 5
+
+* CLOCK AND CONTROL
+* The clock starts with the supply up. rst_n is held low through the ramp and released 8 clocks
+* after it, a quarter period before a rising edge, through 1 kOhm; cal stays low, so the search
+* starts from the release of rst_n (its synchroniser resets to 1).
+vclk clk_s 0 pulse(0 {vdd} {tup+period/2} 100p 100p {period/2-100p} {period})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
+rrst rst_s rst_n 1k
+vcal cal_s 0 0
+rcal cal_s cal 1k
+
+* INPUT
+* Generator of 2 x 200 Ohm at vcm.
+vip in_p 0 {vcm}
+vin in_n 0 {vcm}
+rsp in_p inp 200
+rsn in_n inn 200
+
+* DEVICE
+xdut vdd 0 inp inn vcm vrefp vrefn clk rst_n cal out t4 t3 t2 t1 t0 done sdm
+
+* LOADS
+xload_out out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.save v(clk) v(out) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.qp) v(xdut.qn) v(vdd) v(vcm) v(rst_n)
++ v(xdut.outp) v(xdut.outn)
+.csparam tstop={tstop}
+
+* SIMULATOR
+* As sdm's modulator bench: KLU and bypass, at the configuration's xtrtol of 2 (benches/modulator.sp).
+.options klu bypass=1
+
+.control
+set wr_singlescale
+tran 1n $&tstop 0 3n
+wrdata out.txt v(clk) v(out) v(done)
+let vq = v(xdut.qp) - v(xdut.qn)
+wrdata quant.txt vq
+* Trim code, for the code that the search found.
+wrdata trim.txt v(t4) v(t3) v(t2) v(t1) v(t0)
+* The op-amp's output common mode, with the supply, vcm and rst_n.
+let cm_res = (v(xdut.outp) + v(xdut.outn))/2
+wrdata cm.txt v(vdd) v(vcm) v(rst_n) cm_res
+.endc
+.end
