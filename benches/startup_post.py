@@ -21,6 +21,7 @@ READ_PHASE = 0.9  # bit read at this fraction of the period after its edge, as s
 SUPPLY_UP = 0.99  # the supply is up from the first time it reaches this share of its final value
 TAIL_CLOCKS = 32  # output common mode averaged over the run's last clocks
 MIN_CLOCKS = 100  # clocks after done that the window must hold
+BAND = 0.05  # output common mode settled within this of vcm, V
 
 
 def same_time(time, other, name):
@@ -45,8 +46,10 @@ def trim_code(lines, vdd):
 
 
 def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAIL_CLOCKS, min_clocks=MIN_CLOCKS,
-                    ovl=None):
-    """Figures of one power-up: {name: (value, digits)}. cms maps an op-amp's name to its output common mode."""
+                    ovl=None, band=BAND):
+    """Figures of one power-up: {name: (value, digits)}. cms maps an op-amp's name to its output common mode.
+    After the supply is up: each common mode's lowest point against vcm, and the clocks to its last
+    time outside vcm -+ band."""
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     half = vdd / 2
@@ -81,9 +84,15 @@ def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAI
     if time[-1] - tail * period < t_done:
         raise MeasurementError("the common mode's last clocks begin before done")
     release = np.argmin(np.abs(time - t_release))
+    up = time >= t_up
     for name, cm in cms.items():
-        figures[f"{name}_cm_mv"] = (1e3 * float(np.mean(cm[end] - vcm[end])), 2)
-        figures[f"{name}_cm_release_mv"] = (1e3 * float(cm[release] - vcm[release]), 1)
+        offset = cm - vcm
+        figures[f"{name}_cm_mv"] = (1e3 * float(np.mean(offset[end])), 2)
+        figures[f"{name}_cm_release_mv"] = (1e3 * float(offset[release]), 1)
+        figures[f"{name}_cm_min_mv"] = (1e3 * float(np.min(offset[up])), 1)
+        outside = np.nonzero(up & (np.abs(offset) > band))[0]
+        settle = (time[outside[-1]] - t_up) / period if len(outside) else 0.0
+        figures[f"{name}_settle_clocks"] = (settle, 1)
     return figures
 
 

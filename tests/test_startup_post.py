@@ -21,10 +21,10 @@ def alternating(count):
 
 
 def write_run(tmp_path, bits=None, cms=(0.020, -0.035), release=3.25, ovl_edges=(), clocks=CLOCKS, supply_end=VDD,
-              code=(0, 1, 1, 0, 1)):
+              code=(0, 1, 1, 0, 1), early=(-0.5, 0.3)):
     """A run's wrdata files: the supply ramps from 0 over the first 2 clocks, rst_n rises at `release`
     periods, done rises a quarter period before edge DONE_EDGE, and each op-amp's output common mode
-    sits 0.5 V below vcm until 40 clocks before the end and at vcm plus its entry of cms after it."""
+    sits at vcm plus its entry of early until 40 clocks before the end and of cms after it."""
     bits = alternating(clocks) if bits is None else np.asarray(bits)
     inputs = np.where(bits == 1, 10e-3, -10e-3)
     time, clk, out, done, quant = record(inputs, bits, steps=16, done_edge=DONE_EDGE)
@@ -32,7 +32,7 @@ def write_run(tmp_path, bits=None, cms=(0.020, -0.035), release=3.25, ovl_edges=
     rst_n = np.where(time >= release * PERIOD, VDD, 0.0)
     vcm = np.full_like(time, VCM)
     late = time >= time[-1] - 40 * PERIOD
-    columns = [np.where(late, VCM + offset, VCM - 0.5) for offset in cms]
+    columns = [np.where(late, VCM + offset, VCM + low) for offset, low in zip(cms, early)]
     ovl = np.zeros_like(time)
     for edge in ovl_edges:
         start = (edge + 0.5) * PERIOD + 0.3e-9
@@ -61,8 +61,16 @@ def test_known_figures(tmp_path, capsys):
     # the last 32 clocks lie inside the last 40, where the common modes sit at +20 and -35 mV
     assert values["int_cm_mv"] == pytest.approx(20, abs=1e-6)
     assert values["res_cm_mv"] == pytest.approx(-35, abs=1e-6)
-    # at the release the common modes are still 0.5 V low
+    # at the release the common modes are still 0.5 V low and 0.3 V high
     assert values["int_cm_release_mv"] == pytest.approx(-500, abs=1e-6)
+    assert values["res_cm_release_mv"] == pytest.approx(300, abs=1e-6)
+    # lowest points after the supply is up: the early dip of one, the late level of the other
+    assert values["int_cm_min_mv"] == pytest.approx(-500, abs=1e-6)
+    assert values["res_cm_min_mv"] == pytest.approx(-35, abs=1e-6)
+    # both leave the band last one time step (T/16) before 40 clocks from the record's end at
+    # 161 T, against the supply up at 1.98 T
+    assert values["int_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
+    assert values["res_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
     assert values["longest_run"] == 1
     assert values["ones_share"] == pytest.approx(0.5, abs=0.01)
     # edges 20 to 159 follow done; the last one's bit is read inside the record, but the last
@@ -223,3 +231,15 @@ def test_trim_line_between_rails_fails(tmp_path, capsys):
     code, printed = run(tmp_path, capsys)
     assert code == 1
     assert "trim line" in printed.err
+
+
+def test_settled_common_mode_and_a_late_excursion(tmp_path, capsys):
+    # one op-amp within the band from the start (settles at 0), the other 60 mV high until the last 40 clocks
+    write_run(tmp_path, early=(0.049, 0.06))
+    code, printed = run(tmp_path, capsys)
+    assert code == 0, printed.err
+    values = figures(printed.out)
+    assert values["int_settle_clocks"] == 0
+    assert values["int_cm_min_mv"] == pytest.approx(20, abs=1e-6)
+    assert values["res_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
+    assert values["res_cm_min_mv"] == pytest.approx(-35, abs=1e-6)
