@@ -48,8 +48,9 @@ def trim_code(lines, vdd):
 def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAIL_CLOCKS, min_clocks=MIN_CLOCKS,
                     ovl=None, band=BAND):
     """Figures of one power-up: {name: (value, digits)}. cms maps an op-amp's name to its output common mode.
-    After the supply is up: each common mode's lowest point against vcm, and the clocks to its last
-    time outside vcm -+ band."""
+    From the supply up, each common mode is averaged over whole clock periods, which leaves out the
+    sub-nanosecond kicks of the trim banks' switching; the figures are the lowest of those means against
+    vcm, and the clocks to the end of the last period whose mean lies outside vcm -+ band."""
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     half = vdd / 2
@@ -84,15 +85,16 @@ def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAI
     if time[-1] - tail * period < t_done:
         raise MeasurementError("the common mode's last clocks begin before done")
     release = np.argmin(np.abs(time - t_release))
-    up = time >= t_up
+    periods = int((time[-1] - t_up) / period)
+    grid = t_up + (np.arange(periods * 32) + 0.5) * period / 32
     for name, cm in cms.items():
         offset = cm - vcm
         figures[f"{name}_cm_mv"] = (1e3 * float(np.mean(offset[end])), 2)
         figures[f"{name}_cm_release_mv"] = (1e3 * float(offset[release]), 1)
-        figures[f"{name}_cm_min_mv"] = (1e3 * float(np.min(offset[up])), 1)
-        outside = np.nonzero(up & (np.abs(offset) > band))[0]
-        settle = (time[outside[-1]] - t_up) / period if len(outside) else 0.0
-        figures[f"{name}_settle_clocks"] = (settle, 1)
+        means = np.interp(grid, time, offset).reshape(periods, 32).mean(axis=1)
+        figures[f"{name}_cm_min_mv"] = (1e3 * float(np.min(means)), 1)
+        outside = np.nonzero(np.abs(means) > band)[0]
+        figures[f"{name}_settle_clocks"] = (int(outside[-1]) + 1 if len(outside) else 0, 0)
     return figures
 
 

@@ -67,10 +67,10 @@ def test_known_figures(tmp_path, capsys):
     # lowest points after the supply is up: the early dip of one, the late level of the other
     assert values["int_cm_min_mv"] == pytest.approx(-500, abs=1e-6)
     assert values["res_cm_min_mv"] == pytest.approx(-35, abs=1e-6)
-    # both leave the band last one time step (T/16) before 40 clocks from the record's end at
-    # 161 T, against the supply up at 1.98 T
-    assert values["int_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
-    assert values["res_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
+    # periods from the supply up at 1.98 T: the one from 120.98 T holds 0.02 T of the early level,
+    # whose mean lies inside the band, so both settle at the end of the 119th
+    assert values["int_settle_clocks"] == 119
+    assert values["res_settle_clocks"] == 119
     assert values["longest_run"] == 1
     assert values["ones_share"] == pytest.approx(0.5, abs=0.01)
     # edges 20 to 159 follow done; the last one's bit is read inside the record, but the last
@@ -241,5 +241,26 @@ def test_settled_common_mode_and_a_late_excursion(tmp_path, capsys):
     values = figures(printed.out)
     assert values["int_settle_clocks"] == 0
     assert values["int_cm_min_mv"] == pytest.approx(20, abs=1e-6)
-    assert values["res_settle_clocks"] == pytest.approx(161 - 40 - 1.98 - 1 / 16, abs=0.06)
+    assert values["res_settle_clocks"] == 119
     assert values["res_cm_min_mv"] == pytest.approx(-35, abs=1e-6)
+
+
+def test_short_kick_is_averaged_out(tmp_path, capsys):
+    # a kick of 135 mV for 2% of a period, as the trim banks give when they switch, leaves the
+    # common mode settled; one of the same height for 3 periods does not
+    write_run(tmp_path, early=(0.02, -0.035))
+    rows = np.loadtxt(tmp_path / "cm.txt")
+    kick = (rows[:, 0] >= 60.5 * PERIOD) & (rows[:, 0] < 60.52 * PERIOD)
+    rows[kick, 4] = VCM - 0.135
+    wide = (rows[:, 0] >= 80 * PERIOD) & (rows[:, 0] < 83 * PERIOD)
+    rows[wide, 5] = VCM - 0.135
+    np.savetxt(tmp_path / "cm.txt", rows)
+    code, printed = run(tmp_path, capsys)
+    assert code == 0, printed.err
+    values = figures(printed.out)
+    assert values["int_settle_clocks"] == 0
+    assert values["int_cm_min_mv"] > -50
+    # periods from 1.98 T: the kick from 80 T to 83 T covers most of the one from 79.98 T and all of
+    # those from 80.98 and 81.98 T, which ends 81 periods after the supply is up
+    assert values["res_settle_clocks"] == 81
+    assert values["res_cm_min_mv"] == pytest.approx(-135, abs=1)
