@@ -11,11 +11,11 @@ sdm on transistors powering up from a 10 us supply ramp, references and input at
 .param tramp=10u
 .param tup={320*period}
 * CLOCKS
-* 320 of the ramp, rst_n released 8 clocks after it, the search's 97 clocks to done, then about
-* 130 clocks that the post measures.
-.param clocks=560
+* 320 of the ramp, rst_n released 64 clocks after it, the search's 97 clocks to done, then about
+* 115 clocks that the post measures.
+.param clocks=596
 .param tstop={clocks*period}
-.param trelease={tup+8.25*period}
+.param trelease={tup+64.25*period}
 
 * SUPPLY AND REFERENCES
 * The modulator bench's sources and source resistances. Only the supply moves: vcm and the
@@ -31,9 +31,12 @@ vrefn_source vrefn_s 0 {vcm-vref}
 rrefn vrefn_s vrefn 5
 
 * CLOCK AND CONTROL
-* The clock starts with the supply up. rst_n is held low through the ramp and released 8 clocks
-* after it, a quarter period before a rising edge, through 1 kOhm; cal stays low, so the search
-* starts from the release of rst_n (its synchroniser resets to 1).
+* The clock starts with the supply up. rst_n is held low through the ramp and for 2 us (64 clocks) after it,
+* the least that the datasheet asks: the replica's threshold divider (vth, 132 kOhm on 2.48 pF,
+* 0.33 us at tt) must settle before the search's first decision (design failure note, the
+* calibration's threshold after a fast supply ramp). Released a quarter period before a rising
+* edge, through 1 kOhm. cal stays low, so the search starts from the release of rst_n (its
+* synchroniser resets to 1).
 vclk clk_s 0 pulse(0 {vdd} {tup+period/2} 100p 100p {period/2-100p} {period})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
