@@ -38,6 +38,8 @@ SOURCES = {
     "noise": "extracted op-amp",
     "calibration": "extracted op-amp",
     "modulator": "extracted op-amp",
+    "startup_slow": "extracted op-amp",
+    "startup_fast": "extracted op-amp",
     # these benches hold no op-amp
     "comparator": "schematic",
     "comparator_offset": "schematic",
@@ -55,6 +57,8 @@ SOURCES = {
     "noise3": "extracted op-amp",
     "calibration3": "extracted op-amp",
     "modulator3": "extracted op-amp",
+    "startup3_slow": "extracted op-amp",
+    "startup3_fast": "extracted op-amp",
     "reset_switch": "schematic",
     "model3": "model",
     "ovl_logic": "RTL",

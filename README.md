@@ -160,7 +160,7 @@ sdm's modulator takes about 91 time points a clock, three quarters of them withi
 | vcm | in | 0.9 V from the bench |
 | vrefp, vrefn | in | DAC references, vcm + 0.5 V and vcm - 0.5 V |
 | clk | in | 32 MHz; the quantizer samples on the rising edge, the DAC takes the bit on the falling edge |
-| rst_n | in | asynchronous reset, active low; calibration runs after its release |
+| rst_n | in | asynchronous reset, active low; calibration runs after its release, which must come 2 us or more after the supply is up |
 | cal | in | a rising edge runs the calibration again |
 | out | out | the bitstream, the bit the DAC holds, changing after each falling clock edge |
 | t4..t0 | out | trim code found |

@@ -29,7 +29,7 @@ The op-amp with its common-mode feedback is drawn (a Magic script over the kit's
 | vcm | in | common mode, 0.9 V |
 | vrefp, vrefn | in | DAC references, vcm + 0.5 V and vcm - 0.5 V |
 | clk | in | 32 MHz; the quantizer samples on the rising edge, the DAC takes the bit on the falling edge |
-| rst_n | in | asynchronous reset, active low; calibration runs after its release |
+| rst_n | in | asynchronous reset, active low; calibration runs after its release, which must come 2 us or more after the supply is up |
 | cal | in | a rising edge runs the calibration again |
 | out | out | bitstream, the bit that the DAC holds, changing after each falling clock edge |
 | t4..t0 | out | trim code found |
@@ -47,6 +47,7 @@ The op-amp with its common-mode feedback is drawn (a Magic script over the kit's
 | signal band | 500 kHz |
 | input source | benches drive 2 x 200 Ohm |
 | calibration | 97 clocks (3.0 us) after the release of reset or a rising cal |
+| reset after power-up | rst_n low until 2 us or more after the supply is up, for the replica's threshold to settle |
 
 The corners of the specification are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The benches feed the supply through 0.2 Ohm, vcm through 10 Ohm, the references through 5 Ohm and the clock through 50 Ohm with 100 ps edges.
 
