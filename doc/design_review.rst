@@ -241,3 +241,21 @@ The plan's third-order variant sdm3 was reviewed before any of it was built (arc
      - The bypass on a second instance of the DAC cell, driven by the same comparator, so that Rd1's node carries only its own current; the model bench's AC deck drives the DAC nodes through the DAC's own switches.
      - doc/failures/sdm3_dac_node_feedback.md; the model bench's fitted integrator_leak_khz.
      - Built (revision 1ca5524): the model bench's fitted integrator pole went from +4.2 kHz (right half plane, with the DAC's own switches in the AC deck) to -1.10, -1.15 and -1.32 kHz at tt, ss_cold and ff_hot, the finite gain's; the stable range's longest run at tt from 16 to 13. CI run of revision 731c61a: every sdm3 row but the SFDR met.
+
+Start-up
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 14. (found in building) sdm3's loop filter has a second DC state, both op-amps' outputs near ground, and nothing showed that a power-up never settles there; released 250 ns after a 100 ns supply ramp, the calibration set code 16 at tt in place of 11, its threshold still settling.
+     - serious
+     - No change to the loop: the state needs a DC path around the integrator, which Cint blocks. rst_n is held 2 us or more after the supply is up (datasheet, Pins and Operating conditions; design failure note, the calibration's threshold after a fast supply ramp).
+     - Start-up benches of sdm and sdm3 (10 us and 100 ns ramps): output common modes, longest run, ovl pulses, decisions and trim code from done, rows startup_* and startup3_*.
+     - Met at every corner in both (revision 5d141b8): after the supply is up the outputs pass near ground for up to 9 clocks and leave it; from done the common modes lie 17 to 23 mV above vcm, the longest run is 2, no ovl pulse, no wrong decision, and the codes are 11, 2 and 23 (sdm3: the circuit and its transistor runs, Start-up from a supply ramp; Modulator on transistors, Start-up).

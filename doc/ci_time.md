@@ -126,3 +126,16 @@ sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a c
 - The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured; in the CI run above they all ended before the modulator's corners.
 - `signoff run signoff/sdm.toml --only faults` was started once to time the faults and stopped: it first runs the whole spec check as the clean reference.
 - The step limits were compared at ff_hot alone, with one input phase; a comparison that could see a moved figure needs several phases or start edges at each setting, about 20 minutes of CPU each, which did not fit in this work.
+
+## Start-up benches
+
+The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_slow and startup3_fast) add twelve runs to CI, one a corner each. Measured with `/usr/bin/time` around `signoff sim signoff/X.toml BENCH --corner C --out DIR -j 1`, two runs at once, revision 5d141b8 (CPU seconds, user and system):
+
+| bench | clocks | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| startup3_slow | 596 (320 of them the ramp, with the clock held) | 198 | 205 | 171 |
+| startup3_fast | 280 | 151 | 202 | 156 |
+| startup_slow | 596 (320 the ramp) | 84 | 84 | 97 |
+| startup_fast | 280 | 96 | 86 | 103 |
+
+In all 1633 s, 27 CPU minutes. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 113 that the post reads; sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: a shorter window after done, or sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.

@@ -146,3 +146,40 @@ At xtrtol 2 the same bench gave 64.74 dB at tt, 66.02 dB at ss_cold and 63.80 dB
 ### Run time: the pilot
 
 Before the long runs, a copy of benches/modulator3.sp with 64 clocks in place of 2712 (in a run folder, not committed) ran at ss_cold alone on the machine's free core: 29.4 s of wall time for the ngspice run, about 0.46 s a clock with the parse and the calibration's start, at the configuration's xtrtol of 2 and the deck's KLU and bypass. Its first 64 clocks are the calibration search's. The whole bench then took 1081 s at tt and 1125 s at ss_cold (0.40 and 0.41 s a clock, two at once beside other simulations), against sdm's 0.23 to 0.41 s a clock. At the bench's xtrtol of 1 the three runs took 1386 to 1546 s, up to 0.57 s a clock, two at once. The bench's time-out is 120 minutes: up to 26 minutes two at once here, 2.2 times that on a loaded machine as sdm's corners were, and twice that.
+
+## Start-up from a supply ramp
+
+With the integrator's capacitors bridged for DC (1 GH inductors, a diagnosis of the model bench's AC deck), sdm3's loop filter settled in a second DC state, both op-amps' outputs near ground and the resonator's virtual grounds at 0.29 V at tt (design failure note, the sdm3 loop filter's AC deck). In the circuit that state needs a DC path from the integrator's outputs to its virtual grounds, which Cint blocks: Rin1 and Rd1 hold op-amp #2's virtual grounds near vcm, so its input pair cannot stay off, and once its outputs are back Rc and Ri2 pull op-amp #1's virtual grounds up (to about 0.83 V from outputs at ground, hand estimate). The two benches below show sdm3 powering up from a supply ramp and converting, at every corner.
+
+### Benches (benches/startup3_slow.sp, benches/startup3_fast.sp)
+
+The whole sdm3 with the modulator bench's sources, source resistances, loads and logic co-simulation; only the supply moves. vdd rises linearly from 0 in 10 us (slow) or 100 ns (fast), while vcm, vrefp, vrefn and the input (both pins at vcm through 200 Ohm, no tone) stand at their values from the start. The slow ramp is a regulator's soft start at its fastest, about 25 times the loop filter's resonance time constant (0.41 us), so the circuit follows it nearly as a DC sweep; its clock is held low until the supply is up, so the loop is open through the ramp and the op-amps settle where the ramp alone leaves them. The fast ramp is a supply switched on hard, faster than the op-amps settle; its clock runs from the start. Each is a power-up of its own from rest. rst_n is held low through the ramp and for 2 us after it, then released a quarter period before a rising edge through 1 kOhm; cal stays low. The search then takes 97 clocks, and benches/startup_post.py reads the 113 clocks from done to the end of the run, about 275 clocks after the supply is up: each op-amp's output common mode less vcm (mean of the last 32 clocks), the longest run of equal bits, the ovl pin's pulses, the quantizer's decisions against its input 20 ps before each edge (benches/decisions.py, as the modulator bench reads them) and the trim code. It also prints each common mode's lowest mean over a clock period after the supply is up, and the clocks from the supply to the end of the last period whose mean lies outside vcm -+ 50 mV. xtrtol 1, as the modulator bench.
+
+### The reset and calibration lines at power-up
+
+- While rst_n is low the logic holds the trim code at 0, the replica in reset, the calibration comparator's clock stopped, done low and ovl low, so the overload switches stay open. The quantizer, both DACs and the loop filter take clk directly: whenever the clock runs, the loop converts at code 0, reset or not.
+- While the supply is low the DAC flip-flops' gate lines are low, so both PMOS switches of each DAC are on and both DAC outputs sit at vrefp, above vcm, until the flip-flops can drive.
+- On the release the search starts (cal's synchroniser resets to 1, so cal held low or high does not restart it); the trim code steps through the trial codes for 97 clocks with the loop converting at each, then done rises and the code is held. A rising cal reruns it.
+- rst_n must stay low for 2 us or more after the supply is up: the replica's threshold follows the supply with a time constant of 0.33 us at tt, and released 250 ns after the fast ramp the search set code 16 at tt in place of 11 (design failure note, the calibration's threshold after a fast supply ramp).
+- A release while the supply still rises was not simulated: d_cosim's bridges switch at half the final supply and the logic's registers do not see the supply, so the bench would not show what real registers do then.
+
+### Figures
+
+`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, revision 5d141b8 (post of revision ee74abd, unchanged since); schematic with extracted op-amps; two runs at once.
+
+| figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
+|---|---|---|---|---|---|---|---|
+| op-amp #2's output common mode less vcm, last 32 clocks (mV) | 20.21 | 17.42 | 19.89 | 20.23 | 17.44 | 19.95 | within -+50 |
+| op-amp #1's (mV) | 22.34 | 19.31 | 22.80 | 22.38 | 19.34 | 22.97 | within -+50 |
+| lowest clock mean after the supply is up, #2 / #1 (mV) | +19.7 / +20.7 | -886.5 / -891.9 | +7.8 / -29.6 | -885.5 / -892.1 | -884.3 / -893.2 | -875.5 / -891.2 | |
+| clock means more than 0.5 V under vcm, #2 / #1 | 0 / 0 | 9 / 9 | 0 / 0 | 6 / 7 | 8 / 9 | 5 / 5 | |
+| clocks to the last one outside vcm -+ 50 mV, #2 / #1 | 0 / 0 | 17 / 71 | 8 / 104 | 21 / 67 | 29 / 67 | 15 / 95 | |
+| longest run of equal bits from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
+| ovl pulses from done | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim code | 11 | 2 | 23 | 11 | 2 | 23 | the calibration bench's 11, 2, 23 |
+| decisions from done against an input beyond 2 mV | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 |
+| CPU time (s) | 198 | 205 | 171 | 151 | 202 | 156 | |
+
+Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks, op-amp #2 leaving first and op-amp #1 one or two clocks after it: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. Before done the resonator's common mode still moves: while the loop converts at the search's trial codes its clock means reach 78 to 128 mV from vcm in every run but the slow one at tt (op-amp #2: 34 mV or less); from done to the end every clock mean of either op-amp lies within 23 mV of vcm. The quantizer's threshold is not bounded by these runs (-2.7 to +2.6 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.54 to 0.72 s a clock of the fast ramp's 280 clocks, and the slow ramp's 10 us with the clock held added 3 to 47 s to it.
+
+Not run: mismatch samples, other ramp shapes or release times, a supply that dips after it is up, and the crossings.

@@ -1,4 +1,4 @@
-# Calibration after a fast supply ramp: the threshold still settling
+# The calibration's threshold after a fast supply ramp
 
 ## What failed
 
