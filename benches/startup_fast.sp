@@ -11,8 +11,8 @@ sdm on transistors powering up from a 100 ns supply ramp, references and input a
 .param tup={4*period}
 * CLOCKS
 * 4 of the ramp, rst_n released 64 clocks after it, the search's 97 clocks to done, then about
-* 115 clocks that the post measures.
-.param clocks=280
+* 65 clocks that the post measures.
+.param clocks=232
 .param tstop={clocks*period}
 .param trelease={tup+64.25*period}
 

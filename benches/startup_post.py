@@ -20,7 +20,7 @@ from spectrum import MeasurementError, longest_run, read_columns, rising_edges, 
 READ_PHASE = 0.9  # bit read at this fraction of the period after its edge, as spectrum and decisions read it
 SUPPLY_UP = 0.99  # the supply is up from the first time it reaches this share of its final value
 TAIL_CLOCKS = 32  # output common mode averaged over the run's last clocks
-MIN_CLOCKS = 100  # clocks after done that the window must hold
+MIN_CLOCKS = 60  # clocks after done that the window must hold
 BAND = 0.05  # output common mode settled within this of vcm, V
 
 

@@ -12,8 +12,8 @@ sdm on transistors powering up from a 10 us supply ramp, references and input at
 .param tup={320*period}
 * CLOCKS
 * 320 of the ramp, rst_n released 64 clocks after it, the search's 97 clocks to done, then about
-* 115 clocks that the post measures.
-.param clocks=596
+* 65 clocks that the post measures.
+.param clocks=548
 .param tstop={clocks*period}
 .param trelease={tup+64.25*period}
 

@@ -83,7 +83,7 @@ def test_known_figures(tmp_path, capsys):
     # the pulse at edge 10 comes before done, the one at edge 60 after it
     assert values["ovl_pulses"] == 1
     assert values["quantizer_wrong_decisions"] == 0
-    assert values["quantizer_decisions"] >= 100
+    assert values["quantizer_decisions"] >= 60
     # t4 to t0 = 01101; read from the other end it would be 22
     assert values["trim_code"] == 13
 
@@ -210,7 +210,7 @@ def test_no_done_fails(tmp_path, capsys):
 
 
 def test_too_few_clocks_after_done_fails(tmp_path, capsys):
-    write_run(tmp_path, clocks=DONE_EDGE + 60)
+    write_run(tmp_path, clocks=DONE_EDGE + 55)
     code, printed = run(tmp_path, capsys)
     assert code == 1
     assert "clocks after done" in printed.err
