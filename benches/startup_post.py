@@ -22,6 +22,7 @@ SUPPLY_UP = 0.99  # the supply is up from the first time it reaches this share o
 TAIL_CLOCKS = 32  # output common mode averaged over the run's last clocks
 MIN_CLOCKS = 60  # clocks after done that the window must hold
 BAND = 0.05  # output common mode settled within this of vcm, V
+LOW = 0.5  # a clock mean this far under vcm has the outputs near ground
 
 
 def same_time(time, other, name):
@@ -50,7 +51,8 @@ def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAI
     """Figures of one power-up: {name: (value, digits)}. cms maps an op-amp's name to its output common mode.
     From the supply up, each common mode is averaged over whole clock periods, which leaves out the
     sub-nanosecond kicks of the trim banks' switching; the figures are the lowest of those means against
-    vcm, and the clocks to the end of the last period whose mean lies outside vcm -+ band."""
+    vcm, the periods whose mean lies more than LOW under vcm (outputs near ground), and the clocks to
+    the end of the last period whose mean lies outside vcm -+ band."""
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     half = vdd / 2
@@ -93,6 +95,7 @@ def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAI
         figures[f"{name}_cm_release_mv"] = (1e3 * float(offset[release]), 1)
         means = np.interp(grid, time, offset).reshape(periods, 32).mean(axis=1)
         figures[f"{name}_cm_min_mv"] = (1e3 * float(np.min(means)), 1)
+        figures[f"{name}_low_clocks"] = (int(np.count_nonzero(means < -LOW)), 0)
         outside = np.nonzero(np.abs(means) > band)[0]
         figures[f"{name}_settle_clocks"] = (int(outside[-1]) + 1 if len(outside) else 0, 0)
     return figures

@@ -67,6 +67,9 @@ def test_known_figures(tmp_path, capsys):
     # lowest points after the supply is up: the early dip of one, the late level of the other
     assert values["int_cm_min_mv"] == pytest.approx(-500, abs=1e-6)
     assert values["res_cm_min_mv"] == pytest.approx(-35, abs=1e-6)
+    # clock means more than 0.5 V under vcm: none at -0.5 V itself nor at +0.3 V
+    assert values["int_low_clocks"] == 0
+    assert values["res_low_clocks"] == 0
     # periods from the supply up at 1.98 T: the one from 120.98 T holds 0.02 T of the early level,
     # whose mean lies inside the band, so both settle at the end of the 119th
     assert values["int_settle_clocks"] == 119
@@ -264,3 +267,18 @@ def test_short_kick_is_averaged_out(tmp_path, capsys):
     # those from 80.98 and 81.98 T, which ends 81 periods after the supply is up
     assert values["res_settle_clocks"] == 81
     assert values["res_cm_min_mv"] == pytest.approx(-135, abs=1)
+    assert values["res_low_clocks"] == 0
+
+
+def test_clocks_near_ground_are_counted(tmp_path, capsys):
+    # 0.8 V under vcm from 50 T to 55 T: the periods from 49.98 T (all but 0.02 T of it) to 53.98 T
+    # lie more than 0.5 V under, the one from 54.98 T holds 0.02 T of it
+    write_run(tmp_path, early=(0.02, -0.035))
+    rows = np.loadtxt(tmp_path / "cm.txt")
+    rows[(rows[:, 0] >= 50 * PERIOD) & (rows[:, 0] < 55 * PERIOD), 5] = VCM - 0.8
+    np.savetxt(tmp_path / "cm.txt", rows)
+    code, printed = run(tmp_path, capsys)
+    assert code == 0, printed.err
+    values = figures(printed.out)
+    assert values["res_low_clocks"] == 5
+    assert values["int_low_clocks"] == 0
