@@ -153,7 +153,7 @@ With the integrator's capacitors bridged for DC (1 GH inductors, a diagnosis of 
 
 ### Benches (benches/startup3_slow.sp, benches/startup3_fast.sp)
 
-The whole sdm3 with the modulator bench's sources, source resistances, loads and logic co-simulation; only the supply moves. vdd rises linearly from 0 in 10 us (slow) or 100 ns (fast), while vcm, vrefp, vrefn and the input (both pins at vcm through 200 Ohm, no tone) stand at their values from the start. The slow ramp is a regulator's soft start at its fastest, about 25 times the loop filter's resonance time constant (0.41 us), so the circuit follows it nearly as a DC sweep; its clock is held low until the supply is up, so the loop is open through the ramp and the op-amps settle where the ramp alone leaves them. The fast ramp is a supply switched on hard, faster than the op-amps settle; its clock runs from the start. Each is a power-up of its own from rest. rst_n is held low through the ramp and for 2 us after it, then released a quarter period before a rising edge through 1 kOhm; cal stays low. The search then takes 97 clocks, and benches/startup_post.py reads the 113 clocks from done to the end of the run, about 275 clocks after the supply is up: each op-amp's output common mode less vcm (mean of the last 32 clocks), the longest run of equal bits, the ovl pin's pulses, the quantizer's decisions against its input 20 ps before each edge (benches/decisions.py, as the modulator bench reads them) and the trim code. It also prints each common mode's lowest mean over a clock period after the supply is up, and the clocks from the supply to the end of the last period whose mean lies outside vcm -+ 50 mV. xtrtol 1, as the modulator bench.
+The whole sdm3 with the modulator bench's sources, source resistances, loads and logic co-simulation; only the supply moves. vdd rises linearly from 0 in 10 us (slow) or 100 ns (fast), while vcm, vrefp, vrefn and the input (both pins at vcm through 200 Ohm, no tone) stand at their values from the start. The slow ramp is a regulator's soft start at its fastest, about 25 times the loop filter's resonance time constant (0.41 us), so the circuit follows it nearly as a DC sweep; its clock is held low until the supply is up, so the loop is open through the ramp and the op-amps settle where the ramp alone leaves them. The fast ramp is a supply switched on hard, faster than the op-amps settle; its clock runs from the start. Each is a power-up of its own from rest. rst_n is held low through the ramp and for 2 us after it, then released a quarter period before a rising edge through 1 kOhm; cal stays low. The search then takes 97 clocks, and benches/startup_post.py reads the 65 clocks from done to the end of the run, about 230 clocks after the supply is up: each op-amp's output common mode less vcm (mean of the last 32 clocks), the longest run of equal bits, the ovl pin's pulses, the quantizer's decisions against its input 20 ps before each edge (benches/decisions.py, as the modulator bench reads them) and the trim code. It also prints each common mode's lowest mean over a clock period after the supply is up, and the clocks from the supply to the end of the last period whose mean lies outside vcm -+ 50 mV. xtrtol 1, as the modulator bench.
 
 ### The reset and calibration lines at power-up
 
@@ -165,21 +165,21 @@ The whole sdm3 with the modulator bench's sources, source resistances, loads and
 
 ### Figures
 
-`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, revision 5d141b8 (post of revision ee74abd, unchanged since); schematic with extracted op-amps; two runs at once.
+`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, decks of revision 703e02d, post of revision d6805d5; schematic with extracted op-amps; two runs at once.
 
 | figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
 |---|---|---|---|---|---|---|---|
-| op-amp #2's output common mode less vcm, last 32 clocks (mV) | 20.21 | 17.42 | 19.89 | 20.23 | 17.44 | 19.95 | within -+50 |
-| op-amp #1's (mV) | 22.34 | 19.31 | 22.80 | 22.38 | 19.34 | 22.97 | within -+50 |
+| op-amp #2's output common mode less vcm, last 32 clocks (mV) | 20.22 | 17.43 | 19.89 | 20.19 | 17.42 | 19.94 | within -+50 |
+| op-amp #1's (mV) | 22.30 | 19.30 | 22.77 | 22.34 | 19.33 | 22.99 | within -+50 |
 | lowest clock mean after the supply is up, #2 / #1 (mV) | +19.7 / +20.7 | -886.5 / -891.9 | +7.8 / -29.6 | -885.5 / -892.1 | -884.3 / -893.2 | -875.5 / -891.2 | |
 | clock means more than 0.5 V under vcm, #2 / #1 | 0 / 0 | 9 / 9 | 0 / 0 | 6 / 7 | 8 / 9 | 5 / 5 | |
 | clocks to the last one outside vcm -+ 50 mV, #2 / #1 | 0 / 0 | 17 / 71 | 8 / 104 | 21 / 67 | 29 / 67 | 15 / 95 | |
-| longest run of equal bits from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
+| longest run of equal bits, 65 clocks from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
 | ovl pulses from done | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | trim code | 11 | 2 | 23 | 11 | 2 | 23 | the calibration bench's 11, 2, 23 |
-| decisions from done against an input beyond 2 mV | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 of 114 | 0 |
-| CPU time (s) | 198 | 205 | 171 | 151 | 202 | 156 | |
+| decisions from done against an input beyond 2 mV | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 |
+| CPU time (s) | 149 | 167 | 133 | 142 | 161 | 138 | |
 
-Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks, op-amp #2 leaving first and op-amp #1 one or two clocks after it: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. Before done the resonator's common mode still moves: while the loop converts at the search's trial codes its clock means reach 78 to 128 mV from vcm in every run but the slow one at tt (op-amp #2: 34 mV or less); from done to the end every clock mean of either op-amp lies within 23 mV of vcm. The quantizer's threshold is not bounded by these runs (-2.7 to +2.6 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.54 to 0.72 s a clock of the fast ramp's 280 clocks, and the slow ramp's 10 us with the clock held added 3 to 47 s to it.
+Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. Op-amp #1's clock means leave the -+50 mV band again while the search steps through its trial codes (last row: 67 to 104 clocks after the supply, within the search from clock 64 to about 161); from there on they stay inside, and the means of the last 32 clocks lie 17 to 23 mV above vcm. The quantizer's threshold is not bounded by these runs (-4.9 to +1.9 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.59 to 0.69 s a clock of the fast ramp's 232 clocks; the slow ramp, whose 10 us run with the clock held, took from 5 s less to 7 s more than the fast one. The same benches with 113 clocks read after done (revision 5d141b8) gave the common modes within 0.05 mV of these, the same runs and codes, and took 151 to 205 s.
 
 Not run: mismatch samples, other ramp shapes or release times, a supply that dips after it is up, and the crossings.
