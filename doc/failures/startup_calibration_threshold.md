@@ -10,6 +10,6 @@ The search's threshold vth is the replica's 37/68 tap of vdd, 132 kOhm of divide
 
 ## Fix
 
-rst_n must stay low for 2 us after the supply is up (datasheet, Pins and Operating conditions): the first decision then comes 2.6 us (about 8 time constants at tt) after the supply, with vth within about 1 mV at tt, against about 3.5 mV for a quarter of a code. The start-up benches release rst_n at that least hold, and a row at each corner holds the trim code that each sets to the calibration bench's code (rows startup_*_trim_code_*, startup3_*_trim_code_*). With it the tt run of sdm's fast ramp set code 11 (`signoff sim signoff/sdm.toml startup_fast --corner tt`, revision 5d141b8).
+rst_n must stay low for 2 us after the supply is up (datasheet, Pins and Operating conditions): the first decision then comes 2.6 us (about 8 time constants at tt) after the supply, with vth within about 1 mV at tt, against about 3.5 mV for a quarter of a code. The start-up benches release rst_n at that least hold, and a row at each corner holds the trim code that each sets to the calibration bench's code (rows startup_*_trim_code_*, startup3_*_trim_code_*). With it the tt run of sdm's fast ramp set code 11 (`signoff sim signoff/sdm.toml startup_fast --corner tt`, revision 5d141b8), and every start-up bench of sdm and sdm3 set the calibration bench's code at every corner (decks of revision 703e02d).
 
 Not done: a mend in the circuit that would free the user of the hold. Two were weighed: more settling clocks before the first trial after rst_n (about 64 in cal_sar), which lengthens every calibration and moves the clocks of the modulator benches built around done near clock 100, and a divider of about four times the current (13.6 uA) for a quarter of the time constant, which moves the replica's calibrated figures and needs the calibration rerun at every corner. A supervisor that releases reset microseconds to milliseconds after the supply meets the 2 us hold.
