@@ -19,7 +19,7 @@ from spectrum import MeasurementError, longest_run, read_columns, rising_edges, 
 
 READ_PHASE = 0.9  # bit read at this fraction of the period after its edge, as spectrum and decisions read it
 SUPPLY_UP = 0.99  # the supply is up from the first time it reaches this share of its final value
-TAIL_CLOCKS = 32  # output common mode averaged over the run's last clocks
+TAIL_CLOCKS = 32  # output common mode averaged over the run's last clocks, in time
 MIN_CLOCKS = 60  # clocks after done that the window must hold
 BAND = 0.05  # output common mode settled within this of vcm, V
 LOW = 0.5  # a clock mean this far under vcm has the outputs near ground
@@ -38,6 +38,19 @@ def first_crossing(time, wave, level, what):
     return float(time[above[0]])
 
 
+def means_in_time(time, wave, bounds):
+    """Means of the piecewise-linear wave between consecutive times in bounds, exact for the record's
+    own segments, so that dense steps near the clock edges weigh no more than the rest."""
+    steps = np.diff(time)
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * steps)])
+    bounds = np.asarray(bounds, dtype=float)
+    index = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, len(time) - 2)
+    into = bounds - time[index]
+    slope = (wave[index + 1] - wave[index]) / steps[index]
+    integral = cumulative[index] + wave[index] * into + 0.5 * slope * into ** 2
+    return np.diff(integral) / np.diff(bounds)
+
+
 def trim_code(lines, vdd):
     """Code on the trim lines t4 (MSB) to t0 at the end of the run."""
     levels = np.asarray(lines, dtype=float)[:, -1]
@@ -49,8 +62,8 @@ def trim_code(lines, vdd):
 def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAIL_CLOCKS, min_clocks=MIN_CLOCKS,
                     ovl=None, band=BAND):
     """Figures of one power-up: {name: (value, digits)}. cms maps an op-amp's name to its output common mode.
-    From the supply up, each common mode is averaged over whole clock periods, which leaves out the
-    sub-nanosecond kicks of the trim banks' switching; the figures are the lowest of those means against
+    From the supply up, each common mode is averaged in time over whole clock periods, which leaves out
+    the sub-nanosecond kicks of the trim banks' switching; the figures are the lowest of those means against
     vcm, the periods whose mean lies more than LOW under vcm (outputs near ground), and the clocks to
     the end of the last period whose mean lies outside vcm -+ band."""
     if np.any(np.diff(time) <= 0):
@@ -83,17 +96,16 @@ def startup_figures(time, clk, out, done, supply, vcm, rst_n, cms, vdd, tail=TAI
     if ovl is not None:
         rises = rising_edges(time, ovl, half)
         figures["ovl_pulses"] = (int(np.count_nonzero(rises > t_done)), 0)
-    end = time >= time[-1] - tail * period
     if time[-1] - tail * period < t_done:
         raise MeasurementError("the common mode's last clocks begin before done")
     release = np.argmin(np.abs(time - t_release))
     periods = int((time[-1] - t_up) / period)
-    grid = t_up + (np.arange(periods * 32) + 0.5) * period / 32
+    clock_bounds = t_up + np.arange(periods + 1) * period
     for name, cm in cms.items():
         offset = cm - vcm
-        figures[f"{name}_cm_mv"] = (1e3 * float(np.mean(offset[end])), 2)
+        figures[f"{name}_cm_mv"] = (1e3 * float(means_in_time(time, offset, [time[-1] - tail * period, time[-1]])[0]), 2)
         figures[f"{name}_cm_release_mv"] = (1e3 * float(offset[release]), 1)
-        means = np.interp(grid, time, offset).reshape(periods, 32).mean(axis=1)
+        means = means_in_time(time, offset, clock_bounds)
         figures[f"{name}_cm_min_mv"] = (1e3 * float(np.min(means)), 1)
         figures[f"{name}_low_clocks"] = (int(np.count_nonzero(means < -LOW)), 0)
         outside = np.nonzero(np.abs(means) > band)[0]

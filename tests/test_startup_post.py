@@ -282,3 +282,38 @@ def test_clocks_near_ground_are_counted(tmp_path, capsys):
     values = figures(printed.out)
     assert values["res_low_clocks"] == 5
     assert values["int_low_clocks"] == 0
+
+
+def test_tail_mean_is_a_mean_in_time(tmp_path, capsys):
+    # 40 extra time points over 1% of each of the last 32 periods, 100 mV above the rest, with a point
+    # at the base level 0.1 ps either side: a mean of the samples would read near +70 mV, a mean in
+    # time 1 mV above the +20 mV
+    write_run(tmp_path)
+    names = ("out.txt", "quant.txt", "cm.txt", "ovl.txt", "trim.txt")
+    rows = {name: np.loadtxt(tmp_path / name) for name in names}
+    time = rows["cm.txt"][:, 0]
+    starts = (CLOCKS + 0.25 - np.arange(32)) * PERIOD
+    bumps = np.concatenate([start + np.linspace(0, 0.01 * PERIOD, 40) for start in starts])
+    sides = np.concatenate([starts - 1e-16, starts + 0.01 * PERIOD + 1e-16])
+    merged = np.union1d(time, np.concatenate([bumps, sides]))
+    for name, table in rows.items():
+        table = np.column_stack([merged] + [np.interp(merged, time, table[:, j]) for j in range(1, table.shape[1])])
+        if name == "cm.txt":
+            table[np.isin(merged, bumps), 4] += 0.1
+        np.savetxt(tmp_path / name, table, fmt="%.17g")
+    code, printed = run(tmp_path, capsys)
+    assert code == 0, printed.err
+    values = figures(printed.out)
+    assert values["int_cm_mv"] == pytest.approx(21, abs=0.1)
+    assert values["res_cm_mv"] == pytest.approx(-35, abs=1e-6)
+
+
+def test_means_in_time_known_answers():
+    time = np.array([0.0, 1.0, 3.0])
+    wave = np.array([0.0, 2.0, 2.0])
+    assert post.means_in_time(time, wave, [0.0, 1.0, 3.0]) == pytest.approx([1.0, 2.0])
+    # from 0.5 to 2: 0.75 on the ramp and 2 on the flat, over 1.5
+    assert post.means_in_time(time, wave, [0.5, 2.0]) == pytest.approx([2.75 / 1.5])
+    # the mirrored wave: 2 on the flat, then 1.5 from 1 to 2 on the ramp down
+    assert post.means_in_time(time, np.array([2.0, 2.0, 0.0]), [0.0, 2.0]) == pytest.approx([1.75])
+    assert post.means_in_time(time, np.array([2.0, 2.0, 0.0]), [2.0, 3.0]) == pytest.approx([0.5])
