@@ -56,12 +56,12 @@ Every sample meets the SNDR rows (>= 54 dB at tt) and the power row. The thresho
 
 ## Start-up
 
-benches/startup_slow.sp and benches/startup_fast.sp power the whole modulator up from a supply ramp of 10 us (clock held until the supply is up) and of 100 ns (clock running), with vcm, the references and the input (at vcm) at rest, rst_n released 2 us after the supply is up and cal low, as sdm3's start-up benches do (sdm3: the circuit and its transistor runs, Start-up from a supply ramp, which gives the ramps' reasons and what the reset and calibration lines do); benches/startup_post.py reads them. `signoff sim signoff/sdm.toml startup_slow --corner C` and the same for startup_fast, decks of revision 703e02d, post of revision d6805d5, extracted op-amp, two runs at once:
+benches/startup_slow.sp and benches/startup_fast.sp power the whole modulator up from a supply ramp of 10 us (clock held until the supply is up) and of 100 ns (clock running), with vcm, the references and the input (at vcm) at rest, rst_n released 2 us after the supply is up and cal low, as sdm3's start-up benches do (sdm3: the circuit and its transistor runs, Start-up from a supply ramp, which gives the ramps' reasons and what the reset and calibration lines do); benches/startup_post.py reads them. `signoff sim signoff/sdm.toml startup_slow --corner C` and the same for startup_fast, decks of revision 703e02d, two runs at once, read by the post of revision a01dbad; extracted op-amp:
 
 | figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
 |---|---|---|---|---|---|---|---|
-| output common mode less vcm, last 32 clocks (mV) | 20.41 | 17.59 | 20.19 | 20.43 | 17.68 | 20.14 | within -+50 |
-| lowest clock mean after the supply is up (mV) | +14.9 | -884.6 | +18.7 | -676.5 | -74.4 | -779.6 | |
+| output common mode less vcm, last 32 clocks (mV) | 20.15 | 17.27 | 19.89 | 20.12 | 17.26 | 19.92 | within -+50 |
+| lowest clock mean after the supply is up (mV) | +16.0 | -884.6 | +18.8 | -676.5 | -74.4 | -779.6 | |
 | clock means more than 0.5 V under vcm | 0 | 4 | 0 | 1 | 0 | 2 | |
 | clocks to the last one outside vcm -+ 50 mV | 0 | 12 | 0 | 16 | 19 | 12 | |
 | longest run of equal bits, 65 clocks from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
