@@ -258,4 +258,4 @@ Start-up
      - serious
      - No change to the loop: the state needs a DC path around the integrator, which Cint blocks. rst_n is held 2 us or more after the supply is up (datasheet, Pins and Operating conditions; design failure note, the calibration's threshold after a fast supply ramp).
      - Start-up benches of sdm and sdm3 (10 us and 100 ns ramps): output common modes, longest run, ovl pulses, decisions and trim code from done, rows startup_* and startup3_*.
-     - Met at every corner in both (decks of revision 703e02d): after the supply is up the outputs pass near ground for up to 9 clocks and leave it; from done the common modes lie 17 to 22 mV above vcm, the longest run is 2, no ovl pulse, no wrong decision, and the codes are 11, 2 and 23 (sdm3: the circuit and its transistor runs, Start-up from a supply ramp; Modulator on transistors, Start-up).
+     - Met at every corner in both (revision fa34e62): after the supply is up the outputs pass near ground for up to 9 clocks and leave it; from done the common modes lie 17 to 22 mV above vcm, the longest run is 2, no ovl pulse, no wrong decision, and the codes are 11, 2 and 23 (sdm3: the circuit and its transistor runs, Start-up from a supply ramp; Modulator on transistors, Start-up).

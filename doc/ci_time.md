@@ -129,13 +129,13 @@ sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a c
 
 ## Start-up benches
 
-The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_slow and startup3_fast) add twelve runs to CI, one a corner each. Measured with `/usr/bin/time` around `signoff sim signoff/X.toml BENCH --corner C --out DIR -j 1`, two runs at once, decks of revision 703e02d (CPU seconds, user and system):
+The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_slow and startup3_fast) add twelve runs to CI, one a corner each. Measured with `/usr/bin/time` around `signoff sim signoff/X.toml BENCH --corner C --out DIR -j 1`, two runs at once, revision fa34e62 (CPU seconds, user and system):
 
 | bench | clocks | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup3_slow | 548 (320 of them the ramp, with the clock held) | 149 | 167 | 133 |
-| startup3_fast | 232 | 142 | 161 | 138 |
-| startup_slow | 548 (320 the ramp) | 78 | 83 | 76 |
-| startup_fast | 232 | 79 | 85 | 66 |
+| startup3_slow | 548 (320 of them the ramp, with the clock held) | 142 | 124 | 130 |
+| startup3_fast | 232 | 124 | 122 | 120 |
+| startup_slow | 548 (320 the ramp) | 77 | 84 | 94 |
+| startup_fast | 232 | 84 | 83 | 83 |
 
-In all 1356 s, 22.6 CPU minutes. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.
+In all 1267 s, 21.1 CPU minutes; the same decks run earlier beside other work took 1356 s, so the machine's load moves these by 10 to 30% a run. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.

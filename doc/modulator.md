@@ -56,7 +56,7 @@ Every sample meets the SNDR rows (>= 54 dB at tt) and the power row. The thresho
 
 ## Start-up
 
-benches/startup_slow.sp and benches/startup_fast.sp power the whole modulator up from a supply ramp of 10 us (clock held until the supply is up) and of 100 ns (clock running), with vcm, the references and the input (at vcm) at rest, rst_n released 2 us after the supply is up and cal low, as sdm3's start-up benches do (sdm3: the circuit and its transistor runs, Start-up from a supply ramp, which gives the ramps' reasons and what the reset and calibration lines do); benches/startup_post.py reads them. `signoff sim signoff/sdm.toml startup_slow --corner C` and the same for startup_fast, decks of revision 703e02d, two runs at once, read by the post of revision a01dbad; extracted op-amp:
+benches/startup_slow.sp and benches/startup_fast.sp power the whole modulator up from a supply ramp of 10 us (clock held until the supply is up) and of 100 ns (clock running), with vcm, the references and the input (at vcm) at rest, rst_n released 2 us after the supply is up and cal low, as sdm3's start-up benches do (sdm3: the circuit and its transistor runs, Start-up from a supply ramp, which gives the ramps' reasons and what the reset and calibration lines do); benches/startup_post.py reads them. `signoff sim signoff/sdm.toml startup_slow --corner C` and the same for startup_fast, revision fa34e62 (decks of revision 703e02d, post of revision a01dbad), two runs at once; extracted op-amp:
 
 | figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +67,6 @@ benches/startup_slow.sp and benches/startup_fast.sp power the whole modulator up
 | longest run of equal bits, 65 clocks from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
 | trim code | 11 | 2 | 23 | 11 | 2 | 23 | the calibration bench's 11, 2, 23 |
 | decisions from done against an input beyond 2 mV | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 |
-| CPU time (s) | 78 | 83 | 76 | 79 | 85 | 66 | |
+| CPU time (s) | 77 | 84 | 94 | 84 | 83 | 83 | |
 
 Every row holds. The op-amp's outputs pass near ground for up to 4 clocks after the supply is up at ss_cold (slow) and on the fast ramps at tt and ff_hot, and leave it, as in sdm3: Rin and Ri hold the virtual grounds near vcm. The first fast-ramp runs, with rst_n released 250 ns after the supply, set code 16 at tt (design failure note, the calibration's threshold after a fast supply ramp).

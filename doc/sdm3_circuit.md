@@ -165,7 +165,7 @@ The whole sdm3 with the modulator bench's sources, source resistances, loads and
 
 ### Figures
 
-`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, decks of revision 703e02d, two runs at once; the figures are those of the post of revision a01dbad (means in time) run on those runs' files; schematic with extracted op-amps.
+`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, revision fa34e62 (decks of revision 703e02d, post of revision a01dbad), two runs at once; schematic with extracted op-amps.
 
 | figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
 |---|---|---|---|---|---|---|---|
@@ -178,8 +178,8 @@ The whole sdm3 with the modulator bench's sources, source resistances, loads and
 | ovl pulses from done | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | trim code | 11 | 2 | 23 | 11 | 2 | 23 | the calibration bench's 11, 2, 23 |
 | decisions from done against an input beyond 2 mV | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 |
-| CPU time (s) | 149 | 167 | 133 | 142 | 161 | 138 | |
+| CPU time (s) | 142 | 124 | 130 | 124 | 122 | 120 | |
 
-Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. In every run but the slow one at tt, op-amp #1's clock means leave the -+50 mV band again while the search steps through its trial codes (the clocks to the last one outside it: 67 to 104 after the supply, within the search from clock 64 to about 161); from there on they stay inside, and the means of the last 32 clocks lie 17 to 22 mV above vcm. The quantizer's threshold is not bounded by these runs (-4.9 to +1.9 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.59 to 0.69 s a clock of the fast ramp's 232 clocks; the slow ramp, whose 10 us run with the clock held, took from 5 s less to 7 s more than the fast one. The same benches with 113 clocks read after done (revision 5d141b8), read by the same post, gave the common modes within 0.05 mV of these, the same runs and codes, and took 151 to 205 s.
+Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. In every run but the slow one at tt, op-amp #1's clock means leave the -+50 mV band again while the search steps through its trial codes (the clocks to the last one outside it: 67 to 104 after the supply, within the search from clock 64 to about 161); from there on they stay inside, and the means of the last 32 clocks lie 17 to 22 mV above vcm. The quantizer's threshold is not bounded by these runs (-4.9 to +1.9 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.52 to 0.53 s a clock of the fast ramp's 232 clocks; the slow ramp, whose 10 us run with the clock held, took 2 to 18 s more. The same decks run before, beside other work on the machine, took 133 to 167 s. The same benches with 113 clocks read after done (revision 5d141b8), read by the same post, gave the common modes within 0.05 mV of these, the same runs and codes, and took 151 to 205 s.
 
 Not run: mismatch samples, other ramp shapes or release times, a supply that dips after it is up, and the crossings.
