@@ -138,4 +138,4 @@ The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_
 | startup_slow | 548 (320 the ramp) | 77 | 84 | 94 |
 | startup_fast | 232 | 84 | 83 | 83 |
 
-In all 1267 s, 21.1 CPU minutes; the same decks run earlier beside other work took 1356 s, so the machine's load moves these by 10 to 30% a run. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.
+In all 1267 s, 21.1 CPU minutes; the same decks run earlier beside other work took 1356 s, so the machine's load moves a run's time by up to about 35%. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.
