@@ -351,3 +351,23 @@ The revision that landed sdm3 (1a20df3) was read again against its CI run: its t
      - Open: the loop is as stable at a given level as before (13 to 14 at -2.25 dBFS); no change of the loop was tried.
      - Row model3_stable_range at ss_cold (``signoff sim signoff/sdm3.toml model3 --corner ss_cold``, revisions b6fa5e8 and 06c21d5).
      - In signoff/pending (sdm3:spec:model3_stable_range).
+
+Start-up
+--------
+
+sdm and sdm3 were powered up from a supply ramp on transistors at every corner (benches/startup*.sp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 23. (found in building) sdm3's loop filter has a second DC state, both op-amps' outputs near ground, and nothing showed that a power-up never settles there; released 250 ns after a 100 ns supply ramp, the calibration set code 16 at tt in place of 11, its threshold still settling.
+     - serious
+     - No change to the loop: the state needs a DC path around the integrator, which Cint blocks. rst_n is held 2 us or more after the supply is up (datasheet, Pins and Operating conditions; design failure note, the calibration's threshold after a fast supply ramp).
+     - Start-up benches of sdm and sdm3 (10 us and 100 ns ramps): output common modes, longest run, ovl pulses, decisions and trim code from done, rows startup_* and startup3_*.
+     - Met at every corner in both (revision fa34e62): after the supply is up the outputs pass near ground for up to 9 clocks and leave it; from done the common modes lie 17 to 22 mV above vcm, the longest run is 2, no ovl pulse, no wrong decision, and the codes are 11, 2 and 23 (sdm3: the circuit and its transistor runs, Start-up from a supply ramp; Modulator on transistors, Start-up).

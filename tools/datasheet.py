@@ -39,6 +39,8 @@ SOURCES = {
     "noise": "extracted op-amp",
     "calibration": "extracted op-amp",
     "modulator": "extracted op-amp",
+    "startup_slow": "extracted op-amp",
+    "startup_fast": "extracted op-amp",
     # these benches hold no op-amp
     "comparator": "schematic",
     "comparator_offset": "schematic",
@@ -57,6 +59,8 @@ SOURCES = {
     "calibration3": "extracted op-amp",
     "modulator3": "extracted op-amp",
     "overload3": "extracted op-amp",
+    "startup3_slow": "extracted op-amp",
+    "startup3_fast": "extracted op-amp",
     "reset_switch": "schematic",
     "model3": "model",
     "ovl_logic": "RTL",

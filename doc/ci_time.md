@@ -177,3 +177,16 @@ The Makefile now takes the split of cores from the machine's count (nproc): half
 ## sdm3's mismatch rows
 
 Revision 9b1db7a adds six rows to signoff/sdm3.toml over 10 fixed-seed mismatch samples at tt: both op-amps' differential and CM phase margins (stability3) and the noise run's two balances (noise3). `signoff sim signoff/sdm3.toml stability3 --corner tt --samples 10 -j 1` took 64.6 s of CPU for its 11 runs and noise3 74.4 s, one ngspice thread, at a machine load of about 8: about 127 s for the 20 new sample runs, and about 15 s more over the three corners for the benches' balance search (sdm3: the circuit and its transistor runs, Mismatch and crossings). Both run on the cores beside sdm3's 30-minute transients, so the wall time of CI should not move; no CI run was made to show it.
+
+## Start-up benches
+
+The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_slow and startup3_fast) add twelve runs to CI, one a corner each. Measured with `/usr/bin/time` around `signoff sim signoff/X.toml BENCH --corner C --out DIR -j 1`, two runs at once, revision fa34e62 (CPU seconds, user and system):
+
+| bench | clocks | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| startup3_slow | 548 (320 of them the ramp, with the clock held) | 142 | 124 | 130 |
+| startup3_fast | 232 | 124 | 122 | 120 |
+| startup_slow | 548 (320 the ramp) | 77 | 84 | 94 |
+| startup_fast | 232 | 84 | 83 | 83 |
+
+In all 1267 s, 21.1 CPU minutes; the same decks run earlier beside other work took 1356 s, so the machine's load moves a run's time by up to about 35%. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.

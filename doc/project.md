@@ -9,7 +9,7 @@
 | vcm | in | 0.9 V from the bench |
 | vrefp, vrefn | in | DAC references, vcm + 0.5 V and vcm - 0.5 V |
 | clk | in | 32 MHz; the quantizer samples on the rising edge, the DAC takes the bit on the falling edge |
-| rst_n | in | asynchronous reset, active low; calibration runs after its release |
+| rst_n | in | asynchronous reset, active low; calibration runs after its release, which must come 2 us or more after the supply is up |
 | cal | in | a rising edge runs the calibration again |
 | out | out | the bitstream, the bit the DAC holds, changing after each falling clock edge |
 | t4..t0 | out | trim code found |
@@ -23,7 +23,7 @@
 | levels/ | the loop filters, the calibration and the top levels sdm and sdm3, which the benches include |
 | layout/ | opamp.tcl, the op-amp's layout script (Magic's device generators), built by `make opamp-gds`, and the finger merge of its extraction |
 | rtl/ | cal_sar.sv, the calibration search; ovl_reset.sv, sdm3's overload reset; sdm3_logic.sv, the two as sdm3's logic block; their d_cosim wrappers |
-| benches/ | ngspice decks, the calibration bench's command, and the measurements that the benches use: spectrum, decisions, calibration_measure, and the modulator bench's post |
+| benches/ | ngspice decks, the calibration bench's command, and the measurements that the benches use: spectrum, decisions, calibration_measure, the modulator benches' posts and the start-up benches' post |
 | model/ | the real-number model sdm_model.sv, its loop equations in Python (loop_model), its driver (model_run), the parameter fit (model_fit), the model bench (bench.py) with its measurement (model_measure), the short bench of the model's resonance (resonance_bench.py), the model's plots, and the early loop study; for sdm3 the same model at ORDER 3, its loop equations (loop3_model), the loop's fit to the target NTF (loop3_fit, which writes sdm3_loop.txt), its driver (model3_run) and bench (bench3.py) |
 | flow/ | the OpenROAD script of the calibration logic and of sdm3's logic, their figures and layout pictures |
 | signoff/ | sdm.toml (the configuration), opamp.toml (the drawn op-amp alone), their locked limits, sdm3.toml (the third-order variant, the project's own rows), pending |

@@ -286,3 +286,40 @@ The calibration holds its resonance within 2.25% but uses the whole code range: 
 The model rows miss at three crossings besides the SFDR, which misses at every corner as at the three (pending list): the stable range's longest run is 18 at fast_cold and fast_low and 16 at fast_passives_high, at or beyond the overload reset's threshold of 16, and 15 at slow_passives_low, on the row's bar. There the peak of the SNDR curve lies at -2.75 and -3.0 dBFS (-3.25 at the three corners, -3.75 at slow_hot), and the row's records reach 1 dB above the peak; the fitted out-of-band gain at fast_cold, fast_low and fast_passives_high, 1.45 to 1.48 (1.55 to 1.56 stressed), is that of the corners, 1.47 to 1.48 (1.55 to 1.56), and it is highest at slow_passives_low, 1.51 (1.60), where the run is 15. That the runs come from the peak's higher placement on the flat top of the curve, as the SFDR attempts found a run of 18 at -2.0 dBFS (sdm3: the third-order loop and its model, Attempts on the SFDR), is a reading of these figures, not a diagnosis: the records that made the runs were not looked at. The row and its figures stand in the pending list.
 
 sdm3's whole transient was not run at the crossings (about 30 minutes a run; only the mismatch samples above).
+
+## Start-up from a supply ramp
+
+With the integrator's capacitors bridged for DC (1 GH inductors, a diagnosis of the model bench's AC deck), sdm3's loop filter settled in a second DC state, both op-amps' outputs near ground and the resonator's virtual grounds at 0.29 V at tt (design failure note, the sdm3 loop filter's AC deck). In the circuit that state needs a DC path from the integrator's outputs to its virtual grounds, which Cint blocks: Rin1 and Rd1 hold op-amp #2's virtual grounds near vcm, so its input pair cannot stay off, and once its outputs are back Rc and Ri2 pull op-amp #1's virtual grounds up (to about 0.83 V from outputs at ground, hand estimate). The two benches below show sdm3 powering up from a supply ramp and converting, at every corner.
+
+### Benches (benches/startup3_slow.sp, benches/startup3_fast.sp)
+
+The whole sdm3 with the modulator bench's sources, source resistances, loads and logic co-simulation; only the supply moves. vdd rises linearly from 0 in 10 us (slow) or 100 ns (fast), while vcm, vrefp, vrefn and the input (both pins at vcm through 200 Ohm, no tone) stand at their values from the start. The slow ramp is a regulator's soft start at its fastest, about 25 times the loop filter's resonance time constant (0.41 us), so the circuit follows it nearly as a DC sweep; its clock is held low until the supply is up, so the loop is open through the ramp and the op-amps settle where the ramp alone leaves them. The fast ramp is a supply switched on hard, faster than the op-amps settle; its clock runs from the start. Each is a power-up of its own from rest. rst_n is held low through the ramp and for 2 us after it, then released a quarter period before a rising edge through 1 kOhm; cal stays low. The search then takes 97 clocks, and benches/startup_post.py reads the 65 clocks from done to the end of the run, about 230 clocks after the supply is up: each op-amp's output common mode less vcm (mean of the last 32 clocks), the longest run of equal bits, the ovl pin's pulses, the quantizer's decisions against its input 20 ps before each edge (benches/decisions.py, as the modulator bench reads them) and the trim code. It also prints each common mode's lowest mean over a clock period after the supply is up, and the clocks from the supply to the end of the last period whose mean lies outside vcm -+ 50 mV. xtrtol 1, as the modulator bench.
+
+### The reset and calibration lines at power-up
+
+- While rst_n is low the logic holds the trim code at 0, the replica in reset, the calibration comparator's clock stopped, done low and ovl low, so the overload switches stay open. The quantizer, both DACs and the loop filter take clk directly: whenever the clock runs, the loop converts at code 0, reset or not.
+- While the supply is low the DAC flip-flops' gate lines are low, so both PMOS switches of each DAC are on and both DAC outputs sit at vrefp, above vcm, until the flip-flops can drive.
+- On the release the search starts (cal's synchroniser resets to 1, so cal held low or high does not restart it); the trim code steps through the trial codes for 97 clocks with the loop converting at each, then done rises and the code is held. A rising cal reruns it.
+- rst_n must stay low for 2 us or more after the supply is up: the replica's threshold follows the supply with a time constant of 0.33 us at tt, and released 250 ns after the fast ramp the search set code 16 at tt in place of 11 (design failure note, the calibration's threshold after a fast supply ramp).
+- A release while the supply still rises was not simulated: d_cosim's bridges switch at half the final supply and the logic's registers do not see the supply, so the bench would not show what real registers do then.
+
+### Figures
+
+`signoff sim signoff/sdm3.toml startup3_slow --corner C` and the same for startup3_fast, revision fa34e62 (decks of revision 703e02d, post of revision a01dbad), two runs at once; schematic with extracted op-amps.
+
+| figure | slow tt | slow ss_cold | slow ff_hot | fast tt | fast ss_cold | fast ff_hot | row |
+|---|---|---|---|---|---|---|---|
+| op-amp #2's output common mode less vcm, last 32 clocks (mV) | 20.22 | 17.41 | 19.88 | 20.21 | 17.41 | 19.94 | within -+50 |
+| op-amp #1's (mV) | 21.80 | 18.51 | 22.02 | 21.81 | 18.51 | 22.04 | within -+50 |
+| lowest clock mean after the supply is up, #2 / #1 (mV) | +19.7 / +21.1 | -886.5 / -891.9 | +7.8 / -29.5 | -885.5 / -892.1 | -884.4 / -893.2 | -875.5 / -891.2 | |
+| clock means more than 0.5 V under vcm, #2 / #1 | 0 / 0 | 9 / 9 | 0 / 0 | 6 / 7 | 8 / 9 | 5 / 5 | |
+| clocks to the last one outside vcm -+ 50 mV, #2 / #1 | 0 / 0 | 17 / 71 | 8 / 104 | 21 / 67 | 29 / 67 | 15 / 95 | |
+| longest run of equal bits, 65 clocks from done | 2 | 2 | 2 | 2 | 2 | 2 | <= 15 |
+| ovl pulses from done | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim code | 11 | 2 | 23 | 11 | 2 | 23 | the calibration bench's 11, 2, 23 |
+| decisions from done against an input beyond 2 mV | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 of 66 | 0 |
+| CPU time (s) | 142 | 124 | 130 | 124 | 122 | 120 | |
+
+Every row holds. The op-amps' outputs follow the supply until it can bias them. At tt and ff_hot on the slow ramp they regulate before the ramp ends; at ss_cold they regulate only once the supply reaches its 1.7 V, and then, as on every fast ramp, both outputs of both op-amps pass near ground (clock means 0.875 to 0.893 V under vcm) for 5 to 9 clocks: the region of the second DC state, left within 10 clocks as the virtual grounds' resistors pull the input pairs back on. No run stayed there. In every run but the slow one at tt, op-amp #1's clock means leave the -+50 mV band again while the search steps through its trial codes (the clocks to the last one outside it: 67 to 104 after the supply, within the search from clock 64 to about 161); from there on they stay inside, and the means of the last 32 clocks lie 17 to 22 mV above vcm. The quantizer's threshold is not bounded by these runs (-4.9 to +1.9 mV, no inconsistent decision): at rest the loop gives it no input near zero; the modulator bench's rows judge it. The CPU time is that of `signoff sim` for the whole bench (ngspice with the logic's simulation, and the post; user and system), two runs at once: 0.52 to 0.53 s a clock of the fast ramp's 232 clocks; the slow ramp, whose 10 us run with the clock held, took 2 to 18 s more. The same decks run before, beside other work on the machine, took 133 to 167 s. The same benches with 113 clocks read after done (revision 5d141b8), read by the same post, gave the common modes within 0.05 mV of these, the same runs and codes, and took 151 to 205 s.
+
+Not run: mismatch samples, other ramp shapes or release times, a supply that dips after it is up, and the crossings.
