@@ -13,6 +13,8 @@ datasheet: setup
 	$(PYTHON) tools/datasheet.py --config signoff/sdm3.toml --values $(SIGNOFF_SPEC3)/values.csv --run "$(RUN)" --readme doc/results.md
 	$(PYTHON) tools/datasheet.py --headline README.md --values $(SIGNOFF_SPEC)/values.csv \
 		--values3 $(SIGNOFF_SPEC3)/values.csv --run "$(RUN)"
+	$(PYTHON) tools/datasheet.py --power doc/datasheet.md --values $(SIGNOFF_SPEC)/values.csv \
+		--values3 $(SIGNOFF_SPEC3)/values.csv --run "$(RUN)"
 	$(PYTHON) model/plot_model.py --run "$(RUN)" --spec $(SIGNOFF_SPEC)
 	$(PYTHON) tools/plot_spectrum.py $(SIGNOFF_SPEC)/modulator/tt doc/plots/spectrum_tt.png \
 		--title "Bitstream spectrum, extracted op-amp in the loop, tt, $(RUN)"

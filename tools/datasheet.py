@@ -3,6 +3,7 @@
 Usage: datasheet.py --values CSV --run "CI, revision 1234abc" [--config signoff/sdm.toml]
        [--pending signoff/pending] [--page doc/datasheet.md] [--readme doc/results.md]
        datasheet.py --headline README.md --values CSV --values3 CSV3 --run "CI, revision 1234abc"
+       datasheet.py --power doc/datasheet.md --values CSV --values3 CSV3 --run "CI, revision 1234abc"
 Each configuration writes between marker lines of its own (markers()), so one page holds the
 tables of sdm and of sdm3.
 Fails (exit 1) on a missing or garbled csv, a row or corner that the configuration does not know,
@@ -140,6 +141,33 @@ HEADLINE_ROWS = [
     ("sdm3", "input_noise3", "input-referred noise in 500 kHz, .noise estimate"),
     ("sdm3", "integrator_opamp_pm", "integrator op-amp phase margin, differential loop"),
 ]
+
+# POWER TABLE OF doc/datasheet.md
+# Each block's current and power at tt, sdm beside sdm3: (label, sdm's key, sdm3's key), None where the
+# variant has no such block. A key names the rows POWER_PREFIX + "supply_" + key (uA) and + "power_" + key (uW);
+# the total's power is the variant's power row (mW).
+POWER_ROWS = [
+    ("op-amp #1, resonator", "opamp", "opamp1"),
+    ("op-amp #2, integrator", None, "opamp2"),
+    ("quantizer", "quantizer", "quantizer"),
+    ("DAC (sdm3: loop DAC), from vdd", "dac", "dac"),
+    ("DAC (sdm3: loop DAC), from vrefp", "dac_refp", "dac_refp"),
+    ("DAC (sdm3: loop DAC), from vrefn", "dac_refn", "dac_refn"),
+    ("bypass DAC, from vdd", None, "dacb"),
+    ("bypass DAC, from vrefp", None, "dacb_refp"),
+    ("bypass DAC, from vrefn", None, "dacb_refn"),
+    ("bias cell of op-amp #1, with its 10 uA to the op-amp", "bias", "bias1"),
+    ("bias cell of op-amp #2, with its 10 uA to the op-amp", None, "bias2"),
+    ("calibration replica", "replica", "replica"),
+    ("calibration comparator", "cal_comparator", "cal_comparator"),
+    ("logic's standard-cell buffers", "buffers", "buffers"),
+    ("sum of the blocks", "blocks", "blocks"),
+    ("rest: the total less the sum", "rest", "rest"),
+    ("total", "total", "total"),
+]
+POWER_PREFIX = {"sdm": "", "sdm3": "modulator3_"}
+POWER_TOTAL = {"sdm": "power", "sdm3": "modulator3_power"}
+POWER_CORNER = "tt"
 
 WHERE_SAMPLE = re.compile(r"(\w+) sample (\d+)")
 WHERE_STATISTIC = re.compile(r"(\w+), (sigma/mean|3sigma|sigma|mean) of (\d+) samples")
@@ -398,6 +426,56 @@ def headline_text(sources, run, pending_path, entries=None):
             "doc/results.md and doc/datasheet.md give every row.\n\n" + "\n".join(lines) + "\n")
 
 
+def power_figure(name, row, known, values, unit, scale=1.0):
+    """A power table's figure: the row's value at tt, in unit after scale; fails on a missing row or value."""
+    if row not in known:
+        raise DatasheetError(f"the power table names {row!r}, which is no row of {name}")
+    if known[row].get("unit", "") != unit:
+        raise DatasheetError(f"row {row} of {name} is in {known[row].get('unit', '')!r}, the power table's in {unit!r}")
+    found = values[row]["corners"]
+    if POWER_CORNER not in found:
+        raise DatasheetError(f"row {row} of {name} has no value at {POWER_CORNER}")
+    return found[POWER_CORNER] * scale
+
+
+def power_text(sources, run, entries=None):
+    """The power table of both variants: sources maps "sdm" and "sdm3" to (values.csv, configuration) of
+    the same run; entries are (label, sdm's key, sdm3's key)."""
+    if not run.strip():
+        raise DatasheetError("the run that made the values must be named (--run)")
+    entries = POWER_ROWS if entries is None else entries
+    tables = {}
+    for name in ("sdm", "sdm3"):
+        if name not in sources:
+            raise DatasheetError(f"the power table needs the values of {name}")
+        values_path, config_path = sources[name]
+        found, corners, rows = read_specification(config_path)
+        if found != name:
+            raise DatasheetError(f"{config_path} is the configuration {found!r}, not {name!r}")
+        tables[name] = ({row["name"]: row for row in rows}, read_values(values_path, rows, corners))
+    head = ["block", "sdm current (uA)", "sdm power (uW)", "sdm3 current (uA)", "sdm3 power (uW)"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for label, *keys in entries:
+        line = [label]
+        for name, key in zip(("sdm", "sdm3"), keys):
+            if key is None:
+                line += ["", ""]
+                continue
+            known, values = tables[name]
+            prefix = POWER_PREFIX[name]
+            current = power_figure(name, f"{prefix}supply_{key}", known, values, "uA")
+            if key == "total":
+                power = power_figure(name, POWER_TOTAL[name], known, values, "mW", 1e3)
+            else:
+                power = power_figure(name, f"{prefix}power_{key}", known, values, "uW")
+            line += [f"{current:.4g}", f"{power:.4g}"]
+        lines.append("| " + " | ".join(escape(cell) for cell in line) + " |")
+    return (f"Generated by tools/datasheet.py from spec/values.csv of sdm and sdm3 in the run \"{run}\", at {POWER_CORNER}; "
+            "the modulator benches' transients over the power rows' windows, extracted op-amps. A current is drawn from vdd "
+            "unless the line names vrefp or vrefn (negative: returned to the pin); the sum, rest and total currents are vdd's, "
+            "and their powers count all three pins as the power rows do.\n\n" + "\n".join(lines) + "\n")
+
+
 def readme_rows(name):
     """The README's results rows of a configuration."""
     tables = {"sdm": README_ROWS, "sdm3": README_ROWS_SDM3}
@@ -468,7 +546,9 @@ def main(argv):
     parser.add_argument("--readme", help="also write the results table between the markers of this page")
     parser.add_argument("--headline", help="write only the headline table of sdm and sdm3 between the markers of "
                         "this page, from --values (sdm) and --values3 (sdm3)")
-    parser.add_argument("--values3", help="spec/values.csv of signoff/sdm3.toml in the same run, with --headline")
+    parser.add_argument("--power", help="write only the power table of sdm and sdm3 between the markers of this page, "
+                        "from --values (sdm) and --values3 (sdm3)")
+    parser.add_argument("--values3", help="spec/values.csv of signoff/sdm3.toml in the same run, with --headline or --power")
     parser.add_argument("--config3", default="signoff/sdm3.toml")
     args = parser.parse_args(argv)
     try:
@@ -479,6 +559,13 @@ def main(argv):
                                  args.run, args.pending)
             write_page(args.headline, text, "headline")
             print(f"wrote the headline table of {args.headline} from {args.values} and {args.values3}")
+            return 0
+        if args.power:
+            if not args.values3:
+                raise DatasheetError("--power needs --values3")
+            text = power_text({"sdm": (args.values, args.config), "sdm3": (args.values3, args.config3)}, args.run)
+            write_page(args.power, text, "power")
+            print(f"wrote the power table of {args.power} from {args.values} and {args.values3}")
             return 0
         name = read_specification(args.config)[0]
         page = generate(args.values, args.run, args.config, args.pending)
