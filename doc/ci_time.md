@@ -168,6 +168,10 @@ The 2712-clock run of calibration, burst, recovery and tone was split into two d
 
 The Makefile now takes the split of cores from the machine's count (nproc): half for sdm, five eighths for sdm3 and one for the op-amp, at least one each, so 4, 5 and 1 on 8 cores and one each on 2; the Python tests run beside the three sign-off runs instead of before them.
 
+## Each block's supply current in the modulator benches
+
+The modulator benches of sdm and sdm3 save the channel currents of the devices on vdd, vrefp and vrefn (103 vectors in sdm's, 150 in sdm3's tone bench) to give each block's current (datasheet, Power of each block). Saving changes no time point: copies of both benches cut to 300 clocks at tt, run with and without the saves under /usr/bin/time on the shared machine (revision 4e7df02's decks), gave the same 27570 and 38372 time points and the same bitstream, quantizer input and overload pin byte for byte, in 86.7 and 83.1 s of CPU (sdm, without and with) and 156.3 and 167.2 s (sdm3), which is within the load's own scatter. What it costs is memory, eight bytes a vector a time point: the whole benches at tt with the saves (`signoff sim signoff/sdm.toml modulator --corner tt`, `signoff sim signoff/sdm3.toml modulator3 --corner tt`) took 1209 s of CPU (20 min 29 s, 391904 points) and 1352 s (22 min 52 s, 278581 points) side by side, and peaked at 583 MB and 670 MB resident, about 320 and 330 MB of them the saved currents. The benches run at every corner, so CI's six modulator transients hold about 2 GB more than before. The whole benches were not run without the saves for a CPU figure of their own.
+
 ## Not done
 
 - The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured; in the CI run above they all ended before the modulator's corners.
