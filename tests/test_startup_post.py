@@ -143,14 +143,16 @@ def test_stuck_bits_show_their_run_and_fail(tmp_path, capsys):
     assert "same sign" in printed.err
 
 
-def test_no_clock_fails(tmp_path, capsys):
+@pytest.mark.parametrize("column, message", [(1, "clock"), (3, "done")])
+def test_a_flat_clock_or_done_fails(tmp_path, capsys, column, message):
+    """out.txt's clock (column 1) or done (column 3) held at 0 V."""
     write_run(tmp_path)
     rows = np.loadtxt(tmp_path / "out.txt")
-    rows[:, 1] = 0.0
+    rows[:, column] = 0.0
     np.savetxt(tmp_path / "out.txt", rows)
     code, printed = run(tmp_path, capsys)
     assert code == 1
-    assert "clock" in printed.err
+    assert message in printed.err
 
 
 @pytest.mark.parametrize("name", ["out.txt", "quant.txt", "cm.txt", "ovl.txt", "trim.txt"])
@@ -200,16 +202,6 @@ def test_supply_short_of_vdd_fails(tmp_path, capsys):
     code, printed = run(tmp_path, capsys)
     assert code == 1
     assert "supply" in printed.err
-
-
-def test_no_done_fails(tmp_path, capsys):
-    write_run(tmp_path)
-    rows = np.loadtxt(tmp_path / "out.txt")
-    rows[:, 3] = 0.0
-    np.savetxt(tmp_path / "out.txt", rows)
-    code, printed = run(tmp_path, capsys)
-    assert code == 1
-    assert "done" in printed.err
 
 
 def test_too_few_clocks_after_done_fails(tmp_path, capsys):
