@@ -1,6 +1,6 @@
 # CI time
 
-CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml, signoff/sdm.toml and, since revision 731c61a, signoff/sdm3.toml side by side. It aims at 30 minutes on 8 cores, planted faults included; with sdm3 it takes about 38 minutes (With sdm3, below). This note gives where the time goes, what was changed, and the time to expect.
+CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml, signoff/sdm.toml and, since revision 731c61a, signoff/sdm3.toml side by side. It aims at 30 minutes on 8 cores, planted faults included, and the whole run should stay under 180 minutes of CPU so that a 2-core machine finishes inside CI's 120-minute limit. With sdm3, its start-up benches and its mismatch rows it took 2131 s and 240 minutes of CPU on revision d060ac3 (The CI run of revision d060ac3, below): both aims are missed. This note gives where the time goes, what was changed, and the time to expect.
 
 ## Where the time goes
 
@@ -121,6 +121,34 @@ The spec check is the modulator's 20 minutes plus the 1.5 minutes before it star
 
 sdm3 added about 15 to 17 minutes to CI. Its transient is the new long pole: a clock of it costs about 2.2 times one of sdm's (two op-amps, two DACs, the integrator's extra nodes, and xtrtol 1 where sdm runs at 2, since at 2 its quantizer decided one input of 2.14 mV wrongly at ff_hot). The 64-clock pilot at ss_cold took 29.4 s alone at xtrtol 2, 0.46 s a clock (design review, finding 12); the bench's 2712 clocks are the fewest that hold calibration, the 200-clock burst, 300 clocks of recovery and the 2048 measured clocks. With 8 cores and six long transients, sdm's modulator also ran 11 to 17% slower than with 7 cores for sdm alone. Not tried: fewer recovery clocks, sdm3's transient at xtrtol 2 with a check of its decisions at ff_hot, or running sdm3's benches in another order.
 
+## The CI run of revision d060ac3
+
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of revision d060ac3 with a copy of shared/ beside it, on the 8-core machine with nothing else running: exit 0 after 2131 s (35.5 minutes), 14199 s of user and 185 s of system CPU, 240 minutes in all, and at most 706 MB resident in one process. signoff/opamp.toml SIGNOFF PASS; signoff/sdm.toml SIGNOFF OPEN (spec 55 of 56, goals 32 of 33, faults 3 of 3); signoff/sdm3.toml SIGNOFF OPEN (spec 57 of 59, goals 22 of 22, fault 1 of 1); pytest 444 passed in 161 s. Beside the run, every simulation process under the clone was sampled from /proc every 2 s (its CPU time and its run folder; a measuring script outside the project, not committed), which accounts for 231 of the 240 minutes; the rest is signoff's own Python, the builds and processes shorter than a sample.
+
+| where | CPU (s) | wall, from the start of .ci/run (s) |
+|---|---|---|
+| set-up and build | about 110 | 0 to 110 |
+| pytest, beside the sign-off runs | 163 | 110 to 270 |
+| signoff/opamp.toml, on 1 core | about 40 | 110 to 145 |
+| sdm: modulator, three corners side by side | 1103, 1191, 1179 | 356 to 1712 |
+| sdm: comparator_offset, three corners and 10 samples at tt | 367 + 1223 | 942 to 1953 |
+| sdm: model benches, three corners | 572 | 112 to 380 |
+| sdm: comparator, three corners and 10 samples | 85 + 282 | 312 to 940 |
+| sdm: start-up, two ramps at three corners | 432 | 1903 to 2054 |
+| sdm: calibration with its samples, model_f0, the other short benches, the flow | about 260 | |
+| sdm: planted faults, three | about 45 | 2056 to 2130 |
+| sdm3: tone bench (modulator3), three corners | 1209, 1382, 1136 | 112 to 1702 |
+| sdm3: overload bench, three corners | 509, 559, 434 | 112 to 1216 |
+| sdm3: model benches, three corners | 561 | 1073 to 1512 |
+| sdm3: start-up, two ramps at three corners | 747 | 1454 to 1766 |
+| sdm3: calibration3, stability3 and noise3 with their samples, the flow | about 280 | |
+
+sdm3's spec check ended at about 1770 s and sdm's at 2056 s; sdm's was the long pole. Its modulator's corners started only 356 to 378 s into the run, behind the model benches, which come before it in signoff/sdm.toml, and its four cores then had about 6600 s of CPU to run, 1650 s at the least. Over the whole run the simulations alone take 231 CPU minutes, 29 minutes on 8 cores with no core ever idle, so no order or split of the cores brings this run under 30 minutes: its CPU has to fall first.
+
+Against the run of revision 1a20df3 (1884 s, 204 CPU minutes), this revision added the start-up benches (1179 s of CPU), sdm3's overload bench beside its tone (1501 s for the two decks' 421 extra clocks and the second calibration, against 2712 clocks in one run before), the mismatch rows of stability3 and noise3 (100 s), and the model benches' spread on sdm3's tone (under 30 s); it saved about 2 minutes a model bench on the shorter comparator ramp. The tone bench's 2216 clocks took 1136 to 1382 s of CPU, 0.51 to 0.62 s a clock with 8 to 9 simulations on the machine.
+
+What would lower the CPU, none of it tried here: the offset bench's ten mismatch samples (1223 s) with a deck that runs only the two ramps the offset row reads, if its 20 ps step is kept; the start-up benches at xtrtol 2 for sdm3, with their decisions shown resolved; and the modulator corners alone, which the figures of every datasheet table rest on. On a machine with 2 cores, where the Makefile gives each configuration one core, the 240 minutes of CPU come to about 120 minutes, CI's limit; the longest single run, sdm3's tone bench at ss_cold (1382 s here), stays far inside its 120-minute time-out.
+
 ## Short benches, one at a time
 
 Each short bench of both configurations was run alone at each corner with `signoff sim signoff/CONFIG.toml BENCH --corner C --samples 0 -j 1` under /usr/bin/time, one after another on one core of the 8-core machine while other work kept 6 to 9 simulations running, on revision 376758a (the model benches of sdm3 on revision b6fa5e8, with the shorter comparator ramp below). CPU seconds of one nominal run, which the mismatch samples of a row repeat at tt:
@@ -174,7 +202,7 @@ The modulator benches of sdm and sdm3 save the channel currents of the devices o
 
 ## Not done
 
-- The CPU time of the other benches of the spec check (stability and its mismatch samples, calibration, comparator, model and the rest) was not measured; in the CI run above they all ended before the modulator's corners.
+- Each bench's CPU time in CI was measured only in the run of revision d060ac3 (above); the earlier runs' were not.
 - `signoff run signoff/sdm.toml --only faults` was started once to time the faults and stopped: it first runs the whole spec check as the clean reference.
 - The step limits were compared at ff_hot alone, with one input phase; a comparison that could see a moved figure needs several phases or start edges at each setting, about 20 minutes of CPU each, which did not fit in this work.
 
