@@ -335,12 +335,12 @@ The revision that landed sdm3 (1a20df3) was read again against its CI run: its t
      - moderate
      - sdm3's transient as a tone bench (2216 clocks) and an overload bench (917 clocks) side by side; the model benches' ramp over 2.4 mV in the same 80 uV steps (60 edges each way in place of 100); the core split taken from the machine's count, the Python tests beside the sign-off runs.
      - .ci/run's wall time and the run's CPU time (doc/ci_time.md, Closing sdm3).
-     - The ramp moved no model figure at the three corners (doc/ci_time.md, The model benches' comparator ramp); CI's figures in doc/ci_time.md.
+     - Not met. The ramp moved no model figure at the three corners (doc/ci_time.md, The model benches' comparator ramp), and sdm3's spec check ended at about 1770 s, but with the start-up benches and the mismatch rows added CI took 2131 s and 240 CPU minutes on revision d060ac3; the simulations alone need 29 minutes on 8 cores. In signoff/pending (ci_time).
    * - 20. ff_hot's tone fell 5.2 dB in CI (62.66 dB) against the single-DAC circuit's run, with no comparison against the model: one 2048-clock tone could not tell the circuit from the scatter.
      - moderate
      - The model bench runs the tone bench's own input at 32 phases; goals bound the transistor figure within 3 model sigmas for the SNDR and the noise per bin from 0.5 to 2 and 2 to 8 MHz at every corner.
      - model3 and modulator3 benches; goals model3_agreement_*_z_CORNER.
-     - On revision b6fa5e8 at ff_hot: 62.30 dB against a model mean of 64.63 dB and sigma of 1.42 dB, z = -1.64; the bands' z -0.99 and -0.50 (sdm3: the circuit and its transistor runs, Against its own model). The scatter of one tone, not the circuit.
+     - On revision b6fa5e8 at ff_hot: 62.30 dB against a model mean of 64.63 dB and sigma of 1.42 dB, z = -1.64; the bands' z -0.99 and -0.50 (sdm3: the circuit and its transistor runs, Against its own model). The scatter of one tone, not the circuit. CI run of revision d060ac3: 67.24, 65.37 and 64.99 dB at tt, ss_cold and ff_hot, every z within 1.7.
    * - 21. The reset lines' edges in levels/sdm3.spice were estimated, not measured.
      - minor
      - Measured in the transient.

@@ -228,4 +228,6 @@ The same comparison at the slow_hot crossing (ss, 1.7 V, 85 C, passives high), w
 
 The CI run of revision 1012438 (`signoff run signoff/sdm.toml` in .ci/run) gave the same figures to the printed digits and evaluated the goals: the twelve z-scores hold, from -1.68 to +2.45 (model_agreement_floor_2_8mhz_z_ss_cold), and the two single-tone goals fail as listed (-2.27 and +2.06 dB).
 
+With the op-amp's compensation for 60 degrees (Review of the op-amp's loop margins), the CI run of revision d060ac3 gave the transistor SNDR as 61.94, 60.41 and 61.23 dB at tt, ss_cold and ff_hot against model means of 61.45, 61.74 and 61.91 dB (sigmas 1.04, 1.19 and 1.26 dB), and the twelve z-scores from -1.90 (the floor from 0.5 to 2 MHz at ff_hot) to +1.15: all hold. The single-tone goals now read +0.90 dB at tt and -0.83 dB at ff_hot, within the bound, and -2.41 dB at ss_cold (60.41 against 62.82 dB), which stands in signoff/pending as the listed miss; the same chaos of one tone that moved tt and ff_hot out before moved ss_cold out now. The model's peak SNDR moved to 59.94, 59.95 and 60.09 dB (Attempts on the peak SNDR).
+
 Not run: more than one transistor run a corner (each takes 20 minutes or more), so the transistor figure is one draw, which the bound treats as one draw from the model's spread; and mismatch samples of the comparison.

@@ -161,6 +161,19 @@ On revision b6fa5e8, before the op-amp's new compensation, at ff_hot (`signoff s
 | power (mW) | 4.28 (the row holds at tt only) | |
 | CPU (s), 8 to 10 simulations on the machine | 1248 (0.56 a clock) | 496 (0.54 a clock) |
 
+The CI run of revision d060ac3, with the op-amp's compensation for 60 degrees (extracted op-amps, schematic elsewhere):
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| tone bench: SNDR, last 2048 clocks (dB) | 67.24 | 65.37 | 64.99 | >= 60 at tt, >= 56 |
+| tone bench: longest run, reset pulses in the measured clocks | 4, 0 | 5, 0 | 5, 0 | <= 15, 0 |
+| tone bench: quantizer threshold (mV), decisions against an input beyond 2 mV | -0.21, 0 | +1.10, 0 | -1.07, 0 | within -+2, 0 |
+| tone bench: power (mW) | 3.004 | | | <= 3.6 at tt |
+| overload bench: reset pulses in burst and recovery / after recovery | 4 / 0 | 4 / 0 | 4 / 0 | recorded / 0 |
+| overload bench: longest run after recovery | 4 | 5 | 4 | <= 15 |
+| overload bench: quantizer threshold (mV), decisions against an input beyond 2 mV | -0.79, 0 | -1.28, 0 | -0.77, 0 | within -+2, 0 |
+| CPU, tone / overload bench (s), 8 to 9 simulations on the machine | 1209 / 509 | 1382 / 559 | 1136 / 434 | |
+
 ### Against its own model
 
 The model bench (model/bench3.py) runs the tone bench's own input, the -6 dBFS tone on bin 7 of 2048 from edge 167 for 2048 clocks, at 32 phases spaced evenly from the bench's own, and prints the mean and the sigma of the SNDR and of the noise per bin in three bands, measured by the same functions of benches/spectrum.py as the tone bench's post. Goals bound z = (transistor - model mean) / model sigma within 3 at every corner for the SNDR and the noise per bin from 0.5 to 2 and from 2 to 8 MHz (signoff/sdm3.toml, model agreement).
@@ -172,6 +185,8 @@ On revision b6fa5e8 (`signoff sim signoff/sdm3.toml model3 --corner C --samples 
 | tt | 64.43, 1.34 | -46.32, 0.82 | -32.28, 0.27 |
 | ss_cold | 65.35, 1.56 | -46.57, 1.00 | -32.19, 0.27 |
 | ff_hot | 64.63, 1.42 | -46.20, 0.75 | -32.28, 0.30 |
+
+In the CI run of revision d060ac3, with the new compensation, the model's means and sigmas at tt, ss_cold and ff_hot were 65.10 +- 1.69, 65.34 +- 1.64 and 64.60 +- 1.64 dB, and the goals' z came out at +1.26, +0.02 and +0.24 for the SNDR, +1.43, +0.95 and -0.50 for the noise per bin from 0.5 to 2 MHz, and -0.91, -1.63 and +0.22 from 2 to 8 MHz: every goal holds.
 
 The tone bench at ff_hot above gave 62.30 dB, z = -1.64, and -46.94 and -32.43 dB a bin, z = -0.99 and -0.50. ff_hot's lower figure, 62.66 dB in the CI run of revision 731c61a and 62.30 dB here, is therefore the scatter of one tone and not the circuit: the model at ff_hot with that corner's transistor parameters gives 64.6 +- 1.4 dB on the same input, about as at tt. The CI run's figures at every corner, with the new compensation, are in doc/results.md.
 
