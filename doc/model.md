@@ -156,7 +156,7 @@ The peak SNDR row of the specification (60 dB at the worst corner) is unmet at f
 | 2: bypass weight x1.25 (Rb 248.8 um) | doc/attempts/sndr_peak_2.md | 59.99 / 59.98 / 59.97 | returned |
 | 3: Rq and Rb x0.79, a shorter quantizer-node pole | doc/attempts/sndr_peak_3.md | 59.91 / 59.90 / 59.94 | returned |
 
-With the final cut of the bench and the model, the kept circuit gives 60.03, 60.02 and 59.999 dB (Budget). The ideal loop gives 59.8 to 60.0 dB by the same measure, so the row sits on the second-order loop's ceiling, and the third-order variant sdm3 is the way past it.
+With the final cut of the bench and the model, the kept circuit gives 60.03, 60.02 and 59.999 dB (Budget). With the op-amp's compensation for 60 degrees of phase margin (revision 3380525), the CI run of revision d060ac3 gives 59.94, 59.95 and 60.09 dB, moves within the measure's scatter. The ideal loop gives 59.8 to 60.0 dB by the same measure, so the row sits on the second-order loop's ceiling, and the third-order variant sdm3 is the way past it.
 
 The model-only sweeps that chose the attempts follow. The first was run on the parameter files of the first cut's model bench runs, with one parameter scaled:
 

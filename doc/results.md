@@ -38,15 +38,15 @@ Runs outside the configuration, and the project's goals, which the table above d
 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| SNDR at the five crossings: slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high (dB) | >= 50 | 59.8, 61.4, 60.7, 61.0, 61.5 | | | extracted op-amp in the loop, `make -j3 crossings` at trtol 1 on the circuit of revision 632b920 (doc/modulator.md) |
-| SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 59.8 to 63.0 (nominal 62.5) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1 on the circuit of revision 632b920 (doc/modulator.md) |
-| tt less ff_hot SNDR of the transistor bitstream (dB, goal of the project) | <= 1.5 | -2.91 | | | extracted op-amp in the loop, CI, revision 1012438 (goal modulator_corner_spread_db) |
-| the transistor figure less the model's mean, in the model's sigma over 32 phases of the modulator bench's input: SNDR; noise per bin 0 to 0.5, 0.5 to 2 and 2 to 8 MHz (goals of the project) | within +-3 | -0.71; +0.65, +1.41, -0.61 | +0.94; -0.90, -1.01, +2.45 | +1.69; -1.68, +1.23, +0.95 | model and extracted op-amp in the loop, CI, revision 1012438 (goals model_agreement_*_z_CORNER; doc/model.md, Agreement with the transistors) |
-| transistor SNDR less the model's on the same single tone (dB, goals of the project, kept as listed misses) | within +-1.5 | -2.27 (unmet, pending) | +1.17 | +2.06 (unmet, pending) | model and extracted op-amp in the loop, CI, revision 1012438 (goals model_agreement_CORNER_db) |
-| phase margin of the op-amp alone, loaded as at code 12 (deg) | >= 55 | 69.67 | 63.12 | 69.66 | extracted op-amp, `signoff run signoff/opamp.toml` in the same CI run |
-| SNDR of a -3 dBFS tone at 449.7 kHz from the model, power mean of 4 phases (dB) | recorded | 60.60 | 60.84 | 60.66 | model with this corner's parameters, CI, revision 1012438 (model bench's log) |
+| SNDR at the five crossings: slow_hot, fast_cold, fast_low, slow_passives_low, fast_passives_high (dB) | >= 50 | 59.8, 61.4, 60.7, 61.0, 61.5 | | | extracted op-amp in the loop, `make -j3 crossings` at trtol 1 on the circuit of revision 632b920, before the op-amp's compensation for 60 degrees; not run again (doc/modulator.md) |
+| SNDR over 3 mismatch samples at tt (dB) | >= 54 at tt | 59.8 to 63.0 (nominal 62.5) | | | extracted op-amp in the loop, `make modulator-mismatch` at trtol 1 on the circuit of revision 632b920, before the op-amp's compensation for 60 degrees; not run again (doc/modulator.md) |
+| tt less ff_hot SNDR of the transistor bitstream (dB, goal of the project) | <= 1.5 | +0.71 | | | extracted op-amp in the loop, CI, revision d060ac3 (goal modulator_corner_spread_db) |
+| the transistor figure less the model's mean, in the model's sigma over 32 phases of the modulator bench's input: SNDR; noise per bin 0 to 0.5, 0.5 to 2 and 2 to 8 MHz (goals of the project) | within +-3 | +0.47; -0.53, -0.76, +1.07 | -1.12; +1.15, -1.01, -0.35 | -0.54; +0.49, -1.90, +0.82 | model and extracted op-amp in the loop, CI, revision d060ac3 (goals model_agreement_*_z_CORNER; doc/model.md, Agreement with the transistors) |
+| transistor SNDR less the model's on the same single tone (dB, goals of the project, kept as listed misses) | within +-1.5 | +0.90 | -2.41 (unmet, pending) | -0.83 | model and extracted op-amp in the loop, CI, revision d060ac3 (goals model_agreement_CORNER_db) |
+| phase margin of the op-amp alone, loaded as at code 12 (deg) | >= 55 | 78.23 | 78.64 | 72.47 | extracted op-amp, `signoff run signoff/opamp.toml` in the CI run of revision d060ac3 |
+| SNDR of a -3 dBFS tone at 449.7 kHz from the model, power mean of 4 phases (dB) | recorded | 60.72 | 60.79 | 60.84 | model with this corner's parameters, CI, revision d060ac3 (model bench's log) |
 
-The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance, and the model's spread on the modulator bench's input) are in signoff/sdm.toml and in doc/datasheet.md, generated from the same run. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB by 0.001 dB at ff_hot and is recorded out of reach after three attempts built and run on transistors (doc/attempts), since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md, Attempts on the peak SNDR); the two goals that compare one chaotic tone of the model with one of the transistors stay listed as misses beside the goals that place the transistor figures in the model's spread over 32 input phases, which hold. All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI. The third-order variant sdm3 has a section of its own below.
+The project's own rows (quantizer threshold and wrong decisions in the loop, comparator decisions and threshold, DAC edge spread, skew and Ron, trim switch Ron*C, replica charged capacitance, the op-amp's input-pair headroom and offset, phase margins and DAC skew over 10 mismatch samples, bias current, comparator offset, input capacitance and memory, nearest code after calibration, noise balance, and the model's spread on the modulator bench's input) are in signoff/sdm.toml and in doc/datasheet.md, generated from the same run. The drawn op-amp alone (signoff/opamp.toml) passes DRC in KLayout's deck and Magic's rules, LVS and extraction, and its phase margin row. What is not met is listed in signoff/pending, which CI prints: the peak SNDR from the model misses 60 dB at tt and ss_cold by 0.05 to 0.06 dB and is recorded out of reach after three attempts built and run on transistors (doc/attempts), since the ideal loop itself peaks at 59.8 to 60.0 dB by the specification's measure (doc/model.md, Attempts on the peak SNDR); the goal that compares one chaotic tone of the model with one of the transistors misses at ss_cold and stands as a listed miss beside the goals that place the transistor figures in the model's spread over 32 input phases, which hold. All four planted faults of the specification (CMFB polarity, an input-pair finger on the wrong gate line, the replica divider tapped one unit off, a search that keeps a bit on the wrong comparator polarity) are caught by `signoff run` in CI. The third-order variant sdm3 has a section of its own below.
 
 The real-number model (model/sdm_model.sv, SystemVerilog compiled by Verilator) is the loop's state equations with exact discretisation: the CXX network with a one-pole op-amp, the NRZ DAC half a period after the quantizer samples, the bypass, and the comparator's offset and hysteresis. The model bench (model/bench.py) runs the calibration search, the loop filter's AC at the code found and short transients of the comparator and DAC on transistors at each corner, fits the model's parameters, runs the level sweep of 8 tones and phases, and runs the modulator bench's own input at 32 phases for the agreement goals; doc/model.md and doc/model_bench.md give the equations, the parameters at each corner, the impairment budget, the attempts and the agreement.
 
