@@ -143,7 +143,7 @@ HEADLINE_ROWS = [
     ("sdm", "opamp_ugf", "op-amp UGF with the resonator as load"),
     ("sdm", "opamp_pm", "op-amp phase margin, differential loop"),
     ("sdm3", "model3_sndr_peak", "peak SNDR in 500 kHz, model, 8 tones of 2^16 clocks"),
-    ("sdm3", "modulator3_sndr", "SNDR on transistors, -6 dBFS at 109.4 kHz after a 0 dBFS burst, 2048 clocks"),
+    ("sdm3", "modulator3_sndr", "SNDR on transistors, -6 dBFS at 109.4 kHz, 2048 clocks after calibration"),
     ("sdm3", "modulator3_power", "power at 1.8 V while converting"),
     ("sdm3", "f0_error_387k", "resonance error after calibration"),
     ("sdm3", "input_noise3", "input-referred noise in 500 kHz, .noise estimate"),
