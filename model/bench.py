@@ -35,13 +35,18 @@ MEMORY_LIMIT_V = 0.5e-3  # the comparator's memory row
 
 # COMPARATOR RAMP
 # Edge k samples at FIRST_EDGE_S + k periods. The input holds -RAMP_V up to edge HOLD_EDGES, then rises
-# to +RAMP_V and falls back, RAMP_EDGES periods each way, turning half a period after an edge. The
-# edges then sample the ramp half a step off zero, so that a threshold near zero falls between two
-# samples and not onto one. The ramp reaches beyond the 2 mV margin at both ends, so that the
-# decisions there are checked against their input; every edge costs about 1.4 s at the deck's 20 ps
-# step, so the ramp ends there.
+# to +RAMP_V and falls back, RAMP_EDGES periods each way, turning half a period after an edge. Each
+# way it takes RAMP_PROFILE's steps: 80 uV ones through the 5 edges beyond the 2 mV margin at each end,
+# so that the decisions there are checked against their input, 400 uV ones across the rest of the
+# margin, and 80 uV ones within +-FINE_V, where the threshold must lie. The edges sample each step at
+# its middle, so that a threshold near zero falls between two samples, 40 uV either side, and not
+# onto one. Every edge costs about 1.4 s at the deck's 20 ps step: the coarse steps save 24 edges each
+# way against 80 uV steps throughout, with the same samples within +-FINE_V and beyond the margin.
 RAMP_V = 2.4e-3
-RAMP_EDGES = 60  # steps of 80 uV, as the first cut's 4 mV over 100 edges
+FINE_V = 0.8e-3
+FINE_STEP_V = 80e-6
+RAMP_PROFILE = [(FINE_STEP_V, 5), (400e-6, 3), (FINE_STEP_V, 20), (400e-6, 3), (FINE_STEP_V, 5)]
+RAMP_EDGES = sum(count for _, count in RAMP_PROFILE)
 HOLD_EDGES = 8
 CLOCK_DELAY_S = 5e-9
 RISE_S = 100e-12
@@ -181,10 +186,17 @@ def edge_time(k):
 
 
 def ramp_points():
-    """(time, differential input) of the comparator ramp."""
-    start = edge_time(HOLD_EDGES) + PERIOD_S / 2
-    return [(0, -RAMP_V), (start, -RAMP_V), (start + RAMP_EDGES * PERIOD_S, RAMP_V),
-            (start + 2 * RAMP_EDGES * PERIOD_S, -RAMP_V)]
+    """(time, differential input) of the comparator ramp: a corner at every change of step, half a
+    period after an edge."""
+    time = edge_time(HOLD_EDGES) + PERIOD_S / 2
+    value = -RAMP_V
+    points = [(0, value), (time, value)]
+    for sign in (1, -1):
+        for step, count in RAMP_PROFILE:
+            time += count * PERIOD_S
+            value += sign * step * count
+            points.append((time, value))
+    return points
 
 
 def ramp_segments():
@@ -268,6 +280,10 @@ def comparator_thresholds(folder, supply):
     if wrong:
         raise BenchError(f"ramp: {wrong} decisions against the sign of an input beyond {measure.MARGIN_V * 1e3:g} mV")
     offset, hysteresis = measure.offset_hysteresis(inputs[up], decided[up], inputs[down], decided[down])
+    for name, threshold in [("upward", offset + hysteresis), ("downward", offset - hysteresis)]:
+        if abs(threshold) >= FINE_V:
+            raise BenchError(f"ramp: the {name} threshold {threshold * 1e3:.3f} mV lies outside the ramp's "
+                             f"{FINE_STEP_V * 1e6:g} uV steps within +-{FINE_V * 1e3:g} mV")
     return offset, hysteresis, wrong
 
 
@@ -442,7 +458,7 @@ def comparator_and_dac(folder, header, netlist, code, supply, reference, deck=No
                              f"beyond the memory row's {MEMORY_LIMIT_V * 1e3:g} mV")
         # The model takes no negative hysteresis; one within the memory row's bound is set to zero.
         model_hysteresis = 0.0
-        half_step = RAMP_V / RAMP_EDGES
+        half_step = FINE_STEP_V / 2
         where = (f"inside the ramp's half step of {half_step * 1e3:g} mV" if -hysteresis <= half_step
                  else "toward the other decision")
         notes["comparator_hysteresis_v"] = f"measured {hysteresis * 1e3:.4f} mV, {where}; the model takes none below zero"

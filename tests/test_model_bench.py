@@ -278,11 +278,54 @@ def test_ramp_segments_are_monotonic_and_miss_zero():
     inputs = np.interp([bench.edge_time(k) for k in range(down.stop)], times, values)
     assert np.all(np.diff(inputs[up]) > 0) and np.all(np.diff(inputs[down]) < 0)
     assert inputs[up][0] == pytest.approx(-bench.RAMP_V) and inputs[down][-1] == pytest.approx(-bench.RAMP_V)
-    step = 2 * bench.RAMP_V / bench.RAMP_EDGES
-    assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(step / 2)
-    assert step == pytest.approx(80e-6)
+    assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(40e-6)
+    # 80 uV steps within +-0.8 mV, both ways, and the ramp turning at +2.4 mV
+    for segment, sign in [(up, 1), (down, -1)]:
+        ramp = inputs[segment]
+        fine = ramp[np.abs(ramp) < 0.8e-3]
+        assert len(fine) == 20 and np.allclose(sign * np.diff(fine), 80e-6)
+    assert max(inputs[:down.stop]) == pytest.approx(2.36e-3)
+    assert bench.RAMP_EDGES == 36
     # decisions beyond the margin on both sides of zero, at both ends of the ramp
     assert np.sum(inputs[up] > measure.MARGIN_V) >= 3 and np.sum(inputs[down] < -measure.MARGIN_V) >= 3
+
+
+def write_bench_ramp(folder, up_threshold, down_threshold):
+    """ramp.txt as the bench's deck writes it (time, clk, decision, input, DAC), from the bench's own
+    ramp points and a comparator that decides at each edge against one threshold up and one down."""
+    points = bench.ramp_points()
+    up, down = bench.ramp_segments()
+    time = np.arange(0, bench.edge_time(down.stop) + PERIOD / 2 + 1e-9, 25e-12)
+    vin = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    q = np.zeros_like(time)
+    for n in range(down.stop):
+        at = bench.edge_time(n)
+        value = np.interp(at - measure.LEAD_S, time, vin)
+        q[time >= at + 1e-9] = SUPPLY * int(value > (up_threshold if n < up.stop else down_threshold))
+    rows = np.column_stack([time, clock(time), q, vin, np.zeros_like(time)])
+    np.savetxt(Path(folder) / "ramp.txt", rows, fmt="%.9e")
+
+
+@pytest.mark.parametrize("up, down", [(0.25e-3, -0.1e-3), (-0.1e-3, 0.25e-3)])
+def test_bench_ramp_thresholds_both_orders(tmp_path, up, down):
+    write_bench_ramp(tmp_path, up, down)
+    offset, hysteresis, wrong = bench.comparator_thresholds(tmp_path, SUPPLY)
+    # 80 uV steps within +-0.8 mV: each threshold within half a step
+    assert offset == pytest.approx((up + down) / 2, abs=0.04e-3)
+    assert hysteresis == pytest.approx((up - down) / 2, abs=0.04e-3)
+    assert wrong == 0
+
+
+@pytest.mark.parametrize("up, down", [(1.2e-3, 0.2e-3), (0.2e-3, -1.2e-3)])
+def test_bench_ramp_threshold_in_the_coarse_steps_fails(tmp_path, up, down):
+    write_bench_ramp(tmp_path, up, down)
+    with pytest.raises(bench.BenchError, match="outside the ramp's 80 uV steps"):
+        bench.comparator_thresholds(tmp_path, SUPPLY)
+
+
+def test_bench_ramp_missing_file_fails(tmp_path):
+    with pytest.raises(bench.spectrum.MeasurementError, match="no such file"):
+        bench.comparator_thresholds(tmp_path, SUPPLY)
 
 
 # QUANTIZER RESISTORS OF THE COMPARATOR DECKS

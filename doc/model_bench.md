@@ -6,7 +6,7 @@ We run four ngspice decks, one after another:
 
 1. The calibration search on transistors (the calibration bench's deck, with cal_sar in d_cosim), clocked and reset as the modulator bench is: first rising edge at T/2 with 100 ps edges, reset released at 4.25 periods. Both are read from the .param lines and sources of benches/modulator.sp, as are the tone's frequency, level and phase. The search gives this corner's code and the index of the rising clock edge at which the modulator bench's spectrum starts (the 65th after done rises, as benches/spectrum.py reads the bits, edge 0 being the first). Every trial decision must follow the sign of its input beyond 2 mV.
 2. The loop filter's AC at that code, with the calibration held idle and the quantizer connected and not clocked, as in the calibration bench's resonance deck. It is driven once from the input (1 V differential through the modulator bench's 2 x 200 Ohm) and once from the DAC sources behind the DAC switch's 250 Ohm, with the input's AC off. Each drive is swept from 1 kHz to 30 MHz at 50 points a decade and from 150 to 550 kHz at 4000 points a decade, and y = v(outp) - v(outn) and q = v(qp) - v(qn) are written.
-3. An upward and a downward ramp of the quantizer's differential input, from -4 to +4 mV and back at 0.08 mV a period, through the loop's Rq and Rb (Rb ending at vcm) and its wire loads, with the comparator loaded by the DAC and the DAC by the loop filter network at the code found. The edges sample the ramp half a step off zero.
+3. An upward and a downward ramp of the quantizer's differential input, from -2.4 to +2.4 mV and back, 36 periods each way: 0.08 mV a period through the five edges beyond 2 mV at each end and within +-0.8 mV, where each threshold must lie (the bench fails otherwise), and 0.4 mV a period between, through the loop's Rq and Rb (Rb ending at vcm) and its wire loads, with the comparator loaded by the DAC and the DAC by the loop filter network at the code found. The edges sample the ramp half a step off zero.
 4. The DAC's clock to output: three decisions of -10 mV from a known state, then +1, -1, +1 and -1 mV, in the same circuit.
 
 The ramp and the DAC decks show their decisions resolved: the decision half a period after each rising edge is compared with the comparator's input 20 ps before it. A ramp must change its decision exactly once each way and decide every input beyond 2 mV by its sign, and every 1 mV decision of the DAC deck must follow its sign. Any failed simulation, missing or garbled file, unresolved decision or failed fit ends the bench with a message and a non-zero exit.
