@@ -18,13 +18,14 @@ pytest: build
 
 # Every configuration's sign-off runs side by side (the transistor modulators of sdm and sdm3 are the
 # long poles), and each one's output is printed whole when it ends (-O). The cores are split from
-# the machine's count: sdm runs its three modulators and its short benches on half of them, sdm3 its
-# six transients (the tone and the overload at three corners) and its short benches on five eighths,
-# and the drawn op-amp's checks take one for about a minute, so that the runs start about one
-# simulation more than the machine has cores (doc/ci_time.md). On 2 cores each takes one.
+# the machine's count: sdm runs its three modulators and its short benches on five eighths of them,
+# sdm3 its six transients (the tone and the overload at three corners) and its short benches on five
+# eighths, and the drawn op-amp's checks take one for about a minute: the runs start about three
+# simulations more than the machine has cores, so that none idles while the other configuration's
+# long poles still run (doc/ci_time.md). On 2 cores each takes one.
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
-SIGNOFF_CORES_sdm := $(shell echo $$(( $(NPROC) / 2 > 1 ? $(NPROC) / 2 : 1 )))
+SIGNOFF_CORES_sdm := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
 SIGNOFF_CORES_sdm3 := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
 SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
@@ -37,8 +38,11 @@ $(SIGNOFF_RUNS): signoff-%:
 	@echo "signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)"
 	@signoff run signoff/$*.toml -j $(SIGNOFF_CORES_$*)
 
-# The Python tests run beside the sign-off runs, on the spare core of the split above
-test: build
+# The build on every core (the set-up first: the build's scripts run in its venv), then the Python
+# tests beside the sign-off runs
+test:
+	$(MAKE) --no-print-directory setup
+	$(MAKE) --no-print-directory -j$(NPROC) build
 	$(MAKE) --no-print-directory -j$(words pytest $(SIGNOFF_RUNS)) -O pytest $(SIGNOFF_RUNS)
 
 # Main job: the whole modulator on transistors at tt, and its spectrum under build/plots.
