@@ -182,7 +182,7 @@ The offset bench's step was tried at 100 ps and 50 ps in a copy of revision 3767
 | 50 ps | 52 to 58 | -0.00011 / -0.00014 / -0.00009 | -0.083 / -0.076 / -0.085 | 12.34 / 15.08 / 16.46 |
 | 100 ps | 32 to 40 | -0.00011 / -0.00008 / -0.00007 | -0.084 / -0.077 / -1.336 | 10.67 / 8.50 / 16.62 |
 
-At 100 ps the comparator at ff_hot decided against its input for a 1.3 mV stretch of the ramp and the memory row failed, and at both coarser steps the input capacitance moved by up to 4.5 fF, so the bench keeps 20 ps. A finer step than 20 ps was not run, so the input capacitance figure is not shown to have settled; its row's 30 fF lies twice over the figure.
+At 100 ps the comparator at ff_hot decided against its input for a 1.3 mV stretch of the ramp and the memory row failed, and at both coarser steps the input capacitance moved by up to 4.5 fF, so the bench keeps 20 ps. A finer step does not run: on revision 80b28e0 at tt (`signoff sim signoff/sdm.toml comparator_offset --corner tt --samples 0` in copies), both `.tran 10p 5790n` and `.tran 20p 5790n 0 10p` stopped at 51.9 ns, the end of the first falling clock ramp, with ngspice's "Timestep too small" on the clock source's branch. So the input capacitance figure is not shown to have settled; its row's 30 fF lies twice over the figure. The same copies at tt with the mismatch samples gave, at a step limit of 100 ps, the same nominal threshold and memory as at 20 ps but an offset sigma of 2.34 mV against 2.36 mV and memories from -0.21 to +0.17 mV against -0.08 to +0.04 mV over the 10 samples, and at 200 ps a nominal threshold of +0.12 mV against -0.0001 mV: a coarser step moves the mismatch samples' thresholds too, so no lighter deck for them was kept.
 
 ### The model benches' comparator ramp
 
@@ -222,3 +222,41 @@ The four start-up benches (sdm's startup_slow and startup_fast, sdm3's startup3_
 | startup_fast | 232 | 84 | 83 | 83 |
 
 In all 1267 s, 21.1 CPU minutes; the same decks run earlier beside other work took 1356 s, so the machine's load moves a run's time by up to about 35%. The clocks after the ramp are 64 of reset after the supply (the least hold that the calibration's threshold needs), the search's 97 and the 65 that the post reads; 113 read after done (revision 5d141b8) cost 1633 s in all. sdm3 runs at xtrtol 1 as its modulator bench, at which its quantizer's decisions resolve. Not tried: sdm3's start-up at xtrtol 2. No CI run was made with these benches, so their wall time beside the long transients is not known; each is well under the modulator transients' 20 to 35 minutes.
+
+## Closing sdm3
+
+What was tried on revision 80b28e0 and after it to bring CI inside its aims, each lever one bench at one corner (copies of the project outside it, `signoff sim` under /usr/bin/time, one ngspice thread a run, 2 to 7 simulations on the 8-core machine).
+
+### sdm3's transients at xtrtol 2: not kept
+
+sdm3's tone, overload and start-up benches run at xtrtol 1, since at 2 the quantizer decided one input of 2.14 mV wrongly at ff_hot (failure note: sdm3's quantizer decided one small input wrongly at ff_hot). At tt and ss_cold xtrtol 2 would take about a fifth off those runs. The tone bench at tt was run at both settings over three input phases of its tone (copies of benches/modulator3.sp and benches/sdm3_bench.spice that differ only in `set xtrtol` and in the phase of the tone's sources; the run at phase 0 and xtrtol 1 is the CI run of revision d060ac3, whose circuit and bench revision 80b28e0 leaves unchanged), and at the finest setting, xtrtol 1 with reltol 1e-4 and no device bypass, as sdm's was (failure note: Quantizer decisions lost to the transient's time step at ff_hot):
+
+| setting | phase (deg) | SNDR (dB) | floor 0.5 to 2 MHz (dB) | floor 2 to 8 MHz (dB) | quantizer threshold (mV), wrong beyond 2 mV | longest run | quantizer current (uA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| xtrtol 1 (bench) | 0 | 67.24 | -44.81 | -32.56 | -0.21, 0 | 4 | 9.64 | 1209 (in CI) |
+| xtrtol 1 (bench) | 37 | 66.13 | -45.91 | -32.60 | +1.20, 0 | 5 | 9.64 | 1383 |
+| xtrtol 1 (bench) | 74 | 64.28 | -45.45 | -32.41 | -1.05, 0 | 4 | 9.63 | 1380 |
+| xtrtol 2 | 0 | 63.15 | -46.48 | -32.40 | +0.56, 0 | 5 | 10.22 | 1144 |
+| xtrtol 2 | 37 | 61.80 | -45.25 | -32.52 | +0.82, 0 | 5 | 10.22 | 1088 |
+| xtrtol 2 | 74 | 62.00 | -46.50 | -32.11 | -0.36, 0 | 4 | 10.22 | 1152 |
+| finest | 0 | 62.68 | -44.80 | -32.62 | -1.04, 0 | 5 | 9.12 | 3181 |
+| finest | 37 | 66.48 | -46.12 | -32.74 | +0.39, 0 | 5 | 9.11 | 3269 |
+
+At xtrtol 2 every decision beyond 2 mV still follows its sign, but the SNDR comes out 62.32 dB on the mean of the three phases against 65.88 dB at xtrtol 1, 3.6 dB lower where the model's sigma of one tone is about 1.4 dB at tt, and the quantizer draws 6% more current: the step is too coarse for the figures, though not for the decisions. The finest setting, at 2.6 times the CPU of the bench's, gives 62.68 and 66.48 dB at phases 0 and 37 (mean 64.58 dB) against the bench's 67.24 and 66.13 dB (66.69 dB): a difference of 2.1 dB between means of two tones each, about 1.5 times what the scatter of one tone (sigma about 1.4 dB) puts on such a difference, so two phases neither show the bench's SNDR settled nor show it off; the band floors above 500 kHz agree within 1.1 dB. The currents do not settle: the quantizer draws 9.11 to 9.12 uA at the finest setting, 9.63 to 9.64 uA at xtrtol 1 and 10.22 uA at 2, and the loop DAC from vdd 9.12 to 9.19, 9.51 to 9.55 and 10.03 to 10.11 uA, while the power row moves by under 0.03% (3.0034 to 3.0041 mW). The power table's quantizer and DAC currents thus read about 5% high in sdm3 and, at sdm's xtrtol of 2, about 11% high in sdm (datasheet, Power of each block). So the benches keep xtrtol 1, and the start-up benches of sdm3 were not tried at 2.
+
+### The model benches' comparator ramp in coarse and fine steps
+
+The ramp of the model benches (model/bench.py) keeps its 80 uV steps within +-0.8 mV, where every threshold found so far lies within a few nV of zero, and through the five edges beyond the 2 mV margin at each end, whose decisions are checked against their input; between, it takes 400 uV steps, 36 edges each way in place of 60. The edges near zero sample the same inputs as before, and the bench now fails if a threshold lies outside +-0.8 mV. `signoff sim signoff/sdm.toml model --corner tt` took 145 s of CPU against 190 s on revision 80b28e0, and printed every row's figure the same to its last digit (peak SNDR 59.937 dB, SFDR 63.087 dB, bench SNDR 61.041 dB, resonance match 0.00126%, spread over 32 phases 61.45 dB mean and 1.04 dB sigma); the comparator's offset moved from -3.070 to -3.078 nV and its hysteresis from -1.073 to -1.060 uV. About 45 s of CPU a run, 4.5 minutes over the six runs of CI.
+
+### The order of sdm's benches
+
+signoff runs a configuration's benches in the order of its rows, and the rows of the locked file come first: the model's (peak SNDR, SFDR, resonance match), the op-amp's stability, calibration with its mismatch samples, the comparator's delay and the noise, and only then the modulator's power and SNDR rows. So sdm's modulator can't be put ahead of its model benches without editing the locked file; the shorter ramp and more cores for sdm bring its corners forward instead.
+
+### The build and the cores
+
+`make test` now runs the set-up, then the build on every core (`make -jN build`), then the tests and the three sign-off runs: in a fresh clone the build took 62 s with `-j8` against 110 s one job at a time (revision 898be8a). The split gives sdm and sdm3 five eighths of the cores each (5 and 5 on 8, one each on 2) and the op-amp one: eleven slots on 8 cores, so that neither configuration's long poles wait for a core of its own while the other's short benches run.
+
+### Not done
+
+- A lighter deck for the comparator offset bench's 10 mismatch samples that drops the input capacitance and kickback edges ahead of the ramp would save about 24 of its 185 clocks a sample, about 150 s of CPU; not built.
+- The modulator transients' clocks are the rows' own: sdm's locked rows measure at least 4096 clocks after calibration, and sdm3's 2048 clocks of tone, 200 of burst and about 300 of recovery are the architecture's; those three benches alone take about 145 of CI's CPU minutes at their present settings.

@@ -396,7 +396,7 @@ The whole sdm3 on transistors at tt: quantizer input, overload reset pin through
 
 ## Power of each block
 
-Each block's average current from its supply and reference pins and its power, at tt, in the modulator benches' tone transients over the windows of the power rows (sdm: the 4100 clocks after calibration; sdm3: the measured 2048 clocks). The benches save the channel current of every device whose source or drain is on vdd, vrefp or vrefn, and sum them by block; the rest, the total less the blocks' sum, holds the capacitive and junction currents, which average to their charge's change over the window, and whatever no block accounts for. Saving these currents changes no waveform: on copies of both benches cut to 300 clocks at tt, the bitstream, the quantizer input and the overload pin came out byte for byte the same with and without them.
+Each block's average current from its supply and reference pins and its power, at tt, in the modulator benches' tone transients over the windows of the power rows (sdm: the 4100 clocks after calibration; sdm3: the measured 2048 clocks). The benches save the channel current of every device whose source or drain is on vdd, vrefp or vrefn, and sum them by block; the rest, the total less the blocks' sum, holds the capacitive and junction currents, which average to their charge's change over the window, and whatever no block accounts for. Saving these currents changes no waveform: on copies of both benches cut to 300 clocks at tt, the bitstream, the quantizer input and the overload pin came out byte for byte the same with and without them. The quantizer's and the DACs' currents are not settled by the transient's time step, though: sdm3's tone bench at tt, run at its xtrtol of 1, at xtrtol 2 and at the finest setting (xtrtol 1, reltol 1e-4, no bypass) over the same input phases, gave the quantizer 9.63 to 9.64, 10.22 and 9.11 to 9.12 uA and the loop DAC from vdd 9.51 to 9.55, 10.03 to 10.11 and 9.12 to 9.19 uA (doc/ci_time.md, Closing sdm3). So these two lines read about 5% high in sdm3 and, at sdm's xtrtol of 2, about 11% high in sdm; sdm's bench was not run finer. The power row moves by under 0.03% between the settings.
 
 The op-amps take 90% of sdm's power and 92.5% of sdm3's; the reference pins' currents are the DACs' alone. The rest comes out negative, -4.8 uA of sdm's 819 uA (-0.6%) and -5.2 uA of sdm3's 1632 uA (-0.3%): the devices' channel currents sum a little above what the supply delivers. It is the same over 100 clocks as over 4100 (sdm: -4.66 and -4.79 uA), so it is no change of stored charge over the window; it is the same without bypass (-4.69 uA over 100 clocks); and the op-amp alone, biased at its operating point in a diagnosis deck, closes exactly (777.27 uA from its supply and as the sum of its devices). Where the remaining few microamperes come from was not found; it is under 0.6% of either total, which bounds what the table can miss.
 
