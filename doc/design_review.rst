@@ -335,7 +335,7 @@ The revision that landed sdm3 (1a20df3) was read again against its CI run: its t
      - moderate
      - sdm3's transient as a tone bench (2216 clocks) and an overload bench (917 clocks) side by side; the model benches' ramp over 2.4 mV in the same 80 uV steps (60 edges each way in place of 100); the core split taken from the machine's count, the Python tests beside the sign-off runs.
      - .ci/run's wall time and the run's CPU time (doc/ci_time.md, Closing sdm3).
-     - Not met. The ramp moved no model figure at the three corners (doc/ci_time.md, The model benches' comparator ramp), and sdm3's spec check ended at about 1770 s, but with the start-up benches and the mismatch rows added CI took 2131 s and 240 CPU minutes on revision d060ac3; the simulations alone need 29 minutes on 8 cores. In signoff/pending (ci_time).
+     - Not met. The ramp moved no model figure at the three corners (doc/ci_time.md, The model benches' comparator ramp), and sdm3's spec check ended at about 1770 s, but with the start-up benches and the mismatch rows added CI took 2131 s and 240 CPU minutes on revision d060ac3; the simulations alone need 29 minutes on 8 cores. Since then the ramp in coarse and fine steps (45 s less a model bench, no row's figure moved), the build on every core and five eighths of the cores for each configuration: CI took 2028 s and 256 CPU minutes on revision baa3ecf, bound by its CPU (doc/ci_time.md, The CI run of revision baa3ecf); sdm3's transients at xtrtol 2 read its SNDR 3.6 dB low at tt and were not kept (doc/ci_time.md, Closing sdm3). In signoff/pending (ci_time).
    * - 20. ff_hot's tone fell 5.2 dB in CI (62.66 dB) against the single-DAC circuit's run, with no comparison against the model: one 2048-clock tone could not tell the circuit from the scatter.
      - moderate
      - The model bench runs the tone bench's own input at 32 phases; goals bound the transistor figure within 3 model sigmas for the SNDR and the noise per bin from 0.5 to 2 and 2 to 8 MHz at every corner.

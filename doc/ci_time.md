@@ -1,6 +1,6 @@
 # CI time
 
-CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml, signoff/sdm.toml and, since revision 731c61a, signoff/sdm3.toml side by side. It aims at 30 minutes on 8 cores, planted faults included, and the whole run should stay under 180 minutes of CPU so that a 2-core machine finishes inside CI's 120-minute limit. With sdm3, its start-up benches and its mismatch rows it took 2131 s and 240 minutes of CPU on revision d060ac3 (The CI run of revision d060ac3, below): both aims are missed. This note gives where the time goes, what was changed, and the time to expect.
+CI (.ci/run) is `make test`: the Python tests, then `signoff run` of signoff/opamp.toml, signoff/sdm.toml and, since revision 731c61a, signoff/sdm3.toml side by side. It aims at 30 minutes on 8 cores, planted faults included, and the whole run should stay under 180 minutes of CPU so that a 2-core machine finishes inside CI's 120-minute limit. With sdm3, its start-up benches and its mismatch rows it took 2131 s and 240 minutes of CPU on revision d060ac3 (The CI run of revision d060ac3, below), and 2028 s and 256 minutes on revision baa3ecf after the changes of Closing sdm3 (The CI run of revision baa3ecf, at the end): both aims are missed. This note gives where the time goes, what was changed, and the time to expect.
 
 ## Where the time goes
 
@@ -194,7 +194,7 @@ The 2712-clock run of calibration, burst, recovery and tone was split into two d
 
 ### The cores
 
-The Makefile now takes the split of cores from the machine's count (nproc): half for sdm, five eighths for sdm3 and one for the op-amp, at least one each, so 4, 5 and 1 on 8 cores and one each on 2; the Python tests run beside the three sign-off runs instead of before them.
+The Makefile now takes the split of cores from the machine's count (nproc): half for sdm (five eighths since revision 4a03b59, Closing sdm3), five eighths for sdm3 and one for the op-amp, at least one each, so 4, 5 and 1 on 8 cores and one each on 2; the Python tests run beside the three sign-off runs instead of before them.
 
 ## Each block's supply current in the modulator benches
 
@@ -260,3 +260,27 @@ signoff runs a configuration's benches in the order of its rows, and the rows of
 
 - A lighter deck for the comparator offset bench's 10 mismatch samples that drops the input capacitance and kickback edges ahead of the ramp would save about 24 of its 185 clocks a sample, about 150 s of CPU; not built.
 - The modulator transients' clocks are the rows' own: sdm's locked rows measure at least 4096 clocks after calibration, and sdm3's 2048 clocks of tone, 200 of burst and about 300 of recovery are the architecture's; those three benches alone take about 145 of CI's CPU minutes at their present settings.
+
+## The CI run of revision baa3ecf
+
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of revision baa3ecf with a copy of shared/ beside it, on the 8-core machine with nothing else running: exit 0 after 2028 s (33.8 minutes), 15152 s of user and 199 s of system CPU, 256 minutes in all, at most 706 MB resident in one process. signoff/opamp.toml SIGNOFF PASS; signoff/sdm.toml SIGNOFF OPEN (goals 32 of 33, faults 3 of 3; only pending rows fail); signoff/sdm3.toml SIGNOFF OPEN (goals 22 of 22, fault 1 of 1; only pending rows fail); pytest 449 passed in 163 s. Every figure on the results page came out as in the run of revision d060ac3, to the digit printed. Every simulation process under the clone was sampled from /proc every 2 s as before (a measuring script outside the project, not committed), which accounts for 248 of the 256 minutes:
+
+| where | CPU (s) | wall, from the start of .ci/run (s) |
+|---|---|---|
+| set-up and the build on every core | about 100 | 0 to 58 |
+| pytest, beside the sign-off runs | 163 | 58 to 225 |
+| sdm: modulator, tt, ss_cold, ff_hot | 1294, 1350, 1311 | 170 to 1876 |
+| sdm: comparator_offset, three corners and 10 samples at tt | 418 + 1332 | 592 to 1767 |
+| sdm: model benches, three corners | 324 | 58 to 239 |
+| sdm: comparator, three corners and 10 samples | 94 + 315 | 150 to 598 |
+| sdm: start-up, two ramps at three corners | 457 | 1691 to 1952 |
+| sdm: planted faults, three | 39 | 1962 to 2018 |
+| sdm3: tone bench (modulator3), tt, ss_cold, ff_hot | 1408, 1523, 1266 | 58 to 1994 |
+| sdm3: overload bench, tt, ss_cold, ff_hot | 517, 563, 540 | 58 to 1424 |
+| sdm3: model benches, three corners | 401 | 1186 to 1603 |
+| sdm3: start-up, two ramps at three corners | 846 | 1623 to 2022 |
+| the logic flows, the calibration, stability and noise benches with their samples, model_f0, the models' own runs | about 560 | |
+
+The two configurations' spec checks ended within 30 s of each other, so the cores were full to the end: at 248 CPU minutes of simulation, 8 cores need 31 minutes. sdm's modulator corners started 170 to 243 s in, against 356 to 378 s on revision d060ac3 (the build on every core and the shorter model benches ahead of them), but with eleven simulations on 8 cores every long transient ran slower and took 10 to 17% more CPU than in the run of revision d060ac3 (sdm's modulator 1103 to 1191 s a corner there, sdm3's tone 1136 to 1382 s): CI lost 103 s of wall time and gained 16 minutes of CPU. The run does not tell how much of the 103 s each change gave; one more CI run with the earlier split would.
+
+On a 2-core machine the Makefile gives each configuration one core. sdm's simulations took about 7200 s of CPU here and sdm3's about 7400 s, which one core each would run one after another in about 110 to 120 minutes with less contention than here, near CI's 120-minute limit; no run on 2 cores was made. The longest single run, sdm3's tone at ss_cold (1523 s here), stays far inside its 120-minute time-out.
