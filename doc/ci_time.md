@@ -256,6 +256,10 @@ signoff runs a configuration's benches in the order of its rows, and the rows of
 
 `make test` now runs the set-up, then the build on every core (`make -jN build`), then the tests and the three sign-off runs: in a fresh clone the build took 62 s with `-j8` against 110 s one job at a time (revision 898be8a). The split gives sdm and sdm3 five eighths of the cores each (5 and 5 on 8, one each on 2) and the op-amp one: eleven slots on 8 cores, so that neither configuration's long poles wait for a core of its own while the other's short benches run.
 
+### A clock without breakpoints: no gain
+
+Three quarters of the modulator transient's time points lie within 2 ns of the clock's edges, where each ramp of the PULSE source puts a breakpoint (The modulator transient, above). A copy of sdm's modulator bench cut to 300 clocks at tt, with the PULSE source replaced by a source without breakpoints of the same period, timing and edge rate (vdd/2 (1 + tanh(137 sin(2 pi (t - T/2 - 50 ps)/T))), the same 50 Ohm), took 18582 accepted and 7580 rejected time points against 27570 and 6150, but 147772 Newton iterations against 136249, and 105.8 s of CPU against 107.6 s for the bench's clock run beside it (revision baa3ecf, `rusage all` after the transient): the cost follows the iterations, which the fast edges need however they are reached. Not kept, and its decisions were not checked.
+
 ### Not done
 
 - A lighter deck for the comparator offset bench's 10 mismatch samples that drops the input capacitance and kickback edges ahead of the ramp would save about 24 of its 185 clocks a sample, about 150 s of CPU; not built.
