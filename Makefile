@@ -18,15 +18,18 @@ pytest: build
 
 # Every configuration's sign-off runs side by side (the transistor modulators of sdm and sdm3 are the
 # long poles), and each one's output is printed whole when it ends (-O). The cores are split from
-# the machine's count: sdm runs its three modulators and its short benches on five eighths of them,
-# sdm3 its six transients (the tone and the overload at three corners) and its short benches on five
-# eighths, and the drawn op-amp's checks take one for about a minute: the runs start about three
-# simulations more than the machine has cores, so that none idles while the other configuration's
-# long poles still run (doc/ci_time.md). On 2 cores each takes one.
+# the machine's count: sdm (its three modulators and its short benches) and sdm3 (its six transients,
+# the tone and the overload at three corners, and its short benches) run on five eighths of them
+# each, and the drawn op-amp's checks take one for about a minute, so that the runs start about three
+# simulations more than the machine has cores. With this split, the build on every core and the
+# model benches' shorter ramp, CI took 103 s less wall time than with half for sdm, and about 16 CPU
+# minutes more, the long transients running slower on the shared cores (doc/ci_time.md, The CI run
+# of revision baa3ecf). On 2 cores each takes one.
 NPROC ?= $(shell nproc 2>/dev/null || echo 2)
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
-SIGNOFF_CORES_sdm := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
-SIGNOFF_CORES_sdm3 := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
+FIVE_EIGHTHS := $(shell echo $$(( $(NPROC) * 5 / 8 > 1 ? $(NPROC) * 5 / 8 : 1 )))
+SIGNOFF_CORES_sdm := $(FIVE_EIGHTHS)
+SIGNOFF_CORES_sdm3 := $(FIVE_EIGHTHS)
 SIGNOFF_CORES_opamp := 1
 .PHONY: $(SIGNOFF_RUNS)
 

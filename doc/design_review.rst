@@ -371,3 +371,28 @@ sdm and sdm3 were powered up from a supply ramp on transistors at every corner (
      - No change to the loop: the state needs a DC path around the integrator, which Cint blocks. rst_n is held 2 us or more after the supply is up (datasheet, Pins and Operating conditions; design failure note, the calibration's threshold after a fast supply ramp).
      - Start-up benches of sdm and sdm3 (10 us and 100 ns ramps): output common modes, longest run, ovl pulses, decisions and trim code from done, rows startup_* and startup3_*.
      - Met at every corner in both (revision fa34e62): after the supply is up the outputs pass near ground for up to 9 clocks and leave it; from done the common modes lie 17 to 22 mV above vcm, the longest run is 2, no ovl pulse, no wrong decision, and the codes are 11, 2 and 23 (sdm3: the circuit and its transistor runs, Start-up from a supply ramp; Modulator on transistors, Start-up).
+
+Simulation accuracy
+-------------------
+
+Figures of the transient benches were run again at other accuracy settings while bringing CI's time down (doc/ci_time.md, Closing sdm3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Result now
+   * - 24. (found in building) The power table's quantizer and loop DAC currents move with the transient's step: sdm3's tone bench at tt gave the quantizer 9.63 to 9.64 uA at its xtrtol of 1, 10.22 uA at 2 and 9.11 to 9.12 uA at the finest setting.
+     - minor
+     - None to the circuit: the benches keep their settings and the datasheet states the error, about 5% in sdm3 and about 11% in sdm (design failure note: The power table's quantizer and DAC currents move with the transient's step).
+     - Copies of the modulator3 bench at tt at three settings and two or three phases (revision 80b28e0; doc/ci_time.md, Closing sdm3).
+     - Recorded; no row bounds these currents, and the power row moves by under 0.03%. sdm's bench not run finer. In signoff/pending (power_currents_step).
+   * - 25. (found in building) The comparator offset bench does not run at a finer step than its 20 ps: at 10 ps it stops on the first falling clock ramp, so its input capacitance (15.0 fF at tt) is not shown to have settled, and it moves to 12.3 and 10.7 fF at 50 and 100 ps.
+     - minor
+     - Open: the cause was not found; the row's 30 fF lies twice over the figure (design failure note: The comparator offset bench does not run at a finer step).
+     - Copies of the comparator_offset bench at tt at 10, 50, 100 and 200 ps (revision 80b28e0).
+     - Not shown. The step stays at 20 ps. In signoff/pending (comparator_cin_step).

@@ -34,16 +34,19 @@ def ramp_record(up_threshold, down_threshold, step=0.08e-3, hold=8, edges=100, t
     vin = np.where(k < hold, -top, np.where(k < hold + edges, -top + step * (k - hold),
                                             top - step * (k - hold - edges)))
     vin = np.maximum(vin, -top)
-    clk = clock(time)
+    q = held_decisions(time, vin, hold + 2 * edges + 2, hold + edges, up_threshold, down_threshold)
+    return time, clock(time), q, vin
+
+
+def held_decisions(time, vin, count, top, up_threshold, down_threshold):
+    """The decision of a comparator at each of the first `count` rising edges, against up_threshold
+    up to edge `top` and down_threshold after it, held from 1 ns after its edge until the next."""
     q = np.zeros_like(time)
-    last = 0
-    for n in range(hold + 2 * edges + 2):
+    for n in range(count):
         at = FIRST + n * PERIOD
         value = np.interp(at - measure.LEAD_S, time, vin)
-        rising = n <= hold + edges
-        last = int(value > (up_threshold if rising else down_threshold))
-        q[time >= at + 1e-9] = SUPPLY * last
-    return time, clk, q, vin
+        q[time >= at + 1e-9] = SUPPLY * int(value > (up_threshold if n <= top else down_threshold))
+    return q
 
 
 def ramp_thresholds(up_threshold, down_threshold, hold=8, edges=100):
@@ -279,11 +282,14 @@ def test_ramp_segments_are_monotonic_and_miss_zero():
     assert np.all(np.diff(inputs[up]) > 0) and np.all(np.diff(inputs[down]) < 0)
     assert inputs[up][0] == pytest.approx(-bench.RAMP_V) and inputs[down][-1] == pytest.approx(-bench.RAMP_V)
     assert np.min(np.abs(inputs[:down.stop])) == pytest.approx(40e-6)
-    # 80 uV steps within +-0.8 mV, both ways, and the ramp turning at +2.4 mV
+    # 80 uV steps within +-0.8 mV (FINE_V, which the bench's threshold check takes), both ways, the
+    # coarse steps outside it, and the ramp turning at +2.4 mV
+    assert bench.FINE_V == pytest.approx(0.8e-3) and bench.FINE_STEP_V == pytest.approx(80e-6)
     for segment, sign in [(up, 1), (down, -1)]:
         ramp = inputs[segment]
-        fine = ramp[np.abs(ramp) < 0.8e-3]
+        fine = ramp[np.abs(ramp) < bench.FINE_V]
         assert len(fine) == 20 and np.allclose(sign * np.diff(fine), 80e-6)
+        assert np.min(np.abs(ramp[np.abs(ramp) > bench.FINE_V])) == pytest.approx(1.0e-3)
     assert max(inputs[:down.stop]) == pytest.approx(2.36e-3)
     assert bench.RAMP_EDGES == 36
     # decisions beyond the margin on both sides of zero, at both ends of the ramp
@@ -297,11 +303,8 @@ def write_bench_ramp(folder, up_threshold, down_threshold):
     up, down = bench.ramp_segments()
     time = np.arange(0, bench.edge_time(down.stop) + PERIOD / 2 + 1e-9, 25e-12)
     vin = np.interp(time, [t for t, _ in points], [v for _, v in points])
-    q = np.zeros_like(time)
-    for n in range(down.stop):
-        at = bench.edge_time(n)
-        value = np.interp(at - measure.LEAD_S, time, vin)
-        q[time >= at + 1e-9] = SUPPLY * int(value > (up_threshold if n < up.stop else down_threshold))
+    assert bench.edge_time(0) == pytest.approx(FIRST) and bench.PERIOD_S == pytest.approx(PERIOD)
+    q = held_decisions(time, vin, down.stop, up.stop - 1, up_threshold, down_threshold)
     rows = np.column_stack([time, clock(time), q, vin, np.zeros_like(time)])
     np.savetxt(Path(folder) / "ramp.txt", rows, fmt="%.9e")
 
