@@ -287,4 +287,6 @@ Three quarters of the modulator transient's time points lie within 2 ns of the c
 
 The two configurations' spec checks ended within 30 s of each other, so the cores were full to the end: at 248 CPU minutes of simulation, 8 cores need 31 minutes. sdm's modulator corners started 170 to 243 s in, against 356 to 378 s on revision d060ac3 (the build on every core and the shorter model benches ahead of them), but with eleven simulations on 8 cores every long transient ran slower and took 10 to 17% more CPU than in the run of revision d060ac3 (sdm's modulator 1103 to 1191 s a corner there, sdm3's tone 1136 to 1382 s): CI lost 103 s of wall time and gained 16 minutes of CPU. The run does not tell how much of the 103 s each change gave; one more CI run with the earlier split would.
 
+A second run, `HOME=$(mktemp -d) bash .ci/run` in a fresh clone of revision b758894 with nothing beside it (so signoff's lock check was not applicable), whose circuits, benches and configurations are those of baa3ecf, exited 0 after 2149 s with 16106 s of user and 215 s of system CPU, 272 minutes: the same work took 6% more wall time and CPU than in the run above, the spread between two runs on this machine. Its per-process CPU was not sampled.
+
 On a 2-core machine the Makefile gives each configuration one core. sdm's simulations took about 7200 s of CPU here and sdm3's about 7400 s, which one core each would run one after another in about 110 to 120 minutes with less contention than here, near CI's 120-minute limit; no run on 2 cores was made. The longest single run, sdm3's tone at ss_cold (1523 s here), stays far inside its 120-minute time-out.
