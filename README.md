@@ -1,6 +1,6 @@
 # luaresonant-sigmadelta
 
-A continuous-time sigma-delta modulator IP on SKY130 for the baseband of a low-IF receiver: 500 kHz band, 32 MHz clock (OSR 32), single-bit quantizer, 1 V peak differential full scale, 1.7 to 1.9 V and -40 to 85 C. The specified product, sdm, is second order: one fully differential two-stage op-amp in a cross-coupled single-op-amp (CXX) resonator, a resistive NRZ DAC retimed on the falling clock edge, a resistive bypass to the StrongARM quantizer for the half-period loop delay, and an RC calibration (a replica RC timed against the clock by a 5-bit search in SystemVerilog, setting binary MIM trim banks) that holds the resonance within a few percent over process and temperature. Its peak SNDR sits on the second-order loop's ceiling of 60 dB. The third-order variant sdm3 puts an integrator on a second op-amp ahead of the same resonator, with an overload reset, and carries the margin: its model peaks at 66.4 to 66.6 dB.
+A continuous-time sigma-delta modulator IP on SKY130 for the baseband of a low-IF receiver: 500 kHz band, 32 MHz clock (OSR 32), single-bit quantizer, 1 V peak differential full scale, 1.7 to 1.9 V and -40 to 85 C. The specified product, sdm, is second order: one fully differential two-stage op-amp in a cross-coupled single-op-amp (CXX) resonator, a resistive NRZ DAC retimed on the falling clock edge, a resistive bypass to the StrongARM quantizer for the half-period loop delay, and an RC calibration (a replica RC timed against the clock by a 5-bit search in SystemVerilog, setting binary MIM trim banks) that sets the resonance within a few percent over process, at the temperature at which the search runs. Its peak SNDR sits on the second-order loop's ceiling of 60 dB. The third-order variant sdm3 puts an integrator on a second op-amp ahead of the same resonator, with an overload reset, and carries the margin: its model peaks at 66.4 to 66.6 dB.
 
 sdm:
 

@@ -129,5 +129,6 @@ The clean runs repeat CI's figures exactly. The fault moves the replica's crossi
 
 ## Limits
 
+- The code holds the resonance at the temperature at which the search ran. With the code held from one end of -40 to 85 C, the resonance of sdm and of sdm3 misses +-5% at the other end, so the search must be run again (a rising cal) after the temperature moves.
 - With the passives high at 85 C the code reaches 0 and has no margin left; the two runs there still land within 1.2%.
 - The figures are from the schematic; the op-amp's extracted layout has not been run in this bench.

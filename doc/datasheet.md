@@ -1,6 +1,6 @@
 # Datasheet: second-order continuous-time sigma-delta modulator, SKY130
 
-The IP digitises a 500 kHz baseband, such as that of a low-IF receiver, at 32 MHz (OSR 32) into a single-bit stream. Its loop filter is one fully differential two-stage op-amp in a cross-coupled single-op-amp (CXX) resonator with its noise-transfer zeros at 288.7 kHz, and its feed-in zero is moved to 2.25 MHz by an Rx-Cx branch into the opposite virtual ground. A resistive NRZ DAC, retimed on the falling clock edge, feeds the bit back, and a resistive bypass to the quantizer compensates the half-period delay. Full scale is 1 V peak differential. Poly resistors and MIM capacitors move the resonance by tens of percent over process and temperature, so at start-up a 5-bit search in SystemVerilog times a replica RC against the clock and sets binary MIM trim banks in every resonator capacitor.
+The IP digitises a 500 kHz baseband, such as that of a low-IF receiver, at 32 MHz (OSR 32) into a single-bit stream. Its loop filter is one fully differential two-stage op-amp in a cross-coupled single-op-amp (CXX) resonator with its noise-transfer zeros at 288.7 kHz, and its feed-in zero is moved to 2.25 MHz by an Rx-Cx branch into the opposite virtual ground. A resistive NRZ DAC, retimed on the falling clock edge, feeds the bit back, and a resistive bypass to the quantizer compensates the half-period delay. Full scale is 1 V peak differential. Poly resistors and MIM capacitors move the resonance by tens of percent over process and temperature, so at start-up a 5-bit search in SystemVerilog times a replica RC against the clock and sets binary MIM trim banks in every resonator capacitor. The code is then held. At a held code the resonance moves with the die temperature, and it leaves the +-5% of the f0_error row when the die moves from one end of -40 to 85 C to the other, so cal must be raised again after the temperature has moved.
 
 The op-amp with its common-mode feedback is drawn (a Magic script over the kit's device generators, common-centroid input pair) and simulated from its extraction. The comparator, DAC, trim banks, replica and bias are hand-written SPICE schematics with junction areas and estimated wire loads, and the calibration logic is RTL, simulated in d_cosim behind the kit's standard-cell buffers and routed by the stock flow.
 
@@ -30,7 +30,7 @@ The op-amp with its common-mode feedback is drawn (a Magic script over the kit's
 | vrefp, vrefn | in | DAC references, vcm + 0.5 V and vcm - 0.5 V |
 | clk | in | 32 MHz; the quantizer samples on the rising edge, the DAC takes the bit on the falling edge |
 | rst_n | in | asynchronous reset, active low; calibration runs after its release, which must come 2 us or more after the supply is up |
-| cal | in | a rising edge runs the calibration again |
+| cal | in | a rising edge runs the calibration again, which is needed after the die temperature has moved since the last calibration |
 | out | out | bitstream, the bit that the DAC holds, changing after each falling clock edge |
 | t4..t0 | out | trim code found |
 | done | out | high once the calibration has ended |
